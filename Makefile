@@ -33,6 +33,39 @@ clean:
 	rm -rf build
 
 # -----------------------------------------------------------------------------
+# Control logic
+# -----------------------------------------------------------------------------
+
+RTL       := $(sort $(wildcard rtl/*.sv))
+COSIM_LIB := build/cosim/alrix_ctrl_cosim.so
+
+.PHONY: cosim rtl-check logic-tb
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its output after the first .v argument. With .sv sources only
+# it writes .so and _obj_dir in the current folder, so the library is renamed.
+# It also exits 0 when Verilator fails, so the result is tested explicitly.
+$(COSIM_LIB): $(RTL)
+	@mkdir -p build/cosim
+	rm -rf build/cosim/_obj_dir build/cosim/.so $@
+	cd build/cosim && ngspice vlnggen -- -j 1 --top-module alrix_ctrl_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# The wrapper is a top-level module too, so synthesis names its own top.
+rtl-check: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl.vvp $(RTL)
+	yosys -q -l build/rtl/synth.log -p "read_slang --top alrix_ctrl $(RTL); synth -top alrix_ctrl"
+
+logic-tb: $(RTL) tb/alrix_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/tb.vvp $(RTL) tb/alrix_ctrl_tb.sv
+	vvp -n build/rtl/tb.vvp | tee build/rtl/tb.log
+	@grep -q '^PASS' build/rtl/tb.log
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -41,7 +74,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: check test signoff pending
 
-check: netlist
+check: netlist cosim rtl-check logic-tb
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

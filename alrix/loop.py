@@ -1,0 +1,308 @@
+# =============================================================================
+# loop.py                  Closed-loop decks: settle, cycles and loop
+# =============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure, model
+from .spice import ROOT, SimulationError, run, waves
+from .vco import TARGET_HZ, bits
+
+PERIOD = 10e-9
+DIVIDE = 32
+FIRST_EDGE = 2e-9             # first reference edge at the ref_in pin
+RELEASE_EDGE = 10             # reference edge that writes the pump enable
+
+BAND, AMP, PUMP, CTRL = 0x1, 0x2, 0x3, 0x0
+CTRL_OPEN = 0x05              # enable and force, pump held off
+CTRL_CLOSED = 0x0D            # enable, force and pump enable
+
+
+@dataclass
+class Start:
+    band: int
+    amp: int
+    pump: int
+    vlock: float              # V, lock voltage from the tuning curve
+    phase_step: float         # s, fb edge after the ref edge at release (positive: fb lags)
+
+
+def edge_time(edge):
+    return FIRST_EDGE + edge * PERIOD
+
+
+def release_time():
+    """The reference edge on which the pump is enabled."""
+    return edge_time(RELEASE_EDGE)
+
+
+def writes(start):
+    """Force with the pump off, the codes, then the pump enable: the oscillator and dividers settle with the filter
+    held at its initial voltage before the loop closes."""
+    return [(1, CTRL, CTRL_OPEN), (2, BAND, start.band), (3, AMP, start.amp), (4, PUMP, start.pump),
+            (RELEASE_EDGE, CTRL, CTRL_CLOSED)]
+
+
+# -----------------------------------------------------------------------------
+# Logic, co-simulated
+# -----------------------------------------------------------------------------
+
+def _pwl(events, vdd):
+    """A piecewise-linear source from (time, level) steps with 50 ps edges."""
+    points = ["0 0"]
+    level = 0
+    for time, value in events:
+        if value != level:
+            points += [f"{time:.6g} {level * vdd:g}", f"{time + 50e-12:.6g} {value * vdd:g}"]
+            level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def logic_block(vdd, start, delay=0.0):
+    """alrix_ctrl in d_cosim with its register writes. Inputs change mid-cycle, half a period before the edge that
+    samples them; delay moves them with the reference."""
+    strobe = []
+    addr = {bit: [] for bit in range(4)}
+    data = {bit: [] for bit in range(8)}
+    for edge, address, value in writes(start):
+        when = edge_time(edge) + delay
+        setup, hold = when - PERIOD / 2, when + PERIOD / 2
+        strobe += [(setup, 1), (hold - 1e-9, 0)]
+        for bit in range(4):
+            addr[bit] += [(setup, (address >> bit) & 1)]
+        for bit in range(8):
+            data[bit] += [(setup, (value >> bit) & 1)]
+    sources = [f"Vrst rst_src 0 {_pwl([(FIRST_EDGE + delay + PERIOD / 2, 1)], vdd)}",
+               "Rrst rst_src rst_n 50",
+               f"Vwe we_src 0 {_pwl(strobe, vdd)}",
+               "Rwe we_src reg_we 50"]
+    sources += [f"Va{bit} a{bit}_src 0 {_pwl(addr[bit], vdd)}\nRa{bit} a{bit}_src reg_a{bit} 50" for bit in range(4)]
+    sources += [f"Vd{bit} d{bit}_src 0 {_pwl(data[bit], vdd)}\nRd{bit} d{bit}_src reg_d{bit} 50" for bit in range(8)]
+    inputs = ["reg_we", *[f"reg_d{bit}" for bit in reversed(range(8))], *[f"reg_a{bit}" for bit in reversed(range(4))],
+              "tap400", "cmp", "late", "rst_n", "ref"]
+    digital_in = [f"di_{name}" for name in inputs]
+    outputs = [*[f"rd{bit}" for bit in reversed(range(8))], "cal_fail_level", "lock_level", "bias_en", "cp_en",
+               "preset", "pump2", "pump1", "pump0", "amp4", "amp3", "amp2", "amp1", "amp0",
+               "band4", "band3", "band2", "band1", "band0"]
+    digital_out = [f"do_{name}" for name in outputs]
+    return "\n".join([
+        *sources,
+        f"Ain [{' '.join(inputs)}] [{' '.join(digital_in)}] to_digital",
+        f"Actrl [{' '.join(digital_in)}] [{' '.join(digital_out)}] null alrix_logic",
+        f"Aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_level",
+        f".model to_digital adc_bridge(in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=10p fall_delay=10p)",
+        f".model to_level dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)",
+        '.model alrix_logic d_cosim(simulation="alrix_ctrl_cosim.so" delay=10p)',
+    ])
+
+
+# -----------------------------------------------------------------------------
+# Reference and bias
+# -----------------------------------------------------------------------------
+
+def reference(vdd, delay=0.0):
+    first = FIRST_EDGE + delay
+    return "\n".join([f"Vref refsrc 0 pulse(0 {vdd:g} {first:.6g} 100p 100p 4.9n 10n)",
+                      "Rref refsrc ref_in 50",
+                      "xref vdd 0 ref_in ref ref_buf"])
+
+
+BIAS_LOADS = """
+xbias vdd 0 bias_on ib_tail ib_cp ib_cml ib_cmp ic_bias
+xtl   ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xml   ib_cml  ib_cml  0 0 sg13_lv_nmos w=2u l=1u ng=1
+xal   ib_cmp  ib_cmp  0 0 sg13_lv_nmos w=2u l=1u ng=1
+"""
+
+
+# -----------------------------------------------------------------------------
+# Settling run: behavioural oscillator and dividers
+# -----------------------------------------------------------------------------
+
+def settle_deck(corner, start, polynomial, c3, stop=3e-6):
+    """PFD, lock window, pump, filter and logic on transistors; the oscillator and the divide-by-32 are a phase
+    integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz."""
+    vdd = corner.vdd
+    a, b, c = polynomial
+    # fb edges fall where 1e8*time + phase is whole; the first after release lags its ref edge by phase_step
+    phase0 = -((FIRST_EDGE + 60e-12 + start.phase_step) % PERIOD) / PERIOD
+    return f"""
+Vdd vdd 0 {vdd:g}
+{reference(vdd)}
+{BIAS_LOADS}
+xbon bias_on bias_en vdd 0 sg13g2_buf_1
+
+* oscillator and dividers, behavioural, fitted at this corner
+Bphase 0 phase i = u(time) * (({a:.9g})*v(vctrl)*v(vctrl) + ({b:.9g})*v(vctrl) + ({c:.9g}) - {TARGET_HZ:g}) / {DIVIDE}
+Cphase phase 0 1
+Rphase phase 0 1e15
+Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(200 * sin(2 * pi * (1e8 * time + v(phase)))))
+Rfb fb_src fb_in 50
+xfbb fb fb_in vdd 0 sg13g2_buf_2
+Cvar vctrl 0 {c3:.4g}
+
+* detector, lock window, pump and filter
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xwin vdd 0 up dn ref late lock_window
+xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 en_cp cp_out cp
+xlf  vdd 0 cp_out vctrl pre loop_filter
+xbp2 p2 pump2 vdd 0 sg13g2_buf_1
+xbp1 p1 pump1 vdd 0 sg13g2_buf_1
+xbp0 p0 pump0 vdd 0 sg13g2_buf_1
+xbce en_cp cp_en vdd 0 sg13g2_buf_1
+xbpr pre preset vdd 0 sg13g2_buf_1
+Vcmp cmp 0 0
+Vtap tap400 0 0
+
+{logic_block(vdd, start)}
+
+.ic v(phase)={phase0:.6g} v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(vctrl) v(lock_level) i(Vdd)
+tran 10p {stop:g} 0 100p
+wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level)
+.endc
+"""
+
+
+# -----------------------------------------------------------------------------
+# Phase error analysis
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Settled:
+    step: float
+    hold: float
+    lock: int
+    times: np.ndarray
+    errors: np.ndarray
+
+
+def analyse(table, vdd, release):
+    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    after = times > release
+    if np.count_nonzero(after) < 40:
+        raise SimulationError(f"only {np.count_nonzero(after)} reference cycles after release")
+    times, errors = times[after], errors[after]
+    hold = measure.settled_deviation(errors, 20)
+    lock = int(table["v(lock_level)"][-1] > vdd / 2)
+    return Settled(float(errors[0]), hold, lock, times, errors)
+
+
+def agreement(loop, settled):
+    settled_mean = float(np.mean(settled.errors[-20:]))
+    return model.agreement(loop, settled.times, settled.errors, settled_mean)
+
+
+# -----------------------------------------------------------------------------
+# Transistor decks: every analog block
+# -----------------------------------------------------------------------------
+
+def _codes(prefix, code, vdd, width=5):
+    return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {vdd * value:g}"
+                     for bit, value in zip(reversed(range(width)), bits(code, width)))
+
+
+def _ref_edges(vdd, rises):
+    """ref_in as a PWL with 100 ps edges, one pulse per (rise, high time) given."""
+    points = ["0 0"]
+    for rise, high in rises:
+        points += [f"{rise:.6g} 0", f"{rise + 100e-12:.6g} {vdd:g}", f"{rise + high:.6g} {vdd:g}",
+                   f"{rise + high + 100e-12:.6g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cycles_deck(corner, start, rises, enable_at, stop):
+    """pll_core with fixed codes and the pump enabled at enable_at; no logic acts during the run."""
+    vdd = corner.vdd
+    pump_on = f"pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {vdd:g})" if enable_at < stop else "0"
+    return f"""
+.include "{ROOT}/spice/coil.spice"
+.include "{ROOT}/spice/vco.spice"
+.include "{ROOT}/spice/pll.spice"
+
+Vdd vdd 0 {vdd:g}
+Vref refsrc 0 {_ref_edges(vdd, rises)}
+Rref refsrc ref_in 50
+{_codes("band", start.band, vdd)}
+{_codes("amp", start.amp, vdd)}
+{_codes("pump", start.pump, vdd, 3)}
+Vpre preset 0 0
+Vbias bias_en 0 {vdd:g}
+Vcpen cp_en 0 {pump_on}
+
+xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
++ pump2 pump1 pump0 preset cp_en bias_en pll_core
+Cl3 out_3g2 0 100f
+Cl1 out_1g6 0 100f
+xlate late_buf late vdd 0 sg13g2_buf_1
+xcmpb cmp_buf cmp vdd 0 sg13g2_buf_1
+xtapb tap_buf tap400 vdd 0 sg13g2_buf_1
+
+.ic v(xpll.outp)={vdd + 0.05:g} v(xpll.outn)={vdd - 0.05:g}
++ v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(xpll.outp) v(xpll.outn) v(xpll.vctrl)
+tran 6.25p {stop:g} 0 6.25p
+let vdiff = v(xpll.outp) - v(xpll.outn)
+wrdata waves.txt v(ref) v(fb) vdiff v(xpll.vctrl)
+.endc
+"""
+
+
+def oscillator_counts(table, fb_edges):
+    """Oscillator rising edges counted in each feedback period."""
+    vco_edges = measure.crossings(table["time"], table["vdiff"], 0.0, "rise")
+    return [int(np.count_nonzero((vco_edges >= start) & (vco_edges < stop)))
+            for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def cycles_reference(fb_edges, error, first, cycles, delay=60e-12):
+    """ref_in pulses that lead the open-loop fb edges by error, from fb edge `first` on.
+
+    A short pulse half a period earlier clears the dn state that the fb edges leave in the PFD while no reference
+    runs, so the first reference edge pairs with its own fb edge."""
+    clear = fb_edges[first - 1] + PERIOD / 2 - delay
+    rises = [(clear, 2e-9)]
+    rises += [(fb_edges[first] - error - delay + index * PERIOD, PERIOD / 2) for index in range(cycles + 2)]
+    return rises
+
+
+def loop_deck(corner, start, delay, stop):
+    """pll_core with alrix_ctrl co-simulated and started through the force bit."""
+    vdd = corner.vdd
+    return f"""
+.include "{ROOT}/spice/coil.spice"
+.include "{ROOT}/spice/vco.spice"
+.include "{ROOT}/spice/pll.spice"
+
+Vdd vdd 0 {vdd:g}
+{reference(vdd, delay)}
+
+xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
++ pump2 pump1 pump0 preset cp_en bias_en pll_core
+Cl3 out_3g2 0 100f
+Cl1 out_1g6 0 100f
+
+{logic_block(vdd, start, delay)}
+
+.ic v(xpll.outp)={vdd + 0.05:g} v(xpll.outn)={vdd - 0.05:g}
++ v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(xpll.vctrl) v(lock_level) i(Vdd)
+tran 6.25p {stop:g} 0 6.25p
+let idd = -i(Vdd)
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(lock_level) idd
+.endc
+"""

@@ -1,0 +1,184 @@
+# =============================================================================
+# vco.py                   Oscillator runs: tuning, swing and calibration
+# =============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+from .spice import ROOT, SimulationError, run, waves
+
+TARGET_HZ = 3.2e9
+WINDOW_MARGIN = 0.30          # control window is 0.30 V to vdd - 0.30 V
+CODES = 32
+
+
+@dataclass
+class Tone:
+    frequency: float          # Hz
+    swing: float              # V, differential peak
+    current: float            # A, from vdd
+    cmp: int                  # amplitude comparator at the end of the run
+
+
+def bits(code, width=5):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+def levels(prefix, code, vdd):
+    return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {vdd * value:g}"
+                     for bit, value in zip(reversed(range(5)), bits(code)))
+
+
+# -----------------------------------------------------------------------------
+# Oscillator with its real loads
+# -----------------------------------------------------------------------------
+
+def tank_deck(corner, band, amp, vctrl, stop=12e-9, record=4e-9):
+    """The vco level with ic_bias, the reference buffer for the comparator clock, div2, both c2c buffers and the
+    TSPC divider as loads. The tank starts from a small differential kick. vctrl is a level, or a PWL text."""
+    vdd = corner.vdd
+    control = vctrl if isinstance(vctrl, str) else f"{vctrl:.6g}"
+    return f"""
+.include "{ROOT}/spice/coil.spice"
+.include "{ROOT}/spice/vco.spice"
+
+Vdd    vdd    0 {vdd:g}
+Vctrl  vctrl  0 {control}
+{levels("b", band, vdd)}
+{levels("a", amp, vdd)}
+
+* comparator clock from the reference buffer
+Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)
+Rref   refsrc ref_in 50
+xref   vdd 0 ref_in ref ref_buf
+
+xbias  vdd 0 vdd ib_tail ib_cp ib_cml ib_cmp ic_bias
+xcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xvco   vdd 0 vctrl outp outn b4 b3 b2 b1 b0 a4 a3 a2 a1 a0 ib_tail ib_cmp ref cmp vco
+
+* dividers and buffers as the tank's load
+xdiv2  vdd 0 outp outn d2p d2n ib_cml div2
+xc2c3  vdd 0 outp outn out_3g2 c2c
+xc2c1  vdd 0 d2p d2n out_1g6 c2c
+xtspc  vdd 0 out_1g6 fb tap400 tspc_div16
+Cl3    out_3g2 0 100f
+Cl1    out_1g6 0 100f
+
+.ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 6.25p {stop:g} {stop - record:g} 6.25p
+let vdiff = v(outp) - v(outn)
+let idd = -i(Vdd)
+wrdata waves.txt vdiff idd v(cmp)
+.endc
+"""
+
+
+def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):
+    _, folder = run(corner, name, tank_deck(corner, band, amp, vctrl, stop, record))
+    table = waves(folder)
+    t, vdiff = table["time"], table["vdiff"]
+    try:
+        frequency = measure.frequency(t, vdiff, 0.0)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: the tank does not oscillate ({error})") from None
+    last = t > t[-1] - 4 / frequency
+    swing = 0.5 * (vdiff[last].max() - vdiff[last].min())
+    current = measure.supply_power(t, table["idd"], 1.0, t[0], t[-1])
+    cmp = int(table["v(cmp)"][-1] > corner.vdd / 2)
+    return Tone(frequency, swing, current, cmp)
+
+
+# -----------------------------------------------------------------------------
+# Amplitude calibration against the transistor comparator
+# -----------------------------------------------------------------------------
+
+def calibrate(corner, band=16):
+    """Binary search of the tail code against amp_det, as the logic will do it.
+
+    Returns the code and whether the comparator ever changed; the comparator needs two clock edges, so each trial
+    runs past 25 ns."""
+    vctrl = corner.vdd / 2
+    code, low, high = CODES // 2, 0, CODES - 1
+    seen = set()
+    for trial in range(5):
+        result = tone(corner, f"cal{trial}", band, code, vctrl, stop=26e-9, record=4e-9)
+        seen.add(result.cmp)
+        if result.cmp:
+            high = code - 1
+        else:
+            low = code + 1
+        code = (low + high + 1) // 2 if low <= high else code
+        code = min(max(code, 0), CODES - 1)
+    return code, len(seen) > 1
+
+
+# -----------------------------------------------------------------------------
+# Band table
+# -----------------------------------------------------------------------------
+
+def band_ends(corner, band, amp, switch=6e-9, stop=11e-9):
+    """Frequency, swing and current at both ends of the control window, in one run: vctrl steps from the low end to
+    the high end at `switch`, and each end is measured over the last 2.5 ns before its change."""
+    low_v, high_v = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
+    pwl = f"pwl(0 {low_v:g} {switch:.6g} {low_v:g} {switch + 200e-12:.6g} {high_v:g})"
+    name = f"band{band}"
+    _, folder = run(corner, name, tank_deck(corner, band, amp, pwl, stop, stop - switch + 2.7e-9))
+    table = waves(folder)
+    ends = []
+    for finish in (switch, stop):
+        inside = (table["time"] >= finish - 2.5e-9) & (table["time"] <= finish)
+        t, vdiff = table["time"][inside], table["vdiff"][inside]
+        try:
+            frequency = measure.frequency(t, vdiff, 0.0)
+        except measure.MeasureError as error:
+            raise SimulationError(f"{name}: the tank does not oscillate ({error})") from None
+        swing = 0.5 * (vdiff.max() - vdiff.min())
+        current = measure.supply_power(t, table["idd"][inside], 1.0, t[0], t[-1])
+        ends.append(Tone(frequency, swing, current, int(table["v(cmp)"][inside][-1] > corner.vdd / 2)))
+    return ends
+
+
+def band_table(corner, amp, codes=range(CODES)):
+    table = {}
+    for code in codes:
+        ends = band_ends(corner, code, amp)
+        frequencies = sorted(end.frequency for end in ends)
+        table[code] = (frequencies[0], frequencies[1], ends)
+    return table
+
+
+def choose_band(corner, amp, target=TARGET_HZ):
+    """The band whose frequency at vdd/2 is nearest the target, by bisection on the monotonic band code."""
+    mid = corner.vdd / 2
+    low, high = 0, CODES - 1
+    found = {}
+    for step in range(6):
+        if low > high:
+            break
+        code = (low + high) // 2
+        found[code] = tone(corner, f"pick{step}", code, amp, mid).frequency
+        if found[code] > target:
+            low = code + 1
+        else:
+            high = code - 1
+    return min(found, key=lambda code: abs(found[code] - target)), found
+
+
+def tuning_fit(corner, band, amp, target=TARGET_HZ):
+    """Frequency against control voltage in the chosen band: lock voltage and gain there."""
+    points = np.array([corner.vdd / 2 - 0.15, corner.vdd / 2, corner.vdd / 2 + 0.15])
+    frequencies = np.array([tone(corner, f"fit{index}", band, amp, v).frequency for index, v in enumerate(points)])
+    polynomial = np.polyfit(points, frequencies, 2)
+    roots = np.roots(np.polysub(polynomial, [0, 0, target]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and WINDOW_MARGIN <= r.real <= corner.vdd - WINDOW_MARGIN]
+    if not roots:
+        raise SimulationError(f"band {band} does not reach {target / 1e9:g} GHz inside the control window")
+    lock = min(roots, key=lambda r: abs(r - corner.vdd / 2))
+    gain = float(np.polyval(np.polyder(polynomial), lock))
+    return lock, gain, polynomial

@@ -1,0 +1,168 @@
+// =============================================================================
+// alrix_seq.sv             Start-up and recalibration sequencer
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module alrix_seq #(
+    parameter int BIAS_CYCLES  = 100,
+    parameter int GAIN_CYCLES  = 144,
+    parameter int LOCK_TIMEOUT = 1000
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       force_loop,
+    input  logic       recalibrate,
+    input  logic       lock,
+    input  logic       relock_request,
+    input  logic       amp_done,
+    input  logic       amp_out_of_range,
+    input  logic       band_done,
+    input  logic       band_out_of_range,
+    output logic [2:0] state_code,
+    output logic       bias_en,
+    output logic       preset,
+    output logic       loop_closed,
+    output logic       detector_clear,
+    output logic       amp_start,
+    output logic       band_start,
+    output logic       fail_amp,
+    output logic       fail_band,
+    output logic       fail_timeout
+);
+
+    // -------------------------------------------------------------------------
+    // States
+    // -------------------------------------------------------------------------
+
+    typedef enum logic [2:0] {
+        IDLE        = 3'd0,
+        BIAS_WAIT   = 3'd1,
+        AMP_SEARCH  = 3'd2,
+        BAND_SEARCH = 3'd3,
+        GAIN_SET    = 3'd4,
+        WAIT_LOCK   = 3'd5,
+        LOCKED      = 3'd6,
+        FAILED      = 3'd7
+    } state_t;
+
+    state_t     state;
+    logic [9:0] elapsed;
+    logic       running;
+    logic       searching;
+    logic       retry;
+
+    assign running   = enable | force_loop;
+    assign searching = state == BIAS_WAIT || state == AMP_SEARCH
+                    || state == BAND_SEARCH || state == GAIN_SET;
+
+    // Software recalibration, or loss of lock once locked
+    assign retry = ((state == WAIT_LOCK || state == LOCKED || state == FAILED) && recalibrate)
+                 || (state == LOCKED && relock_request);
+
+    // -------------------------------------------------------------------------
+    // Transitions
+    // -------------------------------------------------------------------------
+
+    // Every change of state clears the shared timer. Force skips whatever is
+    // left of the start-up, and a retry under force goes back to the lock wait.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            elapsed      <= '0;
+            amp_start    <= 1'b0;
+            band_start   <= 1'b0;
+            fail_amp     <= 1'b0;
+            fail_band    <= 1'b0;
+            fail_timeout <= 1'b0;
+        end else begin
+            elapsed    <= elapsed + 10'd1;
+            amp_start  <= 1'b0;
+            band_start <= 1'b0;
+
+            if (!running) begin
+                state   <= IDLE;
+                elapsed <= '0;
+            end else if (force_loop && searching) begin
+                state   <= WAIT_LOCK;
+                elapsed <= '0;
+            end else if (retry) begin
+                fail_amp     <= 1'b0;
+                fail_band    <= 1'b0;
+                fail_timeout <= 1'b0;
+                elapsed      <= '0;
+                if (force_loop)
+                    state <= WAIT_LOCK;
+                else begin
+                    state     <= AMP_SEARCH;
+                    amp_start <= 1'b1;
+                end
+            end else begin
+                case (state)
+                    IDLE: begin
+                        fail_amp     <= 1'b0;
+                        fail_band    <= 1'b0;
+                        fail_timeout <= 1'b0;
+                        elapsed      <= '0;
+                        if (force_loop)
+                            state <= WAIT_LOCK;
+                        else
+                            state <= BIAS_WAIT;
+                    end
+
+                    BIAS_WAIT:
+                        if (elapsed == 10'(BIAS_CYCLES - 1)) begin
+                            state     <= AMP_SEARCH;
+                            amp_start <= 1'b1;
+                        end
+
+                    AMP_SEARCH:
+                        if (amp_done && amp_out_of_range) begin
+                            state    <= FAILED;
+                            fail_amp <= 1'b1;
+                        end else if (amp_done) begin
+                            state      <= BAND_SEARCH;
+                            band_start <= 1'b1;
+                        end
+
+                    BAND_SEARCH:
+                        if (band_done && band_out_of_range) begin
+                            state     <= FAILED;
+                            fail_band <= 1'b1;
+                        end else if (band_done) begin
+                            state   <= GAIN_SET;
+                            elapsed <= '0;
+                        end
+
+                    GAIN_SET:
+                        if (elapsed == 10'(GAIN_CYCLES - 1)) begin
+                            state   <= WAIT_LOCK;
+                            elapsed <= '0;
+                        end
+
+                    WAIT_LOCK:
+                        if (lock)
+                            state <= LOCKED;
+                        else if (elapsed == 10'(LOCK_TIMEOUT - 1)) begin
+                            state        <= FAILED;
+                            fail_timeout <= 1'b1;
+                        end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Outputs
+    // -------------------------------------------------------------------------
+
+    assign state_code     = state;
+    assign bias_en        = state != IDLE;
+    assign loop_closed    = state == WAIT_LOCK || state == LOCKED;
+    assign preset         = !loop_closed;
+    assign detector_clear = !loop_closed || retry;
+
+endmodule

@@ -1,0 +1,189 @@
+// =============================================================================
+// alrix_ctrl_tb.sv         Directed checks of the control logic
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module alrix_ctrl_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       late = 1'b0;
+    logic       cmp = 1'b0;
+    logic       tap400 = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_we = 1'b0;
+    logic [4:0] band, amp;
+    logic [2:0] pump;
+    logic       preset, cp_en, bias_en, lock, cal_fail;
+    logic [7:0] reg_rdata;
+    int         errors = 0;
+    int         cycles;
+    int         amp_target = 20;
+    bit         cmp_model = 1'b1;
+    logic [7:0] readback;
+
+    localparam int LOCK = 0, FAIL = 1, PUMP_ON = 2;
+
+    alrix_ctrl dut (.*);
+
+    always #5 clk = ~clk;
+    always #1.25 tap400 = ~tap400;
+
+    // Comparator model: swing above target once the tail code passes it
+    always @(amp) if (cmp_model) cmp = amp > amp_target;
+
+    // Outputs must be known whenever reset is driven. The reduction is used
+    // because $isunknown on this concatenation misfires in Icarus 13.
+    always @(negedge clk)
+        if (rst_n !== 1'bx
+            && ^{band, amp, pump, preset, cp_en, bias_en, lock, cal_fail, reg_rdata} === 1'bx) begin
+            errors++;
+            if (errors < 5)
+                $display("FAIL at %0t: unknown output %b %b %b %b %b", $time,
+                         band, amp, pump, {preset, cp_en, bias_en, lock, cal_fail}, reg_rdata);
+        end
+
+    // -------------------------------------------------------------------------
+    // Helpers
+    // -------------------------------------------------------------------------
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            errors++;
+            $display("FAIL at %0t: %s (rdata %b)", $time, what, reg_rdata);
+        end
+    endtask
+
+    task automatic write(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we    = 1'b0;
+    endtask
+
+    task automatic read(input logic [3:0] address, output logic [7:0] data);
+        reg_addr = address;
+        #0.1;
+        data = reg_rdata;
+    endtask
+
+    function automatic logic probe(input int which);
+        case (which)
+            LOCK:    return lock;
+            FAIL:    return cal_fail;
+            default: return cp_en;
+        endcase
+    endfunction
+
+    // Cycles until a flag rises, bounded by limit
+    task automatic wait_for(input int limit, input int which, output int count);
+        count = 0;
+        while (probe(which) !== 1'b1 && count < limit) begin
+            @(posedge clk);
+            #1;
+            count++;
+        end
+    endtask
+
+    task automatic restart();
+        rst_n = 1'b0;
+        late  = 1'b0;
+        repeat (2) @(posedge clk);
+        @(posedge clk);
+        rst_n <= 1'b1;
+        @(negedge clk);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    initial begin
+        // Reset values
+        $timeformat(-9, 1, " ns", 0);
+        rst_n = 1'b0;
+        #1;
+        check(^{band, amp, pump, preset, cp_en, bias_en, lock, cal_fail, reg_rdata} !== 1'bx,
+              "unknown output in reset");
+        check(band == 16 && amp == 16 && pump == 3, "reset codes");
+        check(preset && !cp_en && !bias_en && !lock && !cal_fail, "reset controls");
+        restart();
+        read(4'h4, readback);
+        check(readback == 8'hFF, "LOCKCFG reset value");
+
+        // Force closes the loop and locks after 64 quiet cycles
+        write(4'h1, 8'd9);
+        write(4'h2, 8'd21);
+        write(4'h3, 8'd5);
+        write(4'h0, 8'h0C);
+        @(negedge clk);
+        check(!preset && cp_en && bias_en, "force closes the loop");
+        check(band == 9 && amp == 21 && pump == 5, "force applies overrides");
+        read(4'h1, readback);
+        check(readback == 8'd9, "BAND reads the code in use");
+        wait_for(200, LOCK, cycles);
+        $display("force: lock after %0d cycles", cycles);
+        check(lock && cycles >= 62 && cycles <= 66, "lock after 64 cycles");
+        repeat (2) @(negedge clk);
+        read(4'h8, readback);
+        check(readback == {3'd6, 5'b00001}, "STATUS locked");
+
+        // Three late cycles keep lock, four drop it and retry
+        @(negedge clk) late = 1'b1;
+        repeat (3) @(negedge clk);
+        check(lock, "lock held through three late cycles");
+        @(negedge clk) late = 1'b0;
+        repeat (2) @(negedge clk);
+        late = 1'b1;
+        repeat (4) @(negedge clk);
+        late = 1'b0;
+        check(!lock, "lock lost after four late cycles");
+        read(4'h8, readback);
+        check(readback == {3'd5, 5'b00010}, "STATUS lost lock, back to lock wait");
+        wait_for(200, LOCK, cycles);
+        check(lock, "relock under force");
+
+        // Lock never comes: time-out after 1000 cycles
+        restart();
+        late = 1'b1;
+        write(4'h0, 8'h0C);
+        wait_for(1100, FAIL, cycles);
+        $display("time-out after %0d cycles", cycles);
+        check(cal_fail && cycles >= 998 && cycles <= 1002, "time-out at 1000 cycles");
+        read(4'h8, readback);
+        check(readback == {3'd7, 5'b10000}, "STATUS time-out cause");
+        check(preset && !cp_en, "failed state opens the loop");
+        late = 1'b0;
+
+        // Normal start: bias wait, amplitude search, band shell, gain wait
+        restart();
+        write(4'h0, 8'h09);
+        @(negedge clk);
+        check(bias_en && preset && !cp_en, "bias wait holds the preset");
+        wait_for(2000, PUMP_ON, cycles);
+        $display("start-up: loop closed after %0d cycles", cycles);
+        check(cp_en && amp == 5'(amp_target) && band == 16 && pump == 3, "search result kept");
+        wait_for(200, LOCK, cycles);
+        check(lock && !cal_fail, "lock after start-up");
+
+        // Comparator stuck high ends the search at code 0
+        restart();
+        cmp_model = 1'b0;
+        cmp = 1'b1;
+        write(4'h0, 8'h09);
+        wait_for(1000, FAIL, cycles);
+        read(4'h8, readback);
+        check(cal_fail && amp == 0 && readback == {3'd7, 5'b00100}, "amplitude cause");
+
+        if (errors == 0)
+            $display("PASS");
+        else
+            $display("FAILED with %0d errors", errors);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,226 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+L 4 -700 -1000 2700 -1000 {}
+T {div2.sch              CML master-slave divide-by-2} -700 -985 0 0 0.5 0.5 {}
+L 4 -700 -930 2700 -930 {}
+C {iopin.sym} -700 -640 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 -600 0 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -560 0 0 {name=p3 lab=inp}
+C {ipin.sym} -700 -520 0 0 {name=p4 lab=inn}
+C {opin.sym} -700 -480 0 0 {name=p5 lab=outp}
+C {opin.sym} -700 -440 0 0 {name=p6 lab=outn}
+C {ipin.sym} -700 -400 0 0 {name=p7 lab=ib_cml}
+T {Clock coupling and bias} -400 -820 0 0 0.4 0.4 {}
+T {Bottom plates (c1) face the tank, so their substrate capacitance loads the tank and not the clock gates.} -400 -770 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -620 0 0 {name=CCP model=cap_cmim w=7e-6 l=7e-6 spiceprefix=X m=1}
+C {lab_pin.sym} -400 -650 0 0 {name=l1 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} -400 -590 0 0 {name=l2 sig_type=std_logic lab=inp}
+T {75 fF: 80 % of the swing reaches the gates} -360 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -460 0 0 {name=CCN model=cap_cmim w=7e-6 l=7e-6 spiceprefix=X m=1}
+C {lab_pin.sym} -400 -490 0 0 {name=l3 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} -400 -430 0 0 {name=l4 sig_type=std_logic lab=inn}
+T {matches CCP} -360 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -620 0 0 {name=RBP w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -650 0 0 {name=l5 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} 0 -590 0 0 {name=l6 sig_type=std_logic lab=vcm}
+T {4.9 k unit: high-pass near 0.35 GHz} 40 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RBN w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -490 0 0 {name=l7 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 0 -430 0 0 {name=l8 sig_type=std_logic lab=vcm}
+T {matches RBP} 40 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 350 -620 0 0 {name=RDIV1 w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 -650 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 350 -590 0 0 {name=l10 sig_type=std_logic lab=vcm}
+T {one unit above vcm} 390 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 350 -460 0 0 {name=RDIV2 w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 -490 0 0 {name=l11 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 350 -430 0 0 {name=l12 sig_type=std_logic lab=vdiv1}
+T {five units below, vcm = 5/6 vdd} 390 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 650 -460 0 0 {name=RDIV3 w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 650 -490 0 0 {name=l13 sig_type=std_logic lab=vdiv1}
+C {lab_pin.sym} 650 -430 0 0 {name=l14 sig_type=std_logic lab=vdiv2}
+T {divider unit} 690 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 950 -460 0 0 {name=RDIV4 w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 950 -490 0 0 {name=l15 sig_type=std_logic lab=vdiv2}
+C {lab_pin.sym} 950 -430 0 0 {name=l16 sig_type=std_logic lab=vdiv3}
+T {divider unit} 990 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 -460 0 0 {name=RDIV5 w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 -490 0 0 {name=l17 sig_type=std_logic lab=vdiv3}
+C {lab_pin.sym} 1250 -430 0 0 {name=l18 sig_type=std_logic lab=vdiv4}
+T {divider unit} 1290 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1550 -460 0 0 {name=RDIV6 w=0.5e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1550 -490 0 0 {name=l19 sig_type=std_logic lab=vdiv4}
+C {lab_pin.sym} 1550 -430 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {divider unit} 1590 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 -620 0 0 {name=CVCM model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1250 -650 0 0 {name=l21 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1250 -590 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {150 fF: holds vcm against clock kickback} 1290 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -620 0 0 {name=MBIAS l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1770 -650 2 0 {name=l23 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 1730 -620 0 0 {name=l24 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 1770 -590 2 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1770 -620 2 0 {name=l26 sig_type=std_logic lab=vss}
+T {two fingers against 20 per tail, 1:10} 1900 -630 0 0 0.2 0.2 {}
+C {capa.sym} -700 -300 0 0 {name=CWIP m=1 value=2f}
+C {lab_pin.sym} -700 -330 0 0 {name=l27 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -700 -270 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {wire load estimate} -670 -310 0 0 0.2 0.2 {}
+C {capa.sym} -550 -300 0 0 {name=CWIN m=1 value=2f}
+C {lab_pin.sym} -550 -330 0 0 {name=l29 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -550 -270 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {wire load estimate} -520 -310 0 0 0.2 0.2 {}
+C {capa.sym} -400 -300 0 0 {name=CWCP m=1 value=2f}
+C {lab_pin.sym} -400 -330 0 0 {name=l31 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} -400 -270 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {wire load estimate} -370 -310 0 0 0.2 0.2 {}
+C {capa.sym} -250 -300 0 0 {name=CWCN m=1 value=2f}
+C {lab_pin.sym} -250 -330 0 0 {name=l33 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} -250 -270 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {wire load estimate} -220 -310 0 0 0.2 0.2 {}
+T {Master latch, transparent on ckp high} -600 -130 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RM1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 30 0 0 {name=l36 sig_type=std_logic lab=mp}
+T {0.89 k: 0.45 V swing at 0.5 mA} -360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RM2 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -30 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 30 0 0 {name=l38 sig_type=std_logic lab=mn}
+T {matches the other load} 140 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 160 0 0 {name=MMD1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} -380 130 2 0 {name=l39 sig_type=std_logic lab=mn}
+C {lab_pin.sym} -420 160 0 0 {name=l40 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -380 190 2 0 {name=l41 sig_type=std_logic lab=master_track}
+C {lab_pin.sym} -380 160 2 0 {name=l42 sig_type=std_logic lab=vss}
+T {16 um: gm/Id near 13 at balance} -250 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=MMD2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 120 130 2 0 {name=l43 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 80 160 0 0 {name=l44 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 120 190 2 0 {name=l45 sig_type=std_logic lab=master_track}
+C {lab_pin.sym} 120 160 2 0 {name=l46 sig_type=std_logic lab=vss}
+T {matches MMD1} 250 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MML1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 130 2 0 {name=l47 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 580 160 0 0 {name=l48 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 620 190 2 0 {name=l49 sig_type=std_logic lab=master_hold}
+C {lab_pin.sym} 620 160 2 0 {name=l50 sig_type=std_logic lab=vss}
+T {as the data pair, hold gain near 2} 750 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=MML2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1120 130 2 0 {name=l51 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 1080 160 0 0 {name=l52 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 1120 190 2 0 {name=l53 sig_type=std_logic lab=master_hold}
+C {lab_pin.sym} 1120 160 2 0 {name=l54 sig_type=std_logic lab=vss}
+T {matches MML1} 1250 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 320 0 0 {name=MMC1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} -130 290 2 0 {name=l55 sig_type=std_logic lab=master_track}
+C {lab_pin.sym} -170 320 0 0 {name=l56 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} -130 350 2 0 {name=l57 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} -130 320 2 0 {name=l58 sig_type=std_logic lab=vss}
+T {4 um: light load on the tank} 0 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 320 0 0 {name=MMC2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 870 290 2 0 {name=l59 sig_type=std_logic lab=master_hold}
+C {lab_pin.sym} 830 320 0 0 {name=l60 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 870 350 2 0 {name=l61 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} 870 320 2 0 {name=l62 sig_type=std_logic lab=vss}
+T {matches MMC1} 1000 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=MMT l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.2p pd=47.6u ps=52.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 370 450 2 0 {name=l63 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} 330 480 0 0 {name=l64 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 370 510 2 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 370 480 2 0 {name=l66 sig_type=std_logic lab=vss}
+T {20 fingers, ten diode units: 0.5 mA} 500 470 0 0 0.2 0.2 {}
+T {Slave latch, transparent on ckn high} -600 770 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} -400 900 0 0 {name=RS1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 870 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 930 0 0 {name=l68 sig_type=std_logic lab=outp}
+T {0.89 k: 0.45 V swing at 0.5 mA} -360 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RS2 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 870 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 930 0 0 {name=l70 sig_type=std_logic lab=outn}
+T {matches the other load} 140 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1060 0 0 {name=MSD1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} -380 1030 2 0 {name=l71 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -420 1060 0 0 {name=l72 sig_type=std_logic lab=mp}
+C {lab_pin.sym} -380 1090 2 0 {name=l73 sig_type=std_logic lab=slave_track}
+C {lab_pin.sym} -380 1060 2 0 {name=l74 sig_type=std_logic lab=vss}
+T {16 um: gm/Id near 13 at balance} -250 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MSD2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 120 1030 2 0 {name=l75 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 80 1060 0 0 {name=l76 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 120 1090 2 0 {name=l77 sig_type=std_logic lab=slave_track}
+C {lab_pin.sym} 120 1060 2 0 {name=l78 sig_type=std_logic lab=vss}
+T {matches MSD1} 250 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1060 0 0 {name=MSL1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 1030 2 0 {name=l79 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 580 1060 0 0 {name=l80 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 620 1090 2 0 {name=l81 sig_type=std_logic lab=slave_hold}
+C {lab_pin.sym} 620 1060 2 0 {name=l82 sig_type=std_logic lab=vss}
+T {as the data pair, hold gain near 2} 750 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=MSL2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.04p as=3.64p pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1120 1030 2 0 {name=l83 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 1060 0 0 {name=l84 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1120 1090 2 0 {name=l85 sig_type=std_logic lab=slave_hold}
+C {lab_pin.sym} 1120 1060 2 0 {name=l86 sig_type=std_logic lab=vss}
+T {matches MSL1} 1250 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 1220 0 0 {name=MSC1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} -130 1190 2 0 {name=l87 sig_type=std_logic lab=slave_track}
+C {lab_pin.sym} -170 1220 0 0 {name=l88 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} -130 1250 2 0 {name=l89 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} -130 1220 2 0 {name=l90 sig_type=std_logic lab=vss}
+T {4 um: light load on the tank} 0 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 1220 0 0 {name=MSC2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 870 1190 2 0 {name=l91 sig_type=std_logic lab=slave_hold}
+C {lab_pin.sym} 830 1220 0 0 {name=l92 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} 870 1250 2 0 {name=l93 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} 870 1220 2 0 {name=l94 sig_type=std_logic lab=vss}
+T {matches MSC1} 1000 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1380 0 0 {name=MST l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.2p pd=47.6u ps=52.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 370 1350 2 0 {name=l95 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} 330 1380 0 0 {name=l96 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 370 1410 2 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 370 1380 2 0 {name=l98 sig_type=std_logic lab=vss}
+T {20 fingers, ten diode units: 0.5 mA} 500 1370 0 0 0.2 0.2 {}
+T {Dummy load} 1500 -130 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CDMP model=cap_cmim w=3.2e-6 l=3.2e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l99 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 1500 30 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {copy of the c2c input, 15 fF} 1540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1850 0 0 0 {name=CDMN model=cap_cmim w=3.2e-6 l=3.2e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1850 -30 0 0 {name=l101 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 1850 30 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {matches CDMP} 1890 -10 0 0 0.2 0.2 {}
+C {capa.sym} 2200 0 0 0 {name=CWMP m=1 value=3f}
+C {lab_pin.sym} 2200 -30 0 0 {name=l103 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 2200 30 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {wire load estimate} 2230 -10 0 0 0.2 0.2 {}
+C {capa.sym} 2500 0 0 0 {name=CWMN m=1 value=3f}
+C {lab_pin.sym} 2500 -30 0 0 {name=l105 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 2500 30 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {wire load estimate} 2530 -10 0 0 0.2 0.2 {}
+C {capa.sym} 2200 800 0 0 {name=CWOP m=1 value=3f}
+C {lab_pin.sym} 2200 770 0 0 {name=l107 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2200 830 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {wire load estimate} 2230 790 0 0 0.2 0.2 {}
+C {capa.sym} 2500 800 0 0 {name=CWON m=1 value=3f}
+C {lab_pin.sym} 2500 770 0 0 {name=l109 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2500 830 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {wire load estimate} 2530 790 0 0 0.2 0.2 {}

@@ -1,0 +1,253 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+ic_bias.sch              Specific-current and rppd bias references
+============================================================} 0 -200 0 0 0.3 0.3 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
+C {opin.sym} -400 120 0 0 {name=p4 lab=ib_tail}
+C {opin.sym} -400 160 0 0 {name=p5 lab=ib_cp}
+C {opin.sym} -400 200 0 0 {name=p6 lab=ib_cml}
+C {opin.sym} -400 240 0 0 {name=p7 lab=ib_cmp}
+T {Junction areas assume 0.34 um of diffusion per finger side, inner diffusions shared.} -400 320 0 0 0.2 0.2 {}
+T {ENABLE} -400 400 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 480 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -340 480 0 0 {name=l8 sig_type=std_logic lab=en}
+C {lab_pin.sym} -260 480 0 0 {name=l9 sig_type=std_logic lab=enb}
+T {minimum cell, static control} -240 520 0 0 0.15 0.15 {}
+T {TAIL REFERENCE} 0 -120 0 0 0.3 0.3 {}
+T {M8 and M9 are at the core length and set the current, so it follows the specific current
+of the core transistor. M6 and M7 hold the cascode node near ten thermal voltages.
+Above about 100 C cascode_gate comes within 0.1 V of vdd, so M3 leaves saturation and
+trims the hot current (ib_tail then rises 8 % from 1.14 V to 1.26 V at ss, 125 C).} 0 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.4p as=5.1p pd=11.36u ps=17.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 20 -30 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l13 sig_type=std_logic lab=vdd}
+T {20 um / 1 um: 22 uA unit, long for mirror match} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.4p as=5.1p pd=11.36u ps=17.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 320 30 0 0 {name=l14 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 280 0 0 0 {name=l15 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 320 -30 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 0 0 0 {name=l17 sig_type=std_logic lab=vdd}
+T {1 unit into the pair diode} 360 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.4p as=5.1p pd=11.36u ps=17.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 30 0 0 {name=l18 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 580 0 0 0 {name=l19 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 620 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 0 0 0 {name=l21 sig_type=std_logic lab=vdd}
+T {1 unit into the self-cascode} 660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 920 30 0 0 {name=l22 sig_type=std_logic lab=tail_sense}
+C {lab_pin.sym} 880 0 0 0 {name=l23 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 920 -30 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 0 0 0 {name=l25 sig_type=std_logic lab=vdd}
+T {2 uA start-up sense, 4x the pull-down} 960 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=1u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.5p as=8.5p pd=28.4u ps=28.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1220 30 0 0 {name=l26 sig_type=std_logic lab=ib_tail}
+C {lab_pin.sym} 1180 0 0 0 {name=l27 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 1220 -30 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l29 sig_type=std_logic lab=vdd}
+T {2.25 units: 50 uA out} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 l=1u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.935p as=0.935p pd=3.43u ps=3.43u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 320 170 0 0 {name=l30 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 320 230 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 200 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {2.75 um / 1 um: strong inversion, IC about 10} 360 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 l=1u w=350u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X ad=61.2p as=61.2p pd=192.2u ps=192.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 170 0 0 {name=l34 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} -20 200 0 0 {name=l35 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 20 230 0 0 {name=l36 sig_type=std_logic lab=cascode_mid}
+C {lab_pin.sym} 20 200 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {127x M6: weak inversion, the density step sets the cascode node} 60 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.136p as=0.136p pd=1.08u ps=1.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 170 0 0 {name=l38 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 580 200 0 0 {name=l39 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 620 230 0 0 {name=l40 sig_type=std_logic lab=cascode_mid}
+C {lab_pin.sym} 620 200 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {core L, narrow so the loop runs at 22 uA} 660 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M9 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.0816p as=0.0816p pd=0.92u ps=0.92u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 370 0 0 {name=l42 sig_type=std_logic lab=cascode_mid}
+C {lab_pin.sym} 580 400 0 0 {name=l43 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 620 430 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 400 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {triode half of the self-cascode, 0.6x M8} 660 440 0 0 0.15 0.15 {}
+T {TAIL START-UP AND ENABLE} 0 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M10 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.051p as=0.051p pd=0.83u ps=0.83u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 920 170 0 0 {name=l46 sig_type=std_logic lab=tail_sense}
+C {lab_pin.sym} 880 200 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 230 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 200 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {0.15 um / 40 um: 0.5 uA pull-down} 960 240 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 680 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 840 660 0 0 {name=l50 sig_type=std_logic lab=tail_sense}
+C {lab_pin.sym} 840 700 0 0 {name=l51 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 960 680 0 0 {name=l52 sig_type=std_logic lab=tail_kick}
+T {kick while enabled and the sense is low} 960 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 680 0 0 {name=M11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.051p as=0.051p pd=0.83u ps=0.83u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1220 650 0 0 {name=l53 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 1180 680 0 0 {name=l54 sig_type=std_logic lab=tail_kick}
+C {lab_pin.sym} 1220 710 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 680 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {0.15 um / 2 um: weak kick, off in operation} 1260 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 710 0 0 {name=l57 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} -20 680 0 0 {name=l58 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 650 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 680 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {switch, DC only} 60 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 320 650 0 0 {name=l61 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 280 680 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 710 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 680 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {switch, DC only} 360 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 680 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 650 0 0 {name=l65 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 580 680 0 0 {name=l66 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 620 710 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 680 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {switch, DC only} 660 720 0 0 0.15 0.15 {}
+T {RESISTOR REFERENCE} 0 880 0 0 0.3 0.3 {}
+T {A weak-inversion pair with an 8x width step puts a PTAT voltage (about 77 mV at 25 C)
+across R1. Every output scales as 1/rppd, so Icp times R1 holds over process within 4 %.} 0 910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M15 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.7p as=3.4p pd=5.68u ps=11.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 1030 0 0 {name=l69 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} -20 1000 0 0 {name=l70 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 20 970 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {10 um / 1 um: 10 uA unit} 60 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=M16 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.7p as=3.4p pd=5.68u ps=11.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 320 1030 0 0 {name=l73 sig_type=std_logic lab=res_gate}
+C {lab_pin.sym} 280 1000 0 0 {name=l74 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 320 970 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1000 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {1 unit: 10 uA into the pair diode} 360 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 1030 0 0 {name=l77 sig_type=std_logic lab=res_sense}
+C {lab_pin.sym} 580 1000 0 0 {name=l78 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 620 970 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1000 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {4 uA start-up sense, 8x the pull-down} 660 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=M18 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.1p as=5.1p pd=17.04u ps=17.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 920 1030 0 0 {name=l81 sig_type=std_logic lab=ib_cp}
+C {lab_pin.sym} 880 1000 0 0 {name=l82 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 920 970 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1000 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {2.5 units: 25 uA out} 960 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M19 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.5p as=10.2p pd=28.4u ps=34.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1220 1030 0 0 {name=l85 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 1180 1000 0 0 {name=l86 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 1220 970 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1000 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {5 units: 50 uA out} 1260 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=M20 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.4p as=5.1p pd=11.36u ps=17.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1520 1030 0 0 {name=l89 sig_type=std_logic lab=ib_cmp}
+C {lab_pin.sym} 1480 1000 0 0 {name=l90 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 1520 970 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1000 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {2 units: 20 uA out} 1560 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M21 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=6.8p as=10.2p pd=21.36u ps=32.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 320 1170 0 0 {name=l93 sig_type=std_logic lab=res_gate}
+C {lab_pin.sym} 280 1200 0 0 {name=l94 sig_type=std_logic lab=res_gate}
+C {lab_pin.sym} 320 1230 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {40 um / 1 um: IC about 0.3 at 10 uA} 360 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M22 l=1u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=54.4p as=57.8p pd=170.9u ps=181.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=res_gate}
+C {lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=vres}
+C {lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {8x M21: sets the PTAT voltage} 60 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 20 1330 0 0 {name=R1 w=1e-6 l=30.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 1300 0 0 {name=l101 sig_type=std_logic lab=vres}
+C {lab_pin.sym} 20 1360 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {1 um x 30.3 um, 7.9 kohm: 10 uA from 77 mV} 80 1370 0 0 0.15 0.15 {}
+T {RESISTOR START-UP AND ENABLE} 0 1460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M23 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.051p as=0.051p pd=0.83u ps=0.83u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 1170 0 0 {name=l103 sig_type=std_logic lab=res_sense}
+C {lab_pin.sym} 580 1200 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1230 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1200 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {0.15 um / 40 um: 0.5 uA pull-down} 660 1240 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 1580 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 840 1560 0 0 {name=l107 sig_type=std_logic lab=res_sense}
+C {lab_pin.sym} 840 1600 0 0 {name=l108 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 960 1580 0 0 {name=l109 sig_type=std_logic lab=res_kick}
+T {kick while enabled and the sense is low} 960 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1580 0 0 {name=M24 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.051p as=0.051p pd=0.83u ps=0.83u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1220 1550 0 0 {name=l110 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 1180 1580 0 0 {name=l111 sig_type=std_logic lab=res_kick}
+C {lab_pin.sym} 1220 1610 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1580 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {0.15 um / 2 um: weak kick, off in operation} 1260 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 1610 0 0 {name=l114 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} -20 1580 0 0 {name=l115 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1550 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1580 0 0 {name=l117 sig_type=std_logic lab=vdd}
+T {switch, DC only} 60 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1580 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 320 1550 0 0 {name=l118 sig_type=std_logic lab=res_gate}
+C {lab_pin.sym} 280 1580 0 0 {name=l119 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 1610 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1580 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {switch, DC only} 360 1620 0 0 0.15 0.15 {}
+T {WIRE LOADS} 1800 -120 0 0 0.3 0.3 {}
+C {capa.sym} 1800 0 0 0 {name=C1 m=1 value=10f}
+C {lab_pin.sym} 1800 -30 0 0 {name=l122 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 1800 30 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {10f: wire load estimate} 1860 40 0 0 0.15 0.15 {}
+C {capa.sym} 2050 0 0 0 {name=C2 m=1 value=15f}
+C {lab_pin.sym} 2050 -30 0 0 {name=l124 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 2050 30 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {15f: wire load estimate} 2110 40 0 0 0.15 0.15 {}
+C {capa.sym} 2300 0 0 0 {name=C3 m=1 value=40f}
+C {lab_pin.sym} 2300 -30 0 0 {name=l126 sig_type=std_logic lab=ib_tail}
+C {lab_pin.sym} 2300 30 0 0 {name=l127 sig_type=std_logic lab=vss}
+T {40f: wire load estimate} 2360 40 0 0 0.15 0.15 {}
+C {capa.sym} 1800 200 0 0 {name=C4 m=1 value=40f}
+C {lab_pin.sym} 1800 170 0 0 {name=l128 sig_type=std_logic lab=ib_cp}
+C {lab_pin.sym} 1800 230 0 0 {name=l129 sig_type=std_logic lab=vss}
+T {40f: wire load estimate} 1860 240 0 0 0.15 0.15 {}
+C {capa.sym} 2050 200 0 0 {name=C5 m=1 value=40f}
+C {lab_pin.sym} 2050 170 0 0 {name=l130 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 2050 230 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {40f: wire load estimate} 2110 240 0 0 0.15 0.15 {}
+C {capa.sym} 2300 200 0 0 {name=C6 m=1 value=40f}
+C {lab_pin.sym} 2300 170 0 0 {name=l132 sig_type=std_logic lab=ib_cmp}
+C {lab_pin.sym} 2300 230 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {40f: wire load estimate} 2360 240 0 0 0.15 0.15 {}
