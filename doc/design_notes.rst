@@ -71,3 +71,144 @@ pairs and the load raised to 0.89 kΩ, which lifts the gain above 1. The divider
 
 8 µm clock pairs loaded the tank with 22 fF a side. 4 µm pairs bring it to 15.9 fF, and the tail headroom they cost
 was recovered with the higher clock common mode.
+
+4. Oscillator
+=============
+
+4.1 Varactor Q near 2
+---------------------
+
+One wide rfmode=1 varactor had a Q of 2.4, because the RF model adds a fixed gate resistance of about 40 Ω to every
+instance whatever its width. The varactor is split into 16 repeated 8 µm units a side, each with a Q near 30.
+
+4.2 Time step too small at vctrl
+--------------------------------
+
+The non-quasi-static rfmode=1 model stopped the transient when vctrl was an ideal source with no capacitance, and with
+a 0.1 V start-up kick at ff. A 50 fF wire estimate on vctrl inside the cell and a kick of at most 50 mV fixed it.
+
+4.3 First tank far too fast
+---------------------------
+
+The devices and loads gave only about 0.9 pF of differential capacitance, and the first tank ran at 4.37 GHz. A fixed
+662 fF cap_cmim was added to band_bank, so the switched part is about 0.7 pF of a 1.4 pF bank.
+
+4.4 Hot corners need much more current
+--------------------------------------
+
+The coil's series resistance carries the kit's aluminium temperature coefficient, so the tail current for 0.8 V
+differential peak runs from 3.6 mA cold to 6.6 mA hot at 1.14 V. The specific current tracks this in the right
+direction, by a ratio of 1.7 against the 1.75 needed.
+
+4.5 Not fixed
+-------------
+
+The MSB switch's on-resistance gives an on-bit Q near 20, so code 31 swings about 0.86 of code 0 at the same current.
+Switched-off bank plates self-bias, so the amplitude drifts about 0.5 % between 6 and 15 ns. Frequency moves about
+−0.15 MHz per mV of swing, so the amplitude is trimmed before the band is chosen.
+
+5. Amplitude detector
+=====================
+
+5.1 Trip spread of ±12 %
+------------------------
+
+The first cut tripped at 836, 736 and 932 mV at tt, ss and ff. The supply ratio, an over-corrected replica bleed and
+a capacitive divider that followed the cap_cmim corner all moved the trip the same way. The bleed ratio was cut to
+three, the divider capacitors enlarged and the bias resistors shortened. The trip is now within −7.5 % and +7 % at
+tt, ss, ff and both crossings (bench amp_det).
+
+5.2 Divider ratio followed the capacitor corner
+-----------------------------------------------
+
+About 4.6 fF of stray capacitance on the sensing node does not scale with cap_cmim, mostly the rppd's own capacitance
+to substrate and the follower gate. Larger divider capacitors and a shorter bias resistor halved the effect, and the
+tank load stays near 10 fF a side.
+
+5.3 Slow comparator
+-------------------
+
+A falling swing took 2.5 reference cycles to show at ss. The first stage drove a 30 fF gate with 10 µA of tail
+current. The tail was raised to 20 µA and the second-stage PMOS shrunk to 2 µm, and every corner now answers within
+two cycles.
+
+6. Clock path
+=============
+
+6.1 Weak output driver
+----------------------
+
+The first c2c driver (4 µm and 6 µm) gave 130 ps edges and 43.6 % duty at 3.2 GHz. A 4/6 µm pre-driver and an 8/13 µm
+driver give 65 ps edges at tt.
+
+6.2 Four-stage buffer lost its edges at ss and −40 °C
+-----------------------------------------------------
+
+With 0.3 V input, stage 2 at a fan-out of two had a gain near 1.3 and the cross-coupled pair latched. The buffer now
+has five stages at a fan-out of 1 to 1.7, with the cross pair at stage 3.
+
+6.3 Duty-correcting loop oscillated
+-----------------------------------
+
+A low-pass of the output through rppd and cap_cmim back into the self-biased input enclosed five gain stages, and at
+ss and −40 °C with a small input it ran as a relaxation oscillator with a 2 ns period. It was dropped. The duty cycle
+under mismatch at the ss and −40 °C crossing (45.6 to 54.5 % at mean ±3σ) is still open.
+
+6.4 TSPC operating point at −40 °C
+----------------------------------
+
+The dynamic nodes of the TSPC stages float at DC, and the operating point failed at ss and ff at −40 °C. Every bench
+that holds the divider sets rshunt to 1 GΩ.
+
+7. Charge pump
+==============
+
+7.1 No pump current
+-------------------
+
+The bias diode sat on an internal net that was not connected to the ib_cp port. It was moved onto ib_cp.
+
+7.2 Replica switch drop did not match
+-------------------------------------
+
+Every unit shared one switch sized for eight units, while the replica had an eighth of it, so their drains differed by
+about 0.1 V (3 % of current). Each code group now has its own switch slice, so every unit sees the replica's drop.
+
+7.3 Matching loop oscillated at 100 MHz
+---------------------------------------
+
+A high-gain amplifier drove the PMOS gate while the replica node added a gain near 18 with a pole close by. A 1.6 µA
+low-gm amplifier with 9.6 pF on the PMOS gate now sets the dominant pole.
+
+7.4 Bias kick from one-sided pulses
+-----------------------------------
+
+One-sided pulses moved the unit bias by about 2 mV (2.6 % of current) through the buffer tail's gate-drain
+capacitance. A 20 kΩ and 2 pF filter now feeds the unit gates, and the amplifier tails stay on the unfiltered node.
+
+7.5 Matching loop offset at the top of the window
+-------------------------------------------------
+
+The NMOS input pair's drains sat near the PMOS gate at 0.57 V, so the pair fell into triode and the loop offset was
+−12 to −20 mV at vdd − 0.30 V (−1.5 % mismatch). A folded-cascode stage puts the pair's drains near 0.85 V, and the
+offset is now 1 to 2.5 mV at every corner.
+
+7.6 Dummy buffer offset
+-----------------------
+
+A single-stage rail-to-rail buffer had too little gain, and its ±5 to ±14 mV offset shared about 1 fC a cycle with
+out (−50 ps at code 0). A folded stage with an output stage brings the offset under 0.6 mV at tt and 3.7 mV at ss.
+
+7.7 Leakage of disabled units
+-----------------------------
+
+A disabled 4 µm unit leaked about 95 nA at ff and 125 °C, which gave −2.3 % mismatch at code 0. Per-group source
+switches, matched under the replica and the bias diode, bring it to 0.66 %.
+
+7.8 Slow matching loop after the bias turns on
+----------------------------------------------
+
+In the closed-loop settling run the logic turns the bias on 290 ns before it enables the pump. The matching loop's
+9.6 pF gate node then needs about 1 µs to settle, and until it does the pump sinks about 90 fC a cycle even while its
+up pulses are three times wider than its dn pulses, so the loop pulls the wrong way. Found in the settle run at tt and
+reproduced on the pump alone with the bias enabled late.
