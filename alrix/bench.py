@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import loop, measure, model, vco
-from .spice import Corner, SimulationError, run, waves
+from .spice import Corner, SimulationError, run, run_cost, waves
 
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
@@ -43,12 +43,13 @@ xcp vdd 0 up upb dn dnb ib_cp p2 p1 p0 en out cp
 .control
 op
 let iup = i(Vout)
+print iup
 alterparam up_level=0
 alterparam dn_level={vdd:g}
 reset
 op
 let idn = -i(Vout)
-print iup idn
+print idn
 .endc
 """
     figures, _ = run(corner, "pump_current", body)
@@ -110,13 +111,30 @@ def bench_settle(corner):
            model_bandwidth_mhz=bandwidth / 1e6, model_peaking_db=peaking)
 
 
-def bench_cycles(corner, error=50e-12, cycles=10):
+def trim_lock(corner, start, gain, stop=80e-9):
+    """The filter voltage at which the whole transistor chain runs at 100 MHz feedback.
+
+    The tuning fit comes from the oscillator with an ideal control source. Behind R3 the varactors rectify part of
+    the swing, so the chain runs a few MHz away at the fitted voltage; one open-loop run measures that and moves the
+    start voltage by the gain."""
+    run(corner, "trim", loop.cycles_deck(corner, start, [], stop, stop))
+    table = waves(corner.folder / "trim")
+    fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    fb = fb[fb > 30e-9]
+    if fb.size < 3:
+        raise SimulationError(f"trim: {fb.size} fb edges after 30 ns")
+    frequency = loop.DIVIDE * (fb.size - 1) / (fb[-1] - fb[0])
+    return start.vlock + (vco.TARGET_HZ - frequency) / gain
+
+
+def bench_cycles(corner, error=100e-12, cycles=10):
     amp, band, vlock, gain, _ = prepare(corner)
     start = loop.Start(band, amp, PUMP_CODE, vlock, error)
+    start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), error)
     level = corner.vdd / 2
 
     # open loop: the fb edges that the pump must move
-    stop = 160e-9
+    stop = 150e-9
     run(corner, "cycles_open", loop.cycles_deck(corner, start, [], stop, stop))
     open_table = waves(corner.folder / "cycles_open")
     open_fb = measure.crossings(open_table["time"], open_table["v(fb)"], level, "rise")
@@ -124,8 +142,11 @@ def bench_cycles(corner, error=50e-12, cycles=10):
     if first < 1 or first + cycles + 1 >= open_fb.size:
         raise SimulationError(f"the open-loop run gave {open_fb.size} fb edges, too few to align a reference")
     enable_at = open_fb[first] + loop.PERIOD / 2
+    reference = open_fb[(open_fb > enable_at)][: cycles + 1]
 
-    counts, moves = [], {}
+    # The pump must move the fb edges against the error that it saw: a lag pulls them earlier than in the open
+    # loop, and a lead pushes them later.
+    counts, right = [], []
     for sign in (+1, -1):
         name = f"cycles_{'lag' if sign > 0 else 'lead'}"
         rises = loop.cycles_reference(open_fb, sign * error, first, cycles)
@@ -136,23 +157,32 @@ def bench_cycles(corner, error=50e-12, cycles=10):
         if inside.size < cycles + 1:
             raise SimulationError(f"{name}: {inside.size} fb edges after the pump was enabled, not {cycles + 1}")
         counts += loop.oscillator_counts(table, inside)
-        _, errors = measure.phase_errors(table["time"], table["v(xpll.ref)"], table["v(fb)"], level)
-        print(f"{name}: first phase error {errors[0] * 1e12:.1f} ps")
-        reference = open_fb[(open_fb > enable_at)][: cycles + 1]
-        moves[sign] = inside[-1] - reference[-1]
+        ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
+        seen = [float(edge - ref[np.argmin(np.abs(ref - edge))]) for edge in reference[:-1]]
+        mean = float(np.mean(seen))
+        move = float(inside[-1] - reference[-1])
+        right.append((np.sign(mean), np.sign(move) == -np.sign(mean) and abs(move) > 0.1e-12))
+        print(f"{name}: open-loop phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps, "
+              f"fb edge moved {move * 1e12:.2f} ps after {cycles} cycles")
     count_error = max(abs(count - loop.DIVIDE) for count in counts)
-    # A lag must pull the fb edge earlier and a lead later.
-    correct = int(moves[+1] < -0.1e-12 and moves[-1] > 0.1e-12)
-    report(count_error=count_error, correct_sign=correct, lag_move_ps=moves[+1] * 1e12,
-           lead_move_ps=moves[-1] * 1e12, vlock_v=vlock, band_code=band, tail_code=amp)
+    both_signs = {sign for sign, _ in right} == {1.0, -1.0}
+    correct = int(both_signs and all(ok for _, ok in right))
+    report(count_error=count_error, correct_sign=correct, vlock_v=start.vlock, band_code=band, tail_code=amp)
 
 
-def first_error_after(table, vdd, when):
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
-    after = errors[times > when]
+def detector_error(table, vdd, when):
+    """The error as the PFD sees it in the cycle of the last ref edge before `when`: from that ref edge to the
+    next fb edge. Before release the reference ran first, so the detector pairs each ref edge with the fb edge
+    after it."""
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    before = ref[ref < when]
+    if before.size == 0:
+        raise SimulationError("no ref edge before release")
+    after = fb[fb > before[-1]]
     if after.size == 0:
-        raise SimulationError("no ref and fb edge pair after release")
-    return float(after[0])
+        raise SimulationError("no fb edge after the last ref edge before release")
+    return float(after[0] - before[-1])
 
 
 def bench_loop(corner, target=300e-12, stop=3e-6):
@@ -161,19 +191,22 @@ def bench_loop(corner, target=300e-12, stop=3e-6):
     start = loop.Start(band, amp, PUMP_CODE, vlock, target)
     release = loop.release_time()
 
-    # Short run to place the reference: before release the oscillator does not see the reference.
-    run(corner, "loop_align", loop.loop_deck(corner, start, 0.0, release + 25e-9), cosim=True)
-    error = first_error_after(waves(corner.folder / "loop_align"), corner.vdd, release)
-    delay = (error - target) % loop.PERIOD
+    # A short run finds the phase error that the open loop reaches; the long run then moves the reference edges
+    # shortly before release so that the loop starts from the target step.
+    jump_at = loop.edge_time(loop.JUMP_EDGE)
+    run(corner, "loop_align", loop.loop_deck(corner, start, 0.0, jump_at + loop.PERIOD), cosim=True)
+    jump = detector_error(waves(corner.folder / "loop_align"), corner.vdd, jump_at - loop.PERIOD / 2) - target
 
-    run(corner, "loop", loop.loop_deck(corner, start, delay, stop), cosim=True)
+    run(corner, "loop", loop.loop_deck(corner, start, jump, stop), cosim=True)
     table = waves(corner.folder / "loop")
-    settled = loop.analyse(table, corner.vdd, release + delay)
+    settled = loop.analyse(table, corner.vdd, release + jump)
     c3 = 1.2e-12
     fitted = fitted_loop(corner, start, gain, c3, 0.5 * (icp_up + icp_dn))
     power = measure.supply_power(table["time"], table["idd"], corner.vdd, stop - 0.5e-6, table["time"][-1])
+    seconds, steps = run_cost(corner.folder / "loop", "loop")
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
-           agreement_pct=loop.agreement(fitted, settled), power_mw=1e3 * power, kvco_mhz_v=gain / 1e6,
+           agreement_pct=loop.agreement(fitted, settled), power_mw=1e3 * power, cpu_s=seconds, steps=steps,
+           kvco_mhz_v=gain / 1e6,
            vlock_v=vlock, band_code=band, tail_code=amp)
 
 

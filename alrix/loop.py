@@ -13,7 +13,8 @@ from .vco import TARGET_HZ, bits
 PERIOD = 10e-9
 DIVIDE = 32
 FIRST_EDGE = 2e-9             # first reference edge at the ref_in pin
-RELEASE_EDGE = 10             # reference edge that writes the pump enable
+RELEASE_EDGE = 30             # reference edge that writes the pump enable
+JUMP_EDGE = RELEASE_EDGE - 2  # reference edge from which a phase jump applies
 
 BAND, AMP, PUMP, CTRL = 0x1, 0x2, 0x3, 0x0
 CTRL_OPEN = 0x05              # enable and force, pump held off
@@ -60,21 +61,21 @@ def _pwl(events, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def logic_block(vdd, start, delay=0.0):
+def logic_block(vdd, start, jump=0.0):
     """alrix_ctrl in d_cosim with its register writes. Inputs change mid-cycle, half a period before the edge that
-    samples them; delay moves them with the reference."""
+    samples them, and move with a jump of the reference."""
     strobe = []
     addr = {bit: [] for bit in range(4)}
     data = {bit: [] for bit in range(8)}
     for edge, address, value in writes(start):
-        when = edge_time(edge) + delay
+        when = edge_time(edge) + (jump if edge >= JUMP_EDGE else 0.0)
         setup, hold = when - PERIOD / 2, when + PERIOD / 2
         strobe += [(setup, 1), (hold - 1e-9, 0)]
         for bit in range(4):
             addr[bit] += [(setup, (address >> bit) & 1)]
         for bit in range(8):
             data[bit] += [(setup, (value >> bit) & 1)]
-    sources = [f"Vrst rst_src 0 {_pwl([(FIRST_EDGE + delay + PERIOD / 2, 1)], vdd)}",
+    sources = [f"Vrst rst_src 0 {_pwl([(FIRST_EDGE + PERIOD / 2, 1)], vdd)}",
                "Rrst rst_src rst_n 50",
                f"Vwe we_src 0 {_pwl(strobe, vdd)}",
                "Rwe we_src reg_we 50"]
@@ -102,11 +103,17 @@ def logic_block(vdd, start, delay=0.0):
 # Reference and bias
 # -----------------------------------------------------------------------------
 
-def reference(vdd, delay=0.0):
-    first = FIRST_EDGE + delay
-    return "\n".join([f"Vref refsrc 0 pulse(0 {vdd:g} {first:.6g} 100p 100p 4.9n 10n)",
-                      "Rref refsrc ref_in 50",
-                      "xref vdd 0 ref_in ref ref_buf"])
+def reference(vdd, jump=0.0, stop=None):
+    """The reference through 50 ohm and ref_buf. With a jump, every edge from JUMP_EDGE on comes `jump` later:
+    the loop is still open there, so only the phase error at release moves."""
+    if not jump:
+        source = f"pulse(0 {vdd:g} {FIRST_EDGE:.6g} 100p 100p 4.9n 10n)"
+    else:
+        count = int((stop - FIRST_EDGE) / PERIOD) + 1
+        rises = [(edge_time(edge) + (jump if edge >= JUMP_EDGE else 0.0), PERIOD / 2 - 100e-12)
+                 for edge in range(count)]
+        source = _ref_edges(vdd, rises)
+    return "\n".join([f"Vref refsrc 0 {source}", "Rref refsrc ref_in 50", "xref vdd 0 ref_in ref ref_buf"])
 
 
 BIAS_LOADS = """
@@ -158,8 +165,9 @@ Vtap tap400 0 0
 
 {logic_block(vdd, start)}
 
+* rshunt gives the floating filter and phase nodes a DC path, without which the operating point can fail
 .ic v(phase)={phase0:.6g} v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
-.options method=trap
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -246,7 +254,7 @@ xtapb tap_buf tap400 vdd 0 sg13g2_buf_1
 
 .ic v(xpll.outp)={vdd + 0.05:g} v(xpll.outn)={vdd - 0.05:g}
 + v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
-.options method=trap
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -265,18 +273,19 @@ def oscillator_counts(table, fb_edges):
             for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
 
 
-def cycles_reference(fb_edges, error, first, cycles, delay=60e-12):
+def cycles_reference(fb_edges, error, first, cycles, delay=200e-12):
     """ref_in pulses that lead the open-loop fb edges by error, from fb edge `first` on.
 
     A short pulse half a period earlier clears the dn state that the fb edges leave in the PFD while no reference
-    runs, so the first reference edge pairs with its own fb edge."""
+    runs, so the first reference edge pairs with its own fb edge. delay is about that of ref_buf with its 50 ohm
+    source; the error actually reached is measured."""
     clear = fb_edges[first - 1] + PERIOD / 2 - delay
     rises = [(clear, 2e-9)]
     rises += [(fb_edges[first] - error - delay + index * PERIOD, PERIOD / 2) for index in range(cycles + 2)]
     return rises
 
 
-def loop_deck(corner, start, delay, stop):
+def loop_deck(corner, start, jump, stop):
     """pll_core with alrix_ctrl co-simulated and started through the force bit."""
     vdd = corner.vdd
     return f"""
@@ -285,18 +294,18 @@ def loop_deck(corner, start, delay, stop):
 .include "{ROOT}/spice/pll.spice"
 
 Vdd vdd 0 {vdd:g}
-{reference(vdd, delay)}
+{reference(vdd, jump, stop)}
 
 xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
 + pump2 pump1 pump0 preset cp_en bias_en pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
 
-{logic_block(vdd, start, delay)}
+{logic_block(vdd, start, jump)}
 
 .ic v(xpll.outp)={vdd + 0.05:g} v(xpll.outn)={vdd - 0.05:g}
 + v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
-.options method=trap
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -304,5 +313,6 @@ save v(ref) v(fb) v(xpll.vctrl) v(lock_level) i(Vdd)
 tran 6.25p {stop:g} 0 6.25p
 let idd = -i(Vdd)
 wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(lock_level) idd
+rusage all
 .endc
 """

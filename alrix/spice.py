@@ -75,6 +75,16 @@ def run(corner, name, body, cosim=False):
     return {key.lower(): float(value) for key, value in VALUE.findall(text)}, folder
 
 
+def run_cost(folder, name):
+    """CPU seconds and accepted time points of a run whose deck ends with rusage all."""
+    text = (Path(folder) / f"{name}.log").read_text()
+    seconds = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)
+    points = re.findall(r"Accepted timepoints = (\d+)", text)
+    if not seconds or not points:
+        raise SimulationError(f"{name}: the log holds no run cost")
+    return float(seconds[-1]), int(points[-1])
+
+
 def waves(folder, file="waves.txt"):
     try:
         return read_wrdata(Path(folder) / file)

@@ -67,7 +67,7 @@ Cl3    out_3g2 0 100f
 Cl1    out_1g6 0 100f
 
 .ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}
-.options method=trap
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -99,22 +99,20 @@ def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):
 # -----------------------------------------------------------------------------
 
 def calibrate(corner, band=16):
-    """Binary search of the tail code against amp_det, as the logic will do it.
+    """Successive approximation of the tail code against amp_det, bit by bit from the top as alrix_ctrl does it:
+    each bit is set, and cleared again when the comparator says the swing is above target.
 
-    Returns the code and whether the comparator ever changed; the comparator needs two clock edges, so each trial
-    runs past 25 ns."""
+    Returns the code and whether the comparator ever changed. The comparator needs two clock edges after the tank
+    settles, so each trial runs past 25 ns."""
     vctrl = corner.vdd / 2
-    code, low, high = CODES // 2, 0, CODES - 1
+    code = 0
     seen = set()
-    for trial in range(5):
-        result = tone(corner, f"cal{trial}", band, code, vctrl, stop=26e-9, record=4e-9)
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        result = tone(corner, f"cal{4 - bit}", band, trial, vctrl, stop=26e-9, record=4e-9)
         seen.add(result.cmp)
-        if result.cmp:
-            high = code - 1
-        else:
-            low = code + 1
-        code = (low + high + 1) // 2 if low <= high else code
-        code = min(max(code, 0), CODES - 1)
+        if not result.cmp:
+            code = trial
     return code, len(seen) > 1
 
 
