@@ -212,3 +212,42 @@ In the closed-loop settling run the logic turns the bias on 290 ns before it ena
 9.6 pF gate node then needs about 1 µs to settle, and until it does the pump sinks about 90 fC a cycle even while its
 up pulses are three times wider than its dn pulses, so the loop pulls the wrong way. Found in the settle run at tt and
 reproduced on the pump alone with the bias enabled late.
+
+8. Phase detector and lock window
+=================================
+
+8.1 XOR discriminator failed
+----------------------------
+
+The first lock window took the XOR of up and dn and tested its width. A kit xor2_1 gave a difference pulse that
+peaked at 0.41 V for a 140 ps difference at tt and never set the latch, because the gate shrinks narrow pulses by an
+amount that moves with corner. Both PFD pulses end on the common reset, so the difference of their widths equals the
+difference of their rising edges. Each rising edge, delayed by an rppd and cap_cmim RC, now samples the other pulse
+in a kit flip-flop.
+
+8.2 Window more sensitive to R than estimated
+---------------------------------------------
+
+Going from 8 µm to 20 µm of rppd moved the window from about 10 ps to 110 ps, because the delay node holds about
+20 fF (the cap_cmim with its fringe, the inverter gate and the rppd itself), not 10 fF. The length was set by
+bisection at each corner.
+
+8.3 Window short at the hot crossing
+------------------------------------
+
+With 12 µm the window at ff, 125 °C and 1.14 V was 25 to 28 ps, because the threshold inverter's switching point on
+the slow RC ramp moves with corner. 13 µm gives 30 to 77 ps over tt, ss, ff and both crossings.
+
+8.4 Pass-gate skew
+------------------
+
+The complementary PFD outputs go through a pass gate that copies an inverter's delay. At 0.42/0.84 µm upb lagged up
+by 10 ps on the rising edge, and at 0.64/1.28 µm it led by 8.6 ps on the falling edge. The NMOS sets the falling edge
+and the PMOS the rising one, so 0.42/1.28 µm gives 0 to 2 ps at tt and at most 7.7 ps at ss and −40 °C.
+
+8.5 Reset overlap
+-----------------
+
+The overlap of up and dn in lock is 0.44 ns at tt and 0.63 ns at ss. Without the two reset inverters it is only
+433 ps and 612 ps, because the kit flip-flop's own reset-to-Q time sets it. The inverters are kept as margin on the
+reset pulse.
