@@ -37,8 +37,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 sizing:
 	$(PYTHON) -m alrix.sizing doc/sizing.rst
 
-vco settle cycles loop: netlist cosim
+vco settle cycles: netlist cosim
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
+
+# The whole transistor loop runs for hours, so it has a configuration of its own outside CI.
+loop: netlist cosim
+	signoff sim benches/loop.toml loop --corner $(CORNER)
 
 clean:
 	rm -rf build
@@ -81,7 +85,7 @@ logic-tb: $(RTL) tb/alrix_ctrl_tb.sv
 # -----------------------------------------------------------------------------
 
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(CONFIGS))
 
 .PHONY: check test signoff pending
 

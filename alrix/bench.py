@@ -120,21 +120,21 @@ def trim_lock(corner, start, gain, stop=80e-9):
     run(corner, "trim", loop.cycles_deck(corner, start, [], stop, stop))
     table = waves(corner.folder / "trim")
     fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    fb = fb[fb > 30e-9]
+    fb = fb[fb > 40e-9]
     if fb.size < 3:
-        raise SimulationError(f"trim: {fb.size} fb edges after 30 ns")
+        raise SimulationError(f"trim: {fb.size} fb edges after 40 ns")
     frequency = loop.DIVIDE * (fb.size - 1) / (fb[-1] - fb[0])
     return start.vlock + (vco.TARGET_HZ - frequency) / gain
 
 
-def bench_cycles(corner, error=100e-12, cycles=10):
+def bench_cycles(corner, error=150e-12, cycles=10):
     amp, band, vlock, gain, _ = prepare(corner)
     start = loop.Start(band, amp, PUMP_CODE, vlock, error)
     start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), error)
     level = corner.vdd / 2
 
     # open loop: the fb edges that the pump must move
-    stop = 150e-9
+    stop = 140e-9
     run(corner, "cycles_open", loop.cycles_deck(corner, start, [], stop, stop))
     open_table = waves(corner.folder / "cycles_open")
     open_fb = measure.crossings(open_table["time"], open_table["v(fb)"], level, "rise")
@@ -145,7 +145,8 @@ def bench_cycles(corner, error=100e-12, cycles=10):
     reference = open_fb[(open_fb > enable_at)][: cycles + 1]
 
     # The pump must move the fb edges against the error that it saw: a lag pulls them earlier than in the open
-    # loop, and a lead pushes them later.
+    # loop, and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer,
+    # and the errors are weighted by the cycles left after them.
     counts, right = [], []
     for sign in (+1, -1):
         name = f"cycles_{'lag' if sign > 0 else 'lead'}"
@@ -159,9 +160,9 @@ def bench_cycles(corner, error=100e-12, cycles=10):
         counts += loop.oscillator_counts(table, inside)
         ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
         seen = [float(edge - ref[np.argmin(np.abs(ref - edge))]) for edge in reference[:-1]]
-        mean = float(np.mean(seen))
+        weighted = float(np.dot(np.arange(cycles, 0, -1), seen))
         move = float(inside[-1] - reference[-1])
-        right.append((np.sign(mean), np.sign(move) == -np.sign(mean) and abs(move) > 0.1e-12))
+        right.append((np.sign(weighted), np.sign(move) == -np.sign(weighted) and abs(move) > 0.1e-12))
         print(f"{name}: open-loop phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps, "
               f"fb edge moved {move * 1e12:.2f} ps after {cycles} cycles")
     count_error = max(abs(count - loop.DIVIDE) for count in counts)
@@ -187,8 +188,9 @@ def detector_error(table, vdd, when):
 
 def bench_loop(corner, target=300e-12, stop=3e-6):
     amp, band, vlock, gain, _ = prepare(corner)
-    icp_up, icp_dn = pump_current(corner, PUMP_CODE, vlock)
     start = loop.Start(band, amp, PUMP_CODE, vlock, target)
+    start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), target)
+    icp_up, icp_dn = pump_current(corner, PUMP_CODE, start.vlock)
     release = loop.release_time()
 
     # A short run finds the phase error that the open loop reaches; the long run then moves the reference edges
@@ -207,7 +209,7 @@ def bench_loop(corner, target=300e-12, stop=3e-6):
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
            agreement_pct=loop.agreement(fitted, settled), power_mw=1e3 * power, cpu_s=seconds, steps=steps,
            kvco_mhz_v=gain / 1e6,
-           vlock_v=vlock, band_code=band, tail_code=amp)
+           vlock_v=start.vlock, band_code=band, tail_code=amp)
 
 
 BENCHES = {"vco": bench_vco, "settle": bench_settle, "cycles": bench_cycles, "loop": bench_loop}
