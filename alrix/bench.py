@@ -2,12 +2,15 @@
 # bench.py                 Command benches of the Alrix sign-off
 # =============================================================================
 
+import re
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 from . import loop, measure, model, vco
-from .spice import Corner, SimulationError, run, run_cost, waves
+from .spice import ROOT, Corner, SimulationError, run, run_cost, waves
 
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
@@ -212,7 +215,27 @@ def bench_loop(corner, target=300e-12, stop=3e-6):
            vlock_v=start.vlock, band_code=band, tail_code=amp)
 
 
-BENCHES = {"vco": bench_vco, "settle": bench_settle, "cycles": bench_cycles, "loop": bench_loop}
+def bench_reset(_corner=None):
+    """alrix_ctrl in Icarus from an unknown start: every output bit must be known in and after reset."""
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    with tempfile.TemporaryDirectory() as folder:
+        image = f"{folder}/reset.vvp"
+        built = subprocess.run(["iverilog", "-g2012", "-o", image, *sources, str(ROOT / "tb" / "alrix_reset_tb.sv")],
+                               capture_output=True, text=True)
+        if built.returncode != 0:
+            raise SimulationError(f"iverilog failed: {built.stderr.strip()[:300]}")
+        done = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    print(done.stdout, end="")
+    figures = dict(re.findall(r"(?m)^(unknown_bits|checked_bits) = (\d+)$", done.stdout))
+    if done.returncode != 0 or len(figures) != 2:
+        raise SimulationError(f"the reset test did not finish (exit {done.returncode})")
+
+
+BENCHES = {"vco": bench_vco, "settle": bench_settle, "cycles": bench_cycles, "loop": bench_loop,
+           "reset": bench_reset}
+
+
+NO_CORNER = {"reset"}
 
 
 def main(argv):
@@ -220,7 +243,7 @@ def main(argv):
         print(f"usage: python3 -m alrix.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        corner = Corner.from_environment()
+        corner = None if argv[1] in NO_CORNER else Corner.from_environment()
         BENCHES[argv[1]](corner)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
