@@ -15,6 +15,7 @@ from .spice import ROOT, Corner, SimulationError, run, run_cost, waves
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
 PUMP_CODE = 3
+CLOSED_TIME = 2.7e-6          # run after release: settling and 64 cycles of lock count
 
 
 def report(**figures):
@@ -103,7 +104,8 @@ def bench_settle(corner):
     icp_up, icp_dn = pump_current(corner, PUMP_CODE, vlock)
     c3 = 1.2e-12
     start = loop.Start(band, amp, PUMP_CODE, vlock, 250e-12)
-    run(corner, "settle", loop.settle_deck(corner, start, polynomial, c3), cosim=True)
+    stop = loop.release_time() + CLOSED_TIME
+    run(corner, "settle", loop.settle_deck(corner, start, polynomial, c3, stop), cosim=True)
     table = waves(corner.folder / "settle")
     settled = loop.analyse(table, corner.vdd, loop.release_time())
     fitted = fitted_loop(corner, start, gain, c3, 0.5 * (icp_up + icp_dn))
@@ -189,7 +191,8 @@ def detector_error(table, vdd, when):
     return float(after[0] - before[-1])
 
 
-def bench_loop(corner, target=300e-12, stop=3e-6):
+def bench_loop(corner, target=300e-12, closed=None):
+    stop = loop.release_time() + (closed or CLOSED_TIME)
     amp, band, vlock, gain, _ = prepare(corner)
     start = loop.Start(band, amp, PUMP_CODE, vlock, target)
     start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), target)

@@ -13,7 +13,7 @@ from .vco import TARGET_HZ, bits
 PERIOD = 10e-9
 DIVIDE = 32
 FIRST_EDGE = 2e-9             # first reference edge at the ref_in pin
-RELEASE_EDGE = 30             # reference edge that writes the pump enable
+RELEASE_EDGE = 300            # reference edge that writes the pump enable
 JUMP_EDGE = RELEASE_EDGE - 2  # reference edge from which a phase jump applies
 
 BAND, AMP, PUMP, CTRL = 0x1, 0x2, 0x3, 0x0
@@ -40,8 +40,9 @@ def release_time():
 
 
 def writes(start):
-    """Force with the pump off, the codes, then the pump enable: the oscillator and dividers settle with the filter
-    held at its initial voltage before the loop closes."""
+    """Force with the pump off, the codes, then the pump enable. The filter floats at its initial voltage for 3 us
+    while the bias, the oscillator and the pump's matching loop settle: the force bit skips the sequencer's bias
+    wait, and the matching loop needs about 2.7 us from a cold bias at ss."""
     return [(1, CTRL, CTRL_OPEN), (2, BAND, start.band), (3, AMP, start.amp), (4, PUMP, start.pump),
             (RELEASE_EDGE, CTRL, CTRL_CLOSED)]
 
@@ -128,7 +129,7 @@ xal   ib_cmp  ib_cmp  0 0 sg13_lv_nmos w=2u l=1u ng=1
 # Settling run: behavioural oscillator and dividers
 # -----------------------------------------------------------------------------
 
-def settle_deck(corner, start, polynomial, c3, stop=3e-6):
+def settle_deck(corner, start, polynomial, c3, stop):
     """PFD, lock window, pump, filter and logic on transistors; the oscillator and the divide-by-32 are a phase
     integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz."""
     vdd = corner.vdd
