@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all netlist clean sizing vco settle cycles loop
+.PHONY: all netlist clean sizing vco settle cycles loop pump
 
 all: netlist
 
@@ -40,9 +40,9 @@ sizing:
 vco settle cycles: netlist cosim
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
 
-# The whole transistor loop runs for hours, so it has a configuration of its own outside CI.
-loop: netlist cosim
-	signoff sim benches/loop.toml loop --corner $(CORNER)
+# The whole transistor loop and the pump bench run too long for CI, so they have a configuration of their own.
+loop pump: netlist cosim
+	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf build

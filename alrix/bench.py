@@ -9,7 +9,7 @@ import tempfile
 
 import numpy as np
 
-from . import loop, measure, model, vco
+from . import loop, measure, model, pump, vco
 from .spice import ROOT, Corner, SimulationError, run, run_cost, waves
 
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
@@ -218,6 +218,10 @@ def bench_loop(corner, target=300e-12, closed=None):
            vlock_v=start.vlock, band_code=band, tail_code=amp)
 
 
+def bench_pump(corner):
+    report(**pump.measure_pump(corner))
+
+
 def bench_reset(_corner=None):
     """alrix_ctrl in Icarus from an unknown start: every output bit must be known in and after reset."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -235,7 +239,7 @@ def bench_reset(_corner=None):
 
 
 BENCHES = {"vco": bench_vco, "settle": bench_settle, "cycles": bench_cycles, "loop": bench_loop,
-           "reset": bench_reset}
+           "pump": bench_pump, "reset": bench_reset}
 
 
 NO_CORNER = {"reset"}

@@ -178,3 +178,30 @@ def band_coverage(bands, target):
             overlap = min(reach[index] - chain[index + 1][0] for index in range(len(chain) - 1))
             return low, high, overlap
     raise MeasureError(f"no continuous span of bands holds {target:.6g}")
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+def tone_amplitude(t, v, frequency, start, stop):
+    """Peak amplitude of the Fourier component of v at frequency over [start, stop], on any time steps.
+
+    The window must hold a whole number of periods within 1 % of a period, or other tones and the mean leak in."""
+    t, v = _trace(t, v)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency must be finite and positive, not {frequency!r}")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the trace")
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 0.01:
+        raise MeasureError(f"the window holds {periods:.4f} periods, not a whole number")
+
+    # window ends interpolated, so the sum covers it exactly
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    if times.size < 8 * round(periods):
+        raise MeasureError(f"{times.size} points are too few for {round(periods)} periods")
+    rotation = np.exp(-2j * np.pi * frequency * (times - start))
+    return float(2 * abs(np.trapezoid(values * rotation, times)) / (stop - start))

@@ -180,3 +180,57 @@ def test_wrdata_reads_columns(tmp_path):
     table = measure.read_wrdata(good)
     assert table["v(out)"] == pytest.approx([0.5, 0.7])
     assert table["i(vdd)"] == pytest.approx([-1e-3, -2e-3])
+
+
+# -----------------------------------------------------------------------------
+# Tone amplitude
+# -----------------------------------------------------------------------------
+
+def uneven_times(stop, count, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def test_tone_amplitude_known_on_uneven_steps():
+    t = uneven_times(120e-9, 30000)
+    v = 0.6 + 3e-3 * np.sin(2 * np.pi * 100e6 * t + 0.4) + 1e-3 * np.cos(2 * np.pi * 200e6 * t)
+    assert measure.tone_amplitude(t, v, 100e6, 15e-9, 115e-9) == pytest.approx(3e-3, rel=1e-3)
+    assert measure.tone_amplitude(t, v, 200e6, 15e-9, 115e-9) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_tone_amplitude_ignores_mean_and_other_tones():
+    t = uneven_times(100e-9, 20000, seed=11)
+    v = 1.2 + 5e-3 * np.sin(2 * np.pi * 300e6 * t)
+    assert measure.tone_amplitude(t, v, 100e6, 0.0, 100e-9) < 1e-6
+
+
+def test_tone_amplitude_window_off_the_grid():
+    t = uneven_times(60e-9, 12000, seed=3)
+    v = 2e-3 * np.sin(2 * np.pi * 100e6 * t)
+    assert measure.tone_amplitude(t, v, 100e6, 3.3e-9, 53.3e-9) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_tone_amplitude_needs_whole_periods():
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.sin(2 * np.pi * 100e6 * t)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, v, 100e6, 0.0, 95e-9)
+    assert measure.tone_amplitude(t, v, 100e6, 0.0, 90.05e-9) == pytest.approx(1.0, rel=1e-2)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, v, 100e6, 0.0, 5e-9)
+
+
+def test_tone_amplitude_rejects_garbled():
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.sin(2 * np.pi * 100e6 * t)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, v, 100e6, 50e-9, 150e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, v, 0.0, 0.0, 100e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, v[:-1], 100e6, 0.0, 100e-9)
+    v[300] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, v, 100e6, 0.0, 100e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t[::1000], v[::1000], 100e6, 0.0, 100e-9)

@@ -21,7 +21,7 @@ the matrix (device evaluation).
 
 At 4.1 s of CPU per nanosecond, 3 µs take about 3.4 hours, and the run that places the reference phase before it
 another 20 minutes. That is over the 60 minutes that the plan gives the bench and over the 2 hours of a whole CI run,
-so the loop bench stands outside the CI configuration (benches/loop.toml, run by make loop) and its rows stay in
+so the loop bench stands outside the CI configuration (benches/long.toml, run by make loop) and its rows stay in
 signoff/pending.
 
 The plan estimated 45 minutes from 300 transistors at 3.1 ms a step. The drawn-up circuit holds about 650 PSP
