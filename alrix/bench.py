@@ -139,7 +139,7 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     level = corner.vdd / 2
 
     # open loop: the fb edges that the pump must move
-    stop = 140e-9
+    stop = 165e-9
     run(corner, "cycles_open", loop.cycles_deck(corner, start, [], stop, stop))
     open_table = waves(corner.folder / "cycles_open")
     open_fb = measure.crossings(open_table["time"], open_table["v(fb)"], level, "rise")

@@ -131,7 +131,10 @@ xal   ib_cmp  ib_cmp  0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 def settle_deck(corner, start, polynomial, c3, stop):
     """PFD, lock window, pump, filter and logic on transistors; the oscillator and the divide-by-32 are a phase
-    integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz."""
+    integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz.
+
+    The integrator holds 100 MHz until release, so that the step seen at release is the one set here and not the
+    drift of the floating filter during the bias wait."""
     vdd = corner.vdd
     a, b, c = polynomial
     # fb edges fall where 1e8*time + phase is whole; the first after release lags its ref edge by phase_step
@@ -143,7 +146,7 @@ Vdd vdd 0 {vdd:g}
 xbon bias_on bias_en vdd 0 sg13g2_buf_1
 
 * oscillator and dividers, behavioural, fitted at this corner
-Bphase 0 phase i = u(time) * (({a:.9g})*v(vctrl)*v(vctrl) + ({b:.9g})*v(vctrl) + ({c:.9g}) - {TARGET_HZ:g}) / {DIVIDE}
+Bphase 0 phase i = u(time - {release_time():.6g}) * (({a:.9g})*v(vctrl)*v(vctrl) + ({b:.9g})*v(vctrl) + ({c:.9g}) - {TARGET_HZ:g}) / {DIVIDE}
 Cphase phase 0 1
 Rphase phase 0 1e15
 Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(200 * sin(2 * pi * (1e8 * time + v(phase)))))
@@ -253,7 +256,7 @@ xlate late_buf late vdd 0 sg13g2_buf_1
 xcmpb cmp_buf cmp vdd 0 sg13g2_buf_1
 xtapb tap_buf tap400 vdd 0 sg13g2_buf_1
 
-.ic v(xpll.outp)={vdd + 0.05:g} v(xpll.outn)={vdd - 0.05:g}
+.ic v(xpll.outp)={vdd + 0.02:g} v(xpll.outn)={vdd - 0.02:g}
 + v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
 .options method=trap rshunt=1e9
 .control
@@ -304,7 +307,7 @@ Cl1 out_1g6 0 100f
 
 {logic_block(vdd, start, jump)}
 
-.ic v(xpll.outp)={vdd + 0.05:g} v(xpll.outn)={vdd - 0.05:g}
+.ic v(xpll.outp)={vdd + 0.02:g} v(xpll.outn)={vdd - 0.02:g}
 + v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
 .options method=trap rshunt=1e9
 .control
