@@ -49,9 +49,10 @@ fix and the test or run that covers it now, or the part of the work that will br
    * - DR-05
      - high
      - The whole transistor loop takes about 45 minutes, past the 30 minutes a corner.
-     - The whole loop runs in CI at tt with minutes = 60. Every corner uses a settling run with a behavioural
-       oscillator and ten cycles on transistors.
-     - lock_tt rows (loop bench), lock rows (settle bench), cycle_count and cycle_sign (cycles bench).
+     - Every corner uses a settling run with a behavioural oscillator and ten cycles on transistors. The whole
+       loop was to run in CI at tt, but the drawn-up circuit needs about 3.4 CPU hours at 6.25 ps steps, so it runs
+       outside CI with make loop (doc/attempts/lock_tt-1.rst).
+     - lock rows (settle bench), cycle_count and cycle_sign (cycles bench). The lock_tt rows stay open.
    * - DR-06
      - medium
      - The loop bench's logic ran its own 10.8 µs sequence after reset, so a short run never closed the loop.

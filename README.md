@@ -47,10 +47,42 @@ read_slang, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy,
 ## 3. Results
 
 Each figure names the run that made it. Every figure here comes from the schematic, with estimated wire loads and
-junction areas. Nothing is drawn or extracted yet.
+junction areas. Nothing is drawn or extracted yet. The runs were made with `signoff sim` on this revision's netlists
+unless the table says otherwise.
 
-| Figure | Value | Run |
-|--------|-------|-----|
-| Loop-filter preset error 1 µs after preset from the rails | 3.1 mV at ss, 3.0 mV at ff (limit 10 mV) | `signoff run`, bench loop_filter |
-| Lock window | 55.4 to 59.6 ps at tt | `signoff sim ... lock_window --corner tt` |
-| Amplitude comparator trip | 740 mV differential peak at ss | `signoff sim ... amp_det --corner ss` |
+The oscillator figures below come from the vco bench, which calibrates the tail code against the transistor
+amplitude comparator and then sweeps every band over the control window.
+
+| Figure (vco bench)                       | tt            | ss            | ff            | Limit            |
+|------------------------------------------|---------------|---------------|---------------|------------------|
+| Continuous coverage (GHz)                | 2.862 – 3.557 | 2.774 – 3.479 | 2.930 – 3.604 | 3.12 – 3.28      |
+| Least overlap of adjacent bands (MHz)    | 61.8          | 44.9          | 65.9          | at least 1       |
+| Calibrated tail code (codes from an end) | 15 (15)       | 15 (15)       | 17 (14)       | at least 4       |
+| Swing at band 16, differential peak (mV) | 806           | 751           | 861           |                  |
+| Oscillator, bias and divider current (mA)| 8.3           | 9.3           | 8.0           |                  |
+
+The tuning curves are in doc/plots/tuning.png, made by `python3 -m alrix.plots` from the three vco runs' logs.
+
+The block benches give the figures below.
+
+| Figure                                         | Value                                   | Run                    |
+|------------------------------------------------|-----------------------------------------|------------------------|
+| 1.6 GHz duty cycle, nominal                    | 49.37 % tt, 50.00 % ss, 49.49 % ff      | bench duty             |
+| 1.6 GHz duty cycle, 30 mismatch samples, ±3σ   | 47.82 – 50.99 % tt, 48.19 – 51.88 % ss, 48.27 – 50.77 % ff | bench duty |
+| Lock window, fb leading and lagging            | 59.6 and 55.4 ps at tt                  | bench lock_window      |
+| Amplitude comparator trip, differential peak   | 740 mV at ss                            | bench amp_det          |
+| Filter preset error 1 µs after the opposite rails | 3.1 mV ss, 3.0 mV ff                 | bench loop_filter      |
+| Reference spur                                 | −118.5 dBc at tt                        | bench pump (`make pump`, outside CI) |
+| Unknown output bits in and after reset         | 0 of 1040 checked                       | bench reset (Icarus)   |
+
+The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps, so it runs outside CI
+(doc/attempts/lock_tt-1.rst), and its rows, with the other rows not met yet, are listed in signoff/pending.
+
+## 4. Documents
+
+| File                    | Contents                                                      |
+|-------------------------|---------------------------------------------------------------|
+| doc/design_review.rst   | the faults found in the plan, their fixes and the runs that cover them |
+| doc/design_notes.rst    | each design failure met so far, with its cause and fix        |
+| doc/sizing.rst          | specific current and slope factor of sg13_lv_nmos at tt, ss and ff (generated) |
+| doc/attempts/           | recorded attempts at rows not met                             |
