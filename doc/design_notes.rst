@@ -251,3 +251,55 @@ and the PMOS the rising one, so 0.42/1.28 µm gives 0 to 2 ps at tt and at most 
 The overlap of up and dn in lock is 0.44 ns at tt and 0.63 ns at ss. Without the two reset inverters it is only
 433 ps and 612 ps, because the kit flip-flop's own reset-to-Q time sets it. The inverters are kept as margin on the
 reset pulse.
+
+9. Closed-loop benches
+======================
+
+9.1 Operating point failed with the filter floating
+---------------------------------------------------
+
+Before the logic's first clock edge the pump is off and the preset is open, so the filter nodes and the behavioural
+phase node have no DC path. Gmin and source stepping both failed, and ngspice went on from a point that ignored the
+initial conditions (vctrl started at 0.23 V instead of 0.65 V). Every loop deck now sets rshunt to 1 GΩ, which the
+TSPC divider's dynamic nodes need at −40 °C as well.
+
+9.2 Phase detector started a cycle off
+--------------------------------------
+
+A tri-state PFD keeps its state, so fb edges that arrive while no reference runs leave dn set, and the first
+reference edge then pairs with the previous fb edge. The detector stays a full cycle off for as long as the two
+clocks keep their order. The ten-cycle bench adds a short reference pulse half a period ahead of its first paired
+edge to clear that state. The loop bench runs the reference from the start and moves the reference edges two cycles
+before release, while the pump is still off, so the detector pairs each edge with its own.
+
+9.3 Tuning fit and whole chain disagree
+---------------------------------------
+
+The tuning fit comes from the oscillator with an ideal control source. Behind R3 the varactors rectify part of the
+swing, so the whole chain ran 19 MHz fast at the fitted voltage, and the phase error ran through zero within the ten
+cycles. One open-loop run of the chain now trims the start voltage by the measured gain, and the correction's sign is
+judged against the open-loop errors weighted by the cycles left after each.
+
+9.4 Pump pulled the wrong way after a forced start
+--------------------------------------------------
+
+With the bias enabled 290 ns before the pump, the pump's matching loop had not settled (note 7.8), and the settling
+run's vctrl fell while up pulses were three times wider than dn pulses. The pump alone needed 1.7 µs at tt and 2.7 µs
+at ss after a cold bias to deliver the right charge. The settling and loop benches now leave the pump off for 3 µs
+after the force bit. A faster start of the matching loop, within the sequencer's 1 µs bias wait, is still to be
+designed. An attempt that held the PMOS gate on a diode during a timed window reached 1.3 % at tt after 200 ns but
+missed 2 % at ss and ff and broke the pump's DC operating point, so it was not kept.
+
+9.5 Drift of the floating filter moved the step
+-----------------------------------------------
+
+During the 3 µs wait the filter floats, and a millivolt of drift at 133 MHz/V moves the behavioural oscillator's
+phase by about 100 ps, so the settling run at ss started from a 49 ps step instead of 250 ps. The behavioural
+integrator now holds 100 MHz until release.
+
+9.6 Varactor model stopped at ff
+--------------------------------
+
+With the start voltage trimmed to 0.43 V at ff, the non-quasi-static varactor model stopped the open-loop run at
+40 ps with a time step too small on vctrl. The start-up kick of the tank in the loop decks was cut from 50 mV to
+20 mV a side.
