@@ -37,11 +37,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 sizing:
 	$(PYTHON) -m alrix.sizing doc/sizing.rst
 
-vco settle cycles: netlist cosim
+vco: netlist cosim
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
 
-# The whole transistor loop and the pump bench run too long for CI, so they have a configuration of their own.
-loop pump: netlist cosim
+# Benches outside CI have a configuration of their own.
+settle cycles loop pump: netlist cosim
 	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:

@@ -103,7 +103,7 @@ def bench_settle(corner):
     amp, band, vlock, gain, polynomial = prepare(corner)
     icp_up, icp_dn = pump_current(corner, PUMP_CODE, vlock)
     c3 = 1.2e-12
-    start = loop.Start(band, amp, PUMP_CODE, vlock, 250e-12)
+    start = loop.Start(band, amp, PUMP_CODE, vlock, 400e-12)
     stop = loop.release_time() + CLOSED_TIME
     run(corner, "settle", loop.settle_deck(corner, start, polynomial, c3, stop), cosim=True)
     table = waves(corner.folder / "settle")
