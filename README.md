@@ -75,8 +75,12 @@ The block benches give the figures below.
 | Reference spur                                 | −118.5 dBc at tt                        | bench pump (`make pump`, outside CI) |
 | Unknown output bits in and after reset         | 0 of 1040 checked                       | bench reset (Icarus)   |
 
-The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps, so it runs outside CI
-(doc/attempts/lock_tt-1.rst), and its rows, with the other rows not met yet, are listed in signoff/pending.
+The closed-loop benches run outside CI for now, from benches/long.toml. The settling run (`make settle`, behavioural
+oscillator and dividers, transistor PFD, lock window, pump and filter, logic co-simulated) locked at ss with a hold
+error of 2.9 ps, but from a 124 ps step and with 59 % model agreement. The ten-cycle run on transistors
+(`make cycles`) counted 32 oscillator cycles in every feedback period at tt and ss and corrected with the right sign
+at tt, not for a lag at ss. The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps
+(doc/attempts/lock_tt-1.rst). Their rows, with every other row not met yet, are listed in signoff/pending.
 
 ## 4. Documents
 
