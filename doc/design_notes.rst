@@ -303,3 +303,27 @@ integrator now holds 100 MHz until release.
 With the start voltage trimmed to 0.43 V at ff, the non-quasi-static varactor model stopped the open-loop run at
 40 ps with a time step too small on vctrl. The start-up kick of the tank in the loop decks was cut from 50 mV to
 20 mV a side.
+
+9.7 Settling run started from a short step
+------------------------------------------
+
+The behavioural oscillator's start phase was set for 250 ps at the detector, counting 60 ps for ref_buf. The
+reference buffer with its 50 Ω source takes about 200 ps and the fb buffer adds its own delay, so the run at ss
+started from 124 ps, under the 200 ps that the lock_step row asks. The target is now 400 ps, which has not been
+rerun yet.
+
+9.8 Model agreement at ss
+-------------------------
+
+The settling run at ss held 2.9 ps and asserted lock, but agreed with the model only within 59 % of the step. The
+filter floats during the 3 µs bias wait, so vctrl is a few millivolts off the lock voltage at release, and the loop
+also sees a frequency step of several hundred kilohertz that the phase-step model leaves out. Not fixed: either the
+model takes the measured frequency step too, or the wait must go (note 9.4).
+
+9.9 Wrong correction for a lag at ss
+------------------------------------
+
+In the ten-cycle run at ss the trimmed lock voltage sat at 0.32 V, near the bottom of the control window. Enabling
+the pump pulled vctrl about 4 mV down within 40 ns before the up pulses raised it again, so after ten cycles of a
+lag the fb edge had moved 4.3 ps later, not earlier. Not fixed: the pump's enable transient, and the band choice
+that leaves the lock voltage at the window's edge, are both open.
