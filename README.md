@@ -78,8 +78,8 @@ The block benches give the figures below.
 The closed-loop benches run outside CI for now, from benches/long.toml. The settling run (`make settle`, behavioural
 oscillator and dividers, transistor PFD, lock window, pump and filter, logic co-simulated) locked at ss with a hold
 error of 2.9 ps, but from a 124 ps step and with 59 % model agreement. The ten-cycle run on transistors
-(`make cycles`) counted 32 oscillator cycles in every feedback period at tt and ss and corrected with the right sign
-at tt, not for a lag at ss. The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps
+(`make cycles`) counted 32 oscillator cycles in every feedback period at tt, ss and ff and corrected with the right sign
+at tt and ff, not for a lag at ss. The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps
 (doc/attempts/lock_tt-1.rst). Their rows, with every other row not met yet, are listed in signoff/pending.
 
 ## 4. Documents
