@@ -68,16 +68,6 @@ def fitted_loop(corner, start, gain, c3, icp):
     return model.Loop(icp=icp, kvco=gain, r1=7e3 * res, c1=250e-12 * cap, c2=10e-12 * cap, r3=20e3 * res, c3=c3)
 
 
-def prepare(corner):
-    """Tail code from the transistor comparator, the band nearest the target, and the tuning fit there."""
-    amp, tripped = vco.calibrate(corner)
-    if not tripped:
-        raise SimulationError(f"the amplitude comparator never changed during calibration (code {amp})")
-    band, _ = vco.choose_band(corner, amp)
-    vlock, gain, polynomial = vco.tuning_fit(corner, band, amp)
-    return amp, band, vlock, gain, polynomial
-
-
 # -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
@@ -100,7 +90,7 @@ def bench_vco(corner):
 
 
 def bench_settle(corner):
-    amp, band, vlock, gain, polynomial = prepare(corner)
+    amp, band, vlock, gain, polynomial = vco.prepare(corner)
     icp_up, icp_dn = pump_current(corner, PUMP_CODE, vlock)
     c3 = 1.2e-12
     start = loop.Start(band, amp, PUMP_CODE, vlock, 400e-12)
@@ -133,7 +123,7 @@ def trim_lock(corner, start, gain, stop=80e-9):
 
 
 def bench_cycles(corner, error=150e-12, cycles=10):
-    amp, band, vlock, gain, _ = prepare(corner)
+    amp, band, vlock, gain, _ = vco.prepare(corner)
     start = loop.Start(band, amp, PUMP_CODE, vlock, error)
     start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), error)
     level = corner.vdd / 2
@@ -193,7 +183,7 @@ def detector_error(table, vdd, when):
 
 def bench_loop(corner, target=300e-12, closed=None):
     stop = loop.release_time() + (closed or CLOSED_TIME)
-    amp, band, vlock, gain, _ = prepare(corner)
+    amp, band, vlock, gain, _ = vco.prepare(corner)
     start = loop.Start(band, amp, PUMP_CODE, vlock, target)
     start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), target)
     icp_up, icp_dn = pump_current(corner, PUMP_CODE, start.vlock)

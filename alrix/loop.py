@@ -229,6 +229,14 @@ def _ref_edges(vdd, rises):
     return "pwl(" + " ".join(points) + ")"
 
 
+def _start_conditions(vdd, start):
+    """A 20 mV kick to start the tank, the filter at the lock voltage, and rshunt for the floating nodes."""
+    return "\n".join([f".ic v(xpll.outp)={vdd + 0.02:g} v(xpll.outn)={vdd - 0.02:g}",
+                      f"+ v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} "
+                      f"v(xpll.xlf.nz)={start.vlock:.6g}",
+                      ".options method=trap rshunt=1e9"])
+
+
 def cycles_deck(corner, start, rises, enable_at, stop):
     """pll_core with fixed codes and the pump enabled at enable_at; no logic acts during the run."""
     vdd = corner.vdd
@@ -256,9 +264,7 @@ xlate late_buf late vdd 0 sg13g2_buf_1
 xcmpb cmp_buf cmp vdd 0 sg13g2_buf_1
 xtapb tap_buf tap400 vdd 0 sg13g2_buf_1
 
-.ic v(xpll.outp)={vdd + 0.02:g} v(xpll.outn)={vdd - 0.02:g}
-+ v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
-.options method=trap rshunt=1e9
+{_start_conditions(vdd, start)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -307,9 +313,7 @@ Cl1 out_1g6 0 100f
 
 {logic_block(vdd, start, jump)}
 
-.ic v(xpll.outp)={vdd + 0.02:g} v(xpll.outn)={vdd - 0.02:g}
-+ v(xpll.cp_out)={start.vlock:.6g} v(xpll.vctrl)={start.vlock:.6g} v(xpll.xlf.nz)={start.vlock:.6g}
-.options method=trap rshunt=1e9
+{_start_conditions(vdd, start)}
 .control
 set wr_singlescale
 set wr_vecnames

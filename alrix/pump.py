@@ -156,21 +156,12 @@ def cycle_charge(corner, name, fb_delay, level):
     return current * loop.PERIOD
 
 
-def prepare(corner):
-    amp, tripped = vco.calibrate(corner)
-    if not tripped:
-        raise SimulationError(f"the amplitude comparator never changed during calibration (code {amp})")
-    band, _ = vco.choose_band(corner, amp)
-    vlock, gain, _ = vco.tuning_fit(corner, band, amp)
-    return vlock, gain
-
-
 def measure_pump(corner):
     """Reference spur (dBc) and static phase offset (ps) of the transistor detector and pump at this corner."""
     # bench imports this module, so its pump current is fetched here
     from .bench import pump_current
 
-    vlock, gain = prepare(corner)
+    _, _, vlock, gain, _ = vco.prepare(corner)
     vdd = corner.vdd
     fb_delay = align(corner, vlock)
 

@@ -180,3 +180,13 @@ def tuning_fit(corner, band, amp, target=TARGET_HZ):
     lock = min(roots, key=lambda r: abs(r - corner.vdd / 2))
     gain = float(np.polyval(np.polyder(polynomial), lock))
     return lock, gain, polynomial
+
+
+def prepare(corner):
+    """Tail code from the transistor comparator, the band nearest the target, and the tuning fit there."""
+    amp, tripped = calibrate(corner)
+    if not tripped:
+        raise SimulationError(f"the amplitude comparator never changed during calibration (code {amp})")
+    band, _ = choose_band(corner, amp)
+    vlock, gain, polynomial = tuning_fit(corner, band, amp)
+    return amp, band, vlock, gain, polynomial
