@@ -8,6 +8,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,10 +88,16 @@ def run_cost(folder, name):
 
 
 def waves(folder, file="waves.txt"):
+    """The columns of a wrdata file. ngspice can write a time point twice at a breakpoint; the repeat is dropped."""
     try:
-        return read_wrdata(Path(folder) / file)
+        table = read_wrdata(Path(folder) / file)
     except MeasureError as error:
         raise SimulationError(str(error)) from None
+    step = np.diff(table["time"])
+    if np.any(step < 0):
+        raise SimulationError(f"{file}: time runs backwards")
+    keep = np.concatenate([[True], step > 0])
+    return {name: column[keep] for name, column in table.items()}
 
 
 def need(figures, *names):

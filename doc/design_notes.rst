@@ -327,3 +327,17 @@ In the ten-cycle run at ss the trimmed lock voltage sat at 0.32 V, near the bott
 the pump pulled vctrl about 4 mV down within 40 ns before the up pulses raised it again, so after ten cycles of a
 lag the fb edge had moved 4.3 ps later, not earlier. Not fixed: the pump's enable transient, and the band choice
 that leaves the lock voltage at the window's edge, are both open.
+
+9.10 Settling run too slow at tt and ff
+---------------------------------------
+
+At tt the band chosen at vdd/2 gives 100 MHz/V at the lock voltage, half the plan's gain, and the model bandwidth
+with the fixed pump code is 0.51 MHz, under the 0.6 MHz limit. The settling runs at tt and ff were still moving
+(from about 160 ps through −80 ps) 2.7 µs after release, so lock was not asserted. Not fixed: the varactor gain at
+the band's lock voltage, or the pump code, must bring the bandwidth back near 1 MHz.
+
+9.11 Repeated time points
+-------------------------
+
+ngspice wrote one time point twice at a breakpoint in the settling run at ff, and the measurement refused the trace.
+The waveform reader now drops a repeated time point and still fails on time that runs backwards.

@@ -77,7 +77,9 @@ The block benches give the figures below.
 
 The closed-loop benches run outside CI for now, from benches/long.toml. The settling run (`make settle`, behavioural
 oscillator and dividers, transistor PFD, lock window, pump and filter, logic co-simulated) locked at ss with a hold
-error of 2.9 ps, but from a 124 ps step and with 59 % model agreement. The ten-cycle run on transistors
+error of 2.9 ps, but from a 124 ps step and with 59 % model agreement. At tt and ff, where the oscillator gain at
+lock is near 100 MHz/V and the model bandwidth near 0.5 MHz, it had not settled 2.7 µs after release (hold error
+7.1 and 8.4 ps, no lock). The ten-cycle run on transistors
 (`make cycles`) counted 32 oscillator cycles in every feedback period at tt, ss and ff and corrected with the right sign
 at tt and ff, not for a lag at ss. The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps
 (doc/attempts/lock_tt-1.rst). Their rows, with every other row not met yet, are listed in signoff/pending.
