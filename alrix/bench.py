@@ -62,7 +62,7 @@ print idn
     return figures["iup"], figures["idn"]
 
 
-def fitted_loop(corner, start, gain, c3, icp):
+def fitted_loop(corner, gain, c3, icp):
     res = RES_SCALE[corner.res]
     cap = CAP_SCALE[corner.cap]
     return model.Loop(icp=icp, kvco=gain, r1=7e3 * res, c1=250e-12 * cap, c2=10e-12 * cap, r3=20e3 * res, c3=c3)
@@ -98,7 +98,7 @@ def bench_settle(corner):
     run(corner, "settle", loop.settle_deck(corner, start, polynomial, c3, stop), cosim=True)
     table = waves(corner.folder / "settle")
     settled = loop.analyse(table, corner.vdd, loop.release_time())
-    fitted = fitted_loop(corner, start, gain, c3, 0.5 * (icp_up + icp_dn))
+    fitted = fitted_loop(corner, gain, c3, 0.5 * (icp_up + icp_dn))
     bandwidth, peaking = model.bandwidth_peaking(fitted)
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
            agreement_pct=loop.agreement(fitted, settled), kvco_mhz_v=gain / 1e6, vlock_v=vlock,
@@ -199,7 +199,7 @@ def bench_loop(corner, target=300e-12, closed=None):
     table = waves(corner.folder / "loop")
     settled = loop.analyse(table, corner.vdd, release + jump)
     c3 = 1.2e-12
-    fitted = fitted_loop(corner, start, gain, c3, 0.5 * (icp_up + icp_dn))
+    fitted = fitted_loop(corner, gain, c3, 0.5 * (icp_up + icp_dn))
     power = measure.supply_power(table["time"], table["idd"], corner.vdd, stop - 0.5e-6, table["time"][-1])
     seconds, steps = run_cost(corner.folder / "loop", "loop")
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, model
-from .spice import ROOT, SimulationError, run, waves
+from .spice import ROOT, SimulationError
 from .vco import TARGET_HZ, bits
 
 PERIOD = 10e-9

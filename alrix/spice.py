@@ -53,7 +53,7 @@ class Corner:
 
 
 def run(corner, name, body, cosim=False):
-    """Run a deck body with the corner's models and cells; returns printed figures and the log text."""
+    """Run a deck body with the corner's models and cells; returns the printed figures and the run folder."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"

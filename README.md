@@ -33,7 +33,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 |-------------------------|---------------------------------------------------------------------------------------|
 | `make loop`             | the closed loop with every analog block as transistors and the logic co-simulated, at the typical corner (`CORNER=ss` for another) |
 | `make check`            | netlists, co-simulation library, logic checks, pytest, `signoff run` on each configuration, and the pending list |
-| `make vco`, `make settle`, `make cycles` | one command bench at `CORNER` (default tt)                              |
+| `make vco`, `make settle`, `make cycles`, `make pump` | one command bench at `CORNER` (default tt); all but vco run outside CI |
 | `make sizing`           | regenerates doc/sizing.rst from sg13_lv_nmos sweeps at tt, ss and ff                  |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
@@ -72,7 +72,7 @@ The block benches give the figures below.
 | Lock window, fb leading and lagging            | 59.6 and 55.4 ps at tt                  | bench lock_window      |
 | Amplitude comparator trip, differential peak   | 740 mV at ss                            | bench amp_det          |
 | Filter preset error 1 µs after the opposite rails | 3.1 mV ss, 3.0 mV ff                 | bench loop_filter      |
-| Reference spur                                 | −118.5 dBc at tt                        | bench pump (`make pump`, outside CI) |
+| Reference spur                                 | −118.5 dBc at tt                        | bench pump, `signoff sim benches/long.toml pump --corner tt --samples 0`, outside CI |
 | Unknown output bits in and after reset         | 0 of 1040 checked                       | bench reset (Icarus)   |
 
 The closed-loop benches run outside CI for now, from benches/long.toml. The settling run (`make settle`, behavioural
