@@ -27,41 +27,6 @@ def report(**figures):
 # Block figures shared by the loop benches
 # -----------------------------------------------------------------------------
 
-def pump_current(corner, code, vout):
-    """Mean of the up and dn currents of the transistor pump, held on, into a node at vout."""
-    vdd = corner.vdd
-    pump = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}" for bit, value in zip((2, 1, 0), vco.bits(code, 3)))
-    body = f"""
-Vdd vdd 0 {vdd:g}
-{loop.BIAS_LOADS}
-Vbon bias_on 0 {vdd:g}
-{pump}
-Ven en 0 {vdd:g}
-Vout out 0 {vout:.6g}
-Vup up 0 {{up_level}}
-Vupb upb 0 {{vdd_level - up_level}}
-Vdn dn 0 {{dn_level}}
-Vdnb dnb 0 {{vdd_level - dn_level}}
-.param vdd_level={vdd:g} up_level={vdd:g} dn_level=0
-xcp vdd 0 up upb dn dnb ib_cp p2 p1 p0 en out cp
-.control
-op
-let iup = i(Vout)
-print iup
-alterparam up_level=0
-alterparam dn_level={vdd:g}
-reset
-op
-let idn = -i(Vout)
-print idn
-.endc
-"""
-    figures, _ = run(corner, "pump_current", body)
-    if "iup" not in figures or "idn" not in figures:
-        raise SimulationError("pump_current printed no currents")
-    return figures["iup"], figures["idn"]
-
-
 def fitted_loop(corner, gain, c3, icp):
     res = RES_SCALE[corner.res]
     cap = CAP_SCALE[corner.cap]
@@ -91,7 +56,7 @@ def bench_vco(corner):
 
 def bench_settle(corner):
     amp, band, vlock, gain, polynomial = vco.prepare(corner)
-    icp_up, icp_dn = pump_current(corner, PUMP_CODE, vlock)
+    icp_up, icp_dn = pump.pump_current(corner, PUMP_CODE, vlock)
     c3 = 1.2e-12
     start = loop.Start(band, amp, PUMP_CODE, vlock, 400e-12)
     stop = loop.release_time() + CLOSED_TIME
@@ -186,7 +151,7 @@ def bench_loop(corner, target=300e-12, closed=None):
     amp, band, vlock, gain, _ = vco.prepare(corner)
     start = loop.Start(band, amp, PUMP_CODE, vlock, target)
     start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), target)
-    icp_up, icp_dn = pump_current(corner, PUMP_CODE, start.vlock)
+    icp_up, icp_dn = pump.pump_current(corner, PUMP_CODE, start.vlock)
     release = loop.release_time()
 
     # A short run finds the phase error that the open loop reaches; the long run then moves the reference edges

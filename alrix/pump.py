@@ -53,6 +53,41 @@ def worst(values):
 # Decks
 # -----------------------------------------------------------------------------
 
+def pump_current(corner, code, vout):
+    """Mean of the up and dn currents of the transistor pump, held on, into a node at vout."""
+    vdd = corner.vdd
+    pump = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}" for bit, value in zip((2, 1, 0), vco.bits(code, 3)))
+    body = f"""
+Vdd vdd 0 {vdd:g}
+{loop.BIAS_LOADS}
+Vbon bias_on 0 {vdd:g}
+{pump}
+Ven en 0 {vdd:g}
+Vout out 0 {vout:.6g}
+Vup up 0 {{up_level}}
+Vupb upb 0 {{vdd_level - up_level}}
+Vdn dn 0 {{dn_level}}
+Vdnb dnb 0 {{vdd_level - dn_level}}
+.param vdd_level={vdd:g} up_level={vdd:g} dn_level=0
+xcp vdd 0 up upb dn dnb ib_cp p2 p1 p0 en out cp
+.control
+op
+let iup = i(Vout)
+print iup
+alterparam up_level=0
+alterparam dn_level={vdd:g}
+reset
+op
+let idn = -i(Vout)
+print idn
+.endc
+"""
+    figures, _ = run(corner, "pump_current", body)
+    if "iup" not in figures or "idn" not in figures:
+        raise SimulationError("pump_current printed no currents")
+    return figures["iup"], figures["idn"]
+
+
 def _levels(vdd):
     """pump2..pump0 at the nominal code, and the pump enabled."""
     codes = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}"
@@ -158,9 +193,6 @@ def cycle_charge(corner, name, fb_delay, level):
 
 def measure_pump(corner):
     """Reference spur (dBc) and static phase offset (ps) of the transistor detector and pump at this corner."""
-    # bench imports this module, so its pump current is fetched here
-    from .bench import pump_current
-
     _, _, vlock, gain, _ = vco.prepare(corner)
     vdd = corner.vdd
     fb_delay = align(corner, vlock)
