@@ -32,7 +32,8 @@ module alrix_ctrl (
     logic [2:0] pump_override;
     logic [5:0] lock_limit;
     logic [1:0] loss_limit;
-    logic       relock_request, detector_clear, loop_closed;
+    logic [7:0] bias_age_limit;
+    logic       relock_request, detector_clear, pump_ready;
     logic [2:0] state_code;
     logic       fail_amp, fail_band, fail_timeout;
     logic       amp_start, amp_done, amp_out_of_range;
@@ -67,6 +68,7 @@ module alrix_ctrl (
         .pump_override  (pump_override),
         .lock_limit     (lock_limit),
         .loss_limit     (loss_limit),
+        .bias_age_limit (bias_age_limit),
         .rdata          (reg_rdata)
     );
 
@@ -86,10 +88,11 @@ module alrix_ctrl (
         .amp_out_of_range  (amp_out_of_range),
         .band_done         (band_done),
         .band_out_of_range (band_out_of_range),
+        .bias_age_limit    (bias_age_limit),
         .state_code        (state_code),
         .bias_en           (bias_en),
         .preset            (preset),
-        .loop_closed       (loop_closed),
+        .pump_ready        (pump_ready),
         .detector_clear    (detector_clear),
         .amp_start         (amp_start),
         .band_start        (band_start),
@@ -140,7 +143,7 @@ module alrix_ctrl (
     assign band     = force_loop ? band_override : band_found;
     assign amp      = force_loop ? amp_override  : amp_found;
     assign pump     = force_loop ? pump_override : PUMP_NOMINAL;
-    assign cp_en    = loop_closed && pump_enable;
+    assign cp_en    = pump_ready && pump_enable;
     assign cal_fail = fail_amp || fail_band || fail_timeout;
 
 endmodule

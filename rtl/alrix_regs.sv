@@ -28,6 +28,7 @@ module alrix_regs (
     output logic [2:0] pump_override,
     output logic [5:0] lock_limit,
     output logic [1:0] loss_limit,
+    output logic [7:0] bias_age_limit,
     output logic [7:0] rdata
 );
 
@@ -40,6 +41,7 @@ module alrix_regs (
     localparam logic [3:0] AMP     = 4'h2;
     localparam logic [3:0] PUMP    = 4'h3;
     localparam logic [3:0] LOCKCFG = 4'h4;
+    localparam logic [3:0] BIASCFG = 4'h5;
     localparam logic [3:0] STATUS  = 4'h8;
 
     logic lock_lost;
@@ -48,18 +50,20 @@ module alrix_regs (
     // Writes
     // -------------------------------------------------------------------------
 
-    // CTRL bit 1 is a strobe, so it never holds a value.
+    // CTRL bit 1 is a strobe, so it never holds a value. BIASCFG counts in
+    // steps of four reference cycles, so its reset value gives 300 cycles.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable        <= 1'b0;
-            recalibrate   <= 1'b0;
-            force_loop    <= 1'b0;
-            pump_enable   <= 1'b1;
-            band_override <= 5'd16;
-            amp_override  <= 5'd16;
-            pump_override <= 3'd3;
-            lock_limit    <= 6'd63;
-            loss_limit    <= 2'd3;
+            enable         <= 1'b0;
+            recalibrate    <= 1'b0;
+            force_loop     <= 1'b0;
+            pump_enable    <= 1'b1;
+            band_override  <= 5'd16;
+            amp_override   <= 5'd16;
+            pump_override  <= 3'd3;
+            lock_limit     <= 6'd63;
+            loss_limit     <= 2'd3;
+            bias_age_limit <= 8'd75;
         end else begin
             recalibrate <= 1'b0;
             if (we) begin
@@ -74,6 +78,7 @@ module alrix_regs (
                     AMP:     amp_override  <= wdata[4:0];
                     PUMP:    pump_override <= wdata[2:0];
                     LOCKCFG: {loss_limit, lock_limit} <= wdata;
+                    BIASCFG: bias_age_limit <= wdata;
                     default: ;
                 endcase
             end
@@ -101,6 +106,7 @@ module alrix_regs (
             AMP:     rdata = {3'd0, amp_in_use};
             PUMP:    rdata = {5'd0, pump_in_use};
             LOCKCFG: rdata = {loss_limit, lock_limit};
+            BIASCFG: rdata = bias_age_limit;
             STATUS:  rdata = {state_code, fail_timeout, fail_band, fail_amp, lock_lost, lock};
             default: rdata = 8'd0;
         endcase

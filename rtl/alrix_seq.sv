@@ -20,10 +20,11 @@ module alrix_seq #(
     input  logic       amp_out_of_range,
     input  logic       band_done,
     input  logic       band_out_of_range,
+    input  logic [7:0] bias_age_limit,
     output logic [2:0] state_code,
     output logic       bias_en,
     output logic       preset,
-    output logic       loop_closed,
+    output logic       pump_ready,
     output logic       detector_clear,
     output logic       amp_start,
     output logic       band_start,
@@ -52,6 +53,9 @@ module alrix_seq #(
     logic       running;
     logic       searching;
     logic       retry;
+    logic       loop_closed;
+    logic [9:0] bias_age, bias_age_next;
+    logic       bias_aged;
 
     assign running   = enable | force_loop;
     assign searching = state == BIAS_WAIT || state == AMP_SEARCH
@@ -156,13 +160,38 @@ module alrix_seq #(
     end
 
     // -------------------------------------------------------------------------
+    // Bias age
+    // -------------------------------------------------------------------------
+
+    // The pump pulls the loop the wrong way until its matching loop has settled
+    // from a cold bias, so the pump waits for this count on every path, force
+    // included. The bias stays on through a retry, and only IDLE restarts it.
+    // bias_en always follows running one edge later, so the flag is registered
+    // from running and rises exactly 4 x bias_age_limit edges after bias_en.
+    assign bias_age_next = !bias_en       ? 10'd0    :
+                           bias_age == '1 ? bias_age : bias_age + 10'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_age  <= '0;
+            bias_aged <= 1'b0;
+        end else begin
+            bias_age  <= bias_age_next;
+            bias_aged <= running && bias_age_next >= {bias_age_limit, 2'b00};
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Outputs
     // -------------------------------------------------------------------------
 
+    // The detector stays clear while the pump is held, to avoid a lock
+    // declared on an open loop.
     assign state_code     = state;
     assign bias_en        = state != IDLE;
     assign loop_closed    = state == WAIT_LOCK || state == LOCKED;
     assign preset         = !loop_closed;
-    assign detector_clear = !loop_closed || retry;
+    assign pump_ready     = loop_closed && bias_aged;
+    assign detector_clear = !pump_ready || retry;
 
 endmodule

@@ -23,8 +23,13 @@ module alrix_ctrl_tb;
     int         amp_target = 20;
     bit         cmp_model = 1'b1;
     logic [7:0] readback;
+    int         cycle = 0;
+    int         bias_rise, pump_rise, lock_rise, preset_fall;
+    int         pump_falls = 0;
+    logic       bias_before = 1'b0, pump_before = 1'b0, lock_before = 1'b0, preset_before = 1'b1;
 
     localparam int LOCK = 0, FAIL = 1, PUMP_ON = 2;
+    localparam int BIAS_AGE = 300;
 
     alrix_ctrl dut (.*);
 
@@ -44,6 +49,22 @@ module alrix_ctrl_tb;
                 $display("FAIL at %0t: unknown output %b %b %b %b %b", $time,
                          band, amp, pump, {preset, cp_en, bias_en, lock, cal_fail}, reg_rdata);
         end
+
+    // Edges of the controls, in reference cycles. They are taken before
+    // wait_for samples, so a case can use them as soon as its wait ends.
+    always @(posedge clk) begin
+        #0.5;
+        cycle++;
+        if (bias_en === 1'b1 && !bias_before) bias_rise = cycle;
+        if (cp_en === 1'b1 && !pump_before) pump_rise = cycle;
+        if (cp_en === 1'b0 && pump_before) pump_falls++;
+        if (lock === 1'b1 && !lock_before) lock_rise = cycle;
+        if (preset === 1'b0 && preset_before) preset_fall = cycle;
+        bias_before   = bias_en === 1'b1;
+        pump_before   = cp_en === 1'b1;
+        lock_before   = lock === 1'b1;
+        preset_before = preset !== 1'b0;
+    end
 
     // -------------------------------------------------------------------------
     // Helpers
@@ -98,6 +119,13 @@ module alrix_ctrl_tb;
         @(negedge clk);
     endtask
 
+    // Four late cycles drop lock
+    task automatic lose_lock();
+        @(negedge clk) late = 1'b1;
+        repeat (4) @(negedge clk);
+        late = 1'b0;
+    endtask
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -114,14 +142,19 @@ module alrix_ctrl_tb;
         restart();
         read(4'h4, readback);
         check(readback == 8'hFF, "LOCKCFG reset value");
+        read(4'h5, readback);
+        check(readback == 8'd75, "BIASCFG reset value");
 
-        // Force closes the loop and locks after 64 quiet cycles
+        // Force closes the loop and locks after 64 quiet cycles. The bias is
+        // taken as settled, so the pump follows bias_en at once.
+        write(4'h5, 8'd0);
         write(4'h1, 8'd9);
         write(4'h2, 8'd21);
         write(4'h3, 8'd5);
         write(4'h0, 8'h0C);
         @(negedge clk);
         check(!preset && cp_en && bias_en, "force closes the loop");
+        check(pump_rise == bias_rise, "no bias-age wait at a count of 0");
         check(band == 9 && amp == 21 && pump == 5, "force applies overrides");
         read(4'h1, readback);
         check(readback == 8'd9, "BAND reads the code in use");
@@ -159,6 +192,72 @@ module alrix_ctrl_tb;
         check(preset && !cp_en, "failed state opens the loop");
         late = 1'b0;
 
+        // Force after a cold reset: the pump waits for the full bias age
+        restart();
+        pump_falls = 0;
+        write(4'h0, 8'h0C);
+        @(negedge clk);
+        check(bias_en && !preset && !cp_en, "force releases the preset, pump held");
+        wait_for(BIAS_AGE + 100, PUMP_ON, cycles);
+        $display("force from cold: pump on %0d cycles after bias_en", pump_rise - bias_rise);
+        check(cp_en && pump_rise - bias_rise == BIAS_AGE, "pump held for exactly 300 cycles");
+        check(!lock, "no lock while the pump is held");
+        wait_for(200, LOCK, cycles);
+        check(lock && lock_rise - pump_rise == 64, "lock 64 cycles after the pump is enabled");
+
+        // Loss of lock under force: the bias stays on, so no new wait
+        lose_lock();
+        check(!lock && cp_en, "pump kept on through the retry");
+        wait_for(200, LOCK, cycles);
+        $display("relock under force after %0d cycles", cycles);
+        check(lock && cycles <= 66 && pump_falls == 0, "relock without a new bias-age wait");
+
+        // Switching the bias off restarts the count
+        write(4'h0, 8'h08);
+        @(negedge clk);
+        check(!bias_en && !cp_en, "bias off drops the pump");
+        @(negedge clk);
+        check(!lock, "bias off clears lock");
+        write(4'h0, 8'h0C);
+        wait_for(BIAS_AGE + 100, PUMP_ON, cycles);
+        check(pump_rise - bias_rise == BIAS_AGE, "new wait after the bias was off");
+
+        // Recalibration under force neither skips nor restarts the count
+        restart();
+        write(4'h0, 8'h0C);
+        repeat (100) @(negedge clk);
+        write(4'h0, 8'h0E);
+        @(negedge clk);
+        check(!cp_en, "recalibration keeps the pump held");
+        wait_for(BIAS_AGE, PUMP_ON, cycles);
+        check(cp_en && pump_rise - bias_rise == BIAS_AGE, "recalibration keeps the bias age");
+
+        // Force during the bias wait of a normal start
+        restart();
+        write(4'h0, 8'h09);
+        repeat (50) @(negedge clk);
+        write(4'h0, 8'h0D);
+        @(negedge clk);
+        check(!preset && !cp_en, "force mid-start holds the pump");
+        wait_for(BIAS_AGE, PUMP_ON, cycles);
+        check(cp_en && pump_rise - bias_rise == BIAS_AGE, "force mid-start waits for the bias age");
+
+        // Settled start as a loop bench sets it: count of 20, lock count of 48
+        restart();
+        write(4'h5, 8'd5);
+        write(4'h4, 8'hEF);
+        read(4'h5, readback);
+        check(readback == 8'd5, "BIASCFG reads back");
+        read(4'h4, readback);
+        check(readback == 8'hEF, "LOCKCFG reads back");
+        write(4'h0, 8'h0C);
+        wait_for(100, PUMP_ON, cycles);
+        $display("shortened count: pump on %0d cycles after bias_en", pump_rise - bias_rise);
+        check(cp_en && pump_rise - bias_rise == 20, "shortened count of 20 cycles");
+        wait_for(200, LOCK, cycles);
+        $display("lock count 48: lock %0d cycles after the pump", lock_rise - pump_rise);
+        check(lock && lock_rise - pump_rise == 48, "lock count follows LOCKCFG");
+
         // Normal start: bias wait, amplitude search, band shell, gain wait
         restart();
         write(4'h0, 8'h09);
@@ -169,6 +268,24 @@ module alrix_ctrl_tb;
         check(cp_en && amp == 5'(amp_target) && band == 16 && pump == 3, "search result kept");
         wait_for(200, LOCK, cycles);
         check(lock && !cal_fail, "lock after start-up");
+        check(pump_rise == preset_fall, "bias aged before the preset is released");
+
+        // Longest count outlasts the searches, and a relock keeps the age
+        restart();
+        write(4'h5, 8'd255);
+        write(4'h0, 8'h09);
+        wait_for(2000, PUMP_ON, cycles);
+        $display("count of 1020: preset released %0d, pump on %0d cycles after bias_en",
+                 preset_fall - bias_rise, pump_rise - bias_rise);
+        check(preset_fall - bias_rise < 1020 && pump_rise - bias_rise == 1020,
+              "pump held past the searches");
+        wait_for(200, LOCK, cycles);
+        lose_lock();
+        @(negedge clk);
+        check(!lock && preset && !cp_en, "loss of lock recalibrates");
+        wait_for(2000, PUMP_ON, cycles);
+        wait_for(200, LOCK, cycles);
+        check(lock && pump_rise == preset_fall, "recalibration closes without a new wait");
 
         // Comparator stuck high ends the search at code 0
         restart();
