@@ -8,9 +8,10 @@ Vpre pre_src 0 pulse(0 {vdd} 10n 100p 100p 10u 20u)
 Rpre pre_src pre_in 50
 xdrv preset pre_in vdd 0 sg13g2_buf_1
 
-* filter, varactor load and an idle pump node
-xdut vdd 0 cp_out vctrl preset loop_filter
-Cvar vctrl 0 1.2p
+* filter, oscillator control input and an idle pump node
+xdut  vdd 0 cp_out vctrl preset loop_filter
+xcctl vctrl 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+cvar  vctrl 0 0.6p
 
 * worst start: the nodes at opposite rails
 .ic v(xdut.nz)=0 v(cp_out)=0 v(vctrl)={vdd}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {loop_filter.sch  third-order passive loop filter with preset} 0 -760 0 0 0.4 0.4 {}
+T {============================================================
+loop_filter.sch          Third-order passive loop filter with preset
+============================================================} 0 -860 0 0 0.3 0.3 {}
 T {Ports} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -640 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 40 -610 0 0 {name=p2 lab=vss}
@@ -12,10 +14,10 @@ C {iopin.sym} 40 -580 0 0 {name=p3 lab=cp_out}
 C {iopin.sym} 40 -550 0 0 {name=p4 lab=vctrl}
 C {ipin.sym} 40 -520 0 0 {name=p5 lab=preset}
 T {Zero: R1 and C1} 300 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 320 -600 0 0 {name=R1 w=1e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 -600 0 0 {name=R1 w=1e-6 l=36.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -630 0 0 {name=l1 lab=cp_out}
 C {lab_pin.sym} 320 -570 0 0 {name=l2 lab=nz}
-T {7 kohm: 1 MHz bandwidth with 100 uA and 200 MHz/V} 340 -610 0 0 0.2 0.2 {}
+T {9.4 kohm: 1.0 MHz with 100 uA at the oscillator's 147 MHz/V, so the pump code sits mid-range at every corner} 340 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 -460 0 0 {name=C1a model=cap_cmim w=129e-6 l=129e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 320 -490 0 0 {name=l3 lab=nz}
 C {lab_pin.sym} 320 -430 0 0 {name=l4 lab=vss}
@@ -40,23 +42,17 @@ C {lab_pin.sym} 400 -310 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 480 -340 0 0 {name=C1h model=cap_cmim w=129e-6 l=129e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 480 -370 0 0 {name=l17 lab=nz}
 C {lab_pin.sym} 480 -310 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 560 -340 0 0 {name=C1i model=cap_cmim w=129e-6 l=129e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 560 -370 0 0 {name=l19 lab=nz}
-C {lab_pin.sym} 560 -310 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 -340 0 0 {name=C1j model=cap_cmim w=129e-6 l=129e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 640 -370 0 0 {name=l21 lab=nz}
-C {lab_pin.sym} 640 -310 0 0 {name=l22 lab=vss}
-T {C1: ten 25 pF squares make 250 pF, the zero at 91 kHz} 300 -280 0 0 0.2 0.2 {}
+T {C1: eight 25 pF squares make 200 pF, the zero at 85 kHz} 300 -280 0 0 0.2 0.2 {}
 T {Ripple pole: C2} 760 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 780 -600 0 0 {name=C2 model=cap_cmim w=81.6e-6 l=81.6e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 780 -600 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 780 -630 0 0 {name=l23 lab=cp_out}
 C {lab_pin.sym} 780 -570 0 0 {name=l24 lab=vss}
-T {10 pF: C1/25 keeps the third pole clear of the crossover} 800 -610 0 0 0.2 0.2 {}
-T {Third pole: R3 into the varactor} 760 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 780 -440 0 0 {name=R3 w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3 pF: the oscillator's 5.6 pF behind R3 does most of the ripple filtering, so C2 stays small for phase margin} 800 -610 0 0 0.2 0.2 {}
+T {Third pole: R3 into the oscillator control input} 760 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 780 -440 0 0 {name=R3 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -470 0 0 {name=l25 lab=cp_out}
 C {lab_pin.sym} 780 -410 0 0 {name=l26 lab=vctrl}
-T {20 kohm: with the 1.2 pF varactor, a pole at 6.6 MHz} 800 -450 0 0 0.2 0.2 {}
+T {3 kohm: with the oscillator's 5.6 pF control input, a pole at 9.4 MHz} 800 -450 0 0 0.2 0.2 {}
 T {Wire loads} 760 -360 0 0 0.3 0.3 {}
 C {capa.sym} 780 -280 0 0 {name=Cw1 m=1 value=20f}
 C {lab_pin.sym} 780 -310 0 0 {name=l27 lab=cp_out}
@@ -77,7 +73,7 @@ T {32 um: small against 500 ohm at ss} 1260 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 -520 0 0 {name=R4 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -550 0 0 {name=l35 lab=top}
 C {lab_pin.sym} 1240 -490 0 0 {name=l36 lab=mid}
-T {500 ohm: 250 pF settles to 10 mV within 1 us at ss, 1.2 mA only while preset} 1260 -530 0 0 0.2 0.2 {}
+T {500 ohm: 200 pF settles to 2 mV within 1 us at ss, 1.2 mA only while preset} 1260 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 -430 0 0 {name=R5 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -460 0 0 {name=l37 lab=mid}
 C {lab_pin.sym} 1240 -400 0 0 {name=l38 lab=bot}
@@ -115,7 +111,7 @@ C {lab_pin.sym} 1680 -530 0 0 {name=l55 lab=mid}
 C {lab_pin.sym} 1640 -500 0 0 {name=l56 lab=preset_n}
 C {lab_pin.sym} 1680 -470 0 0 {name=l57 lab=cp_out}
 C {lab_pin.sym} 1680 -500 0 0 {name=l58 lab=vdd}
-T {C2 switch: 10 pF needs a fifth of the C1 switch} 1700 -510 0 0 0.2 0.2 {}
+T {C2 switch: 3 pF needs far less than the C1 switch} 1700 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -380 0 0 {name=M7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.68p pd=2.7u ps=5.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1540 -410 0 0 {name=l59 lab=mid}
@@ -128,7 +124,7 @@ C {lab_pin.sym} 1680 -410 0 0 {name=l63 lab=mid}
 C {lab_pin.sym} 1640 -380 0 0 {name=l64 lab=preset_n}
 C {lab_pin.sym} 1680 -350 0 0 {name=l65 lab=vctrl}
 C {lab_pin.sym} 1680 -380 0 0 {name=l66 lab=vdd}
-T {varactor switch: same as the C2 switch} 1700 -390 0 0 0.2 0.2 {}
+T {vctrl switch: same as the C2 switch, and R3 from cp_out helps it settle the oscillator's 6 pF} 1700 -390 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1560 -240 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1520 -240 0 0 {name=l67 lab=preset}
 C {lab_pin.sym} 1600 -240 0 0 {name=l68 lab=preset_n}
