@@ -3,9 +3,11 @@
 # =============================================================================
 
 import re
+import resource
 import subprocess
 import sys
 import tempfile
+from dataclasses import replace
 
 import numpy as np
 
@@ -14,8 +16,24 @@ from .spice import ROOT, Corner, SimulationError, run, run_cost, waves
 
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
-PUMP_CODE = 3
-CLOSED_TIME = 2.7e-6          # run after release: settling and 64 cycles of lock count
+# loop filter, nominal
+R1 = 9.39e3
+C1 = 199.8e-12
+C2 = 3.0e-12
+R3 = 3.0e3
+LOOP_GAIN = 1.461e4           # A Hz/V, pump current times measured gain for 1.0 MHz at tt
+
+SETTLE_RELEASE = 3.1e-6       # bias on at the fifth reference edge, pump enable 300 edges later
+SETTLE_TIME = 2.0e-6          # run after release: settling and 64 cycles of lock count
+
+LOOP_AGE = 8                  # reference cycles of bias age, the pump's slow node being preset
+LOOP_LOCK_COUNT = 48
+LOOP_RELEASE_EDGE = 16        # first reference edge with the pump on: bias on at edge 7, eight cycles of age
+LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock count
+
+TRIM_HZ = 0.2e6               # whole-chain frequency error left at the preset
+TRIM_RUNS = 3
+CYCLES_STOP = 150e-9          # open-loop run: 30 ns of start-up and twelve fb periods
 
 
 def report(**figures):
@@ -30,7 +48,20 @@ def report(**figures):
 def fitted_loop(corner, gain, c3, icp):
     res = RES_SCALE[corner.res]
     cap = CAP_SCALE[corner.cap]
-    return model.Loop(icp=icp, kvco=gain, r1=7e3 * res, c1=250e-12 * cap, c2=10e-12 * cap, r3=20e3 * res, c3=c3)
+    return model.Loop(icp=icp, kvco=gain, r1=R1 * res, c1=C1 * cap, c2=C2 * cap, r3=R3 * res, c3=c3)
+
+
+def loop_gain_setting(corner, tuning):
+    """The pump code that the loop-gain setting picks from the measured gain, and the model at the lock voltage."""
+    code = model.pump_code(tuning.secant, LOOP_GAIN)
+    icp_up, icp_dn = pump.pump_current(corner, code, tuning.vlock)
+    icp = 0.5 * (icp_up + icp_dn)
+    fitted = fitted_loop(corner, tuning.gain, vco.CONTROL_LOAD[corner.cap], icp)
+    bandwidth, peaking = model.bandwidth_peaking(fitted)
+    report(pump_code=code, icp_ua=1e6 * icp, kvco_mhz_v=tuning.gain / 1e6, secant_mhz_v=tuning.secant / 1e6,
+           vlock_v=tuning.vlock, band_code=tuning.band, tail_code=tuning.amp, model_bandwidth_mhz=bandwidth / 1e6,
+           model_peaking_db=peaking)
+    return code, fitted
 
 
 # -----------------------------------------------------------------------------
@@ -54,55 +85,80 @@ def bench_vco(corner):
            current_ma=1e3 * max(end.current for end in middle))
 
 
-def bench_settle(corner):
-    amp, band, vlock, gain, polynomial = vco.prepare(corner)
-    icp_up, icp_dn = pump.pump_current(corner, PUMP_CODE, vlock)
-    c3 = 1.2e-12
-    start = loop.Start(band, amp, PUMP_CODE, vlock, 400e-12)
-    stop = loop.release_time() + CLOSED_TIME
-    run(corner, "settle", loop.settle_deck(corner, start, polynomial, c3, stop), cosim=True)
+def bench_settle(corner, step=250e-12):
+    tuning = vco.prepare(corner)
+    code, fitted = loop_gain_setting(corner, tuning)
+    offset = -pump.static_offset(corner, code, tuning.vlock)
+    start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, step)
+
+    # A short run measures the step that the buffers leave at the detector, and the fb source moves to suit.
+    probe = 60e-9
+    run(corner, "settle_probe", loop.settle_deck(corner, start, tuning.polynomial, vco.CONTROL_LOAD[corner.cap], probe), cosim=True)
+    seen = detector_error(waves(corner.folder / "settle_probe"), corner.vdd, probe - loop.PERIOD)
+    lead = seen - step
+
+    stop = SETTLE_RELEASE + SETTLE_TIME
+    run(corner, "settle", loop.settle_deck(corner, start, tuning.polynomial, vco.CONTROL_LOAD[corner.cap], stop, lead), cosim=True)
     table = waves(corner.folder / "settle")
-    settled = loop.analyse(table, corner.vdd, loop.release_time())
-    fitted = fitted_loop(corner, gain, c3, 0.5 * (icp_up + icp_dn))
-    bandwidth, peaking = model.bandwidth_peaking(fitted)
+    release = loop.release_at(table, corner.vdd)
+    settled = loop.analyse(table, corner.vdd, release)
+    vctrl = float(np.interp(release, table["time"], table["v(vctrl)"]))
+    frequency_error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
+    seconds, steps = run_cost(corner.folder / "settle", "settle")
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
-           agreement_pct=loop.agreement(fitted, settled), kvco_mhz_v=gain / 1e6, vlock_v=vlock,
-           icp_ua=0.5e6 * (icp_up + icp_dn), band_code=band, tail_code=amp,
-           model_bandwidth_mhz=bandwidth / 1e6, model_peaking_db=peaking)
+           agreement_pct=loop.agreement(fitted, settled, offset), offset_ps=1e12 * offset,
+           start_error_mhz=frequency_error / 1e6, release_us=1e6 * release, cpu_s=seconds, steps=steps)
 
 
-def trim_lock(corner, start, gain, stop=80e-9):
-    """The filter voltage at which the whole transistor chain runs at 100 MHz feedback.
+def slope(polynomial, vctrl):
+    """The tuning fit's gain at vctrl, for a Newton step of the filter preset."""
+    return float(np.polyval(np.polyder(polynomial), vctrl))
 
-    The tuning fit comes from the oscillator with an ideal control source. Behind R3 the varactors rectify part of
-    the swing, so the chain runs a few MHz away at the fitted voltage; one open-loop run measures that and moves the
-    start voltage by the gain."""
-    run(corner, "trim", loop.cycles_deck(corner, start, [], stop, stop))
-    table = waves(corner.folder / "trim")
+
+def open_run(corner, name, start, stop):
+    """The whole transistor chain with the pump off and no reference: its frequency after 40 ns and its fb edges."""
+    run(corner, name, loop.cycles_deck(corner, start, [], stop, stop))
+    table = waves(corner.folder / name)
     fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    fb = fb[fb > 40e-9]
-    if fb.size < 3:
-        raise SimulationError(f"trim: {fb.size} fb edges after 40 ns")
-    frequency = loop.DIVIDE * (fb.size - 1) / (fb[-1] - fb[0])
-    return start.vlock + (vco.TARGET_HZ - frequency) / gain
+    late = fb[fb > 40e-9]
+    if late.size < 3:
+        raise SimulationError(f"{name}: {late.size} fb edges after 40 ns")
+    return loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]), fb
+
+
+def trimmed(corner, start, polynomial, stop):
+    """Moves the filter preset by the whole chain's frequency error over the gain until under TRIM_HZ.
+
+    The first run is short and only trims; the runs after it are as long as `stop`, and the last gives the
+    open-loop fb edges. Returns the start, the frequency error left and those edges."""
+    length = min(stop, 80e-9)
+    for attempt in range(TRIM_RUNS):
+        frequency, fb = open_run(corner, f"trim{attempt}", start, length)
+        error = frequency - vco.TARGET_HZ
+        print(f"trim {attempt}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target")
+        if abs(error) < TRIM_HZ and length == stop:
+            return start, error, fb
+        if abs(error) >= TRIM_HZ:
+            start = replace(start, vlock=start.vlock - error / slope(polynomial, start.vlock))
+        length = stop
+    raise SimulationError(f"the whole chain is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} trim runs")
 
 
 def bench_cycles(corner, error=150e-12, cycles=10):
-    amp, band, vlock, gain, _ = vco.prepare(corner)
-    start = loop.Start(band, amp, PUMP_CODE, vlock, error)
-    start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), error)
+    tuning = vco.prepare(corner)
+    code = model.pump_code(tuning.secant, LOOP_GAIN)
+    start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, error)
+    start, frequency_error, open_fb = trimmed(corner, start, tuning.polynomial, CYCLES_STOP)
     level = corner.vdd / 2
 
-    # open loop: the fb edges that the pump must move
-    stop = 165e-9
-    run(corner, "cycles_open", loop.cycles_deck(corner, start, [], stop, stop))
-    open_table = waves(corner.folder / "cycles_open")
-    open_fb = measure.crossings(open_table["time"], open_table["v(fb)"], level, "rise")
+    # The reference follows the open-loop fb edges from the first, so the detector starts in lock, and the pump is
+    # enabled after the first pair has cleared the detector. The error starts once the tank has settled.
     first = int(np.searchsorted(open_fb, 30e-9))
-    if first < 1 or first + cycles + 1 >= open_fb.size:
+    if first < 3 or first + cycles + 1 >= open_fb.size:
         raise SimulationError(f"the open-loop run gave {open_fb.size} fb edges, too few to align a reference")
-    enable_at = open_fb[first] + loop.PERIOD / 2
-    reference = open_fb[(open_fb > enable_at)][: cycles + 1]
+    enable_at = open_fb[0] + loop.PERIOD / 2
+    reference = open_fb[first: first + cycles + 1]
+    stop = reference[-1] + 2e-9
 
     # The pump must move the fb edges against the error that it saw: a lag pulls them earlier than in the open
     # loop, and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer,
@@ -114,21 +170,22 @@ def bench_cycles(corner, error=150e-12, cycles=10):
         run(corner, name, loop.cycles_deck(corner, start, rises, enable_at, stop))
         table = waves(corner.folder / name)
         fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
-        inside = fb[(fb > enable_at)][: cycles + 1]
+        inside = fb[fb > reference[0] - loop.PERIOD / 2][: cycles + 1]
         if inside.size < cycles + 1:
-            raise SimulationError(f"{name}: {inside.size} fb edges after the pump was enabled, not {cycles + 1}")
+            raise SimulationError(f"{name}: {inside.size} fb edges in the error cycles, not {cycles + 1}")
         counts += loop.oscillator_counts(table, inside)
         ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
         seen = [float(edge - ref[np.argmin(np.abs(ref - edge))]) for edge in reference[:-1]]
         weighted = float(np.dot(np.arange(cycles, 0, -1), seen))
         move = float(inside[-1] - reference[-1])
         right.append((np.sign(weighted), np.sign(move) == -np.sign(weighted) and abs(move) > 0.1e-12))
-        print(f"{name}: open-loop phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps, "
+        print(f"{name}: phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps at the detector, "
               f"fb edge moved {move * 1e12:.2f} ps after {cycles} cycles")
     count_error = max(abs(count - loop.DIVIDE) for count in counts)
     both_signs = {sign for sign, _ in right} == {1.0, -1.0}
     correct = int(both_signs and all(ok for _, ok in right))
-    report(count_error=count_error, correct_sign=correct, vlock_v=start.vlock, band_code=band, tail_code=amp)
+    report(count_error=count_error, correct_sign=correct, start_error_mhz=frequency_error / 1e6,
+           vlock_v=start.vlock, band_code=start.band, tail_code=start.amp, pump_code=code)
 
 
 def detector_error(table, vdd, when):
@@ -146,31 +203,46 @@ def detector_error(table, vdd, when):
     return float(after[0] - before[-1])
 
 
-def bench_loop(corner, target=300e-12, closed=None):
-    stop = loop.release_time() + (closed or CLOSED_TIME)
-    amp, band, vlock, gain, _ = vco.prepare(corner)
-    start = loop.Start(band, amp, PUMP_CODE, vlock, target)
-    start = loop.Start(band, amp, PUMP_CODE, trim_lock(corner, start, gain), target)
-    icp_up, icp_dn = pump.pump_current(corner, PUMP_CODE, start.vlock)
-    release = loop.release_time()
+def bench_loop(corner, step=250e-12):
+    tuning = vco.prepare(corner)
+    code, fitted = loop_gain_setting(corner, tuning)
+    offset = -pump.static_offset(corner, code, tuning.vlock)
+    start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, step)
+    preset = pump.settled_nodes(corner, code, tuning.vlock, "xpll.xcp")
 
-    # A short run finds the phase error that the open loop reaches; the long run then moves the reference edges
-    # shortly before release so that the loop starts from the target step.
-    jump_at = loop.edge_time(loop.JUMP_EDGE)
-    run(corner, "loop_align", loop.loop_deck(corner, start, 0.0, jump_at + loop.PERIOD), cosim=True)
-    jump = detector_error(waves(corner.folder / "loop_align"), corner.vdd, jump_at - loop.PERIOD / 2) - target
+    # Open runs of the loop deck, the pump held off: the filter preset moves by the chain's frequency error, and
+    # the last run's fb edges place the reference for the step at release.
+    stop = loop.edge_time(LOOP_RELEASE_EDGE + 2)
+    for attempt in range(TRIM_RUNS):
+        name = f"loop_open{attempt}"
+        events = loop.preset_writes(start, False, LOOP_AGE, LOOP_LOCK_COUNT)
+        run(corner, name, loop.loop_deck(corner, start, events, preset, 0.0, stop), cosim=True)
+        table = waves(corner.folder / name)
+        fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+        late = fb[fb > stop - 8 * loop.PERIOD]
+        if late.size < 4:
+            raise SimulationError(f"{name}: {late.size} fb edges in the last 80 ns")
+        error = loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]) - vco.TARGET_HZ
+        print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target")
+        if abs(error) < TRIM_HZ:
+            break
+        start = replace(start, vlock=start.vlock - error / slope(tuning.polynomial, start.vlock))
+    else:
+        raise SimulationError(f"the whole chain is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} open runs")
+    jump = detector_error(table, corner.vdd, loop.edge_time(LOOP_RELEASE_EDGE)) - step
 
-    run(corner, "loop", loop.loop_deck(corner, start, jump, stop), cosim=True)
+    stop = loop.edge_time(LOOP_RELEASE_EDGE) + LOOP_TIME
+    events = loop.preset_writes(start, True, LOOP_AGE, LOOP_LOCK_COUNT)
+    run(corner, "loop", loop.loop_deck(corner, start, events, preset, jump, stop), cosim=True)
     table = waves(corner.folder / "loop")
-    settled = loop.analyse(table, corner.vdd, release + jump)
-    c3 = 1.2e-12
-    fitted = fitted_loop(corner, gain, c3, 0.5 * (icp_up + icp_dn))
+    release = loop.release_at(table, corner.vdd, "en_cp")
+    settled = loop.analyse(table, corner.vdd, release)
     power = measure.supply_power(table["time"], table["idd"], corner.vdd, stop - 0.5e-6, table["time"][-1])
     seconds, steps = run_cost(corner.folder / "loop", "loop")
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
-           agreement_pct=loop.agreement(fitted, settled), power_mw=1e3 * power, cpu_s=seconds, steps=steps,
-           kvco_mhz_v=gain / 1e6,
-           vlock_v=start.vlock, band_code=band, tail_code=amp)
+           agreement_pct=loop.agreement(fitted, settled, offset), offset_ps=1e12 * offset, power_mw=1e3 * power,
+           start_error_mhz=error / 1e6, release_us=1e6 * release, lock_count=LOOP_LOCK_COUNT,
+           cpu_s=seconds, steps=steps)
 
 
 def bench_pump(corner):
@@ -210,6 +282,9 @@ def main(argv):
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"bench CPU: {used.ru_utime + used.ru_stime:.1f} s in its simulations")
     return 0
 
 

@@ -13,12 +13,13 @@ from .vco import TARGET_HZ, bits
 PERIOD = 10e-9
 DIVIDE = 32
 FIRST_EDGE = 2e-9             # first reference edge at the ref_in pin
-RELEASE_EDGE = 300            # reference edge that writes the pump enable
-JUMP_EDGE = RELEASE_EDGE - 2  # reference edge from which a phase jump applies
+JUMP_EDGE = 10                # reference edge from which a phase jump applies, after the writes
 
-BAND, AMP, PUMP, CTRL = 0x1, 0x2, 0x3, 0x0
+CTRL, BAND, AMP, PUMP, LOCKCFG, BIASCFG = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
 CTRL_OPEN = 0x05              # enable and force, pump held off
 CTRL_CLOSED = 0x0D            # enable, force and pump enable
+LOSS_LIMIT = 3                # LOCKCFG bits 7:6, at reset
+AGE_STEP = 4                  # reference cycles per BIASCFG count
 
 
 @dataclass
@@ -34,17 +35,18 @@ def edge_time(edge):
     return FIRST_EDGE + edge * PERIOD
 
 
-def release_time():
-    """The reference edge on which the pump is enabled."""
-    return edge_time(RELEASE_EDGE)
-
-
 def writes(start):
-    """Force with the pump off, the codes, then the pump enable. The filter floats at its initial voltage for 3 us
-    while the bias, the oscillator and the pump's matching loop settle: the force bit skips the sequencer's bias
-    wait, and the matching loop needs about 2.7 us from a cold bias at ss."""
-    return [(1, CTRL, CTRL_OPEN), (2, BAND, start.band), (3, AMP, start.amp), (4, PUMP, start.pump),
-            (RELEASE_EDGE, CTRL, CTRL_CLOSED)]
+    """The codes, then force with the pump enable. alrix_ctrl turns the bias on and holds the pump off until the
+    bias has aged 300 reference cycles, which the pump's matching loop needs from a cold bias."""
+    return [(1, BAND, start.band), (2, AMP, start.amp), (3, PUMP, start.pump), (4, CTRL, CTRL_CLOSED)]
+
+
+def preset_writes(start, closed, age, lock_count):
+    """For a deck whose slow nodes are preset: a short bias age and lock count, the codes, then force, with the
+    pump enable when closed."""
+    return [(1, BIASCFG, age // AGE_STEP), (2, LOCKCFG, (LOSS_LIMIT << 6) | (lock_count - 1)),
+            (3, BAND, start.band), (4, AMP, start.amp), (5, PUMP, start.pump),
+            (6, CTRL, CTRL_CLOSED if closed else CTRL_OPEN)]
 
 
 # -----------------------------------------------------------------------------
@@ -62,13 +64,13 @@ def _pwl(events, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def logic_block(vdd, start, jump=0.0):
+def logic_block(vdd, events, jump=0.0):
     """alrix_ctrl in d_cosim with its register writes. Inputs change mid-cycle, half a period before the edge that
     samples them, and move with a jump of the reference."""
     strobe = []
     addr = {bit: [] for bit in range(4)}
     data = {bit: [] for bit in range(8)}
-    for edge, address, value in writes(start):
+    for edge, address, value in events:
         when = edge_time(edge) + (jump if edge >= JUMP_EDGE else 0.0)
         setup, hold = when - PERIOD / 2, when + PERIOD / 2
         strobe += [(setup, 1), (hold - 1e-9, 0)]
@@ -129,16 +131,17 @@ xal   ib_cmp  ib_cmp  0 0 sg13_lv_nmos w=2u l=1u ng=1
 # Settling run: behavioural oscillator and dividers
 # -----------------------------------------------------------------------------
 
-def settle_deck(corner, start, polynomial, c3, stop):
+def settle_deck(corner, start, polynomial, c3, stop, lead=0.0):
     """PFD, lock window, pump, filter and logic on transistors; the oscillator and the divide-by-32 are a phase
     integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz.
 
-    The integrator holds 100 MHz until release, so that the step seen at release is the one set here and not the
-    drift of the floating filter during the bias wait."""
+    The integrator holds 100 MHz until the pump is enabled, so that every detector cycle before release sees the
+    same error, and the frequency at release is the fit's at the filter voltage then. `lead` moves the fb source
+    earlier to make up for the buffer delays that a first short run measures."""
     vdd = corner.vdd
-    a, b, c = polynomial
-    # fb edges fall where 1e8*time + phase is whole; the first after release lags its ref edge by phase_step
-    phase0 = -((FIRST_EDGE + 60e-12 + start.phase_step) % PERIOD) / PERIOD
+    fit = " + ".join(f"({value:.9g})*{_power('v(vctrl)', len(polynomial) - 1 - index)}"
+                     for index, value in enumerate(polynomial))
+    phase0 = -((FIRST_EDGE + start.phase_step - lead) % PERIOD) / PERIOD
     return f"""
 Vdd vdd 0 {vdd:g}
 {reference(vdd)}
@@ -146,7 +149,7 @@ Vdd vdd 0 {vdd:g}
 xbon bias_on bias_en vdd 0 sg13g2_buf_1
 
 * oscillator and dividers, behavioural, fitted at this corner
-Bphase 0 phase i = u(time - {release_time():.6g}) * (({a:.9g})*v(vctrl)*v(vctrl) + ({b:.9g})*v(vctrl) + ({c:.9g}) - {TARGET_HZ:g}) / {DIVIDE}
+Bphase 0 phase i = u(v(en_cp) - {vdd / 2:g}) * ({fit} - {TARGET_HZ:g}) / {DIVIDE}
 Cphase phase 0 1
 Rphase phase 0 1e15
 Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(200 * sin(2 * pi * (1e8 * time + v(phase)))))
@@ -167,19 +170,34 @@ xbpr pre preset vdd 0 sg13g2_buf_1
 Vcmp cmp 0 0
 Vtap tap400 0 0
 
-{logic_block(vdd, start)}
+{logic_block(vdd, writes(start))}
 
-* rshunt gives the floating filter and phase nodes a DC path, without which the operating point can fail
+* The filter nodes start at the lock voltage, where the preset would have left them after the band search and the
+* gain setting. rshunt gives the floating filter and phase nodes a DC path, without which the operating point can
+* fail.
 .ic v(phase)={phase0:.6g} v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) v(lock_level) i(Vdd)
+save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp)
 tran 10p {stop:g} 0 100p
-wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level)
+wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp)
+rusage all
 .endc
 """
+
+
+def _power(name, power):
+    return "1" if power == 0 else "*".join([name] * power)
+
+
+def release_at(table, vdd, column="v(en_cp)"):
+    """When the pump enable reaches the pump."""
+    rises = measure.crossings(table["time"], table[column], vdd / 2, "rise")
+    if rises.size == 0:
+        raise SimulationError("the pump was never enabled")
+    return float(rises[0])
 
 
 # -----------------------------------------------------------------------------
@@ -206,9 +224,9 @@ def analyse(table, vdd, release):
     return Settled(float(errors[0]), hold, lock, times, errors)
 
 
-def agreement(loop, settled):
-    settled_mean = float(np.mean(settled.errors[-20:]))
-    return model.agreement(loop, settled.times, settled.errors, settled_mean)
+def agreement(loop, settled, offset):
+    """Model against the raw error, which settles at the static offset that the pump leaves."""
+    return model.agreement(loop, settled.times, settled.errors, offset)
 
 
 # -----------------------------------------------------------------------------
@@ -284,19 +302,18 @@ def oscillator_counts(table, fb_edges):
 
 
 def cycles_reference(fb_edges, error, first, cycles, delay=200e-12):
-    """ref_in pulses that lead the open-loop fb edges by error, from fb edge `first` on.
+    """ref_in pulses on the open-loop fb edges, leading them by `error` from edge `first` on for cycles + 1 edges.
 
-    A short pulse half a period earlier clears the dn state that the fb edges leave in the PFD while no reference
-    runs, so the first reference edge pairs with its own fb edge. delay is about that of ref_buf with its 50 ohm
-    source; the error actually reached is measured."""
-    clear = fb_edges[first - 1] + PERIOD / 2 - delay
-    rises = [(clear, 2e-9)]
-    rises += [(fb_edges[first] - error - delay + index * PERIOD, PERIOD / 2) for index in range(cycles + 2)]
+    delay is about that of ref_buf with its 50 ohm source; the error actually reached is measured."""
+    rises = []
+    for index, edge in enumerate(fb_edges[: first + cycles + 2]):
+        rises.append((edge - (error if index >= first else 0.0) - delay, PERIOD / 2))
     return rises
 
 
-def loop_deck(corner, start, jump, stop):
-    """pll_core with alrix_ctrl co-simulated and started through the force bit."""
+def loop_deck(corner, start, events, preset, jump, stop):
+    """pll_core with alrix_ctrl co-simulated and started through the force bit. `preset` holds .ic entries for the
+    slow nodes beyond the filter and the tank kick."""
     vdd = corner.vdd
     return f"""
 .include "{ROOT}/spice/coil.spice"
@@ -311,16 +328,18 @@ xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
 
-{logic_block(vdd, start, jump)}
+{logic_block(vdd, events, jump)}
 
 {_start_conditions(vdd, start)}
+{preset}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(xpll.vctrl) v(lock_level) i(Vdd)
+save v(ref) v(fb) v(xpll.vctrl) v(lock_level) v(xpll.en_cp) i(Vdd)
 tran 6.25p {stop:g} 0 6.25p
 let idd = -i(Vdd)
-wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(lock_level) idd
+let en_cp = v(xpll.en_cp)
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(lock_level) en_cp idd
 rusage all
 .endc
 """

@@ -106,3 +106,19 @@ def agreement(loop, times, errors, settled):
         raise ValueError("no initial phase step")
     modelled = phase_step(loop, step, times - times[0])
     return 100 * float(np.max(np.abs(measured - modelled))) / abs(step)
+
+
+# -----------------------------------------------------------------------------
+# Loop-gain setting
+# -----------------------------------------------------------------------------
+
+PUMP_UNIT  = 25e-6            # A, pump current per code step, code 0 giving one step
+PUMP_CODES = 8
+
+
+def pump_code(gain, product):
+    """The pump code whose nominal current times the measured gain is nearest `product` (A Hz/V) in ratio."""
+    if not (np.isfinite(gain) and gain > 0 and np.isfinite(product) and product > 0):
+        raise ValueError(f"no pump code for gain {gain!r} and product {product!r}")
+    ratios = [abs(np.log((code + 1) * PUMP_UNIT * gain / product)) for code in range(PUMP_CODES)]
+    return int(np.argmin(ratios))

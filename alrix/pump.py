@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import resource
 
 import numpy as np
 
@@ -11,15 +12,25 @@ from .spice import SimulationError, run, waves
 
 FREF            = 1e8
 PUMP_CODE       = 3
-VARACTOR        = 1.2e-12     # F, the oscillator's load on vctrl
-HOLD_OHMS       = 10.0
-SPUR_STOP       = 402e-9
-SPUR_CYCLES     = 10
-OFFSET_STOP     = 307e-9
-OFFSET_CYCLES   = 10
-ALIGN_STOP      = 57e-9
-ALIGN_TRIES     = 3
-ALIGN_TOLERANCE = 0.5e-12
+
+# oscillator gain
+GUESS_BAND      = 16
+GAIN_TAIL       = 16          # the code that calibration finds at tt, ss and ff
+BAND_STEP       = 0.006       # relative frequency step a band code near the target, first guess only
+BAND_RUNS       = 3
+GAIN_LEVELS     = 7
+LOCK_SPAN       = 0.15        # V, the band search leaves lock this close to vdd/2
+STEP_START      = 6e-9
+STEP_HOLD       = 3e-9
+STEP_READ       = 2.5e-9
+
+# detector and pump
+ALIGN_STOP      = 25e-9
+ALIGN_TOLERANCE = 1e-12
+RUN_STOP        = 52e-9
+RUN_CYCLES      = 4
+RUN_STEP        = "100p"
+RUN_OPTIONS     = "reltol=1e-4 chgtol=1e-16"
 
 
 # -----------------------------------------------------------------------------
@@ -34,11 +45,13 @@ def spur_dbc(kvco, amplitude, fref=FREF):
     return 20 * math.log10(kvco * amplitude / (2 * fref))
 
 
-def offset_time(charge, current):
-    """Net charge per cycle over the pump current, as a time (s)."""
-    if not (np.isfinite(charge) and np.isfinite(current) and current > 0):
-        raise measure.MeasureError(f"no offset from charge {charge!r} and current {current!r}")
-    return charge / current
+def offset_time(charge, current, skew=0.0):
+    """Static phase offset (s) from the net charge a cycle at the pump current, with fb `skew` behind ref.
+
+    A lag of fb widens the up pulse and adds current * skew to the charge, so that part is taken off."""
+    if not (np.isfinite(charge) and np.isfinite(current) and current > 0 and np.isfinite(skew)):
+        raise measure.MeasureError(f"no offset from charge {charge!r}, current {current!r} and skew {skew!r}")
+    return charge / current - skew
 
 
 def worst(values):
@@ -49,106 +62,171 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def ripple(t, v, frequency, start, stop):
+    """Peak amplitude at `frequency` over [start, stop] once the drift is taken off. The trace must reach half a
+    period beyond the window at each end.
+
+    The filter integrates the pump's net charge, so vctrl drifts, and a ramp alone would add 2 * slope / omega to
+    the amplitude. The drift is the mean over one period centred on each point, which holds none of the periodic
+    part."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise measure.MeasureError("time and value must be finite traces of one shape")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise measure.MeasureError(f"frequency must be finite and positive, not {frequency!r}")
+    half = 0.5 / frequency
+    slack = 1e-6 * half
+    if not (t[0] <= start - half + slack and start < stop and stop + half <= t[-1] + slack):
+        raise measure.MeasureError(f"the trace does not reach half a period around {start:.4g} to {stop:.4g} s")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, v)
+    drift = (np.interp(times + half, t, area) - np.interp(times - half, t, area)) * frequency
+    return measure.tone_amplitude(times, values - drift, frequency, start, stop)
+
+
+# -----------------------------------------------------------------------------
+# Oscillator gain figures
+# -----------------------------------------------------------------------------
+
+def staircase(levels, start, hold, ramp=100e-12):
+    """A PWL text that holds each level in turn, and the time at which each level ends."""
+    levels = [float(level) for level in levels]
+    if not levels or not all(np.isfinite(levels)) or not (start > 0 and hold > ramp):
+        raise measure.MeasureError(f"no staircase of {levels!r} from {start!r} s by {hold!r} s")
+    points = [(0.0, levels[0])]
+    ends = [start]
+    for level in levels[1:]:
+        points += [(ends[-1], points[-1][1]), (ends[-1] + ramp, level)]
+        ends.append(ends[-1] + hold)
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")", ends
+
+
+def window_gain(levels, frequencies, degree=3):
+    """The largest gain of frequency against vctrl between the lowest and highest level, and the polynomial fitted
+    through every point. The levels may come in any order.
+
+    The largest gain is the steepest secant between neighbouring levels or the steepest slope of the fit, whichever
+    is the larger: a secant reads low at a peak or an end, and the fit guards against a narrow peak between
+    levels."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.ndim != 1 or levels.size < degree + 1 or levels.shape != frequencies.shape:
+        raise measure.MeasureError(f"{levels.size} levels against {frequencies.size} frequencies")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies))):
+        raise measure.MeasureError("levels and frequencies must be finite")
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError(f"levels repeat: {levels}")
+    secants = np.diff(frequencies) / np.diff(levels)
+    if np.any(secants <= 0):
+        raise measure.MeasureError(f"frequency does not rise with vctrl: {secants / 1e6} MHz/V")
+    polynomial = np.polyfit(levels, frequencies, degree)
+    slopes = np.polyval(np.polyder(polynomial), np.linspace(levels[0], levels[-1], 201))
+    return float(max(secants.max(), slopes.max())), polynomial
+
+
+def next_band(code, frequency, target=vco.TARGET_HZ, step=BAND_STEP):
+    """The slowest band code predicted to reach `target`, from band `code` running at `frequency` at the same
+    control voltage. Each higher code runs slower by a relative `step`."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(step) and step > 0):
+        raise measure.MeasureError(f"no band from {frequency!r} Hz at a step of {step!r}")
+    move = math.floor(math.log(frequency / target) / math.log1p(step) + 1e-9)
+    return int(min(max(code + move, 0), vco.CODES - 1))
+
+
+def band_step(code_a, frequency_a, code_b, frequency_b):
+    """Relative frequency step a code between two measured bands."""
+    if code_a == code_b or not (frequency_a > 0 and frequency_b > 0):
+        raise measure.MeasureError(f"no step from bands {code_a} and {code_b}")
+    step = (frequency_a / frequency_b) ** (1.0 / (code_b - code_a)) - 1.0
+    if not (np.isfinite(step) and step > 0):
+        raise measure.MeasureError(f"bands {code_a} and {code_b} do not slow with code")
+    return step
+
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
-def pump_current(corner, code, vout):
-    """Mean of the up and dn currents of the transistor pump, held on, into a node at vout."""
-    vdd = corner.vdd
-    pump = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}" for bit, value in zip((2, 1, 0), vco.bits(code, 3)))
-    body = f"""
-Vdd vdd 0 {vdd:g}
-{loop.BIAS_LOADS}
-Vbon bias_on 0 {vdd:g}
-{pump}
-Ven en 0 {vdd:g}
-Vout out 0 {vout:.6g}
-Vup up 0 {{up_level}}
-Vupb upb 0 {{vdd_level - up_level}}
-Vdn dn 0 {{dn_level}}
-Vdnb dnb 0 {{vdd_level - dn_level}}
-.param vdd_level={vdd:g} up_level={vdd:g} dn_level=0
-xcp vdd 0 up upb dn dnb ib_cp p2 p1 p0 en out cp
-.control
-op
-let iup = i(Vout)
-print iup
-alterparam up_level=0
-alterparam dn_level={vdd:g}
-reset
-op
-let idn = -i(Vout)
-print idn
-.endc
-"""
-    figures, _ = run(corner, "pump_current", body)
-    if "iup" not in figures or "idn" not in figures:
-        raise SimulationError("pump_current printed no currents")
-    return figures["iup"], figures["idn"]
+# A mismatch sample draws its devices in the order in which a deck names them, so every deck here names the bias
+# and the pump first and the detector next. They are then the same circuit in every run of one sample.
 
-
-def _levels(vdd):
-    """pump2..pump0 at the nominal code, and the pump enabled."""
-    codes = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}"
-                      for bit, value in zip((2, 1, 0), vco.bits(PUMP_CODE, 3)))
-    return f"{codes}\nVen en_cp 0 {vdd:g}"
-
-
-def _front(vdd, fb_delay):
-    """ref through ref_buf, fb through a kit buffer standing for the divider, the detector, the lock window and
-    the pump, with the bias on from the operating point."""
+def _pump(vdd, code):
+    """ic_bias, on from the operating point, and the pump at `code`, enabled, driving pump_out."""
+    codes = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}" for bit, value in zip((2, 1, 0), vco.bits(code, 3)))
     return f"""
 Vdd vdd 0 {vdd:g}
+Vbon bias_on 0 {vdd:g}
+{loop.BIAS_LOADS}
+xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 en_cp pump_out cp
+{codes}
+Ven en_cp 0 {vdd:g}
+"""
+
+
+def _detector(vdd, fb_delay):
+    """ref through ref_buf, fb through a kit buffer standing for the divider, the detector and the lock window."""
+    return f"""
 {loop.reference(vdd)}
 Vfb fbsrc 0 pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)
 Rfb fbsrc fb_in 50
 xfbb fb fb_in vdd 0 sg13g2_buf_2
-{loop.BIAS_LOADS}
-Vbon bias_on 0 {vdd:g}
-{_levels(vdd)}
-
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xwin vdd 0 up dn ref late lock_window
 xlate late_load late vdd 0 sg13g2_buf_1
-xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 en_cp cp_out cp
 """
 
 
-def hold_deck(vdd, fb_delay, level, stop):
-    """The pump output held at `level` through a small resistance; i(Vhold) is the current that it sources."""
+def current_deck(vdd, code, levels):
+    """Up and dn currents of the pump, each held on alone, into pump_out held at each level in turn."""
+    lines = []
+    for index, level in enumerate(levels):
+        lines += [f"alter Vout dc={level:.6g}",
+                  f"alter Vup dc={vdd:g}", "alter Vupb dc=0", "alter Vdn dc=0", f"alter Vdnb dc={vdd:g}",
+                  "op", f"let iup{index} = i(Vout)", f"print iup{index}",
+                  "alter Vup dc=0", f"alter Vupb dc={vdd:g}", f"alter Vdn dc={vdd:g}", "alter Vdnb dc=0",
+                  "op", f"let idn{index} = -i(Vout)", f"print idn{index}"]
+    control = "\n".join(lines)
     return f"""
-{_front(vdd, fb_delay)}
-Rhold cp_out held {HOLD_OHMS:g}
-Vhold held 0 {level:.6g}
+{_pump(vdd, code)}
+Vout pump_out 0 {vdd / 2:g}
+Vup  up   0 0
+Vupb upb  0 {vdd:g}
+Vdn  dn   0 0
+Vdnb dnb  0 {vdd:g}
 
-.options method=trap rshunt=1e9
 .control
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(fb) i(Vhold)
-tran 5p {stop:g} 0 20p
-wrdata waves.txt v(ref) v(fb) i(Vhold)
+{control}
 .endc
 """
 
 
-def spur_deck(vdd, fb_delay, vlock, stop):
-    """The pump into the loop filter and the varactor load, every filter node started at the lock voltage."""
+def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=RUN_OPTIONS):
+    """The pump into the loop filter and the varactor load, every filter node started at `level`. Vsense reads the
+    pump's current into the filter.
+
+    The tolerances are tight because the net charge a cycle is about 2 % of each pulse's charge. At the default
+    tolerances and a 20 ps step limit it came out 15 % high at tt, and it moved with the step limit."""
     return f"""
-{_front(vdd, fb_delay)}
+{_pump(vdd, code)}
+{_detector(vdd, fb_delay)}
+Vsense pump_out cp_out 0
 Vpre preset 0 0
 xlf  vdd 0 cp_out vctrl preset loop_filter
-Cvar vctrl 0 {VARACTOR:g}
+Cvar vctrl 0 {load:g}
 
-.ic v(cp_out)={vlock:.6g} v(vctrl)={vlock:.6g} v(xlf.nz)={vlock:.6g}
-.options method=trap rshunt=1e9
+.ic v(cp_out)={level:.6g} v(vctrl)={level:.6g} v(xlf.nz)={level:.6g}
+.options method=trap rshunt=1e9 {options}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl)
-tran 5p {stop:g} 0 20p
-wrdata waves.txt v(ref) v(fb) v(vctrl)
+save v(ref) v(fb) v(vctrl) i(Vsense)
+tran 5p {stop:g} 0 {step}
+wrdata waves.txt v(ref) v(fb) v(vctrl) i(Vsense)
 .endc
 """
 
@@ -156,6 +234,35 @@ wrdata waves.txt v(ref) v(fb) v(vctrl)
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+
+def cpu_seconds():
+    """CPU time of every finished simulator run of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _timed(name, start):
+    seconds = cpu_seconds() - start
+    print(f"{name}: {seconds:.1f} CPU s")
+    return seconds
+
+
+def pump_currents(corner, code, levels):
+    """(up, dn) of the transistor pump at each output level, in one run."""
+    start = cpu_seconds()
+    figures, _ = run(corner, "pump_current", current_deck(corner.vdd, code, levels))
+    _timed("pump_current", start)
+    names = [name for index in range(len(levels)) for name in (f"iup{index}", f"idn{index}")]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"pump_current printed no {', '.join(missing)}")
+    return [(figures[f"iup{index}"], figures[f"idn{index}"]) for index in range(len(levels))]
+
+
+def pump_current(corner, code, vout):
+    """Up and dn currents of the transistor pump, each held on, into a node at vout."""
+    return pump_currents(corner, code, [vout])[0]
+
 
 def skew(table, vdd, after):
     """Mean of fb less ref rising edges at the detector inputs, over the edges after `after`."""
@@ -166,54 +273,130 @@ def skew(table, vdd, after):
     return float(np.mean(errors))
 
 
-def align(corner, level):
-    """The fb source delay that puts the fb edges on the ref edges at the detector."""
-    fb_delay = loop.FIRST_EDGE
-    for attempt in range(ALIGN_TRIES):
-        name = f"pump_align{attempt}"
-        run(corner, name, hold_deck(corner.vdd, fb_delay, level, ALIGN_STOP))
-        error = skew(waves(corner.folder / name), corner.vdd, ALIGN_STOP - 4 * loop.PERIOD)
-        if abs(error) < ALIGN_TOLERANCE:
-            return fb_delay
-        fb_delay -= error
-    raise SimulationError(f"fb is still {error * 1e12:.2f} ps from ref after {ALIGN_TRIES} alignments")
+def align(corner, code):
+    """The fb source delay that puts the fb edges on the ref edges at the detector.
+
+    A shift of the fb source shifts its edges by the same time, so one run gives the delay, and every later run
+    checks its own edges."""
+    name = "pump_align"
+    start = cpu_seconds()
+    run(corner, name, filter_deck(corner.vdd, code, loop.FIRST_EDGE, corner.vdd / 2, ALIGN_STOP, vco.CONTROL_LOAD[corner.cap]))
+    _timed(name, start)
+    return loop.FIRST_EDGE - skew(waves(corner.folder / name), corner.vdd, 0.0)
 
 
-def cycle_charge(corner, name, fb_delay, level):
-    """Net charge that the pump sources into a node held at `level`, per reference cycle, once settled."""
-    run(corner, name, hold_deck(corner.vdd, fb_delay, level, OFFSET_STOP))
+def level_run(corner, name, code, fb_delay, level):
+    """Net charge into the filter a cycle, fb's skew behind ref, and the vctrl ripple at the reference, over the
+    last whole cycles of a run from every filter node at `level`. The window ends half a period before the run, as
+    the ripple needs."""
+    start = cpu_seconds()
+    run(corner, name, filter_deck(corner.vdd, code, fb_delay, level, RUN_STOP, vco.CONTROL_LOAD[corner.cap]))
+    _timed(name, start)
     table = waves(corner.folder / name)
-    start = OFFSET_STOP - OFFSET_CYCLES * loop.PERIOD
-    error = skew(table, corner.vdd, start)
-    if abs(error) > 2 * ALIGN_TOLERANCE:
-        raise SimulationError(f"{name}: fb is {error * 1e12:.2f} ps from ref")
-    current = measure.supply_power(table["time"], table["i(Vhold)"], 1.0, start, OFFSET_STOP)
-    return current * loop.PERIOD
+    stop = RUN_STOP - loop.PERIOD / 2
+    window = stop - RUN_CYCLES * loop.PERIOD
+    lag = skew(table, corner.vdd, window)
+    if abs(lag) > ALIGN_TOLERANCE:
+        raise SimulationError(f"{name}: fb is {lag * 1e12:.2f} ps from ref")
+    current = measure.supply_power(table["time"], table["i(Vsense)"], 1.0, window, stop)
+    amplitude = ripple(table["time"], table["v(vctrl)"], FREF, window, stop)
+    return current * loop.PERIOD, lag, amplitude
+
+
+def gain_run(corner, band, levels):
+    """Frequencies of the oscillator in `band` at each control level, in one run."""
+    name = f"gain_band{band}"
+    pwl, ends = staircase(levels, STEP_START, STEP_HOLD)
+    stop = ends[-1]
+    start = cpu_seconds()
+    run(corner, name, vco.tank_deck(corner, band, GAIN_TAIL, pwl, stop, stop - STEP_START + STEP_READ + 0.2e-9))
+    _timed(name, start)
+    table = waves(corner.folder / name)
+    frequencies = []
+    for end in ends:
+        inside = (table["time"] >= end - STEP_READ) & (table["time"] <= end)
+        try:
+            frequencies.append(measure.frequency(table["time"][inside], table["vdiff"][inside], 0.0))
+        except measure.MeasureError as error:
+            raise SimulationError(f"{name}: the tank does not oscillate ({error})") from None
+    return np.array(frequencies)
+
+
+def band_frequency(corner, band, level):
+    """Frequency of the oscillator in `band` with vctrl at `level`, from a short run."""
+    name = f"gain_pick{band}"
+    start = cpu_seconds()
+    frequency = vco.tone(corner, name, band, GAIN_TAIL, level, stop=STEP_START, record=STEP_READ).frequency
+    _timed(name, start)
+    return frequency
+
+
+def gain_band(corner):
+    """The slowest band that reaches the target at vdd/2 - LOCK_SPAN, and its frequency there.
+
+    A band that locks within LOCK_SPAN of vdd/2 runs below the target at vdd/2 - LOCK_SPAN, so it is slower than
+    this band."""
+    level = corner.vdd / 2 - LOCK_SPAN
+    known = {GUESS_BAND: band_frequency(corner, GUESS_BAND, level)}
+    code = next_band(GUESS_BAND, known[GUESS_BAND])
+    for _ in range(BAND_RUNS):
+        if code in known:
+            break
+        known[code] = band_frequency(corner, code, level)
+        nearest = min((other for other in known if other != code), key=lambda other: abs(other - code))
+        code = next_band(code, known[code], step=band_step(nearest, known[nearest], code, known[code]))
+    reaching = [band for band in known if known[band] >= vco.TARGET_HZ]
+    if not reaching:
+        raise SimulationError(f"no band measured reaches {vco.TARGET_HZ / 1e9:g} GHz at {level:.3f} V: "
+                              f"{', '.join(f'{band} at {known[band] / 1e9:.4f} GHz' for band in sorted(known))}")
+    band = max(reaching)
+    return band, known[band]
+
+
+def oscillator_gain(corner):
+    """The oscillator's largest gain over the control window, its gain at vdd/2, and the band measured.
+
+    The spur grows with the gain, so the largest gain anywhere in the window bounds it from above wherever the loop
+    locks. A faster band has more gain, and no band that can lock within LOCK_SPAN of vdd/2 runs faster than the
+    one measured."""
+    vdd = corner.vdd
+    band, _ = gain_band(corner)
+    levels = np.linspace(vco.WINDOW_MARGIN, vdd - vco.WINDOW_MARGIN, GAIN_LEVELS)
+    frequencies = gain_run(corner, band, levels)
+    largest, polynomial = window_gain(levels, frequencies)
+    print(f"gain band {band}: {', '.join(f'{f / 1e9:.5f}' for f in frequencies)} GHz at "
+          f"{', '.join(f'{v:.3f}' for v in levels)} V")
+    return largest, float(np.polyval(np.polyder(polynomial), vdd / 2)), band
+
+
+def static_offset(corner, code, level):
+    """Static phase offset (s) of the detector and pump at `code` with the filter at `level`. It is positive when
+    the pump sources charge with fb on ref, so that the locked loop lets fb lead."""
+    fb_delay = align(corner, code)
+    charge, lag, _ = level_run(corner, "pump_offset", code, fb_delay, level)
+    up, down = pump_current(corner, code, level)
+    return offset_time(charge, 0.5 * (up + down), lag)
 
 
 def measure_pump(corner):
     """Reference spur (dBc) and static phase offset (ps) of the transistor detector and pump at this corner."""
-    _, _, vlock, gain, _ = vco.prepare(corner)
+    start = cpu_seconds()
     vdd = corner.vdd
-    fb_delay = align(corner, vlock)
+    gain, centre, band = oscillator_gain(corner)
+    fb_delay = align(corner, PUMP_CODE)
 
-    # static offset over the control window
-    offsets = []
-    for index, level in enumerate((vco.WINDOW_MARGIN, vdd / 2, vdd - vco.WINDOW_MARGIN)):
-        charge = cycle_charge(corner, f"pump_hold{index}", fb_delay, level)
-        up, down = pump_current(corner, PUMP_CODE, level)
-        offsets.append(offset_time(charge, 0.5 * (up + down)))
-    icp_up, icp_down = pump_current(corner, PUMP_CODE, vlock)
+    # charge and ripple over the control window
+    levels = (vco.WINDOW_MARGIN, vdd / 2, vdd - vco.WINDOW_MARGIN)
+    currents = pump_currents(corner, PUMP_CODE, levels)
+    offsets, amplitudes = [], []
+    for name, level, (up, down) in zip(("low", "mid", "high"), levels, currents):
+        charge, lag, amplitude = level_run(corner, f"pump_{name}", PUMP_CODE, fb_delay, level)
+        offsets.append(offset_time(charge, 0.5 * (up + down), lag))
+        amplitudes.append(amplitude)
+    up, down = currents[1]
 
-    # ripple on vctrl
-    run(corner, "pump_spur", spur_deck(vdd, fb_delay, vlock, SPUR_STOP))
-    table = waves(corner.folder / "pump_spur")
-    start = SPUR_STOP - SPUR_CYCLES * loop.PERIOD
-    error = skew(table, vdd, start)
-    if abs(error) > 2 * ALIGN_TOLERANCE:
-        raise SimulationError(f"pump_spur: fb is {error * 1e12:.2f} ps from ref")
-    amplitude = measure.tone_amplitude(table["time"], table["v(vctrl)"], FREF, start, SPUR_STOP)
-
-    return {"spur_dbc": spur_dbc(gain, amplitude), "offset_ps": 1e12 * worst(offsets),
-            "kvco_mhz_v": gain / 1e6, "icp_ua": 0.5e6 * (icp_up + icp_down), "vlock_v": vlock,
-            "ripple_uv": 1e6 * amplitude}
+    return {"spur_dbc": spur_dbc(gain, max(amplitudes)), "offset_ps": 1e12 * abs(worst(offsets)),
+            "offset_low_ps": 1e12 * offsets[0], "offset_mid_ps": 1e12 * offsets[1],
+            "offset_high_ps": 1e12 * offsets[2], "ripple_uv": 1e6 * max(amplitudes),
+            "kvco_max_mhz_v": gain / 1e6, "kvco_mid_mhz_v": centre / 1e6, "gain_band": band,
+            "icp_up_ua": 1e6 * up, "icp_dn_ua": 1e6 * down, "cpu_s": cpu_seconds() - start}

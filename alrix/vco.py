@@ -13,6 +13,10 @@ TARGET_HZ = 3.2e9
 WINDOW_MARGIN = 0.30          # control window is 0.30 V to vdd - 0.30 V
 CODES = 32
 
+# Control-input capacitance at lock, varactor and decoupling together, from 40 mV steps of vctrl in the running
+# oscillator at tt, ss and ff (keyed by the cap_cmim corner)
+CONTROL_LOAD = {"typ": 5.62e-12, "wcs": 6.10e-12, "bcs": 5.15e-12}
+
 
 @dataclass
 class Tone:
@@ -35,17 +39,30 @@ def levels(prefix, code, vdd):
 # Oscillator with its real loads
 # -----------------------------------------------------------------------------
 
+def _control(vctrl, vdd):
+    """vctrl as a level or a PWL text, or None for the loop filter holding its preset, as during the band search.
+
+    The preset divider itself holds every filter node at vdd/2, so the nodes start there."""
+    if vctrl is not None:
+        return f"Vctrl  vctrl  0 {vctrl if isinstance(vctrl, str) else f'{vctrl:.6g}'}", ""
+    block = "\n".join([f"Vpre   pre_src 0 {vdd:g}",
+                       "Rpre   pre_src pre_in 50",
+                       "xbpr   pre pre_in vdd 0 sg13g2_buf_1",
+                       "xlf    vdd 0 cp_out vctrl pre loop_filter"])
+    return block, f" v(cp_out)={vdd / 2:g} v(vctrl)={vdd / 2:g} v(xlf.nz)={vdd / 2:g}"
+
+
 def tank_deck(corner, band, amp, vctrl, stop=12e-9, record=4e-9):
     """The vco level with ic_bias, the reference buffer for the comparator clock, div2, both c2c buffers and the
-    TSPC divider as loads. The tank starts from a small differential kick. vctrl is a level, or a PWL text."""
+    TSPC divider as loads. The tank starts from a small differential kick."""
     vdd = corner.vdd
-    control = vctrl if isinstance(vctrl, str) else f"{vctrl:.6g}"
+    control, preset = _control(vctrl, vdd)
     return f"""
 .include "{ROOT}/spice/coil.spice"
 .include "{ROOT}/spice/vco.spice"
 
 Vdd    vdd    0 {vdd:g}
-Vctrl  vctrl  0 {control}
+{control}
 {levels("b", band, vdd)}
 {levels("a", amp, vdd)}
 
@@ -66,7 +83,7 @@ xtspc  vdd 0 out_1g6 fb tap400 tspc_div16
 Cl3    out_3g2 0 100f
 Cl1    out_1g6 0 100f
 
-.ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}
+.ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}{preset}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -152,41 +169,65 @@ def band_table(corner, amp, codes=range(CODES)):
 
 
 def choose_band(corner, amp, target=TARGET_HZ):
-    """The band whose frequency at vdd/2 is nearest the target, by bisection on the monotonic band code."""
-    mid = corner.vdd / 2
+    """The band whose frequency is nearest the target as the counting search sees it: the whole chain with the
+    loop filter holding its vdd/2 preset. Bisection on the monotonic band code, then the nearer neighbour."""
     low, high = 0, CODES - 1
     found = {}
-    for step in range(6):
-        if low > high:
-            break
-        code = (low + high) // 2
-        found[code] = tone(corner, f"pick{step}", code, amp, mid).frequency
+    for step in range(5):
+        code = (low + high + 1) // 2
+        found[code] = tone(corner, f"pick{step}", code, amp, None).frequency
         if found[code] > target:
-            low = code + 1
+            low = code
         else:
             high = code - 1
+        if low >= high:
+            break
+    nearest = min(found, key=lambda code: abs(found[code] - target))
+    neighbour = nearest + 1 if found[nearest] > target else nearest - 1
+    if 0 <= neighbour < CODES and neighbour not in found:
+        found[neighbour] = tone(corner, "pick_neighbour", neighbour, amp, None).frequency
     return min(found, key=lambda code: abs(found[code] - target)), found
 
 
+@dataclass
+class Tuning:
+    band: int
+    amp: int
+    vlock: float              # V, where the fit reaches the target
+    gain: float               # Hz/V, slope of the fit at vlock
+    secant: float             # Hz/V, from vdd/2 - 0.1 V to vdd/2 + 0.1 V, as the gain counts see it
+    polynomial: np.ndarray    # frequency against vctrl, highest power first
+    preset_hz: float          # whole chain at the vdd/2 preset
+
+
+FIT_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+
+
 def tuning_fit(corner, band, amp, target=TARGET_HZ):
-    """Frequency against control voltage in the chosen band: lock voltage and gain there."""
-    points = np.array([corner.vdd / 2 - 0.15, corner.vdd / 2, corner.vdd / 2 + 0.15])
+    """Frequency against control voltage in the chosen band around vdd/2: lock voltage and gain there."""
+    mid = corner.vdd / 2
+    points = np.array([mid + offset for offset in FIT_OFFSETS])
     frequencies = np.array([tone(corner, f"fit{index}", band, amp, v).frequency for index, v in enumerate(points)])
-    polynomial = np.polyfit(points, frequencies, 2)
-    roots = np.roots(np.polysub(polynomial, [0, 0, target]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and WINDOW_MARGIN <= r.real <= corner.vdd - WINDOW_MARGIN]
+    polynomial = np.polyfit(points, frequencies, 3)
+    roots = np.roots(np.polysub(polynomial, [0, 0, 0, target]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and WINDOW_MARGIN <= r.real <= corner.vdd - WINDOW_MARGIN]
     if not roots:
         raise SimulationError(f"band {band} does not reach {target / 1e9:g} GHz inside the control window")
-    lock = min(roots, key=lambda r: abs(r - corner.vdd / 2))
+    lock = min(roots, key=lambda r: abs(r - mid))
     gain = float(np.polyval(np.polyder(polynomial), lock))
-    return lock, gain, polynomial
+    secant = float((frequencies[3] - frequencies[1]) / (points[3] - points[1]))
+    return lock, gain, secant, polynomial
 
 
 def prepare(corner):
-    """Tail code from the transistor comparator, the band nearest the target, and the tuning fit there."""
+    """Tail code from the transistor comparator, the band nearest the target on the whole chain, and the tuning
+    fit there."""
     amp, tripped = calibrate(corner)
     if not tripped:
         raise SimulationError(f"the amplitude comparator never changed during calibration (code {amp})")
-    band, _ = choose_band(corner, amp)
-    vlock, gain, polynomial = tuning_fit(corner, band, amp)
-    return amp, band, vlock, gain, polynomial
+    band, found = choose_band(corner, amp)
+    vlock, gain, secant, polynomial = tuning_fit(corner, band, amp)
+    tuning = Tuning(band, amp, vlock, gain, secant, polynomial, found[band])
+    print(f"band {band}: {found[band] / 1e9:.5f} GHz at the vdd/2 preset, lock at {vlock:.4f} V, "
+          f"gain {gain / 1e6:.1f} MHz/V there, {secant / 1e6:.1f} MHz/V across vdd/2 +- 0.1 V")
+    return tuning

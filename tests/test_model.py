@@ -67,3 +67,25 @@ def test_agreement_needs_a_step():
         model.agreement(model.Loop(), times, np.zeros(times.size), 0.0)
     with pytest.raises(ValueError):
         model.agreement(model.Loop(), times[:3], np.ones(3), 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Loop-gain setting
+# -----------------------------------------------------------------------------
+
+def test_pump_code_nearest_in_ratio():
+    # 100 MHz/V wants 120 uA: code 4 (125 uA) against code 3 (100 uA)
+    assert model.pump_code(100e6, 12e3) == 4
+    # doubling the gain halves the current: 60 uA lies between 50 and 75 uA, nearer 50 in ratio
+    assert model.pump_code(200e6, 12e3) == 1
+
+
+def test_pump_code_ends():
+    assert model.pump_code(1e6, 12e3) == model.PUMP_CODES - 1
+    assert model.pump_code(1e12, 12e3) == 0
+
+
+@pytest.mark.parametrize("gain", [0.0, -1e8, float("nan")])
+def test_pump_code_refuses_bad_gain(gain):
+    with pytest.raises(ValueError):
+        model.pump_code(gain, 12e3)

@@ -2,6 +2,9 @@
 # test_pump.py             Known-answer cases for the pump bench
 # =============================================================================
 
+import math
+import re
+
 import numpy as np
 import pytest
 
@@ -15,6 +18,11 @@ def clock(t, delay, vdd=1.2, period=10e-9, edge=100e-12):
     rise = np.clip(phase / edge, 0, 1)
     fall = np.clip(1 - (phase - period / 2) / edge, 0, 1)
     return vdd * np.where(phase < period / 2, rise, fall)
+
+
+def instances(deck):
+    """Subcircuit instances in the order that the deck names them."""
+    return [line.split()[0] for line in deck.splitlines() if re.match(r"x\w+\s", line, re.I)]
 
 
 # -----------------------------------------------------------------------------
@@ -41,6 +49,14 @@ def test_offset_time_keeps_sign():
             pump.offset_time(charge, current)
 
 
+def test_offset_time_takes_off_skew():
+    # 1 fC at 100 uA is 10 ps, of which a 2 ps lag of fb accounts for 2 ps
+    assert pump.offset_time(1e-15, 100e-6, 2e-12) == pytest.approx(8e-12)
+    assert pump.offset_time(1e-15, 100e-6, -2e-12) == pytest.approx(12e-12)
+    with pytest.raises(MeasureError):
+        pump.offset_time(1e-15, 100e-6, np.nan)
+
+
 def test_worst_keeps_sign_either_order():
     assert pump.worst([1.0, -3.0, 2.0]) == -3.0
     assert pump.worst([2.0, -3.0, 1.0]) == -3.0
@@ -52,6 +68,142 @@ def test_worst_rejects_garbled():
     for values in ([], [1.0, np.nan], [[1.0, 2.0]]):
         with pytest.raises(MeasureError):
             pump.worst(values)
+
+
+# -----------------------------------------------------------------------------
+# Ripple
+# -----------------------------------------------------------------------------
+
+def test_ripple_known_on_a_drift():
+    rng = np.random.default_rng(5)
+    t = np.sort(np.concatenate([[0.0, 80e-9], rng.uniform(0, 80e-9, 20000)]))
+    drift = 0.6 + 2e5 * t - 4e12 * t ** 2
+    v = drift + 3e-6 * np.sin(2 * np.pi * 100e6 * t + 1.1) + 2e-6 * np.cos(2 * np.pi * 200e6 * t)
+    assert pump.ripple(t, v, 100e6, 17e-9, 67e-9) == pytest.approx(3e-6, rel=1e-3)
+    assert pump.ripple(t, v, 200e6, 17e-9, 67e-9) == pytest.approx(2e-6, rel=1e-3)
+    # the ramp alone (2 * slope / omega, about 600 uV) would swamp the plain tone
+    assert pump.measure.tone_amplitude(t, v, 100e6, 17e-9, 67e-9) > 100e-6
+
+
+def test_ripple_scales_and_ignores_the_mean():
+    t = np.linspace(0, 70e-9, 14001)
+    low = 0.3 + 1e-6 * np.cos(2 * np.pi * 100e6 * t)
+    high = 0.9 + 4e-6 * np.cos(2 * np.pi * 100e6 * t)
+    assert pump.ripple(t, low, 100e6, 10e-9, 60e-9) == pytest.approx(1e-6, rel=1e-3)
+    assert pump.ripple(t, high, 100e6, 10e-9, 60e-9) == pytest.approx(4e-6, rel=1e-3)
+
+
+def test_ripple_rejects_garbled():
+    t = np.linspace(0, 70e-9, 14001)
+    v = 0.6 + 1e-6 * np.cos(2 * np.pi * 100e6 * t)
+    with pytest.raises(MeasureError):
+        pump.ripple(t, v[:-1], 100e6, 10e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        pump.ripple(t, v, 100e6, 20e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        pump.ripple(t, v, 100e6, 10e-9, 55e-9)
+    with pytest.raises(MeasureError):
+        pump.ripple(t, v, 0.0, 10e-9, 60e-9)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        pump.ripple(t, v, 100e6, 10e-9, 60e-9)
+
+
+# -----------------------------------------------------------------------------
+# Oscillator gain
+# -----------------------------------------------------------------------------
+
+def test_staircase_levels_and_ends():
+    text, ends = pump.staircase([0.45, 0.6, 0.75, 0.9], 6e-9, 3e-9)
+    assert ends == pytest.approx([6e-9, 9e-9, 12e-9, 15e-9])
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 6e-9, 6.1e-9, 9e-9, 9.1e-9, 12e-9, 12.1e-9])
+    assert levels == pytest.approx([0.45, 0.45, 0.6, 0.6, 0.75, 0.75, 0.9])
+    assert np.all(np.diff(times) > 0)
+
+
+def test_staircase_rejects_garbled():
+    for levels, start, hold in (([], 6e-9, 3e-9), ([0.5, np.nan], 6e-9, 3e-9), ([0.5, 0.6], 6e-9, 50e-12)):
+        with pytest.raises(MeasureError):
+            pump.staircase(levels, start, hold)
+
+
+LEVELS = np.linspace(0.3, 0.9, 7)
+
+
+def test_window_gain_finds_either_end():
+    # 100 MHz/V at 0.3 V rising to 340 MHz/V at 0.9 V, and the same curve mirrored
+    rising = 3.2e9 + 100e6 * (LEVELS - 0.3) + 200e6 * (LEVELS - 0.3) ** 2
+    falling = 3.2e9 + 340e6 * (LEVELS - 0.3) - 200e6 * (LEVELS - 0.3) ** 2
+    assert pump.window_gain(LEVELS, rising)[0] == pytest.approx(340e6, rel=1e-6)
+    assert pump.window_gain(LEVELS, falling)[0] == pytest.approx(340e6, rel=1e-6)
+    # a secant alone would give 320 MHz/V
+    assert np.max(np.diff(rising) / np.diff(LEVELS)) == pytest.approx(320e6)
+
+
+def test_window_gain_finds_a_peak_inside():
+    # 160 MHz/V at 0.6 V, falling to 88 MHz/V at either end
+    peaked = 3.2e9 + 160e6 * LEVELS - 800e6 / 3 * (LEVELS - 0.6) ** 3
+    largest, polynomial = pump.window_gain(LEVELS, peaked)
+    assert largest == pytest.approx(160e6, rel=1e-6)
+    assert np.polyval(np.polyder(polynomial), 0.3) == pytest.approx(88e6, rel=1e-6)
+
+
+def test_window_gain_takes_levels_in_any_order():
+    rising = 3.2e9 + 100e6 * (LEVELS - 0.3) + 200e6 * (LEVELS - 0.3) ** 2
+    order = [3, 0, 6, 1, 5, 2, 4]
+    assert pump.window_gain(LEVELS[order], rising[order])[0] == pytest.approx(340e6, rel=1e-6)
+    assert pump.window_gain(LEVELS[::-1], rising[::-1])[0] == pytest.approx(340e6, rel=1e-6)
+
+
+def test_window_gain_rejects_garbled():
+    rising = 3.2e9 + 100e6 * (LEVELS - 0.3) + 200e6 * (LEVELS - 0.3) ** 2
+    with pytest.raises(MeasureError):
+        pump.window_gain(LEVELS, rising[::-1])
+    with pytest.raises(MeasureError):
+        pump.window_gain(LEVELS[:-1], rising)
+    with pytest.raises(MeasureError):
+        pump.window_gain(LEVELS[:3], rising[:3])
+    with pytest.raises(MeasureError):
+        pump.window_gain(np.where(LEVELS > 0.8, 0.8, LEVELS), rising)
+    garbled = rising.copy()
+    garbled[2] = np.nan
+    with pytest.raises(MeasureError):
+        pump.window_gain(LEVELS, garbled)
+
+
+def test_next_band_is_the_slowest_that_reaches():
+    step = 0.006
+    # band 16 at 3.05 GHz: band 7 is 9 codes faster (3.2177 GHz) and band 8 falls short (3.1986 GHz)
+    assert pump.next_band(16, 3.05e9, 3.2e9, step) == 7
+    # band 10 at 3.25 GHz: band 12 still reaches (3.2114 GHz) and band 13 does not (3.1923 GHz)
+    assert pump.next_band(10, 3.25e9, 3.2e9, step) == 12
+    assert pump.next_band(12, 3.2e9, 3.2e9, step) == 12
+    assert pump.next_band(2, 2.9e9, 3.2e9, step) == 0
+    assert pump.next_band(30, 3.5e9, 3.2e9, step) == 31
+
+
+def test_next_band_rejects_garbled():
+    for frequency, step in ((np.nan, 0.006), (0.0, 0.006), (3.2e9, 0.0), (3.2e9, np.nan)):
+        with pytest.raises(MeasureError):
+            pump.next_band(16, frequency, 3.2e9, step)
+
+
+def test_band_step_either_order():
+    fast = 3.2e9 * 1.006 ** 3
+    assert pump.band_step(13, fast, 16, 3.2e9) == pytest.approx(0.006)
+    assert pump.band_step(16, 3.2e9, 13, fast) == pytest.approx(0.006)
+    assert pump.band_step(13, 3.2e9 * 1.012 ** 3, 16, 3.2e9) == pytest.approx(0.012)
+
+
+def test_band_step_rejects_garbled():
+    with pytest.raises(MeasureError):
+        pump.band_step(13, 3.2e9, 13, 3.2e9)
+    with pytest.raises(MeasureError):
+        pump.band_step(13, 3.1e9, 16, 3.2e9)
+    with pytest.raises(MeasureError):
+        pump.band_step(13, 0.0, 16, 3.2e9)
 
 
 # -----------------------------------------------------------------------------
@@ -80,19 +232,37 @@ def test_skew_needs_edges():
 # Decks
 # -----------------------------------------------------------------------------
 
-def test_hold_deck_levels():
-    deck = pump.hold_deck(1.2, 2.01e-9, 0.3, 100e-9)
-    assert "Vhold held 0 0.3" in deck
-    assert "pulse(0 1.2 2.01e-09" in deck
-    for cell in ("ref_buf", "pfd", "lock_window", " cp", "ic_bias"):
+def test_filter_deck_starts_at_level():
+    deck = pump.filter_deck(1.14, 3, 2.01e-9, 0.84, 67e-9, 6.1e-12)
+    assert "v(cp_out)=0.84 v(vctrl)=0.84 v(xlf.nz)=0.84" in deck
+    assert "Cvar vctrl 0 6.1e-12" in deck
+    assert "Vsense pump_out cp_out 0" in deck
+    assert "pulse(0 1.14 2.01e-09" in deck
+    assert pump.RUN_OPTIONS in deck
+    assert "Vp2 p2 0 0\n" in deck and "Vp1 p1 0 1.14\n" in deck and "Vp0 p0 0 1.14\n" in deck
+    for cell in ("ref_buf", "pfd", "lock_window", " cp", "ic_bias", "loop_filter"):
         assert cell in deck
-    assert "loop_filter" not in deck
-    assert "Vp2 p2 0 0\n" in deck and "Vp1 p1 0 1.2\n" in deck and "Vp0 p0 0 1.2\n" in deck
 
 
-def test_spur_deck_starts_at_lock():
-    deck = pump.spur_deck(1.14, 2e-9, 0.55, 200e-9)
-    assert "v(cp_out)=0.55 v(vctrl)=0.55 v(xlf.nz)=0.55" in deck
-    assert "Cvar vctrl 0 1.2e-12" in deck
-    assert "Vpre preset 0 0" in deck
-    assert "Vhold" not in deck
+def test_decks_name_the_pump_first():
+    # mismatch is drawn in the order of the instances, so the pump deck's must open the filter deck's
+    filter_order = instances(pump.filter_deck(1.2, 3, 2e-9, 0.6, 67e-9, 5.62e-12))
+    current_order = instances(pump.current_deck(1.2, 3, [0.3, 0.6, 0.9]))
+    assert filter_order[:len(current_order)] == current_order
+    assert filter_order.index("xcp") < filter_order.index("xref") < filter_order.index("xpfd")
+    assert filter_order[-1] == "xlf"
+
+
+def test_current_deck_holds_each_level():
+    deck = pump.current_deck(1.2, 5, [0.3, 0.6, 0.9])
+    assert "Vp2 p2 0 1.2\n" in deck and "Vp1 p1 0 0\n" in deck and "Vp0 p0 0 1.2\n" in deck
+    for index, level in enumerate((0.3, 0.6, 0.9)):
+        up = deck.index(f"print iup{index}")
+        down = deck.index(f"print idn{index}")
+        held = deck.index(f"alter Vout dc={level:g}")
+        assert held < up < down
+        assert deck.rfind("alter Vup dc=1.2", 0, up) > held
+        assert deck.rfind("alter Vdn dc=0", 0, up) > held
+        assert deck.rfind("alter Vdn dc=1.2", 0, down) > up
+        assert deck.rfind("alter Vup dc=0", 0, down) > up
+    assert math.isclose(deck.count(" op\n") + deck.count("\nop\n"), 6)
