@@ -19,10 +19,12 @@ the matrix (device evaluation).
 3. Analysis
 ===========
 
-At 4.1 s of CPU per nanosecond, 3 µs take about 3.4 hours, and the run that places the reference phase before it
-another 20 minutes. That is over the 60 minutes that the plan gives the bench and over the 2 hours of a whole CI run,
-so the loop bench stands outside the CI configuration (benches/long.toml, run by make loop) and its rows stay in
-signoff/pending.
+At 4.1 s of CPU per nanosecond, 3 µs take about 3.4 hours. That figure understated the bench as it was built. The
+bench first ran the whole deck up to two reference cycles before release to place the reference (about 3 µs),
+then ran it again through 3 µs of pump-off wait and 2.7 µs of closed loop, about 8.7 µs of the whole deck in all,
+or near 10 CPU hours. That is far over the 60 minutes that the plan gave the bench and over the 2 hours of a whole
+CI run, so the loop bench stood outside the CI configuration (benches/long.toml, run by make loop) and its rows
+stayed in signoff/pending.
 
 The plan estimated 45 minutes from 300 transistors at 3.1 ms a step. The drawn-up circuit holds about 650 PSP
 devices, with the kit cells of the PFD, the lock window and the logic buffers counted, and the 32 varactor units
