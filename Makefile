@@ -37,11 +37,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 sizing:
 	$(PYTHON) -m alrix.sizing doc/sizing.rst
 
-vco: netlist cosim
+vco settle pump: netlist cosim
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
 
 # Benches outside CI have a configuration of their own.
-settle cycles loop pump: netlist cosim
+cycles loop: netlist cosim
 	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:

@@ -25,15 +25,17 @@ LOOP_GAIN = 1.461e4           # A Hz/V, pump current times measured gain for 1.0
 
 SETTLE_RELEASE = 3.1e-6       # bias on at the fifth reference edge, pump enable 300 edges later
 SETTLE_TIME = 2.0e-6          # run after release: settling and 64 cycles of lock count
+SETTLE_PROBE = 1.2e-6         # past the force write, the charge sharing and the pump bias start
+PRESET_KEEP = 0.6             # share of the filter's start offset left after the preset, for the first trim step
 
-LOOP_AGE = 8                  # reference cycles of bias age, the pump's slow node being preset
+LOOP_AGE = 20                 # reference cycles of bias age, the pump's slow nodes being preset
 LOOP_LOCK_COUNT = 48
-LOOP_RELEASE_EDGE = 16        # first reference edge with the pump on: bias on at edge 7, eight cycles of age
+LOOP_RELEASE_EDGE = 2 + LOOP_AGE  # first reference edge with the pump on, the bias being on from edge 2
 LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock count
 
 TRIM_HZ = 0.2e6               # whole-chain frequency error left at the preset
 TRIM_RUNS = 3
-CYCLES_STOP = 150e-9          # open-loop run: 30 ns of start-up and twelve fb periods
+CYCLES_STOP = 175e-9          # open-loop run: 40 ns of start-up and thirteen fb periods
 
 
 def report(**figures):
@@ -90,24 +92,52 @@ def bench_settle(corner, step=250e-12):
     code, fitted = loop_gain_setting(corner, tuning)
     offset = -pump.static_offset(corner, code, tuning.vlock)
     start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, step)
+    load = vco.CONTROL_LOAD[corner.cap]
 
-    # A short run measures the step that the buffers leave at the detector, and the fb source moves to suit.
-    probe = 60e-9
-    run(corner, "settle_probe", loop.settle_deck(corner, start, tuning.polynomial, vco.CONTROL_LOAD[corner.cap], probe), cosim=True)
-    seen = detector_error(waves(corner.folder / "settle_probe"), corner.vdd, probe - loop.PERIOD)
-    lead = seen - step
+    # Probe runs past the force write. The preset holds the filter towards vdd/2 until force releases it, and the
+    # pump's bias start moves cp_out for about 1 us, so the filter's start voltage moves until vctrl settles at the
+    # lock voltage. The last probe also gives the step that the buffers leave at the detector, and the fb source
+    # moves to suit.
+    start, vctrl, table = settle_trim(corner, start, tuning, load)
+    frequency_error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
+    lead = detector_error(table, corner.vdd, SETTLE_PROBE - loop.PERIOD) - step
 
     stop = SETTLE_RELEASE + SETTLE_TIME
-    run(corner, "settle", loop.settle_deck(corner, start, tuning.polynomial, vco.CONTROL_LOAD[corner.cap], stop, lead), cosim=True)
+    run(corner, "settle", loop.settle_deck(corner, start, tuning.polynomial, load, stop, lead), cosim=True)
     table = waves(corner.folder / "settle")
     release = loop.release_at(table, corner.vdd)
     settled = loop.analyse(table, corner.vdd, release)
     vctrl = float(np.interp(release, table["time"], table["v(vctrl)"]))
-    frequency_error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
+    release_error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
     seconds, steps = run_cost(corner.folder / "settle", "settle")
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
            agreement_pct=loop.agreement(fitted, settled, offset), offset_ps=1e12 * offset,
-           start_error_mhz=frequency_error / 1e6, release_us=1e6 * release, cpu_s=seconds, steps=steps)
+           start_error_mhz=frequency_error / 1e6, release_error_mhz=release_error / 1e6, release_us=1e6 * release,
+           cpu_s=seconds, steps=steps)
+
+
+def settle_trim(corner, start, tuning, load):
+    """Secant steps of the filter's start voltage until the fit puts vctrl within TRIM_HZ after the probe. The
+    first step takes the share of the start offset that the preset leaves."""
+    tried = []
+    for attempt in range(TRIM_RUNS):
+        name = f"settle_probe{attempt}"
+        deck = loop.settle_deck(corner, start, tuning.polynomial, load, SETTLE_PROBE)
+        run(corner, name, deck, cosim=True)
+        table = waves(corner.folder / name)
+        vctrl = float(np.mean(table["v(vctrl)"][table["time"] > SETTLE_PROBE - loop.PERIOD]))
+        error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
+        print(f"{name}: start {start.vlock:.5f} V, vctrl {vctrl:.5f} V after the preset, {error / 1e6:+.3f} MHz")
+        if abs(error) < TRIM_HZ:
+            return start, vctrl, table
+        tried.append((start.vlock, vctrl))
+        if len(tried) < 2:
+            move = (tuning.vlock - vctrl) / PRESET_KEEP
+        else:
+            (first, seen_first), (last, seen_last) = tried[-2:]
+            move = (tuning.vlock - seen_last) * (last - first) / (seen_last - seen_first)
+        start = replace(start, vlock=start.vlock + move)
+    raise SimulationError(f"the settling deck is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} probe runs")
 
 
 def slope(polynomial, vctrl):
@@ -153,20 +183,20 @@ def bench_cycles(corner, error=150e-12, cycles=10):
 
     # The reference follows the open-loop fb edges from the first, so the detector starts in lock, and the pump is
     # enabled after the first pair has cleared the detector. The error starts once the tank has settled.
-    first = int(np.searchsorted(open_fb, 30e-9))
+    first = int(np.searchsorted(open_fb, 40e-9))
     if first < 3 or first + cycles + 1 >= open_fb.size:
         raise SimulationError(f"the open-loop run gave {open_fb.size} fb edges, too few to align a reference")
     enable_at = open_fb[0] + loop.PERIOD / 2
     reference = open_fb[first: first + cycles + 1]
     stop = reference[-1] + 2e-9
 
-    # The pump must move the fb edges against the error that it saw: a lag pulls them earlier than in the open
-    # loop, and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer,
-    # and the errors are weighted by the cycles left after them.
-    counts, right = [], []
-    for sign in (+1, -1):
-        name = f"cycles_{'lag' if sign > 0 else 'lead'}"
-        rises = loop.cycles_reference(open_fb, sign * error, first, cycles)
+    # A run with no error gives the fb edges that the pump's enable step alone leaves, and each correction is
+    # judged against it. The pump must move the fb edges against the error that it saw: a lag pulls them earlier,
+    # and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer, and
+    # the errors are weighted by the cycles left after them.
+    counts, right, last = [], [], {}
+    for name, shift in (("cycles_zero", 0.0), ("cycles_lag", error), ("cycles_lead", -error)):
+        rises = loop.cycles_reference(open_fb, shift, first, cycles)
         run(corner, name, loop.cycles_deck(corner, start, rises, enable_at, stop))
         table = waves(corner.folder / name)
         fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
@@ -174,13 +204,18 @@ def bench_cycles(corner, error=150e-12, cycles=10):
         if inside.size < cycles + 1:
             raise SimulationError(f"{name}: {inside.size} fb edges in the error cycles, not {cycles + 1}")
         counts += loop.oscillator_counts(table, inside)
+        last[name] = float(inside[-1])
+        if not shift:
+            print(f"{name}: fb edge moved {(last[name] - reference[-1]) * 1e12:.2f} ps from the open loop "
+                  f"after {cycles} cycles")
+            continue
         ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
         seen = [float(edge - ref[np.argmin(np.abs(ref - edge))]) for edge in reference[:-1]]
         weighted = float(np.dot(np.arange(cycles, 0, -1), seen))
-        move = float(inside[-1] - reference[-1])
+        move = last[name] - last["cycles_zero"]
         right.append((np.sign(weighted), np.sign(move) == -np.sign(weighted) and abs(move) > 0.1e-12))
         print(f"{name}: phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps at the detector, "
-              f"fb edge moved {move * 1e12:.2f} ps after {cycles} cycles")
+              f"fb edge moved {move * 1e12:.2f} ps from the run with no error after {cycles} cycles")
     count_error = max(abs(count - loop.DIVIDE) for count in counts)
     both_signs = {sign for sign, _ in right} == {1.0, -1.0}
     correct = int(both_signs and all(ok for _, ok in right))
@@ -208,13 +243,14 @@ def bench_loop(corner, step=250e-12):
     code, fitted = loop_gain_setting(corner, tuning)
     offset = -pump.static_offset(corner, code, tuning.vlock)
     start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, step)
-    preset = pump.settled_nodes(corner, code, tuning.vlock, "xpll.xcp")
 
     # Open runs of the loop deck, the pump held off: the filter preset moves by the chain's frequency error, and
-    # the last run's fb edges place the reference for the step at release.
+    # the last run's fb edges place the reference for the step at release. The pump's presets follow the filter's.
     stop = loop.edge_time(LOOP_RELEASE_EDGE + 2)
+    tried = []
     for attempt in range(TRIM_RUNS):
         name = f"loop_open{attempt}"
+        preset = pump.settled_nodes(corner, code, start.vlock, "xpll.xcp")
         events = loop.preset_writes(start, False, LOOP_AGE, LOOP_LOCK_COUNT)
         run(corner, name, loop.loop_deck(corner, start, events, preset, 0.0, stop), cosim=True)
         table = waves(corner.folder / name)
@@ -223,10 +259,21 @@ def bench_loop(corner, step=250e-12):
         if late.size < 4:
             raise SimulationError(f"{name}: {late.size} fb edges in the last 80 ns")
         error = loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]) - vco.TARGET_HZ
-        print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target")
+        seconds, steps = run_cost(corner.folder / name, name)
+        print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target, "
+              f"{seconds:.0f} CPU s, {steps} steps")
         if abs(error) < TRIM_HZ:
             break
-        start = replace(start, vlock=start.vlock - error / slope(tuning.polynomial, start.vlock))
+
+        # The filter preset pulls the start towards vdd/2 until force lets go, so after two runs a secant step
+        # is taken instead of the tuning fit's.
+        tried.append((start.vlock, error))
+        if len(tried) < 2:
+            move = -error / slope(tuning.polynomial, start.vlock)
+        else:
+            (first, error_first), (last, error_last) = tried[-2:]
+            move = -error_last * (last - first) / (error_last - error_first)
+        start = replace(start, vlock=start.vlock + move)
     else:
         raise SimulationError(f"the whole chain is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} open runs")
     jump = detector_error(table, corner.vdd, loop.edge_time(LOOP_RELEASE_EDGE)) - step

@@ -42,11 +42,16 @@ def writes(start):
 
 
 def preset_writes(start, closed, age, lock_count):
-    """For a deck whose slow nodes are preset: a short bias age and lock count, the codes, then force, with the
-    pump enable when closed."""
-    return [(1, BIASCFG, age // AGE_STEP), (2, LOCKCFG, (LOSS_LIMIT << 6) | (lock_count - 1)),
+    """For a deck whose slow nodes are preset: force, with the pump enable when closed, then a short bias age, the
+    codes and the lock count.
+
+    Force goes first because alrix_ctrl holds the bias off and the filter preset on until it leaves IDLE, and
+    both undo the presets. The bias then comes on at edge 2 and the pump `age` edges later. The codes apply from
+    their own writes, after the reset values for a few cycles, and the new age limit is in place long before the
+    count reaches it."""
+    return [(1, CTRL, CTRL_CLOSED if closed else CTRL_OPEN), (2, BIASCFG, age // AGE_STEP),
             (3, BAND, start.band), (4, AMP, start.amp), (5, PUMP, start.pump),
-            (6, CTRL, CTRL_CLOSED if closed else CTRL_OPEN)]
+            (6, LOCKCFG, (LOSS_LIMIT << 6) | (lock_count - 1))]
 
 
 # -----------------------------------------------------------------------------
@@ -180,9 +185,9 @@ Vtap tap400 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp)
+save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
 tran 10p {stop:g} 0 100p
-wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp)
+wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
 rusage all
 .endc
 """

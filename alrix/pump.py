@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import resource
 
 import numpy as np
@@ -31,6 +32,18 @@ RUN_STOP        = 52e-9
 RUN_CYCLES      = 4
 RUN_STEP        = "100p"
 RUN_OPTIONS     = "reltol=1e-4 chgtol=1e-16"
+
+# Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both
+# loops have balanced at the output voltage, so the pump and ic_bias sit at the operating point that settled_deck
+# solves. A 3 us run at tt from a cold bias, the pump held off as through the age, ended within 0.2 mV of it on
+# every node below. ic_bias's enable pulls its own nodes to the rails while alrix_ctrl is in reset, so in the loop
+# deck those presets are lost within 10 ns and the bias restarts in about 150 ns.
+SETTLED_PUMP = ("nb",                                             # RF and CB
+                "vp", "rep", "rn", "rp", "vd1", "vf1", "vf2",     # matching loop and its amplifier
+                "vg1", "vg2", "vtn", "vtp", "vvcn", "vvcp", "vpx", "vnz",
+                "bs", "dummy", "bd1", "bf1", "bf2",               # dummy-branch loop and its amplifier
+                "bg1", "bg2", "btn", "btp", "bvcn", "bvcp", "bpx", "bnz", "pbias")
+SETTLED_BIAS = ("pair_gate", "res_gate", "tail_mirror", "res_mirror", "cascode_gate", "cascode_mid", "vres")
 
 
 # -----------------------------------------------------------------------------
@@ -85,6 +98,33 @@ def ripple(t, v, frequency, start, stop):
     values = np.interp(times, t, v)
     drift = (np.interp(times + half, t, area) - np.interp(times - half, t, area)) * frequency
     return measure.tone_amplitude(times, values - drift, frequency, start, stop)
+
+
+def node_voltages(text, nodes):
+    """The voltages that ngspice printed as `v(node) = value`, for each node named."""
+    found = {}
+    for node in nodes:
+        match = re.search(rf"^\s*v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", text, re.I | re.M)
+        try:
+            value = float(match.group(1)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"no voltage of {node} in the printout")
+        found[node] = value
+    return found
+
+
+def ic_lines(voltages, prefix, bias_prefix):
+    """.ic lines for voltages read at xcp and xbias, renamed to the instances of another deck."""
+    renames = {"xcp": prefix, "xbias": bias_prefix}
+    entries = []
+    for node, value in voltages.items():
+        instance, _, name = node.partition(".")
+        if instance not in renames or not name:
+            raise measure.MeasureError(f"{node} is not a node of xcp or xbias")
+        entries.append(f"v({renames[instance]}.{name})={value:.6g}")
+    return "\n".join(".ic " + " ".join(entries[index: index + 6]) for index in range(0, len(entries), 6))
 
 
 # -----------------------------------------------------------------------------
@@ -201,6 +241,24 @@ Vdnb dnb  0 {vdd:g}
 
 .control
 {control}
+.endc
+"""
+
+
+def settled_deck(vdd, code, level):
+    """The operating point of the bias and the enabled pump, its output held at `level` and its switches off."""
+    nodes = [f"xcp.{node}" for node in SETTLED_PUMP] + [f"xbias.{node}" for node in SETTLED_BIAS]
+    return f"""
+{_pump(vdd, code)}
+Vout pump_out 0 {level:.6g}
+Vup  up   0 0
+Vupb upb  0 {vdd:g}
+Vdn  dn   0 0
+Vdnb dnb  0 {vdd:g}
+
+.control
+op
+print {' '.join(f'v({node})' for node in nodes)}
 .endc
 """
 
@@ -367,6 +425,21 @@ def oscillator_gain(corner):
     print(f"gain band {band}: {', '.join(f'{f / 1e9:.5f}' for f in frequencies)} GHz at "
           f"{', '.join(f'{v:.3f}' for v in levels)} V")
     return largest, float(np.polyval(np.polyder(polynomial), vdd / 2)), band
+
+
+def settled_nodes(corner, code, level, prefix):
+    """.ic lines that start the pump at `prefix`, and the ic_bias beside it, as the bias age leaves them."""
+    name = "pump_settled"
+    start = cpu_seconds()
+    _, folder = run(corner, name, settled_deck(corner.vdd, code, level))
+    _timed(name, start)
+    nodes = [f"xcp.{node}" for node in SETTLED_PUMP] + [f"xbias.{node}" for node in SETTLED_BIAS]
+    try:
+        voltages = node_voltages((folder / f"{name}.log").read_text(), nodes)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    parent = prefix.rpartition(".")[0]
+    return ic_lines(voltages, prefix, f"{parent}.xbias" if parent else "xbias")
 
 
 def static_offset(corner, code, level):

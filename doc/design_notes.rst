@@ -16,6 +16,15 @@ and 125 °C both halves of a transmission gate at vdd/2 sit close to threshold. 
 gated so that it draws current only during the preset, and the C1 switch was widened to 20 µm and 40 µm. The error
 after 1 µs is now 3.1 mV at ss and 3.0 mV at ff (bench loop_filter).
 
+1.2 Resized for the gain at lock
+--------------------------------
+
+With the varactor gain brought back to about 150 MHz/V at the lock voltage (note 4.6) and the 5 pF control-input
+capacitor of note 4.7 in the third pole, the first filter gave too little phase margin. R1 is now 9.39 kΩ, C1
+199.8 pF, C2 3.0 pF and R3 3.0 kΩ. The model at the lock voltage, with pump code 3, gives 0.88 to 1.24 MHz and at
+most 1.2 dB of peaking at tt, ss and ff, with the gain and pump current that the settling bench measures. The preset
+error after 1 µs is 2.5 mV at tt, 1.9 mV at ss and 3.0 mV at ff (bench loop_filter).
+
 2. Bias
 =======
 
@@ -106,6 +115,22 @@ direction, by a ratio of 1.7 against the 1.75 needed.
 The MSB switch's on-resistance gives an on-bit Q near 20, so code 31 swings about 0.86 of code 0 at the same current.
 Switched-off bank plates self-bias, so the amplitude drifts about 0.5 % between 6 and 15 ns. Frequency moves about
 −0.15 MHz per mV of swing, so the amplitude is trimmed before the band is chosen.
+
+4.6 Gain spread over the control window
+---------------------------------------
+
+With the varactor gates on the tank, the gain at tt ran from 76 to 193 MHz/V across the window, and the band chosen
+at vdd/2 left about 100 MHz/V at the lock voltage (note 9.10). The gates are now AC-coupled through cap_cmim in two
+groups, 11 units a side biased at 5/6 vdd and 5 units at vdd/2 from an rppd divider, so the two C-V steps sit 0.4 V
+apart across mid-window. The vco bench gives 141 to 162 MHz/V over vdd/2 ± 0.15 V at tt, ss and ff.
+
+4.7 Control-node ripple ran the chain fast
+------------------------------------------
+
+The varactors put part of the tank's common-mode swing at twice the oscillation frequency onto vctrl, and with only
+R3 behind it the ripple was rectified. The whole chain ran 17 to 18 MHz faster than the oscillator with an ideal
+control source. A 5 pF cap_cmim (CCTL) from vctrl to vss now shunts it, and the two agree within 1.4 to 1.7 MHz. The
+capacitor is part of the filter's third pole (note 1.2).
 
 5. Amplitude detector
 =====================
@@ -341,3 +366,40 @@ the band's lock voltage, or the pump code, must bring the bandwidth back near 1 
 
 ngspice wrote one time point twice at a breakpoint in the settling run at ff, and the measurement refused the trace.
 The waveform reader now drops a repeated time point and still fails on time that runs backwards.
+
+9.12 Solver failed on the AC-coupled varactors
+----------------------------------------------
+
+With the varactor gates AC-coupled, `.options klu` in the transistor loop decks stopped the open-loop run of the
+whole chain on a singular matrix. The decks use ngspice's default sparse solver again.
+
+9.13 Preset trim overshot
+-------------------------
+
+The first trim of the filter preset moved it by the frequency error over a fixed gain, which is well off the real
+gain near the window's edge, and the second run overshot. Each step now divides by the tuning fit's slope at the
+present start voltage.
+
+9.14 Preset pulled the settling run off its start
+-------------------------------------------------
+
+The settling deck started its filter at the lock voltage, but the preset held it towards vdd/2 for the 50 ns before
+the force write. vctrl fell 37 mV at tt in that time, and once the charge had shared out the loop started 2.7 to
+3.5 MHz off the target at tt, ss and ff. The phase-step model leaves that out, so agreement read 98 to 114 %. Probe
+runs of 200 ns now move the filter's start voltage by secant steps until the fit puts vctrl within 0.2 MHz of the
+target after the preset.
+
+10. Control logic
+=================
+
+10.1 Lock declared with the pump held
+-------------------------------------
+
+Once the pump enable waited for the bias age, the lock detector could count quiet cycles on a loop that force had
+closed but whose pump was still off. The detector is now held clear until the pump is enabled.
+
+10.2 Testbench read an edge before recording it
+-----------------------------------------------
+
+The logic bench recorded the rising edges of bias_en, cp_en and lock at the clock edge that its waits also sampled,
+so a case could read a stale edge time. The records are now taken half a nanosecond after each clock edge.

@@ -111,3 +111,74 @@ A second reading of the plan found the cases below. Each held for the plan as it
      - The vco bench searches the tail code against the transistor amp_det at each corner and uses that code. It
        fails when the comparator never changes, and the code must sit four codes from either end.
      - Row tail_margin (vco bench), and every loop bench starts from that code.
+
+3. Review of the first loop
+===========================
+
+The first transistor loop was read as built, with its closed-loop runs and one CI run, and the plan was revised to
+match. The table gives each finding, the fix made in the design and the bench or row that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-11
+     - high
+     - The band chosen at vdd/2 left about 100 MHz/V at the lock voltage at tt, a model bandwidth of 0.51 MHz,
+       and the lock voltage at ss sat at the bottom of the window, because the band came from the oscillator
+       bench while the whole chain ran 19 MHz faster.
+     - The band is chosen on the whole chain with the filter holding its preset. The varactor gates are
+       AC-coupled in two bias groups for 141 to 162 MHz/V over vdd/2 ± 0.15 V, a 5 pF capacitor shunts the ripple
+       on vctrl, and the filter is resized (design notes 1.2, 4.6 and 4.7).
+     - The settle bench prints the gain at lock, the pump code and current, and the model bandwidth and peaking
+       at each corner. The bandwidth and peaking rows come with the model bench.
+   * - DR-12
+     - high
+     - The pump's matching loop needs 1.7 to 2.7 µs after a cold bias, and a force start enabled the pump
+       0.29 µs after the bias.
+     - alrix_ctrl holds the pump enable for a bias-age count of 300 reference cycles on every path, force
+       included. BIASCFG shortens it for a bench that starts with the pump's slow nodes preset.
+     - The force-from-cold cases of the logic bench (tb/alrix_ctrl_tb.sv). The cp start row is listed in
+       signoff/pending until its bench is in CI.
+   * - DR-13
+     - medium
+     - Enabling the pump pulled vctrl 4 mV down at ss, so a lag was corrected with the wrong sign.
+     - The cycles bench enables the pump half a period after the first fb edge, before the error cycles, as in
+       lock.
+     - cycle_sign at every corner. The cp enable-step row is listed in signoff/pending until its bench is in CI.
+   * - DR-14
+     - high
+     - The loop bench simulated about 8.7 µs of the whole deck, near 10 CPU hours.
+     - One short run from a preset operating point, with BIASCFG and a LOCKCFG lock count of 48, and open runs
+       only to trim the preset.
+     - doc/attempts/lock_tt-1.rst and lock_tt-2.rst. The lock_tt rows stay in signoff/pending.
+   * - DR-15
+     - high
+     - The preset came from the oscillator bench's tuning curve, so the loop started with a frequency error as
+       well as the phase step.
+     - The cycles and loop benches trim the preset by the whole chain's measured frequency over the fit's slope.
+       The settle bench trims the filter's start voltage by short probe runs (design note 9.14). Each prints
+       the frequency error it starts with.
+     - lock_step and start_error_mhz of the settle bench, start_error_mhz of the cycles bench.
+   * - DR-16
+     - high
+     - A 128-cycle count of the 400 MHz tap resolves only 6.25 MHz, so the gain count and the band choice err.
+     - Fine counts from the first two stages of the divider.
+     - Comes with the band search and the loop-gain setting in the logic.
+   * - DR-17
+     - medium
+     - Agreement referred to the run's own final cycles reads 11 to 13 % for a perfect model.
+     - The raw error is compared with the model plus the static offset that the pump measures at the same
+       corner, run first in the same script.
+     - agreement at every corner (settle bench).
+   * - DR-18
+     - medium
+     - The model takes the plan's filter values scaled by corner, so a slip in the loop_filter cell moves no
+       row.
+     - The model bench measures the filter, the varactor load, the gain and the pump current on the cells.
+     - Comes with the model bench and fault_loop_filter.

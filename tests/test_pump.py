@@ -266,3 +266,68 @@ def test_current_deck_holds_each_level():
         assert deck.rfind("alter Vdn dc=1.2", 0, down) > up
         assert deck.rfind("alter Vup dc=0", 0, down) > up
     assert math.isclose(deck.count(" op\n") + deck.count("\nop\n"), 6)
+
+
+def test_settled_deck_holds_the_enabled_pump():
+    deck = pump.settled_deck(1.2, 3, 0.661)
+    assert "Vout pump_out 0 0.661\n" in deck
+    assert "Ven en_cp 0 1.2\n" in deck and "Vbon bias_on 0 1.2\n" in deck
+    assert "Vup  up   0 0\n" in deck and "Vdn  dn   0 0\n" in deck
+    assert "\nop\n" in deck and "tran" not in deck
+    for node in pump.SETTLED_PUMP:
+        assert f"v(xcp.{node})" in deck
+    for node in pump.SETTLED_BIAS:
+        assert f"v(xbias.{node})" in deck
+
+
+# -----------------------------------------------------------------------------
+# Settled nodes
+# -----------------------------------------------------------------------------
+
+PRINTOUT = """
+Note: Starting dynamic gmin stepping
+v(xcp.nb) = 4.9412897833e-01
+v(xcp.vp) = 5.7514907701e-01
+v(xcp.vpx) = 7.7849000000e-01
+v(xbias.pair_gate) = 4.6686817518e-01
+"""
+
+
+def test_node_voltages_known():
+    found = pump.node_voltages(PRINTOUT, ["xcp.vp", "xcp.nb", "xbias.pair_gate"])
+    assert found == {"xcp.vp": pytest.approx(0.575149077), "xcp.nb": pytest.approx(0.494128978),
+                     "xbias.pair_gate": pytest.approx(0.466868175)}
+    assert list(found) == ["xcp.vp", "xcp.nb", "xbias.pair_gate"]
+
+
+def test_node_voltages_takes_whole_names():
+    # xcp.vp must not be read from the xcp.vpx line, whichever comes first
+    assert pump.node_voltages(PRINTOUT, ["xcp.vpx"])["xcp.vpx"] == pytest.approx(0.77849)
+    swapped = "v(xcp.vpx) = 0.7\nv(xcp.vp) = 0.5\n"
+    assert pump.node_voltages(swapped, ["xcp.vp", "xcp.vpx"]) == {"xcp.vp": 0.5, "xcp.vpx": 0.7}
+
+
+def test_node_voltages_rejects_missing_or_garbled():
+    for text in ("", PRINTOUT.replace("v(xcp.nb)", "v(xcp.nb2)"), PRINTOUT.replace("4.9412897833e-01", "nan"),
+                 PRINTOUT.replace("4.9412897833e-01", "4.94.1e-01"), PRINTOUT.replace("= 4.9412897833e-01", "=")):
+        with pytest.raises(MeasureError):
+            pump.node_voltages(text, ["xcp.nb"])
+
+
+def test_ic_lines_rename_both_instances():
+    voltages = {"xcp.nb": 0.494129, "xbias.pair_gate": 0.4668682}
+    assert pump.ic_lines(voltages, "xpll.xcp", "xpll.xbias") == \
+        ".ic v(xpll.xcp.nb)=0.494129 v(xpll.xbias.pair_gate)=0.466868"
+
+
+def test_ic_lines_split_long_lists():
+    voltages = {f"xcp.n{index}": 0.1 * index for index in range(8)}
+    lines = pump.ic_lines(voltages, "xpll.xcp", "xpll.xbias").splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic v(xpll.xcp.n") for line in lines)
+    assert lines[1] == ".ic v(xpll.xcp.n6)=0.6 v(xpll.xcp.n7)=0.7"
+
+
+def test_ic_lines_reject_other_nodes():
+    for node in ("xlf.nz", "nb", "xcp."):
+        with pytest.raises(MeasureError):
+            pump.ic_lines({node: 0.5}, "xpll.xcp", "xpll.xbias")

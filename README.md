@@ -24,6 +24,25 @@ band, tail and pump codes, the filter preset and the pump enable. The oscillator
 coefficient in moderate inversion (doc/sizing.rst), and ic_bias holds a replica of the core transistor so that the
 tail current follows the specific current over process and temperature.
 
+The register block is written and read on the reference clock. Its map is given below.
+
+| Address | Register | Bits                                                                 | Reset |
+|---------|----------|----------------------------------------------------------------------|-------|
+| 0x0     | CTRL     | 0 enable, 1 recalibrate (strobe), 2 force, 3 pump enable             | 0x08  |
+| 0x1     | BAND     | 4:0 band override, read back as the band in use                      | 16    |
+| 0x2     | AMP      | 4:0 tail code override, read back as the code in use                 | 16    |
+| 0x3     | PUMP     | 2:0 pump code override (25 µA a step from 25 µA), read back in use   | 3     |
+| 0x4     | LOCKCFG  | 5:0 lock count less one, 7:6 late cycles that drop lock              | 0xFF  |
+| 0x5     | BIASCFG  | 7:0 bias age before the pump is enabled, in steps of 4 reference cycles | 75 (300 cycles) |
+| 0x8     | STATUS   | 0 lock, 1 lock lost, 2 amplitude fail, 3 band fail, 4 time-out, 7:5 state | read only |
+
+Force applies the override codes, releases the filter preset and closes the loop, but the pump is still enabled only
+after the bias age, on every start path. A bench that presets the pump's slow nodes can shorten the age through
+BIASCFG.
+
+The loop filter is R1 9.39 kΩ with C1 199.8 pF, C2 3.0 pF, and R3 3.0 kΩ into the oscillator's control input
+(5.2 to 6.1 pF with its 5 pF ripple capacitor). All are rppd and cap_cmim.
+
 ## 2. Use
 
 The project needs the `signoff` command, which judges every row of the specification. The test command is
@@ -51,17 +70,19 @@ junction areas. Nothing is drawn or extracted yet. The runs were made with `sign
 unless the table says otherwise.
 
 The oscillator figures below come from the vco bench, which calibrates the tail code against the transistor
-amplitude comparator and then sweeps every band over the control window.
+amplitude comparator and then sweeps every band over the control window (`make vco CORNER=x`).
 
 | Figure (vco bench)                       | tt            | ss            | ff            | Limit            |
 |------------------------------------------|---------------|---------------|---------------|------------------|
-| Continuous coverage (GHz)                | 2.862 – 3.557 | 2.774 – 3.479 | 2.930 – 3.604 | 3.12 – 3.28      |
-| Least overlap of adjacent bands (MHz)    | 61.8          | 44.9          | 65.9          | at least 1       |
-| Calibrated tail code (codes from an end) | 15 (15)       | 15 (15)       | 17 (14)       | at least 4       |
-| Swing at band 16, differential peak (mV) | 806           | 751           | 861           |                  |
-| Oscillator, bias and divider current (mA)| 8.3           | 9.3           | 8.0           |                  |
+| Continuous coverage (GHz)                | 2.882 – 3.596 | 2.793 – 3.514 | 2.954 – 3.655 | 3.12 – 3.28      |
+| Least overlap of adjacent bands (MHz)    | 52.4          | 42.5          | 65.9          | at least 1       |
+| Calibrated tail code (codes from an end) | 15 (15)       | 15 (15)       | 16 (15)       | at least 4       |
+| Swing at band 16, differential peak (mV) | 823           | 762           | 856           |                  |
+| Oscillator, bias and divider current (mA)| 8.33          | 9.47          | 7.90          |                  |
+| Bench CPU (s)                            | 863           | 784           | 882           |                  |
 
-The tuning curves are in doc/plots/tuning.png, made by `python3 -m alrix.plots` from the three vco runs' logs.
+doc/plots/tuning.png shows the tuning curves of an earlier revision, before the varactor gates were AC-coupled. It
+is made by `python3 -m alrix.plots` from the three vco runs' logs and has not been redrawn yet.
 
 The block benches give the figures below.
 
@@ -71,18 +92,37 @@ The block benches give the figures below.
 | 1.6 GHz duty cycle, 30 mismatch samples, ±3σ   | 47.82 – 50.99 % tt, 48.19 – 51.88 % ss, 48.27 – 50.77 % ff | bench duty |
 | Lock window, fb leading and lagging            | 59.6 and 55.4 ps at tt                  | bench lock_window      |
 | Amplitude comparator trip, differential peak   | 740 mV at ss                            | bench amp_det          |
-| Filter preset error 1 µs after the opposite rails | 3.1 mV ss, 3.0 mV ff                 | bench loop_filter      |
-| Reference spur                                 | −118.5 dBc at tt                        | bench pump, `signoff sim benches/long.toml pump --corner tt --samples 0`, outside CI |
+| Filter preset error 1 µs after the opposite rails | 2.48 mV tt, 1.93 mV ss, 3.01 mV ff   | bench loop_filter      |
+| Reference spur                                 | −96.4 dBc tt, −96.8 dBc ss, −94.4 dBc ff | bench pump            |
+| Reference spur, worst of 10 mismatch samples   | −89.3 dBc tt, −89.4 dBc ss, −87.7 dBc ff | bench pump            |
+| Static phase offset at the lock voltage (stretch row) | 7.2 ps tt, 6.9 ps ss, 10.1 ps ff | bench pump            |
 | Unknown output bits in and after reset         | 0 of 1040 checked                       | bench reset (Icarus)   |
 
-The closed-loop benches run outside CI for now, from benches/long.toml. The settling run (`make settle`, behavioural
-oscillator and dividers, transistor PFD, lock window, pump and filter, logic co-simulated) locked at ss with a hold
-error of 2.9 ps, but from a 124 ps step and with 59 % model agreement. At tt and ff, where the oscillator gain at
-lock is near 100 MHz/V and the model bandwidth near 0.5 MHz, it had not settled 2.7 µs after release (hold error
-7.1 and 8.4 ps, no lock). The ten-cycle run on transistors
-(`make cycles`) counted 32 oscillator cycles in every feedback period at tt, ss and ff and corrected with the right sign
-at tt and ff, not for a lag at ss. The whole transistor loop (`make loop`) needs about 3.4 CPU hours at 6.25 ps steps
-(doc/attempts/lock_tt-1.rst). Their rows, with every other row not met yet, are listed in signoff/pending.
+The settling bench (`make settle`) runs the loop with a behavioural oscillator and dividers fitted to the corner's
+whole-chain tuning, and the PFD, lock window, pump, filter and logic as transistors. It chooses the band and the
+pump code as the logic will, trims the filter's start voltage by probe runs, and releases the pump 300 reference
+cycles after the force write with a phase step of about 250 ps. The figures below come from one run at each
+corner.
+
+| Figure (settle bench)                    | tt      | ss      | ff      | Limit         |
+|------------------------------------------|---------|---------|---------|---------------|
+| Band, lock voltage (V)                   | 15, 0.661 | 11, 0.631 | 18, 0.599 |           |
+| Gain at lock (MHz/V)                     | 151.5   | 153.4   | 151.7   |               |
+| Pump code and current (µA)               | 3, 99.1 | 3, 109.9 | 3, 95.1 |              |
+| Model bandwidth (MHz) and peaking (dB)   | 1.03, 0.96 | 1.24, 0.91 | 0.88, 1.20 | (model)   |
+| Frequency error at the start (MHz)       | −0.02   | +0.005  | +0.008  | under 0.2     |
+| Phase step at release (ps)               | 251.7   | 246.7   | 250.5   | at least 200  |
+| Hold error, last 20 cycles (ps)          | 0.94    | 1.91    | 1.81    | at most 10    |
+| Lock flag at the end                     | 1       | 1       | 1       | 1             |
+| Agreement with the model (%)             | 21.3    | 43.7    | 11.3    | at most 20    |
+| Bench CPU (s)                            | 2113    | 2168    | 2469    |               |
+
+The response on transistors lags the model by about 0.1 µs, because enabling the pump pulls vctrl down by 2 to
+5 mV in its first cycles. That enable step is also what the cp bench's own row holds to 1 mV.
+
+The ten-cycle run on transistors (`make cycles`) and the whole transistor loop (`make loop`) still run outside CI,
+from benches/long.toml. The whole loop's second attempt is recorded in doc/attempts/lock_tt-2.rst. Their rows,
+with every other row not met yet, are listed in signoff/pending.
 
 ## 4. Documents
 
