@@ -334,32 +334,32 @@ With the start voltage trimmed to 0.43 V at ff, the non-quasi-static varactor mo
 
 The behavioural oscillator's start phase was set for 250 ps at the detector, counting 60 ps for ref_buf. The
 reference buffer with its 50 Ω source takes about 200 ps and the fb buffer adds its own delay, so the run at ss
-started from 124 ps, under the 200 ps that the lock_step row asks. The target is now 400 ps, which has not been
-rerun yet.
+started from 124 ps, under the 200 ps that the lock_step row asks. A 60 ns probe run, and now the last trim probe of note 9.14,
+measures the step at the detector and moves the fb source to suit, and the runs start from 247 to 252 ps.
 
 9.8 Model agreement at ss
 -------------------------
 
 The settling run at ss held 2.9 ps and asserted lock, but agreed with the model only within 59 % of the step. The
 filter floats during the 3 µs bias wait, so vctrl is a few millivolts off the lock voltage at release, and the loop
-also sees a frequency step of several hundred kilohertz that the phase-step model leaves out. Not fixed: either the
-model takes the measured frequency step too, or the wait must go (note 9.4).
+also sees a frequency step of several hundred kilohertz that the phase-step model leaves out. The start is now
+trimmed (note 9.14), and the rest of the gap is the pump's enable step (note 9.15).
 
 9.9 Wrong correction for a lag at ss
 ------------------------------------
 
 In the ten-cycle run at ss the trimmed lock voltage sat at 0.32 V, near the bottom of the control window. Enabling
 the pump pulled vctrl about 4 mV down within 40 ns before the up pulses raised it again, so after ten cycles of a
-lag the fb edge had moved 4.3 ps later, not earlier. Not fixed: the pump's enable transient, and the band choice
-that leaves the lock voltage at the window's edge, are both open.
+lag the fb edge had moved 4.3 ps later, not earlier. The band is now chosen on the whole chain, so the lock
+voltage stays near vdd/2 (note 4.6). The enable transient is still open (note 9.15).
 
 9.10 Settling run too slow at tt and ff
 ---------------------------------------
 
 At tt the band chosen at vdd/2 gives 100 MHz/V at the lock voltage, half the plan's gain, and the model bandwidth
 with the fixed pump code is 0.51 MHz, under the 0.6 MHz limit. The settling runs at tt and ff were still moving
-(from about 160 ps through −80 ps) 2.7 µs after release, so lock was not asserted. Not fixed: the varactor gain at
-the band's lock voltage, or the pump code, must bring the bandwidth back near 1 MHz.
+(from about 160 ps through −80 ps) 2.7 µs after release, so lock was not asserted. The varactor gain at lock and
+the filter were then reworked (notes 1.2, 4.6 and 4.7), and the settling runs now lock at tt, ss and ff.
 
 9.11 Repeated time points
 -------------------------
@@ -388,6 +388,18 @@ the force write. vctrl fell 37 mV at tt in that time, and once the charge had sh
 3.5 MHz off the target at tt, ss and ff. The phase-step model leaves that out, so agreement read 98 to 114 %. Probe
 runs of 200 ns now move the filter's start voltage by secant steps until the fit puts vctrl within 0.2 MHz of the
 target after the preset.
+
+9.15 Pump enable step
+---------------------
+
+Enabling the pump pulls vctrl down before the first corrections arrive: 2.2 mV within 20 ns in the settling run at
+tt, and 4.6 mV within 30 ns in the ten-cycle run at tt, against the open loop. In the ten-cycle run the step
+outweighed ten cycles of a 140 ps lag, and the fb edge moved 10.8 ps later instead of earlier. In the settling runs it
+delays the response by about 0.1 µs, and agreement with the model reads 21 % at tt and 44 % at ss. Enabling the pump
+in the operating point was tried in the ten-cycle bench, but the detector's state at the operating point then let the
+pump sink charge before the first edges, and the fb edge moved 409 ps at ss. The ten-cycle bench now judges each
+correction against a run with no error. At tt that run's fb edge ended 28.6 ps later than the open loop's, and
+against it a 140 ps lag moved the edge 17.9 ps earlier and a 159 ps lead 19.4 ps later. The step itself must come down to 1 mV in the pump, which is still open.
 
 10. Control logic
 =================

@@ -50,9 +50,10 @@ fix and the test or run that covers it now, or the part of the work that will br
      - high
      - The whole transistor loop takes about 45 minutes, past the 30 minutes a corner.
      - Every corner uses a settling run with a behavioural oscillator and ten cycles on transistors. The whole
-       loop was to run in CI at tt, but the drawn-up circuit needs about 3.4 CPU hours at 6.25 ps steps, so it runs
-       outside CI with make loop (doc/attempts/lock_tt-1.rst).
-     - lock rows (settle bench), cycle_count and cycle_sign (cycles bench). The lock_tt rows stay open.
+       loop was to run in CI at tt, but the drawn-up circuit needed about 10 CPU hours as first built, so it runs
+       outside CI with make loop until its short run fits (doc/attempts/).
+     - lock, lock_step, lock_flag and agreement (settle bench, in CI at every corner), cycle_count and cycle_sign
+       (cycles bench, outside CI). The lock_tt rows stay open.
    * - DR-06
      - medium
      - The loop bench's logic ran its own 10.8 µs sequence after reset, so a short run never closed the loop.
@@ -148,8 +149,8 @@ match. The table gives each finding, the fix made in the design and the bench or
    * - DR-13
      - medium
      - Enabling the pump pulled vctrl 4 mV down at ss, so a lag was corrected with the wrong sign.
-     - The cycles bench enables the pump half a period after the first fb edge, before the error cycles, as in
-       lock.
+     - Still open in the pump. The cycles bench judges each correction against a run with no error, so the step
+       is not taken for a correction (design note 9.15).
      - cycle_sign at every corner. The cp enable-step row is listed in signoff/pending until its bench is in CI.
    * - DR-14
      - high

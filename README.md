@@ -66,8 +66,9 @@ read_slang, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy,
 ## 3. Results
 
 Each figure names the run that made it. Every figure here comes from the schematic, with estimated wire loads and
-junction areas. Nothing is drawn or extracted yet. The runs were made with `signoff sim` on this revision's netlists
-unless the table says otherwise.
+junction areas. Nothing is drawn or extracted yet. The vco, pump and settle figures come from one CI run of
+`make check` on a clean clone of this revision (66 minutes of wall time on 8 cores, shared with other runs). The
+other block figures come from earlier CI runs of the same cells.
 
 The oscillator figures below come from the vco bench, which calibrates the tail code against the transistor
 amplitude comparator and then sweeps every band over the control window (`make vco CORNER=x`).
@@ -79,7 +80,7 @@ amplitude comparator and then sweeps every band over the control window (`make v
 | Calibrated tail code (codes from an end) | 15 (15)       | 15 (15)       | 16 (15)       | at least 4       |
 | Swing at band 16, differential peak (mV) | 823           | 762           | 856           |                  |
 | Oscillator, bias and divider current (mA)| 8.33          | 9.47          | 7.90          |                  |
-| Bench CPU (s)                            | 863           | 784           | 882           |                  |
+| Bench CPU (s)                            | 828           | 760           | 879           |                  |
 
 doc/plots/tuning.png shows the tuning curves of an earlier revision, before the varactor gates were AC-coupled. It
 is made by `python3 -m alrix.plots` from the three vco runs' logs and has not been redrawn yet.
@@ -94,7 +95,7 @@ The block benches give the figures below.
 | Amplitude comparator trip, differential peak   | 740 mV at ss                            | bench amp_det          |
 | Filter preset error 1 µs after the opposite rails | 2.48 mV tt, 1.93 mV ss, 3.01 mV ff   | bench loop_filter      |
 | Reference spur                                 | −96.4 dBc tt, −96.8 dBc ss, −94.4 dBc ff | bench pump            |
-| Reference spur, worst of 10 mismatch samples   | −89.3 dBc tt, −89.4 dBc ss, −87.7 dBc ff | bench pump            |
+| Reference spur, worst of 10 mismatch samples   | −89.3 dBc at tt                         | bench pump            |
 | Static phase offset at the lock voltage (stretch row) | 7.2 ps tt, 6.9 ps ss, 10.1 ps ff | bench pump            |
 | Unknown output bits in and after reset         | 0 of 1040 checked                       | bench reset (Icarus)   |
 
@@ -102,7 +103,7 @@ The settling bench (`make settle`) runs the loop with a behavioural oscillator a
 whole-chain tuning, and the PFD, lock window, pump, filter and logic as transistors. It chooses the band and the
 pump code as the logic will, trims the filter's start voltage by probe runs, and releases the pump 300 reference
 cycles after the force write with a phase step of about 250 ps. The figures below come from one run at each
-corner.
+corner in that CI run.
 
 | Figure (settle bench)                    | tt      | ss      | ff      | Limit         |
 |------------------------------------------|---------|---------|---------|---------------|
@@ -115,14 +116,17 @@ corner.
 | Hold error, last 20 cycles (ps)          | 0.94    | 1.91    | 1.81    | at most 10    |
 | Lock flag at the end                     | 1       | 1       | 1       | 1             |
 | Agreement with the model (%)             | 21.3    | 43.7    | 11.3    | at most 20    |
-| Bench CPU (s)                            | 2113    | 2168    | 2469    |               |
+| Bench CPU (s)                            | 2317    | 2458    | 2794    |               |
 
 The response on transistors lags the model by about 0.1 µs, because enabling the pump pulls vctrl down by 2 to
 5 mV in its first cycles. That enable step is also what the cp bench's own row holds to 1 mV.
 
 The ten-cycle run on transistors (`make cycles`) and the whole transistor loop (`make loop`) still run outside CI,
-from benches/long.toml. The whole loop's second attempt is recorded in doc/attempts/lock_tt-2.rst. Their rows,
-with every other row not met yet, are listed in signoff/pending.
+from benches/long.toml. The ten-cycle run at tt counted 32 oscillator cycles in each of 30 feedback periods, and
+against a run with no error a 140 ps lag moved the fb edge 17.9 ps earlier and a 159 ps lead 19.4 ps later. The
+whole loop's second attempt (doc/attempts/lock_tt-2.rst) drew 10.24 mW at tt but took 192 CPU minutes, started
+from an 892 ps step instead of 250 ps and did not lock within 1.1 µs. Their rows, with every other row not met
+yet, are listed in signoff/pending.
 
 ## 4. Documents
 
