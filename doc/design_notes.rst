@@ -238,6 +238,25 @@ In the closed-loop settling run the logic turns the bias on 290 ns before it ena
 up pulses are three times wider than its dn pulses, so the loop pulls the wrong way. Found in the settle run at tt and
 reproduced on the pump alone with the bias enabled late.
 
+7.9 Pump start after power-up
+-----------------------------
+
+From a power-up start vp, the gate node of the PMOS sources, sits near vdd and must fall 0.6 to 0.7 V onto about
+10.6 pF, while the matching amplifier sinks only 1.2 to 3 µA at the low end of the lock range, where its NMOS
+input pair loses headroom. The charge came within 2 % after 2.85 µs at tt and 5.24 µs at ss (bench cp_start),
+against a bias age of 3 µs. Wider input pairs and four times the tail current did not help. A pass gate from vp to
+pbias, held closed for the first microsecond of the age, gave 1.23 µs at ss on a copy of the cell with the
+settled charge unchanged. It needs a new logic output and is not applied yet.
+
+7.10 Pump enable step
+---------------------
+
+At enable the unit gates are switched from the rails onto the bias nodes, and about 0.6 pF of gate charge lifts
+vp by 36 mV and pulls nb down by 30 mV. The slow matching loop then takes about 0.5 µs to recover, and vctrl moves
+5.5 mV at tt and 12.1 mV at ss against a pump enabled throughout (bench cp_enable). Series source switches only
+halved it. Keeping the units biased and steering into the dummy node while the pump is disabled, with the PFD held
+in reset instead, gave 0.20 mV at ss on a copy of the cells. It is not applied yet.
+
 8. Phase detector and lock window
 =================================
 
@@ -399,7 +418,7 @@ delays the response by about 0.1 µs, and agreement with the model reads 21 % at
 in the operating point was tried in the ten-cycle bench, but the detector's state at the operating point then let the
 pump sink charge before the first edges, and the fb edge moved 409 ps at ss. The ten-cycle bench now judges each
 correction against a run with no error. At tt that run's fb edge ended 28.6 ps later than the open loop's, and
-against it a 140 ps lag moved the edge 17.9 ps earlier and a 159 ps lead 19.4 ps later. The step itself must come down to 1 mV in the pump, which is still open.
+against it a 140 ps lag moved the edge 17.9 ps earlier and a 159 ps lead 19.4 ps later. The step itself must come down to 1 mV in the pump (note 7.10), which is still open.
 
 10. Control logic
 =================

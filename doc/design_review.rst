@@ -144,14 +144,14 @@ match. The table gives each finding, the fix made in the design and the bench or
        0.29 µs after the bias.
      - alrix_ctrl holds the pump enable for a bias-age count of 300 reference cycles on every path, force
        included. BIASCFG shortens it for a bench that starts with the pump's slow nodes preset.
-     - The force-from-cold cases of the logic bench (tb/alrix_ctrl_tb.sv). The cp start row is listed in
-       signoff/pending until its bench is in CI.
+     - The force-from-cold cases of the logic bench (tb/alrix_ctrl_tb.sv). Row cp_start (bench cp_start,
+       outside CI, not met at ss, design note 7.9).
    * - DR-13
      - medium
      - Enabling the pump pulled vctrl 4 mV down at ss, so a lag was corrected with the wrong sign.
      - Still open in the pump. The cycles bench judges each correction against a run with no error, so the step
        is not taken for a correction (design note 9.15).
-     - cycle_sign at every corner. The cp enable-step row is listed in signoff/pending until its bench is in CI.
+     - cycle_sign at every corner. Row cp_enable_step (bench cp_enable, outside CI, not met, design note 7.10).
    * - DR-14
      - high
      - The loop bench simulated about 8.7 µs of the whole deck, near 10 CPU hours.
