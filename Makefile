@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all netlist clean sizing vco settle cycles loop pump
+.PHONY: all netlist clean sizing vco settle cycles loop pump cp_start cp_enable
 
 all: netlist
 
@@ -41,7 +41,7 @@ vco settle pump: netlist cosim
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
 
 # Benches outside CI have a configuration of their own.
-cycles loop: netlist cosim
+cycles loop cp_start cp_enable: netlist cosim
 	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:

@@ -52,7 +52,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 |-------------------------|---------------------------------------------------------------------------------------|
 | `make loop`             | the closed loop with every analog block as transistors and the logic co-simulated, at the typical corner (`CORNER=ss` for another) |
 | `make check`            | netlists, co-simulation library, logic checks, pytest, `signoff run` on each configuration, and the pending list |
-| `make vco`, `make settle`, `make cycles`, `make pump` | one command bench at `CORNER` (default tt); all but vco run outside CI |
+| `make vco`, `make settle`, `make pump`, `make cycles`, `make cp_start`, `make cp_enable` | one bench at `CORNER` (default tt); cycles, cp_start and cp_enable run outside CI |
 | `make sizing`           | regenerates doc/sizing.rst from sg13_lv_nmos sweeps at tt, ss and ff                  |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
