@@ -142,7 +142,7 @@ def settle_deck(corner, start, polynomial, c3, stop, lead=0.0):
 
     The integrator holds 100 MHz until the pump is enabled, so that every detector cycle before release sees the
     same error, and the frequency at release is the fit's at the filter voltage then. `lead` moves the fb source
-    earlier to make up for the buffer delays that a first short run measures."""
+    earlier to make up for the buffer delays that the last trim probe measures."""
     vdd = corner.vdd
     fit = " + ".join(f"({value:.9g})*{_power('v(vctrl)', len(polynomial) - 1 - index)}"
                      for index, value in enumerate(polynomial))

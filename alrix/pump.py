@@ -16,7 +16,7 @@ PUMP_CODE       = 3
 
 # oscillator gain
 GUESS_BAND      = 16
-GAIN_TAIL       = 16          # the code that calibration finds at tt, ss and ff
+GAIN_TAIL       = 16          # within one code of what calibration finds at tt, ss and ff (15, 15, 16)
 BAND_STEP       = 0.006       # relative frequency step a band code near the target, first guess only
 BAND_RUNS       = 3
 GAIN_LEVELS     = 7

@@ -122,7 +122,8 @@ Switched-off bank plates self-bias, so the amplitude drifts about 0.5 % between 
 With the varactor gates on the tank, the gain at tt ran from 76 to 193 MHz/V across the window, and the band chosen
 at vdd/2 left about 100 MHz/V at the lock voltage (note 9.10). The gates are now AC-coupled through cap_cmim in two
 groups, 11 units a side biased at 5/6 vdd and 5 units at vdd/2 from an rppd divider, so the two C-V steps sit 0.4 V
-apart across mid-window. The vco bench gives 141 to 162 MHz/V over vdd/2 ± 0.15 V at tt, ss and ff.
+apart across mid-window. Oscillator runs with the real filter gave 141 to 162 MHz/V over vdd/2 ± 0.15 V at
+tt, ss and ff, and the settling bench in CI measures 151.5 to 153.4 MHz/V at the lock voltage.
 
 4.7 Control-node ripple ran the chain fast
 ------------------------------------------

@@ -264,12 +264,15 @@ C {lab_pin.sym} 2000 -150 0 0 {name=l308 sig_type=std_logic lab=gate_high_p}
 C {lab_pin.sym} 2000 -90 0 0 {name=l309 sig_type=std_logic lab=bias_high}
 T {100 kohm: the gate settles in 0.45 us. With the divider, about -120 dBc/Hz at 1 MHz (estimate).} 2030 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -10 0 0 {name=RBHN w=0.5e-6 l=197e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches RBHP} 2030 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 -40 0 0 {name=l310 sig_type=std_logic lab=gate_high_n}
 C {lab_pin.sym} 2000 20 0 0 {name=l311 sig_type=std_logic lab=bias_high}
 C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RBMP w=0.5e-6 l=197e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches RBHP} 2030 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 70 0 0 {name=l312 sig_type=std_logic lab=gate_mid_p}
 C {lab_pin.sym} 2000 130 0 0 {name=l313 sig_type=std_logic lab=bias_mid}
 C {sg13g2_pr/rppd.sym} 2000 210 0 0 {name=RBMN w=0.5e-6 l=197e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches RBHP} 2030 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 180 0 0 {name=l314 sig_type=std_logic lab=gate_mid_n}
 C {lab_pin.sym} 2000 240 0 0 {name=l315 sig_type=std_logic lab=bias_mid}
 T {bias divider, six equal 20 kohm units} 2900 -700 0 0 0.3 0.3 {}
