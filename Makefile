@@ -37,11 +37,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 sizing:
 	$(PYTHON) -m alrix.sizing doc/sizing.rst
 
-vco settle pump: netlist cosim
+vco settle pump cycles cp_enable: netlist cosim
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
 
 # Benches outside CI have a configuration of their own.
-cycles loop cp_start cp_enable: netlist cosim
+loop cp_start: netlist cosim
 	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:
@@ -99,3 +99,22 @@ test:
 
 pending:
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+PLOT_CORNERS := tt ss ff
+LOCK_RUN     ?= build/signoff/alrix-long
+
+.PHONY: plots
+
+# A sweep runs only when its file is missing, so a new one needs its folder removed. make -j3 runs the corners
+# side by side.
+build/plots/sweep_%/tuning.csv: | netlist
+	signoff sim signoff/alrix.toml vco --corner $* --out build/plots/vco_$* --samples 0
+	OMP_NUM_THREADS=1 $(PYTHON) -m alrix.sweep build/plots/vco_$* build/plots/sweep_$*
+
+plots: $(PLOT_CORNERS:%=build/plots/sweep_%/tuning.csv)
+	$(PYTHON) -m alrix.plots tuning doc/plots/tuning.png $(PLOT_CORNERS:%=build/plots/sweep_%)
+	$(PYTHON) -m alrix.plots lock doc/plots/lock.png $(LOCK_RUN) tt

@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
@@ -28,9 +29,9 @@ SETTLE_TIME = 2.0e-6          # run after release: settling and 64 cycles of loc
 SETTLE_PROBE = 1.2e-6         # past the force write, the charge sharing and the pump bias start
 PRESET_KEEP = 0.6             # share of the filter's start offset left after the preset, for the first trim step
 
-LOOP_AGE = 20                 # reference cycles of bias age, the pump's slow nodes being preset
+LOOP_AGE = 40                 # reference cycles of bias age: ic_bias restarts cold at edge 2, the tank near 130 ns
 LOOP_LOCK_COUNT = 48
-LOOP_RELEASE_EDGE = 2 + LOOP_AGE  # first reference edge with the pump on, the bias being on from edge 2
+LOOP_BRACKET = (-0.12, -0.06, 0.0)  # V, open-run presets against the fit's lock voltage
 LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock count
 
 TRIM_HZ = 0.2e6               # whole-chain frequency error left at the preset
@@ -193,11 +194,14 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     # A run with no error gives the fb edges that the pump's enable step alone leaves, and each correction is
     # judged against it. The pump must move the fb edges against the error that it saw: a lag pulls them earlier,
     # and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer, and
-    # the errors are weighted by the cycles left after them.
+    # the errors are weighted by the cycles left after them. The three runs are independent and run at once.
+    shifts = {"cycles_zero": 0.0, "cycles_lag": error, "cycles_lead": -error}
+    decks = {name: loop.cycles_deck(corner, start, loop.cycles_reference(open_fb, shift, first, cycles), enable_at, stop)
+             for name, shift in shifts.items()}
+    with ThreadPoolExecutor(len(decks)) as pool:
+        list(pool.map(lambda item: run(corner, *item), decks.items()))
     counts, right, last = [], [], {}
-    for name, shift in (("cycles_zero", 0.0), ("cycles_lag", error), ("cycles_lead", -error)):
-        rises = loop.cycles_reference(open_fb, shift, first, cycles)
-        run(corner, name, loop.cycles_deck(corner, start, rises, enable_at, stop))
+    for name, shift in shifts.items():
         table = waves(corner.folder / name)
         fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
         inside = fb[fb > reference[0] - loop.PERIOD / 2][: cycles + 1]
@@ -243,53 +247,83 @@ def bench_loop(corner, step=250e-12):
     code, fitted = loop_gain_setting(corner, tuning)
     offset = -pump.static_offset(corner, code, tuning.vlock)
     start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, step)
+    release_edge = 2 + LOOP_AGE
+    jump_edge = release_edge - 2
+    stop = loop.edge_time(release_edge + 2)
+    cost = []
 
-    # Open runs of the loop deck, the pump held off: the filter preset moves by the chain's frequency error, and
-    # the last run's fb edges place the reference for the step at release. The pump's presets follow the filter's.
-    stop = loop.edge_time(LOOP_RELEASE_EDGE + 2)
-    tried = []
-    for attempt in range(TRIM_RUNS):
-        name = f"loop_open{attempt}"
-        preset = pump.settled_nodes(corner, code, start.vlock, "xpll.xcp")
-        events = loop.preset_writes(start, False, LOOP_AGE, LOOP_LOCK_COUNT)
-        run(corner, name, loop.loop_deck(corner, start, events, preset, 0.0, stop), cosim=True)
+    # Open runs of the loop deck, the pump held off, at three filter presets at once. The whole chain's frequency
+    # over the last fb periods before release and the detector's phase there are interpolated to the preset that
+    # zeroes the frequency, and the reference then jumps two edges before release for the step aimed at.
+    presets = [start.vlock + offset_v for offset_v in LOOP_BRACKET]
+    decks = {}
+    for index, vlock in enumerate(presets):
+        trial = replace(start, vlock=vlock)
+        preset = pump.settled_nodes(corner, code, vlock, "xpll.xcp")
+        events = loop.preset_writes(trial, False, LOOP_AGE, LOOP_LOCK_COUNT)
+        decks[f"loop_open{index}"] = loop.loop_deck(corner, trial, events, preset, 0.0, jump_edge, stop)
+    with ThreadPoolExecutor(len(decks)) as pool:
+        list(pool.map(lambda item: run(corner, *item, cosim=True), decks.items()))
+    errors, phases = [], []
+    for index, vlock in enumerate(presets):
+        name = f"loop_open{index}"
         table = waves(corner.folder / name)
-        fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-        late = fb[fb > stop - 8 * loop.PERIOD]
-        if late.size < 4:
-            raise SimulationError(f"{name}: {late.size} fb edges in the last 80 ns")
-        error = loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]) - vco.TARGET_HZ
+        error, phase = chain_at(table, corner.vdd, loop.edge_time(release_edge) + loop.PERIOD / 2)
         seconds, steps = run_cost(corner.folder / name, name)
-        print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target, "
-              f"{seconds:.0f} CPU s, {steps} steps")
-        if abs(error) < TRIM_HZ:
-            break
+        cost.append(seconds)
+        errors.append(error)
+        phases.append(phase)
+        print(f"{name}: preset {vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target, detector "
+              f"{phase * 1e12:+.1f} ps at release, {seconds:.0f} CPU s, {steps} steps")
+    vlock = bracket_root(presets, errors)
+    phase = float(np.polyval(np.polyfit(presets, np.unwrap(np.array(phases) * 2 * np.pi / loop.PERIOD),
+                                        len(presets) - 1), vlock)) * loop.PERIOD / (2 * np.pi)
+    jump = float((phase - step) % loop.PERIOD)
+    start = replace(start, vlock=vlock)
+    print(f"preset {vlock:.5f} V, reference jump {jump * 1e12:.1f} ps from edge {jump_edge}")
 
-        # The filter preset pulls the start towards vdd/2 until force lets go, so after two runs a secant step
-        # is taken instead of the tuning fit's.
-        tried.append((start.vlock, error))
-        if len(tried) < 2:
-            move = -error / slope(tuning.polynomial, start.vlock)
-        else:
-            (first, error_first), (last, error_last) = tried[-2:]
-            move = -error_last * (last - first) / (error_last - error_first)
-        start = replace(start, vlock=start.vlock + move)
-    else:
-        raise SimulationError(f"the whole chain is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} open runs")
-    jump = detector_error(table, corner.vdd, loop.edge_time(LOOP_RELEASE_EDGE)) - step
-
-    stop = loop.edge_time(LOOP_RELEASE_EDGE) + LOOP_TIME
+    stop = loop.edge_time(release_edge) + LOOP_TIME
+    preset = pump.settled_nodes(corner, code, vlock, "xpll.xcp")
     events = loop.preset_writes(start, True, LOOP_AGE, LOOP_LOCK_COUNT)
-    run(corner, "loop", loop.loop_deck(corner, start, events, preset, jump, stop), cosim=True)
+    run(corner, "loop", loop.loop_deck(corner, start, events, preset, jump, jump_edge, stop), cosim=True)
     table = waves(corner.folder / "loop")
     release = loop.release_at(table, corner.vdd, "en_cp")
+    start_error, _ = chain_at(table, corner.vdd, release)
     settled = loop.analyse(table, corner.vdd, release)
     power = measure.supply_power(table["time"], table["idd"], corner.vdd, stop - 0.5e-6, table["time"][-1])
     seconds, steps = run_cost(corner.folder / "loop", "loop")
+    cost.append(seconds)
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
            agreement_pct=loop.agreement(fitted, settled, offset), offset_ps=1e12 * offset, power_mw=1e3 * power,
-           start_error_mhz=error / 1e6, release_us=1e6 * release, lock_count=LOOP_LOCK_COUNT,
-           cpu_s=seconds, steps=steps)
+           start_error_mhz=start_error / 1e6, release_us=1e6 * release, lock_count=LOOP_LOCK_COUNT,
+           cpu_s=seconds, steps=steps, open_cpu_s=sum(cost[:-1]), bench_cpu_s=pump.cpu_seconds())
+
+
+def chain_at(table, vdd, when, periods=4):
+    """The whole chain's frequency error over the last `periods` fb periods before `when`, and the detector's
+    phase error at the first ref edge after it."""
+    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    before = fb[fb < when][-(periods + 1):]
+    if before.size < periods + 1:
+        raise SimulationError(f"{before.size} fb edges before {when * 1e9:.1f} ns, not {periods + 1}")
+    frequency = loop.DIVIDE * periods / (before[-1] - before[0])
+    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    after = times > when
+    if not np.any(after):
+        raise SimulationError(f"no ref edge paired with an fb edge after {when * 1e9:.1f} ns")
+    return frequency - vco.TARGET_HZ, float(errors[after][0])
+
+
+def bracket_root(presets, errors):
+    """The preset where the chain's frequency error crosses zero, by a fit through the bracket runs."""
+    polynomial = np.polyfit(presets, errors, len(presets) - 1)
+    roots = [root.real for root in np.roots(polynomial) if abs(root.imag) < 1e-9]
+    low, high = min(presets), max(presets)
+    span = high - low
+    inside = [root for root in roots if low - span <= root <= high + span]
+    if not inside:
+        raise SimulationError(f"no preset within {low - span:.3f} to {high + span:.3f} V zeroes the chain's error")
+    return float(min(inside, key=lambda root: abs(root - 0.5 * (low + high))))
 
 
 def bench_pump(corner):

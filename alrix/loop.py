@@ -13,7 +13,6 @@ from .vco import TARGET_HZ, bits
 PERIOD = 10e-9
 DIVIDE = 32
 FIRST_EDGE = 2e-9             # first reference edge at the ref_in pin
-JUMP_EDGE = 10                # reference edge from which a phase jump applies, after the writes
 
 CTRL, BAND, AMP, PUMP, LOCKCFG, BIASCFG = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
 CTRL_OPEN = 0x05              # enable and force, pump held off
@@ -69,14 +68,14 @@ def _pwl(events, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def logic_block(vdd, events, jump=0.0):
+def logic_block(vdd, events, jump=0.0, jump_edge=None):
     """alrix_ctrl in d_cosim with its register writes. Inputs change mid-cycle, half a period before the edge that
     samples them, and move with a jump of the reference."""
     strobe = []
     addr = {bit: [] for bit in range(4)}
     data = {bit: [] for bit in range(8)}
     for edge, address, value in events:
-        when = edge_time(edge) + (jump if edge >= JUMP_EDGE else 0.0)
+        when = edge_time(edge) + (jump if jump_edge is not None and edge >= jump_edge else 0.0)
         setup, hold = when - PERIOD / 2, when + PERIOD / 2
         strobe += [(setup, 1), (hold - 1e-9, 0)]
         for bit in range(4):
@@ -92,7 +91,7 @@ def logic_block(vdd, events, jump=0.0):
     inputs = ["reg_we", *[f"reg_d{bit}" for bit in reversed(range(8))], *[f"reg_a{bit}" for bit in reversed(range(4))],
               "tap400", "cmp", "late", "rst_n", "ref"]
     digital_in = [f"di_{name}" for name in inputs]
-    outputs = [*[f"rd{bit}" for bit in reversed(range(8))], "cal_fail_level", "lock_level", "bias_en", "cp_en",
+    outputs = ["prebias", *[f"rd{bit}" for bit in reversed(range(8))], "cal_fail_level", "lock_level", "bias_en", "cp_en",
                "preset", "pump2", "pump1", "pump0", "amp4", "amp3", "amp2", "amp1", "amp0",
                "band4", "band3", "band2", "band1", "band0"]
     digital_out = [f"do_{name}" for name in outputs]
@@ -111,14 +110,14 @@ def logic_block(vdd, events, jump=0.0):
 # Reference and bias
 # -----------------------------------------------------------------------------
 
-def reference(vdd, jump=0.0, stop=None):
-    """The reference through 50 ohm and ref_buf. With a jump, every edge from JUMP_EDGE on comes `jump` later:
-    the loop is still open there, so only the phase error at release moves."""
-    if not jump:
+def reference(vdd, jump=0.0, stop=None, jump_edge=None):
+    """The reference through 50 ohm and ref_buf. With jump_edge, the source is a list of edges, and every edge
+    from jump_edge on comes `jump` later: the loop is still open there, so only the phase error at release moves."""
+    if jump_edge is None:
         source = f"pulse(0 {vdd:g} {FIRST_EDGE:.6g} 100p 100p 4.9n 10n)"
     else:
         count = int((stop - FIRST_EDGE) / PERIOD) + 1
-        rises = [(edge_time(edge) + (jump if edge >= JUMP_EDGE else 0.0), PERIOD / 2 - 100e-12)
+        rises = [(edge_time(edge) + (jump if edge >= jump_edge else 0.0), PERIOD / 2 - 100e-12)
                  for edge in range(count)]
         source = _ref_edges(vdd, rises)
     return "\n".join([f"Vref refsrc 0 {source}", "Rref refsrc ref_in 50", "xref vdd 0 ref_in ref ref_buf"])
@@ -163,14 +162,15 @@ xfbb fb fb_in vdd 0 sg13g2_buf_2
 Cvar vctrl 0 {c3:.4g}
 
 * detector, lock window, pump and filter
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
 xwin vdd 0 up dn ref late lock_window
-xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 en_cp cp_out cp
+xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 xlf  vdd 0 cp_out vctrl pre loop_filter
 xbp2 p2 pump2 vdd 0 sg13g2_buf_1
 xbp1 p1 pump1 vdd 0 sg13g2_buf_1
 xbp0 p0 pump0 vdd 0 sg13g2_buf_1
 xbce en_cp cp_en vdd 0 sg13g2_buf_1
+xbpb pre_cp prebias vdd 0 sg13g2_buf_1
 xbpr pre preset vdd 0 sg13g2_buf_1
 Vcmp cmp 0 0
 Vtap tap400 0 0
@@ -179,9 +179,10 @@ Vtap tap400 0 0
 
 * The filter nodes start at the lock voltage, where the preset would have left them after the band search and the
 * gain setting. rshunt gives the floating filter and phase nodes a DC path, without which the operating point can
-* fail.
+* fail. xmu damps the trapezoidal rule slightly: undamped, the run at ff stopped on a time step too small in a latch
+* of the PFD's up flip-flop.
 .ic v(phase)={phase0:.6g} v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 xmu=0.49
 .control
 set wr_singlescale
 set wr_vecnames
@@ -278,9 +279,10 @@ Rref refsrc ref_in 50
 Vpre preset 0 0
 Vbias bias_en 0 {vdd:g}
 Vcpen cp_en 0 {pump_on}
+Vpreb prebias 0 0
 
 xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
-+ pump2 pump1 pump0 preset cp_en bias_en pll_core
++ pump2 pump1 pump0 preset cp_en bias_en prebias pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
 xlate late_buf late vdd 0 sg13g2_buf_1
@@ -316,7 +318,7 @@ def cycles_reference(fb_edges, error, first, cycles, delay=200e-12):
     return rises
 
 
-def loop_deck(corner, start, events, preset, jump, stop):
+def loop_deck(corner, start, events, preset, jump, jump_edge, stop):
     """pll_core with alrix_ctrl co-simulated and started through the force bit. `preset` holds .ic entries for the
     slow nodes beyond the filter and the tank kick."""
     vdd = corner.vdd
@@ -326,14 +328,14 @@ def loop_deck(corner, start, events, preset, jump, stop):
 .include "{ROOT}/spice/pll.spice"
 
 Vdd vdd 0 {vdd:g}
-{reference(vdd, jump, stop)}
+{reference(vdd, jump, stop, jump_edge)}
 
 xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
-+ pump2 pump1 pump0 preset cp_en bias_en pll_core
++ pump2 pump1 pump0 preset cp_en bias_en prebias pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
 
-{logic_block(vdd, events, jump)}
+{logic_block(vdd, events, jump, jump_edge)}
 
 {_start_conditions(vdd, start)}
 {preset}

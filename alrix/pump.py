@@ -202,9 +202,10 @@ def _pump(vdd, code):
 Vdd vdd 0 {vdd:g}
 Vbon bias_on 0 {vdd:g}
 {loop.BIAS_LOADS}
-xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 en_cp pump_out cp
+xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp pump_out cp
 {codes}
 Ven en_cp 0 {vdd:g}
+Vprebias pre_cp 0 0
 """
 
 
@@ -215,7 +216,7 @@ def _detector(vdd, fb_delay):
 Vfb fbsrc 0 pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)
 Rfb fbsrc fb_in 50
 xfbb fb fb_in vdd 0 sg13g2_buf_2
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
 xwin vdd 0 up dn ref late lock_window
 xlate late_load late vdd 0 sg13g2_buf_1
 """

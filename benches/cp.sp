@@ -8,49 +8,52 @@
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
+* The bias and the drivers share the second supply, so power_mw holds the
+* pump cell alone.
 Vcell   vdd     0       {vdd}
 Vdrive  vdrv    0       {vdd}
 
-* ib_cp as ic_bias delivers it (25 uA sourced into the diode)
-Iref    vdrv    ib_cp   25u
+.param  hi={vdd}  e=50p
+.csparam hi={vdd}
+
+* -----------------------------------------------------------------------------
+* Bias
+* -----------------------------------------------------------------------------
+* The bias is on from the operating point.
+xbben   bias_en vdrv    vdrv 0  sg13g2_buf_1
+xbias   vdrv 0 bias_en ib_tail ib_cp ib_cml ib_cmp  ic_bias
+xtl     ib_tail ib_tail 0 0     sg13_lv_nmos w=2u l=1u ng=1
+xml     ib_cml  ib_cml  0 0     sg13_lv_nmos w=2u l=1u ng=1
+xal     ib_cmp  ib_cmp  0 0     sg13_lv_nmos w=2u l=1u ng=1
 
 * -----------------------------------------------------------------------------
 * Pulse drive (100 MHz frame, 50 ps edges, 200 ohm source)
 * -----------------------------------------------------------------------------
 * Frame (10 ns cycles): idle, three lock cycles with up and dn together for
-* 0.5 ns, then both on for 3 ns, where the net current is the mismatch.
-.param hi={vdd} e=50p
-Vupw    upw     0  pwl(0 {hi} 11n {hi} {11n+e} 0 11.5n 0 {11.5n+e} {hi}
+* 0.5 ns, then both on for 3 ns, where the net current is the mismatch. The
+* DC values hold the static levels of the current check, and op uses them
+* in place of the frame.
+Vupw    upw     0  dc {hi} pwl(0 {hi} 11n {hi} {11n+e} 0 11.5n 0 {11.5n+e} {hi}
 +                       21n {hi} {21n+e} 0 21.5n 0 {21.5n+e} {hi} 31n {hi}
 +                       {31n+e} 0 31.5n 0 {31.5n+e} {hi} 41n {hi} {41n+e} 0
 +                       44n 0 {44n+e} {hi})
-Vupbw   upbw    0  pwl(0 0 11n 0 {11n+e} {hi} 11.5n {hi} {11.5n+e} 0
+Vupbw   upbw    0  dc 0 pwl(0 0 11n 0 {11n+e} {hi} 11.5n {hi} {11.5n+e} 0
 +                       21n 0 {21n+e} {hi} 21.5n {hi} {21.5n+e} 0 31n 0
 +                       {31n+e} {hi} 31.5n {hi} {31.5n+e} 0 41n 0 {41n+e} {hi}
 +                       44n {hi} {44n+e} 0)
-Vdnw    dnw     0  pwl(0 {hi} 11n {hi} {11n+e} 0 11.5n 0 {11.5n+e} {hi}
+Vdnw    dnw     0  dc {hi} pwl(0 {hi} 11n {hi} {11n+e} 0 11.5n 0 {11.5n+e} {hi}
 +                       21n {hi} {21n+e} 0 21.5n 0 {21.5n+e} {hi} 31n {hi}
 +                       {31n+e} 0 31.5n 0 {31.5n+e} {hi} 41n {hi} {41n+e} 0
 +                       44n 0 {44n+e} {hi})
-Vdnbw   dnbw    0  pwl(0 0 11n 0 {11n+e} {hi} 11.5n {hi} {11.5n+e} 0
+Vdnbw   dnbw    0  dc 0 pwl(0 0 11n 0 {11n+e} {hi} 11.5n {hi} {11.5n+e} 0
 +                       21n 0 {21n+e} {hi} 21.5n {hi} {21.5n+e} 0 31n 0
 +                       {31n+e} {hi} 31.5n {hi} {31.5n+e} 0 41n 0 {41n+e} {hi}
 +                       44n {hi} {44n+e} 0)
 
-* still = 1 replaces the frame by static levels (upon, dnon) for the DC
-* current check, with the inverters still in the path.
-Vstill  still   0       0
-Vupon   upon    0       0
-Vdnon   dnon    0       0
-Bupin   upin    0       v = (1 - v(still)) * v(upw)  + v(still) * v(vdrv) * (1 - v(upon))
-Bupbin  upbin   0       v = (1 - v(still)) * v(upbw) + v(still) * v(vdrv) * v(upon)
-Bdnin   dnin    0       v = (1 - v(still)) * v(dnw)  + v(still) * v(vdrv) * (1 - v(dnon))
-Bdnbin  dnbin   0       v = (1 - v(still)) * v(dnbw) + v(still) * v(vdrv) * v(dnon)
-
-Rupin   upin    upd     200
-Rupbin  upbin   upbd    200
-Rdnin   dnin    dnd     200
-Rdnbin  dnbin   dnbd    200
+Rupw    upw     upd     200
+Rupbw   upbw    upbd    200
+Rdnw    dnw     dnd     200
+Rdnbw   dnbw    dnbd    200
 
 xdu     up      upd     vdrv 0  sg13g2_inv_1
 xdub    upb     upbd    vdrv 0  sg13g2_inv_1
@@ -58,30 +61,25 @@ xdd     dn      dnd     vdrv 0  sg13g2_inv_1
 xddb    dnb     dnbd    vdrv 0  sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
-* Static controls (set from .control)
+* Code (set from .control)
 * -----------------------------------------------------------------------------
-Vsel0   sel0    0       1
-Vsel1   sel1    0       1
+Vsel0   sel0    0       {hi}
+Vsel1   sel1    0       {hi}
 Vsel2   sel2    0       0
-Vselen  selen   0       1
-Bp0     pump0   0       v = v(vdrv) * v(sel0)
-Bp1     pump1   0       v = v(vdrv) * v(sel1)
-Bp2     pump2   0       v = v(vdrv) * v(sel2)
-Ben     cp_en   0       v = v(vdrv) * v(selen)
+xbp0    pump0   sel0    vdrv 0  sg13g2_buf_1
+xbp1    pump1   sel1    vdrv 0  sg13g2_buf_1
+xbp2    pump2   sel2    vdrv 0  sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Output held at the control voltage
 * -----------------------------------------------------------------------------
-* out = vdd*ka + kb, and Vout is the ammeter (positive = current into out).
-Vka     ka      0       0.5
-Vkb     kb      0       0
-Bhold   hold    0       v = v(vdrv) * v(ka) + v(kb)
-Vout    out     hold    0
+* Vout is the ammeter (positive = current into out).
+Vout    out     0       {hi/2}
 
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xcp     vdd 0 up upb dn dnb ib_cp pump2 pump1 pump0 cp_en out  cp
+xcp     vdd 0 up upb dn dnb ib_cp pump2 pump1 pump0 0 out  cp
 
 .control
 set noaskquit
@@ -89,39 +87,38 @@ set noaskquit
 * code, out level and current sweep
 foreach code 0 3 7
   let c = $code
-  alter Vsel0 dc = c - 2 * floor(c / 2)
-  alter Vsel1 dc = floor(c / 2) - 2 * floor(c / 4)
-  alter Vsel2 dc = floor(c / 4)
+  alter Vsel0 dc = hi * (c - 2 * floor(c / 2))
+  alter Vsel1 dc = hi * (floor(c / 2) - 2 * floor(c / 4))
+  alter Vsel2 dc = hi * floor(c / 4)
   foreach step 1 2 3
     if $step eq 1
       set level = low
-      alter Vka dc = 0
-      alter Vkb dc = 0.3
+      alter Vout dc = 0.3
     end
     if $step eq 2
       set level = mid
-      alter Vka dc = 0.5
-      alter Vkb dc = 0
+      alter Vout dc = hi / 2
     end
     if $step eq 3
       set level = high
-      alter Vka dc = 1
-      alter Vkb dc = -0.3
+      alter Vout dc = hi - 0.3
     end
+
     * static up and dn currents
-    alter Vstill dc = 1
-    alter Vupon dc = 1
-    alter Vdnon dc = 0
+    alter Vupw dc = 0
+    alter Vupbw dc = hi
     op
     let iup = i(Vout)
     set iup_dc = "$&iup"
-    alter Vupon dc = 0
-    alter Vdnon dc = 1
+    alter Vupw dc = hi
+    alter Vupbw dc = 0
+    alter Vdnw dc = 0
+    alter Vdnbw dc = hi
     op
     let idn = -i(Vout)
     set idn_dc = "$&idn"
-    alter Vdnon dc = 0
-    alter Vstill dc = 0
+    alter Vdnw dc = hi
+    alter Vdnbw dc = 0
 
     * pulsed frame, sampled every 5 ps from 0
     tran 5p 50n
@@ -159,23 +156,6 @@ foreach code 0 3 7
   end
 end
 
-* pump disabled, code 3, out at vdd/2
-alter Vsel0 dc = 1
-alter Vsel1 dc = 1
-alter Vsel2 dc = 0
-alter Vka dc = 0.5
-alter Vkb dc = 0
-alter Vselen dc = 0
-alter Vstill dc = 1
-alter Vupon dc = 1
-op
-let off_up_na = i(Vout) * 1e9
-echo "disabled_up_na = $&off_up_na"
-alter Vupon dc = 0
-alter Vdnon dc = 1
-op
-let off_dn_na = -i(Vout) * 1e9
-echo "disabled_dn_na = $&off_dn_na"
 .endc
 
 .end

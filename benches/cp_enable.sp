@@ -41,12 +41,21 @@ Rref    ref_src  ref_in   50
 Rfb     fb_src   fb_in    50
 xbref   ref      ref_in   vdd 0  sg13g2_buf_2
 xbfb    fb       fb_in    vdd 0  sg13g2_buf_2
-xbclk   clk      ref_in   vdd 0  sg13g2_buf_2
-xpfd    vdd 0 ref fb up  upb  dn  dnb   pfd
-xpfdk   vdd 0 ref fb upk upbk dnk dnbk  pfd
+xbclk   clk      ref_in   vdd 0  sg13g2_inv_2
+xpfd    vdd 0 ref fb up  upb  dn  dnb  cp_en  pfd
+
+* The twin has buffers of its own, because the detector under test loads its
+* edges differently in reset and would move the twin's at enable.
+Rrefk   ref_src  ref_ink  50
+Rfbk    fb_src   fb_ink   50
+xbrefk  refk     ref_ink  vdd 0  sg13g2_buf_2
+xbfbk   fbk      fb_ink   vdd 0  sg13g2_buf_2
+xbclkk  clkk     ref_ink  vdd 0  sg13g2_inv_2
+xpfdk   vdd 0 refk fbk upk upbk dnk dnbk vdd  pfd
 
 * -----------------------------------------------------------------------------
-* Pump enable from a flop on ref, as the logic drives it
+* Pump enable from a flop on the falling edge of ref, as the logic drives it
+* into the detector
 * -----------------------------------------------------------------------------
 Vrst    rst_src  0        pwl(0 0 5n 0 5.1n {vdd})
 Varm    arm_src  0        pwl(0 0 {arm} 0 {arm+100p} {vdd})
@@ -61,12 +70,12 @@ xen     cp_en cp_enb clk arm_in rst_in vdd 0  sg13g2_dfrbp_1
 * at the first edge, as the pump under test would if enabling it added
 * nothing. Each filter drives the oscillator's control input, 5.6 pF at tt,
 * as cap_cmim and the varactor's share.
-xcp     vdd 0 up  upb  dn  dnb  ib_cp  p2 p1 p0 cp_en cp_out   cp
+xcp     vdd 0 up  upb  dn  dnb  ib_cp  p2 p1 p0 0 cp_out   cp
 xlf     vdd 0 cp_out  vctrl  0  loop_filter
 xcctl   vctrl    0        cap_cmim w=57.7e-6 l=57.7e-6 m=1
 cvar    vctrl    0        0.6p
 
-xcpk    vdd 0 upk upbk dnk dnbk ib_cpk p2 p1 p0 vdd   cp_outk  cp
+xcpk    vdd 0 upk upbk dnk dnbk ib_cpk p2 p1 p0 0 cp_outk  cp
 xlfk    vdd 0 cp_outk vctrlk 0  loop_filter
 xcctlk  vctrlk   0        cap_cmim w=57.7e-6 l=57.7e-6 m=1
 cvark   vctrlk   0        0.6p
@@ -80,7 +89,7 @@ cvark   vctrlk   0        0.6p
 * -----------------------------------------------------------------------------
 * Enable step at three levels
 * -----------------------------------------------------------------------------
-* The enable rises just after the ref edge of cycle 30. Both vctrl are
+* The enable rises mid-cycle, before the ref edge of cycle 30. Both vctrl are
 * sampled once a cycle, 100 ps before each ref edge at the source. The step is
 * the largest difference between the move of vctrl from cycle 30 and the
 * twin's move over as many cycles from the first edge, so the ripple, the

@@ -10,6 +10,7 @@ cp_start bench: pump charge a cycle after a cold bias
 .param lead   = 0.5n
 .param ramp   = 200n
 .param ton    = 400n
+.param tpre   = 750n
 
 * -----------------------------------------------------------------------------
 * Supply, enables and code
@@ -20,11 +21,16 @@ cp_start bench: pump charge a cycle after a cold bias
 * from which the start is shorter.
 Vdd     vdd      0        pwl(0 0 {ramp} {vdd})
 
-* bias and pump enable together, as a force start with no bias wait
+* bias and pump enable together, as a force start with no bias wait, and the
+* prebias for the first quarter of the default 300-cycle count, as alrix_ctrl
+* drives it
 Ven     en_src   0        pwl(0 0 {ton} 0 {ton+100p} {vdd})
 Ren     en_src   en_in    50
 xbben   bias_en  en_in    vdd 0  sg13g2_buf_1
 xbcen   cp_en    en_in    vdd 0  sg13g2_buf_1
+Vpre    pre_src  0        pwl(0 0 {ton} 0 {ton+100p} {vdd} {ton+tpre} {vdd} {ton+tpre+100p} 0)
+Rpre    pre_src  pre_in   50
+xbpre   prebias  pre_in   vdd 0  sg13g2_buf_1
 
 * nominal code 3
 xbp2    p2       0        vdd 0  sg13g2_buf_1
@@ -48,12 +54,12 @@ Rref    ref_src  ref_in   50
 Rfb     fb_src   fb_in    50
 xbref   ref      ref_in   vdd 0  sg13g2_buf_2
 xbfb    fb       fb_in    vdd 0  sg13g2_buf_2
-xpfd    vdd 0 ref fb up upb dn dnb  pfd
+xpfd    vdd 0 ref fb up upb dn dnb cp_en  pfd
 
 * -----------------------------------------------------------------------------
 * Pump into a held output
 * -----------------------------------------------------------------------------
-xcp     vdd 0 up upb dn dnb ib_cp p2 p1 p0 cp_en out  cp
+xcp     vdd 0 up upb dn dnb ib_cp p2 p1 p0 prebias out  cp
 Vout    out      0        pwl(0 0 {ramp} {level})
 
 .options method=trap

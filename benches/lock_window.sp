@@ -33,7 +33,7 @@ xmatch fb_load fb vdd 0 sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Detector, window and loads
 * ----------------------------------------------------------------------------
-xpfd   vdd 0 ref fb up upb dn dnb pfd
+xpfd   vdd 0 ref fb up upb dn dnb vdd pfd
 xlock  vdd 0 up dn ref late lock_window
 
 * pump switch gates and the logic input

@@ -41,9 +41,9 @@ xbfb2  fb2 fb2_in vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Detectors under test
 * ----------------------------------------------------------------------------
-xzero  vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 pfd
-xlead  vdd 0 ref1 fb1 up1 upb1 dn1 dnb1 pfd
-xlag   vdd 0 ref2 fb2 up2 upb2 dn2 dnb2 pfd
+xzero  vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 vdd pfd
+xlead  vdd 0 ref1 fb1 up1 upb1 dn1 dnb1 vdd pfd
+xlag   vdd 0 ref2 fb2 up2 upb2 dn2 dnb2 vdd pfd
 
 * pump switch gates
 cup0   up0  0 10f

@@ -143,26 +143,30 @@ match. The table gives each finding, the fix made in the design and the bench or
      - The pump's matching loop needs 1.7 to 2.7 µs after a cold bias, and a force start enabled the pump
        0.29 µs after the bias.
      - alrix_ctrl holds the pump enable for a bias-age count of 300 reference cycles on every path, force
-       included. BIASCFG shortens it for a bench that starts with the pump's slow nodes preset.
-     - The force-from-cold cases of the logic bench (tb/alrix_ctrl_tb.sv). Row cp_start (bench cp_start,
-       outside CI, not met at ss, design note 7.9).
+       included. BIASCFG shortens it for a bench that starts with the pump's slow nodes preset. A prebias switch
+       holds the pump's servo at its diode for the first quarter of the count (design note 7.9).
+     - The force-from-cold and prebias cases of the logic bench (tb/alrix_ctrl_tb.sv). Row cp_start (bench
+       cp_start, run outside CI for time, met at tt, ss and ff).
    * - DR-13
      - medium
      - Enabling the pump pulled vctrl 4 mV down at ss, so a lag was corrected with the wrong sign.
-     - Still open in the pump. The cycles bench judges each correction against a run with no error, so the step
-       is not taken for a correction (design note 9.15).
-     - cycle_sign at every corner. Row cp_enable_step (bench cp_enable, outside CI, not met, design note 7.10).
+     - The pump's units stay biased while it is off, and the PFD is held in reset by cp_en, which changes on the
+       falling reference edge (design notes 7.10 and 10.3). The cycles bench still judges each correction
+       against a run with no error.
+     - cycle_sign at every corner. Row cp_enable_step at every corner (bench cp_enable), still missed at ff.
    * - DR-14
      - high
      - The loop bench simulated about 8.7 µs of the whole deck, near 10 CPU hours.
      - One short run from a preset operating point, with BIASCFG and a LOCKCFG lock count of 48, and open runs
        only to trim the preset.
-     - doc/attempts/lock_tt-1.rst and lock_tt-2.rst. The lock_tt rows stay in signoff/pending.
+     - doc/attempts/lock_tt-1.rst to lock_tt-3.rst, which show the whole chain at 9.2 CPU s a simulated
+       nanosecond at 6.25 ps steps, too slow for 70 minutes. The lock_tt rows stay in signoff/pending.
    * - DR-15
      - high
      - The preset came from the oscillator bench's tuning curve, so the loop started with a frequency error as
        well as the phase step.
-     - The cycles and loop benches trim the preset by the whole chain's measured frequency over the fit's slope.
+     - The cycles bench trims the preset by the whole chain's measured frequency over the fit's slope, and the
+       loop bench fits it from three open runs at once.
        The settle bench trims the filter's start voltage by short probe runs (design note 9.14). Each prints
        the frequency error it starts with.
      - lock_step and start_error_mhz of the settle bench, start_error_mhz of the cycles bench.

@@ -19,6 +19,7 @@ module alrix_ctrl (
     output logic       preset,
     output logic       cp_en,
     output logic       bias_en,
+    output logic       prebias,
     output logic       lock,
     output logic       cal_fail,
     output logic [7:0] reg_rdata
@@ -91,6 +92,7 @@ module alrix_ctrl (
         .bias_age_limit    (bias_age_limit),
         .state_code        (state_code),
         .bias_en           (bias_en),
+        .prebias           (prebias),
         .preset            (preset),
         .pump_ready        (pump_ready),
         .detector_clear    (detector_clear),
@@ -143,7 +145,14 @@ module alrix_ctrl (
     assign band     = force_loop ? band_override : band_found;
     assign amp      = force_loop ? amp_override  : amp_found;
     assign pump     = force_loop ? pump_override : PUMP_NOMINAL;
-    assign cp_en    = pump_ready && pump_enable;
     assign cal_fail = fail_amp || fail_band || fail_timeout;
+
+    // The detector is held in reset while cp_en is low. cp_en changes on the
+    // falling edge, so the detector leaves reset mid-cycle and its first pair of
+    // ref and fb edges is whole.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) cp_en <= 1'b0;
+        else        cp_en <= pump_ready && pump_enable;
+    end
 
 endmodule

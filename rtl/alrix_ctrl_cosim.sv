@@ -6,9 +6,10 @@
 
 // vlnggen reorders the ports of a module, so the logic is seen through one
 // input vector and one output vector. The d_cosim port lists run from the
-// most significant bit down: the first node of a list is din[17] or dout[25].
+// most significant bit down: the first node of a list is din[17] or dout[26].
 //
 //   din      signal           dout     signal
+//                             26       prebias
 //   17       reg_we           25:18    reg_rdata[7:0]
 //   16:9     reg_wdata[7:0]   17       cal_fail
 //   8:5      reg_addr[3:0]    16       lock
@@ -24,7 +25,7 @@
 
 module alrix_ctrl_cosim (
     input  logic [17:0] din,
-    output logic [25:0] dout
+    output logic [26:0] dout
 );
 
     alrix_ctrl ctrl (
@@ -44,7 +45,8 @@ module alrix_ctrl_cosim (
         .bias_en   (dout[15]),
         .lock      (dout[16]),
         .cal_fail  (dout[17]),
-        .reg_rdata (dout[25:18])
+        .reg_rdata (dout[25:18]),
+        .prebias   (dout[26])
     );
 
 endmodule

@@ -23,6 +23,7 @@ module alrix_seq #(
     input  logic [7:0] bias_age_limit,
     output logic [2:0] state_code,
     output logic       bias_en,
+    output logic       prebias,
     output logic       preset,
     output logic       pump_ready,
     output logic       detector_clear,
@@ -168,6 +169,8 @@ module alrix_seq #(
     // included. The bias stays on through a retry, and only IDLE restarts it.
     // bias_en always follows running one edge later, so the flag is registered
     // from running and rises exactly 4 x bias_age_limit edges after bias_en.
+    // The pump's prebias switch holds its servo at the diode for the first
+    // quarter of the count and opens well before the pump is enabled.
     assign bias_age_next = !bias_en       ? 10'd0    :
                            bias_age == '1 ? bias_age : bias_age + 10'd1;
 
@@ -175,9 +178,11 @@ module alrix_seq #(
         if (!rst_n) begin
             bias_age  <= '0;
             bias_aged <= 1'b0;
+            prebias   <= 1'b0;
         end else begin
             bias_age  <= bias_age_next;
             bias_aged <= running && bias_age_next >= {bias_age_limit, 2'b00};
+            prebias   <= running && bias_age_next <  {2'b00, bias_age_limit};
         end
     end
 

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt pll_core vdd vss ref_in ref out_3g2 out_1g6 fb tap400 late cmp
-+ band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0 pump2 pump1 pump0 preset cp_en bias_en
++ band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0 pump2 pump1 pump0 preset cp_en bias_en prebias
 
 * -----------------------------------------------------------------------------
 * Logic outputs into the analog blocks
@@ -25,6 +25,7 @@ xbp0  p0      pump0   vdd vss sg13g2_buf_1
 xbpr  pre     preset  vdd vss sg13g2_buf_1
 xbce  en_cp   cp_en   vdd vss sg13g2_buf_1
 xbbe  en_bias bias_en vdd vss sg13g2_buf_1
+xbpb  pre_cp  prebias vdd vss sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Reference, bias and oscillator
@@ -47,9 +48,9 @@ xtspc  vdd vss out_1g6 fb tap400 tspc_div16
 * Detector, pump and filter
 * -----------------------------------------------------------------------------
 
-xpfd   vdd vss ref fb up upb dn dnb pfd
+xpfd   vdd vss ref fb up upb dn dnb en_cp pfd
 xwin   vdd vss up dn ref late lock_window
-xcp    vdd vss up upb dn dnb ib_cp p2 p1 p0 en_cp cp_out cp
+xcp    vdd vss up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 xlf    vdd vss cp_out vctrl pre loop_filter
 
 .ends pll_core

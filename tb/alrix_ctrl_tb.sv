@@ -16,7 +16,7 @@ module alrix_ctrl_tb;
     logic       reg_we = 1'b0;
     logic [4:0] band, amp;
     logic [2:0] pump;
-    logic       preset, cp_en, bias_en, lock, cal_fail;
+    logic       preset, cp_en, bias_en, prebias, lock, cal_fail;
     logic [7:0] reg_rdata;
     int         errors = 0;
     int         cycles;
@@ -24,9 +24,10 @@ module alrix_ctrl_tb;
     bit         cmp_model = 1'b1;
     logic [7:0] readback;
     int         cycle = 0;
-    int         bias_rise, pump_rise, lock_rise, preset_fall;
+    int         bias_rise, pump_rise, lock_rise, preset_fall, prebias_rise, prebias_fall;
     int         pump_falls = 0;
     logic       bias_before = 1'b0, pump_before = 1'b0, lock_before = 1'b0, preset_before = 1'b1;
+    logic       prebias_before = 1'b0;
 
     localparam int LOCK = 0, FAIL = 1, PUMP_ON = 2;
     localparam int BIAS_AGE = 300;
@@ -43,7 +44,7 @@ module alrix_ctrl_tb;
     // because $isunknown on this concatenation misfires in Icarus 13.
     always @(negedge clk)
         if (rst_n !== 1'bx
-            && ^{band, amp, pump, preset, cp_en, bias_en, lock, cal_fail, reg_rdata} === 1'bx) begin
+            && ^{band, amp, pump, preset, cp_en, bias_en, prebias, lock, cal_fail, reg_rdata} === 1'bx) begin
             errors++;
             if (errors < 5)
                 $display("FAIL at %0t: unknown output %b %b %b %b %b", $time,
@@ -56,14 +57,22 @@ module alrix_ctrl_tb;
         #0.5;
         cycle++;
         if (bias_en === 1'b1 && !bias_before) bias_rise = cycle;
-        if (cp_en === 1'b1 && !pump_before) pump_rise = cycle;
-        if (cp_en === 1'b0 && pump_before) pump_falls++;
         if (lock === 1'b1 && !lock_before) lock_rise = cycle;
         if (preset === 1'b0 && preset_before) preset_fall = cycle;
+        if (prebias === 1'b1 && !prebias_before) prebias_rise = cycle;
+        if (prebias === 1'b0 && prebias_before) prebias_fall = cycle;
         bias_before   = bias_en === 1'b1;
-        pump_before   = cp_en === 1'b1;
         lock_before   = lock === 1'b1;
         preset_before = preset !== 1'b0;
+        prebias_before = prebias === 1'b1;
+    end
+
+    // cp_en moves on the falling edge and counts with the rising edge before it
+    always @(negedge clk) begin
+        #0.5;
+        if (cp_en === 1'b1 && !pump_before) pump_rise = cycle;
+        if (cp_en === 1'b0 && pump_before) pump_falls++;
+        pump_before = cp_en === 1'b1;
     end
 
     // -------------------------------------------------------------------------
@@ -135,10 +144,10 @@ module alrix_ctrl_tb;
         $timeformat(-9, 1, " ns", 0);
         rst_n = 1'b0;
         #1;
-        check(^{band, amp, pump, preset, cp_en, bias_en, lock, cal_fail, reg_rdata} !== 1'bx,
+        check(^{band, amp, pump, preset, cp_en, bias_en, prebias, lock, cal_fail, reg_rdata} !== 1'bx,
               "unknown output in reset");
         check(band == 16 && amp == 16 && pump == 3, "reset codes");
-        check(preset && !cp_en && !bias_en && !lock && !cal_fail, "reset controls");
+        check(preset && !cp_en && !bias_en && !prebias && !lock && !cal_fail, "reset controls");
         restart();
         read(4'h4, readback);
         check(readback == 8'hFF, "LOCKCFG reset value");
@@ -153,6 +162,7 @@ module alrix_ctrl_tb;
         write(4'h3, 8'd5);
         write(4'h0, 8'h0C);
         @(negedge clk);
+        #1;
         check(!preset && cp_en && bias_en, "force closes the loop");
         check(pump_rise == bias_rise, "no bias-age wait at a count of 0");
         check(band == 9 && amp == 21 && pump == 5, "force applies overrides");
@@ -189,6 +199,8 @@ module alrix_ctrl_tb;
         check(cal_fail && cycles >= 998 && cycles <= 1002, "time-out at 1000 cycles");
         read(4'h8, readback);
         check(readback == {3'd7, 5'b10000}, "STATUS time-out cause");
+        @(negedge clk);
+        #1;
         check(preset && !cp_en, "failed state opens the loop");
         late = 1'b0;
 
@@ -201,6 +213,10 @@ module alrix_ctrl_tb;
         wait_for(BIAS_AGE + 100, PUMP_ON, cycles);
         $display("force from cold: pump on %0d cycles after bias_en", pump_rise - bias_rise);
         check(cp_en && pump_rise - bias_rise == BIAS_AGE, "pump held for exactly 300 cycles");
+        $display("force from cold: prebias from %0d to %0d cycles after bias_en",
+                 prebias_rise - bias_rise, prebias_fall - bias_rise);
+        check(!prebias && prebias_rise == bias_rise && prebias_fall - bias_rise == BIAS_AGE / 4,
+              "prebias for the first quarter of the bias age");
         check(!lock, "no lock while the pump is held");
         wait_for(200, LOCK, cycles);
         check(lock && lock_rise - pump_rise == 64, "lock 64 cycles after the pump is enabled");
@@ -215,6 +231,7 @@ module alrix_ctrl_tb;
         // Switching the bias off restarts the count
         write(4'h0, 8'h08);
         @(negedge clk);
+        #1;
         check(!bias_en && !cp_en, "bias off drops the pump");
         @(negedge clk);
         check(!lock, "bias off clears lock");
@@ -254,6 +271,7 @@ module alrix_ctrl_tb;
         wait_for(100, PUMP_ON, cycles);
         $display("shortened count: pump on %0d cycles after bias_en", pump_rise - bias_rise);
         check(cp_en && pump_rise - bias_rise == 20, "shortened count of 20 cycles");
+        check(!prebias && prebias_fall - bias_rise == 5, "shortened prebias of 5 cycles");
         wait_for(200, LOCK, cycles);
         $display("lock count 48: lock %0d cycles after the pump", lock_rise - pump_rise);
         check(lock && lock_rise - pump_rise == 48, "lock count follows LOCKCFG");
@@ -282,9 +300,11 @@ module alrix_ctrl_tb;
         wait_for(200, LOCK, cycles);
         lose_lock();
         @(negedge clk);
+        #1;
         check(!lock && preset && !cp_en, "loss of lock recalibrates");
         wait_for(2000, PUMP_ON, cycles);
         wait_for(200, LOCK, cycles);
+        $display("recalibration: preset released at %0d, pump on at %0d", preset_fall, pump_rise);
         check(lock && pump_rise == preset_fall, "recalibration closes without a new wait");
 
         // Comparator stuck high ends the search at code 0

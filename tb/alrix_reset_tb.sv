@@ -14,15 +14,15 @@ module alrix_reset_tb;
     logic       reg_we;
     logic [4:0] band, amp;
     logic [2:0] pump;
-    logic       preset, cp_en, bias_en, lock, cal_fail;
+    logic       preset, cp_en, bias_en, prebias, lock, cal_fail;
     logic [7:0] reg_rdata;
-    logic [25:0] outputs;
+    logic [26:0] outputs;
     int         unknown = 0;
     int         checked = 0;
 
     alrix_ctrl dut (.*);
 
-    assign outputs = {band, amp, pump, preset, cp_en, bias_en, lock, cal_fail, reg_rdata};
+    assign outputs = {band, amp, pump, preset, cp_en, bias_en, prebias, lock, cal_fail, reg_rdata};
 
     always #5 clk = ~clk;
 

@@ -23,6 +23,8 @@ C {opin.sym} 0 -40 0 0 {name=p_dn lab=dn}
 C {lab_pin.sym} 0 -40 0 0 {name=l_0_-40 sig_type=std_logic lab=dn}
 C {opin.sym} 0 -20 0 0 {name=p_dnb lab=dnb}
 C {lab_pin.sym} 0 -20 0 0 {name=l_0_-20 sig_type=std_logic lab=dnb}
+C {ipin.sym} 0 0 0 0 {name=p_cp_en lab=cp_en}
+C {lab_pin.sym} 0 0 0 1 {name=l_0_0 sig_type=std_logic lab=cp_en}
 T {Flip-flops} 200 -140 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 210 -20 0 0 {name=l_210_-20 sig_type=std_logic lab=ref}
@@ -39,11 +41,17 @@ C {lab_pin.sym} 390 280 0 1 {name=l_390_280 sig_type=std_logic lab=q_dn}
 C {lab_pin.sym} 390 300 0 1 {name=l_390_300 sig_type=std_logic lab=qn_dn}
 T {kit flip-flop, D tied high} 240 350 0 0 0.2 0.2 {}
 T {Reset path} 600 -140 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 150 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 640 130 0 0 {name=l_640_130 sig_type=std_logic lab=q_up}
-C {lab_pin.sym} 640 170 0 0 {name=l_640_170 sig_type=std_logic lab=q_dn}
-C {lab_pin.sym} 760 150 0 1 {name=l_760_150 sig_type=std_logic lab=reset_a}
-T {unit NAND, light load} 640 200 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 700 150 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 620 110 0 0 {name=l_620_110 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 620 150 0 0 {name=l_620_150 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 620 190 0 0 {name=l_620_190 sig_type=std_logic lab=cp_en_n}
+C {lab_pin.sym} 780 150 0 1 {name=l_780_150 sig_type=std_logic lab=reset_a}
+T {unit gate, light load} 640 220 0 0 0.2 0.2 {}
+T {Both flip-flops stay in reset while the pump is held, so the pump enables with its switches on the dummy.} 600 -100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 250 0 0 {name=xhold VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 460 250 0 0 {name=l_460_250 sig_type=std_logic lab=cp_en}
+C {lab_pin.sym} 540 250 0 1 {name=l_540_250 sig_type=std_logic lab=cp_en_n}
+T {smallest cell, static during lock} 440 290 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 150 0 0 {name=xdelay1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 860 150 0 0 {name=l_860_150 sig_type=std_logic lab=reset_a}
 C {lab_pin.sym} 940 150 0 1 {name=l_940_150 sig_type=std_logic lab=reset_b}

@@ -38,7 +38,9 @@ The register block is written and read on the reference clock. Its map is given 
 
 Force applies the override codes, releases the filter preset and closes the loop, but the pump is still enabled only
 after the bias age, on every start path. A bench that presets the pump's slow nodes can shorten the age through
-BIASCFG.
+BIASCFG. For the first quarter of the age the logic's prebias output holds the pump's matching loop at its diode, so
+that the pump is ready well inside the age. While cp_en is low the pump's units stay biased and the PFD is held in
+reset, and cp_en changes on the falling reference edge, so the detector leaves reset mid-cycle.
 
 The loop filter is R1 9.39 kΩ with C1 199.8 pF, C2 3.0 pF, and R3 3.0 kΩ into the oscillator's control input
 (5.2 to 6.1 pF with its 5 pF ripple capacitor). All are rppd and cap_cmim.
@@ -52,7 +54,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 |-------------------------|---------------------------------------------------------------------------------------|
 | `make loop`             | the closed loop with every analog block as transistors and the logic co-simulated, at the typical corner (`CORNER=ss` for another) |
 | `make check`            | netlists, co-simulation library, logic checks, pytest, `signoff run` on each configuration, and the pending list |
-| `make vco`, `make settle`, `make pump`, `make cycles`, `make cp_start`, `make cp_enable` | one bench at `CORNER` (default tt); cycles, cp_start and cp_enable run outside CI |
+| `make vco`, `make settle`, `make pump`, `make cycles`, `make cp_start`, `make cp_enable` | one bench at `CORNER` (default tt); cp_start runs outside CI |
+| `make plots`            | the tuning sweeps at tt, ss and ff and doc/plots/tuning.png, and doc/plots/lock.png from the loop run in `LOCK_RUN` |
 | `make sizing`           | regenerates doc/sizing.rst from sg13_lv_nmos sweeps at tt, ss and ff                  |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
@@ -82,8 +85,12 @@ amplitude comparator and then sweeps every band over the control window (`make v
 | Oscillator, bias and divider current (mA)| 8.33          | 9.47          | 7.90          |                  |
 | Bench CPU (s)                            | 828           | 760           | 879           |                  |
 
-doc/plots/tuning.png shows the tuning curves of an earlier revision, before the varactor gates were AC-coupled. It
-is made by `python3 -m alrix.plots` from the three vco runs' logs and has not been redrawn yet.
+The tuning curves below are drawn by `make plots` from 12 ns tone runs at six control voltages in every band at tt,
+ss and ff (schematic, build/plots/sweep_tt, sweep_ss and sweep_ff). The sweeps ran on e708f7f with this revision's
+pump and detector changes in the tree, which leave the oscillator cells unchanged. They took 3963, 3511 and 4126 CPU
+seconds.
+
+![Tuning curves and gain at tt, ss and ff](doc/plots/tuning.png)
 
 The block benches give the figures below.
 
