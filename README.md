@@ -69,21 +69,21 @@ read_slang, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy,
 ## 3. Results
 
 Each figure names the run that made it. Every figure here comes from the schematic, with estimated wire loads and
-junction areas. Nothing is drawn or extracted yet. The vco, pump and settle figures come from one CI run of
-`make check` on a clean clone of this revision (66 minutes of wall time on 8 cores, shared with other runs). The
-other block figures come from earlier CI runs of the same cells.
+junction areas. Nothing is drawn or extracted yet. Unless a row says otherwise, the figures come from one CI run of
+`make check` on a clean clone of bc29b8a, which took 73.5 minutes of wall time on 8 cores with no other run on the
+machine. The bench CPU rows are the CPU time of each bench's simulations in that run.
 
 The oscillator figures below come from the vco bench, which calibrates the tail code against the transistor
 amplitude comparator and then sweeps every band over the control window (`make vco CORNER=x`).
 
-| Figure (vco bench)                       | tt            | ss            | ff            | Limit            |
-|------------------------------------------|---------------|---------------|---------------|------------------|
-| Continuous coverage (GHz)                | 2.882 – 3.596 | 2.793 – 3.514 | 2.954 – 3.655 | 3.12 – 3.28      |
-| Least overlap of adjacent bands (MHz)    | 52.4          | 42.5          | 65.9          | at least 1       |
-| Calibrated tail code (codes from an end) | 15 (15)       | 15 (15)       | 16 (15)       | at least 4       |
-| Swing at band 16, differential peak (mV) | 823           | 762           | 856           |                  |
-| Oscillator, bias and divider current (mA)| 8.33          | 9.47          | 7.90          |                  |
-| Bench CPU (s)                            | 828           | 760           | 879           |                  |
+| Figure (vco bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Continuous coverage (GHz) | 2.882 – 3.596 | 2.793 – 3.514 | 2.954 – 3.655 | 3.12 – 3.28 |
+| Least overlap of adjacent bands (MHz) | 52.4 | 42.5 | 65.9 | at least 1 |
+| Calibrated tail code (codes from an end) | 15 (15) | 15 (15) | 16 (15) | at least 4 |
+| Swing at band 16, differential peak (mV) | 823 | 762 | 856 |  |
+| Oscillator, bias and divider current (mA) | 8.33 | 9.47 | 7.90 |  |
+| Bench CPU (s) | 875 | 789 | 1001 |  |
 
 The tuning curves below are drawn by `make plots` from 12 ns tone runs at six control voltages in every band at tt,
 ss and ff (schematic, build/plots/sweep_tt, sweep_ss and sweep_ff). The sweeps ran on e708f7f with this revision's
@@ -96,44 +96,54 @@ The block benches give the figures below.
 
 | Figure                                         | Value                                   | Run                    |
 |------------------------------------------------|-----------------------------------------|------------------------|
-| 1.6 GHz duty cycle, nominal                    | 49.37 % tt, 50.00 % ss, 49.49 % ff      | bench duty             |
-| 1.6 GHz duty cycle, 30 mismatch samples, ±3σ   | 47.82 – 50.99 % tt, 48.19 – 51.88 % ss, 48.27 – 50.77 % ff | bench duty |
-| Lock window, fb leading and lagging            | 59.6 and 55.4 ps at tt                  | bench lock_window      |
-| Amplitude comparator trip, differential peak   | 740 mV at ss                            | bench amp_det          |
-| Filter preset error 1 µs after the opposite rails | 2.48 mV tt, 1.93 mV ss, 3.01 mV ff   | bench loop_filter      |
-| Reference spur                                 | −96.4 dBc tt, −96.8 dBc ss, −94.4 dBc ff | bench pump            |
-| Reference spur, worst of 10 mismatch samples   | −89.3 dBc at tt                         | bench pump            |
-| Static phase offset at the lock voltage (stretch row) | 7.2 ps tt, 6.9 ps ss, 10.1 ps ff | bench pump            |
-| Unknown output bits in and after reset         | 0 of 1040 checked                       | bench reset (Icarus)   |
+| 1.6 GHz duty cycle, nominal                    | 49.37 % tt, 50.00 % ss, 49.49 % ff      | bench duty, earlier CI run of the same cells |
+| 1.6 GHz duty cycle, 30 mismatch samples, ±3σ   | 47.82 – 50.99 % tt, 48.19 – 51.88 % ss, 48.27 – 50.77 % ff | bench duty, earlier CI run of the same cells |
+| Lock window, fb leading and lagging            | 58.1 and 55.2 ps tt, 53.9 and 54.3 ps ss, 46.8 and 45.8 ps ff                                    | bench lock_window      |
+| Amplitude comparator trip, differential peak   | 740 mV at ss                            | bench amp_det, earlier CI run |
+| Filter preset error 1 µs after the opposite rails | 2.48 mV tt, 1.93 mV ss, 3.01 mV ff                                 | bench loop_filter      |
+| Reference spur                                 | −96.2 dBc tt, −96.7 dBc ss, −94.2 dBc ff                                  | bench pump             |
+| Reference spur, worst of 10 mismatch samples   | −88.8 dBc at tt (10 samples from −97.3 dBc)                                | bench pump             |
+| Static phase offset at the lock voltage (stretch row) | 7.8 ps tt, 5.9 ps ss, 9.7 ps ff                         | bench pump             |
+| Pump charge within 2 % after bias enable (own row, at most 3 µs) | 0.79 µs tt, 1.88 µs ss, 0.76 µs ff | bench cp_start, outside CI (bc29b8a's cells, run by signoff sim at ss and from the bench deck by hand at tt and ff) |
+| vctrl step at pump enable (own row, at most 1 mV) | 1.17 mV tt, 0.36 mV ss, 1.42 mV ff                                | bench cp_enable        |
+| Unknown output bits in and after reset         | 0 of 1080 checked                       | bench reset (Icarus)   |
 
 The settling bench (`make settle`) runs the loop with a behavioural oscillator and dividers fitted to the corner's
 whole-chain tuning, and the PFD, lock window, pump, filter and logic as transistors. It chooses the band and the
 pump code as the logic will, trims the filter's start voltage by probe runs, and releases the pump 300 reference
-cycles after the force write with a phase step of about 250 ps. The figures below come from one run at each
-corner in that CI run.
+cycles after the force write with a phase step of about 250 ps.
 
-| Figure (settle bench)                    | tt      | ss      | ff      | Limit         |
-|------------------------------------------|---------|---------|---------|---------------|
-| Band, lock voltage (V)                   | 15, 0.661 | 11, 0.631 | 18, 0.599 |           |
-| Gain at lock (MHz/V)                     | 151.5   | 153.4   | 151.7   |               |
-| Pump code and current (µA)               | 3, 99.1 | 3, 109.9 | 3, 95.1 |              |
-| Model bandwidth (MHz) and peaking (dB)   | 1.03, 0.96 | 1.24, 0.91 | 0.88, 1.20 | (model)   |
-| Frequency error at the start (MHz)       | −0.02   | +0.005  | +0.008  | under 0.2     |
-| Phase step at release (ps)               | 251.7   | 246.7   | 250.5   | at least 200  |
-| Hold error, last 20 cycles (ps)          | 0.94    | 1.91    | 1.81    | at most 10    |
-| Lock flag at the end                     | 1       | 1       | 1       | 1             |
-| Agreement with the model (%)             | 21.3    | 43.7    | 11.3    | at most 20    |
-| Bench CPU (s)                            | 2317    | 2458    | 2794    |               |
+| Figure (settle bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, lock voltage (V) | 15, 0.661 | 11, 0.631 | 18, 0.599 |  |
+| Gain at lock (MHz/V) | 151.5 | 153.4 | 151.7 |  |
+| Pump code and current (µA) | 3, 99.1 | 3, 109.9 | 3, 95.1 |  |
+| Model bandwidth (MHz) and peaking (dB) | 1.03, 0.96 | 1.24, 0.91 | 0.88, 1.20 | (model) |
+| Frequency error at the start (MHz) | -0.090 | +0.006 | +0.007 | under 0.2 |
+| Phase step at release (ps) | 251.5 | 245.5 | 251.3 |  |
+| Hold error, last 20 cycles (ps) | 1.90 | 3.43 | 1.59 | at most 10 |
+| Lock flag at the end | 1 | 1 | 1 | 1 |
+| Agreement with the model (%) | 3.85 | 3.39 | 1.85 | at most 20 |
+| Bench CPU (s) | 2254 | 2328 | 2517 |  |
 
-The response on transistors lags the model by about 0.1 µs, because enabling the pump pulls vctrl down by 2 to
-5 mV in its first cycles. That enable step is also what the cp bench's own row holds to 1 mV.
+The ten-cycle bench (`make cycles`) runs every analog block as transistors with fixed codes. It trims the filter
+preset by the whole chain's frequency, aligns the reference to the open-loop fb edges, enables the pump and then
+applies a 150 ps lag or lead for ten reference cycles. Each correction is judged against a run with no error.
 
-The ten-cycle run on transistors (`make cycles`) and the whole transistor loop (`make loop`) still run outside CI,
-from benches/long.toml. The ten-cycle run at tt counted 32 oscillator cycles in each of 30 feedback periods, and
-against a run with no error a 140 ps lag moved the fb edge 17.9 ps earlier and a 159 ps lead 19.4 ps later. The
-whole loop's second attempt (doc/attempts/lock_tt-2.rst) drew 10.24 mW at tt but took 192 CPU minutes, started
-from an 892 ps step instead of 250 ps and did not lock within 1.1 µs. Their rows, with every other row not met
-yet, are listed in signoff/pending.
+| Figure (cycles bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Frequency error at the start (MHz) | -0.164 | +0.039 | +0.083 | under 0.2 |
+| Count error over 30 feedback periods | 0 | 0 | 0 | 0 |
+| fb edge moves (ps): no-error run against the open loop, then lag and lead against it | 3.91, -22.57, 21.27 | 14.13, -24.35, 23.21 | -4.86, -23.66, 23.76 |  |
+| Correction of the right sign | 1 | 1 | 1 | 1 |
+| Bench CPU (s) | 3844 | 3580 | 4765 |  |
+
+The whole transistor loop (`make loop`, benches/long.toml) still runs outside CI. Three recorded attempts
+(doc/attempts/) show that at 6.25 ps steps the whole chain costs 9.2 CPU s a simulated nanosecond at tt, so the
+bench cannot fit its 70 CPU minutes. The only closed run so far, attempt 2, drew 10.24 mW at tt, started from an
+892 ps step instead of 250 ps and did not lock within 1.1 µs. doc/plots/lock.png shows that run's phase error
+against the model. Attempt 3 placed the reference for 250 ps after a settled start, but its closed run was stopped
+unfinished. These rows, with every other row not met yet, are listed in signoff/pending.
 
 ## 4. Documents
 
