@@ -50,6 +50,7 @@ Rrefk   ref_src  ref_ink  50
 Rfbk    fb_src   fb_ink   50
 xbrefk  refk     ref_ink  vdd 0  sg13g2_buf_2
 xbfbk   fbk      fb_ink   vdd 0  sg13g2_buf_2
+* same load on ref_ink as the enable flop's clock on ref_in
 xbclkk  clkk     ref_ink  vdd 0  sg13g2_inv_2
 xpfdk   vdd 0 refk fbk upk upbk dnk dnbk vdd  pfd
 
