@@ -110,9 +110,10 @@ def logic_block(vdd, events, jump=0.0, jump_edge=None):
 # Reference and bias
 # -----------------------------------------------------------------------------
 
-def reference(vdd, jump=0.0, stop=None, jump_edge=None):
-    """The reference through 50 ohm and ref_buf. With jump_edge, the source is a list of edges, and every edge
-    from jump_edge on comes `jump` later: the loop is still open there, so only the phase error at release moves."""
+def reference(vdd, jump=0.0, stop=None, jump_edge=None, buffer=True):
+    """The reference through 50 ohm, and ref_buf unless the deck holds pll_core with its own. With jump_edge, the
+    source is a list of edges, and every edge from jump_edge on comes `jump` later: the loop is still open there,
+    so only the phase error at release moves."""
     if jump_edge is None:
         source = f"pulse(0 {vdd:g} {FIRST_EDGE:.6g} 100p 100p 4.9n 10n)"
     else:
@@ -120,7 +121,10 @@ def reference(vdd, jump=0.0, stop=None, jump_edge=None):
         rises = [(edge_time(edge) + (jump if edge >= jump_edge else 0.0), PERIOD / 2 - 100e-12)
                  for edge in range(count)]
         source = _ref_edges(vdd, rises)
-    return "\n".join([f"Vref refsrc 0 {source}", "Rref refsrc ref_in 50", "xref vdd 0 ref_in ref ref_buf"])
+    lines = [f"Vref refsrc 0 {source}", "Rref refsrc ref_in 50"]
+    if buffer:
+        lines.append("xref vdd 0 ref_in ref ref_buf")
+    return "\n".join(lines)
 
 
 BIAS_LOADS = """
@@ -183,10 +187,14 @@ Vtap tap400 0 0
 * of the PFD's up flip-flop.
 .ic v(phase)={phase0:.6g} v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
 .options method=trap rshunt=1e9 xmu=0.49
+
+* The logic's XSPICE devices make ngspice drop trtol to 1. xtrtol keeps 7, the tolerance of the oscillator decks
+* that the tuning fit comes from.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
+set xtrtol=7
 tran 10p {stop:g} 0 100p
 wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
 rusage all
@@ -328,7 +336,7 @@ def loop_deck(corner, start, events, preset, jump, jump_edge, stop):
 .include "{ROOT}/spice/pll.spice"
 
 Vdd vdd 0 {vdd:g}
-{reference(vdd, jump, stop, jump_edge)}
+{reference(vdd, jump, stop, jump_edge, buffer=False)}
 
 xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
 + pump2 pump1 pump0 preset cp_en bias_en prebias pll_core
@@ -339,10 +347,14 @@ Cl1 out_1g6 0 100f
 
 {_start_conditions(vdd, start)}
 {preset}
+
+* The logic's XSPICE devices make ngspice drop trtol to 1. xtrtol keeps 7, the tolerance of the oscillator and
+* cycles decks that the tuning fit and the trims come from.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(xpll.vctrl) v(lock_level) v(xpll.en_cp) i(Vdd)
+set xtrtol=7
 tran 6.25p {stop:g} 0 6.25p
 let idd = -i(Vdd)
 let en_cp = v(xpll.en_cp)
