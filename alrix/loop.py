@@ -88,10 +88,10 @@ def logic_block(vdd, events, jump=0.0, jump_edge=None):
                "Rwe we_src reg_we 50"]
     sources += [f"Va{bit} a{bit}_src 0 {_pwl(addr[bit], vdd)}\nRa{bit} a{bit}_src reg_a{bit} 50" for bit in range(4)]
     sources += [f"Vd{bit} d{bit}_src 0 {_pwl(data[bit], vdd)}\nRd{bit} d{bit}_src reg_d{bit} 50" for bit in range(8)]
-    inputs = ["reg_we", *[f"reg_d{bit}" for bit in reversed(range(8))], *[f"reg_a{bit}" for bit in reversed(range(4))],
+    inputs = ["tap800", "reg_we", *[f"reg_d{bit}" for bit in reversed(range(8))], *[f"reg_a{bit}" for bit in reversed(range(4))],
               "tap400", "cmp", "late", "rst_n", "ref"]
     digital_in = [f"di_{name}" for name in inputs]
-    outputs = ["prebias", *[f"rd{bit}" for bit in reversed(range(8))], "cal_fail_level", "lock_level", "bias_en", "cp_en",
+    outputs = ["preset_high", "preset_low", "prebias", *[f"rd{bit}" for bit in reversed(range(8))], "cal_fail_level", "lock_level", "bias_en", "cp_en",
                "preset", "pump2", "pump1", "pump0", "amp4", "amp3", "amp2", "amp1", "amp0",
                "band4", "band3", "band2", "band1", "band0"]
     digital_out = [f"do_{name}" for name in outputs]
@@ -178,6 +178,7 @@ xbpb pre_cp prebias vdd 0 sg13g2_buf_1
 xbpr pre preset vdd 0 sg13g2_buf_1
 Vcmp cmp 0 0
 Vtap tap400 0 0
+Vtap8 tap800 0 0
 
 {logic_block(vdd, writes(start))}
 

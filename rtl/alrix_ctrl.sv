@@ -10,6 +10,7 @@ module alrix_ctrl (
     input  logic       late,
     input  logic       cmp,
     input  logic       tap400,
+    input  logic       tap800,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
@@ -17,6 +18,8 @@ module alrix_ctrl (
     output logic [4:0] amp,
     output logic [2:0] pump,
     output logic       preset,
+    output logic       preset_low,
+    output logic       preset_high,
     output logic       cp_en,
     output logic       bias_en,
     output logic       prebias,
@@ -146,6 +149,15 @@ module alrix_ctrl (
     assign amp      = force_loop ? amp_override  : amp_found;
     assign pump     = force_loop ? pump_override : PUMP_NOMINAL;
     assign cal_fail = fail_amp || fail_band || fail_timeout;
+
+    // Preset taps for the gain counts, and the ÷16's first stage for the
+    // count windows, until the gain setting uses them
+    assign preset_low  = 1'b0;
+    assign preset_high = 1'b0;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic tap800_unused;
+    assign tap800_unused = tap800;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // The detector is held in reset while cp_en is low. cp_en changes on the
     // falling edge, so the detector leaves reset mid-cycle and its first pair of

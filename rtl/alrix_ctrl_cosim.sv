@@ -6,10 +6,12 @@
 
 // vlnggen reorders the ports of a module, so the logic is seen through one
 // input vector and one output vector. The d_cosim port lists run from the
-// most significant bit down: the first node of a list is din[17] or dout[26].
+// most significant bit down: the first node of a list is din[18] or dout[28].
 //
 //   din      signal           dout     signal
-//                             26       prebias
+//                             28       preset_high
+//                             27       preset_low
+//   18       tap800           26       prebias
 //   17       reg_we           25:18    reg_rdata[7:0]
 //   16:9     reg_wdata[7:0]   17       cal_fail
 //   8:5      reg_addr[3:0]    16       lock
@@ -24,8 +26,8 @@
 `ifndef SYNTHESIS
 
 module alrix_ctrl_cosim (
-    input  logic [17:0] din,
-    output logic [26:0] dout
+    input  logic [18:0] din,
+    output logic [28:0] dout
 );
 
     alrix_ctrl ctrl (
@@ -34,6 +36,7 @@ module alrix_ctrl_cosim (
         .late      (din[2]),
         .cmp       (din[3]),
         .tap400    (din[4]),
+        .tap800    (din[18]),
         .reg_addr  (din[8:5]),
         .reg_wdata (din[16:9]),
         .reg_we    (din[17]),
@@ -46,7 +49,9 @@ module alrix_ctrl_cosim (
         .lock      (dout[16]),
         .cal_fail  (dout[17]),
         .reg_rdata (dout[25:18]),
-        .prebias   (dout[26])
+        .prebias     (dout[26]),
+        .preset_low  (dout[27]),
+        .preset_high (dout[28])
     );
 
 endmodule

@@ -11,12 +11,13 @@ module alrix_ctrl_tb;
     logic       late = 1'b0;
     logic       cmp = 1'b0;
     logic       tap400 = 1'b0;
+    logic       tap800 = 1'b0;
     logic [3:0] reg_addr = 4'h0;
     logic [7:0] reg_wdata = 8'h00;
     logic       reg_we = 1'b0;
     logic [4:0] band, amp;
     logic [2:0] pump;
-    logic       preset, cp_en, bias_en, prebias, lock, cal_fail;
+    logic       preset, preset_low, preset_high, cp_en, bias_en, prebias, lock, cal_fail;
     logic [7:0] reg_rdata;
     int         errors = 0;
     int         cycles;
@@ -35,7 +36,8 @@ module alrix_ctrl_tb;
     alrix_ctrl dut (.*);
 
     always #5 clk = ~clk;
-    always #1.25 tap400 = ~tap400;
+    always #0.625 tap800 = ~tap800;
+    always @(posedge tap800) tap400 = ~tap400;
 
     // Comparator model: swing above target once the tail code passes it
     always @(amp) if (cmp_model) cmp = amp > amp_target;

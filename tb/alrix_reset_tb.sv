@@ -8,21 +8,22 @@ module alrix_reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       late, cmp, tap400;
+    logic       late, cmp, tap400, tap800;
     logic [3:0] reg_addr;
     logic [7:0] reg_wdata;
     logic       reg_we;
     logic [4:0] band, amp;
     logic [2:0] pump;
-    logic       preset, cp_en, bias_en, prebias, lock, cal_fail;
+    logic       preset, preset_low, preset_high, cp_en, bias_en, prebias, lock, cal_fail;
     logic [7:0] reg_rdata;
-    logic [26:0] outputs;
+    logic [28:0] outputs;
     int         unknown = 0;
     int         checked = 0;
 
     alrix_ctrl dut (.*);
 
-    assign outputs = {band, amp, pump, preset, cp_en, bias_en, prebias, lock, cal_fail, reg_rdata};
+    assign outputs = {band, amp, pump, preset, preset_low, preset_high, cp_en, bias_en, prebias, lock, cal_fail,
+                      reg_rdata};
 
     always #5 clk = ~clk;
 
@@ -42,7 +43,7 @@ module alrix_reset_tb;
     initial begin
         rst_n = 1'bx;
         #2 rst_n = 1'b0;
-        {late, cmp, tap400, reg_we} = '0;
+        {late, cmp, tap400, tap800, reg_we} = '0;
         reg_addr = 4'h0;
         reg_wdata = 8'h00;
         for (int cycle = 0; cycle < 4; cycle++) begin
