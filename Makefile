@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all netlist clean sizing vco settle cycles loop pump cp_start cp_enable
+.PHONY: all netlist clean sizing vco pn settle cycles loop pump cp_start cp_enable
 
 all: netlist
 
@@ -50,8 +50,16 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 sizing: $(PACKAGES)
 	$(PYTHON) -m alrix.sizing doc/sizing.rst
 
-vco settle pump cycles cp_enable: netlist cosim $(PACKAGES)
+vco pn settle pump cycles cp_enable: netlist cosim $(PACKAGES)
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
+
+# The model bench runs in a folder of its own, so that it leaves the latest settling run in place for the
+# comparison of the phase-step response.
+.PHONY: model
+
+model: netlist logic-bench $(PACKAGES)
+	signoff sim signoff/alrix.toml model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+	$(PYTHON) -m alrix.fit compare build/signoff/model-$(CORNER) $(CORNER)
 
 # Benches outside CI have a configuration of their own.
 loop cp_start: netlist cosim $(PACKAGES)
@@ -93,6 +101,22 @@ logic-tb: $(RTL) tb/alrix_ctrl_tb.sv
 	vvp -n build/rtl/tb.vvp | tee build/rtl/tb.log
 	@grep -q '^PASS' build/rtl/tb.log
 
+# Self-checking bench around the behavioural plant. The RTL is linted in full
+# first, and the bench itself builds with Verilator's default warnings.
+LOGIC_BENCH := build/logic/alrix_logic_tb
+LOGIC_TB    := tb/logic/alrix_plant_pkg.sv $(filter-out %_cosim.sv,$(RTL)) tb/logic/alrix_logic_tb.sv
+
+.PHONY: logic-bench
+
+logic-bench: $(LOGIC_BENCH)
+
+$(LOGIC_BENCH): $(RTL) tb/logic/alrix_plant_pkg.sv tb/logic/alrix_logic_tb.sv
+	@mkdir -p build/logic
+	verilator --lint-only -Wall --top-module alrix_ctrl $(filter-out %_cosim.sv,$(RTL))
+	cd build/logic && verilator --binary --timing --sched-zero-delay -j 1 --build-jobs 1 --Mdir obj \
+		--top-module alrix_logic_tb -o ../alrix_logic_tb $(abspath $(LOGIC_TB)) > build.log 2>&1 \
+		|| { tail -20 build.log; exit 1; }
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -102,7 +126,7 @@ CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(CONFIGS))
 
 .PHONY: check test signoff pending
 
-check: netlist cosim rtl-check logic-tb $(PACKAGES)
+check: netlist cosim rtl-check logic-tb logic-bench $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -131,3 +155,19 @@ build/plots/sweep_%/tuning.csv: $(PACKAGES) | netlist
 plots: $(PACKAGES) $(PLOT_CORNERS:%=build/plots/sweep_%/tuning.csv)
 	$(PYTHON) -m alrix.plots tuning doc/plots/tuning.png $(PLOT_CORNERS:%=build/plots/sweep_%)
 	$(PYTHON) -m alrix.plots lock doc/plots/lock.png $(LOCK_RUN) tt
+
+# -----------------------------------------------------------------------------
+# Jitter budget
+# -----------------------------------------------------------------------------
+
+BUDGET_RUN ?= build/budget
+
+.PHONY: budget
+
+# The corners run one after the other, each as the command bench of benches/budget.toml.
+budget: netlist $(PACKAGES)
+	for corner in $(PLOT_CORNERS); do \
+		signoff sim benches/budget.toml budget --corner $$corner --out $(BUDGET_RUN)/$$corner --samples 0 || exit 1; \
+	done
+	$(PYTHON) -m alrix.budget $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)
+	$(PYTHON) -m alrix.plots phase_noise doc/plots/phase_noise.png $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)

@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module alrix_seq #(
-    parameter int BIAS_CYCLES  = 100,
-    parameter int GAIN_CYCLES  = 144,
-    parameter int LOCK_TIMEOUT = 1000
+    parameter int BIAS_CYCLES   = 100,
+    parameter int PRESET_SETTLE = 48,
+    parameter int LOCK_TIMEOUT  = 1000
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,6 +20,8 @@ module alrix_seq #(
     input  logic       amp_out_of_range,
     input  logic       band_done,
     input  logic       band_out_of_range,
+    input  logic       gain_done,
+    input  logic       gain_out_of_reach,
     input  logic [7:0] bias_age_limit,
     output logic [2:0] state_code,
     output logic       bias_en,
@@ -28,7 +30,9 @@ module alrix_seq #(
     output logic       pump_ready,
     output logic       detector_clear,
     output logic       amp_start,
+    output logic       amp_touch,
     output logic       band_start,
+    output logic       gain_start,
     output logic       fail_amp,
     output logic       fail_band,
     output logic       fail_timeout
@@ -55,6 +59,7 @@ module alrix_seq #(
     logic       searching;
     logic       retry;
     logic       loop_closed;
+    logic       touching, touched;
     logic [9:0] bias_age, bias_age_next;
     logic       bias_aged;
 
@@ -70,21 +75,28 @@ module alrix_seq #(
     // Transitions
     // -------------------------------------------------------------------------
 
-    // Every change of state clears the shared timer. Force skips whatever is
-    // left of the start-up, and a retry under force goes back to the lock wait.
+    // The shared timer is cleared on entry to every wait that it times. Force
+    // skips whatever is left of the start-up, and a retry under force goes
+    // back to the lock wait.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             elapsed      <= '0;
             amp_start    <= 1'b0;
+            amp_touch    <= 1'b0;
             band_start   <= 1'b0;
+            gain_start   <= 1'b0;
+            touching     <= 1'b0;
+            touched      <= 1'b0;
             fail_amp     <= 1'b0;
             fail_band    <= 1'b0;
             fail_timeout <= 1'b0;
         end else begin
             elapsed    <= elapsed + 10'd1;
             amp_start  <= 1'b0;
+            amp_touch  <= 1'b0;
             band_start <= 1'b0;
+            gain_start <= 1'b0;
 
             if (!running) begin
                 state   <= IDLE;
@@ -136,14 +148,31 @@ module alrix_seq #(
                             state     <= FAILED;
                             fail_band <= 1'b1;
                         end else if (band_done) begin
-                            state   <= GAIN_SET;
-                            elapsed <= '0;
+                            state      <= GAIN_SET;
+                            gain_start <= 1'b1;
+                            touching   <= 1'b0;
+                            touched    <= 1'b0;
                         end
 
+                    // The touch-up runs while the filter returns from the last
+                    // gain tap to vdd/2, and the preset is held for the longer
+                    // of the two.
                     GAIN_SET:
-                        if (elapsed == 10'(GAIN_CYCLES - 1)) begin
-                            state   <= WAIT_LOCK;
-                            elapsed <= '0;
+                        if (gain_done && gain_out_of_reach) begin
+                            state     <= FAILED;
+                            fail_band <= 1'b1;
+                        end else if (gain_done) begin
+                            touching  <= 1'b1;
+                            amp_touch <= 1'b1;
+                            elapsed   <= '0;
+                        end else if (touching) begin
+                            if (amp_done)
+                                touched <= 1'b1;
+                            if ((touched || amp_done) && elapsed >= 10'(PRESET_SETTLE - 1)) begin
+                                state    <= WAIT_LOCK;
+                                elapsed  <= '0;
+                                touching <= 1'b0;
+                            end
                         end
 
                     WAIT_LOCK:

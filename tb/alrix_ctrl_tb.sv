@@ -2,7 +2,7 @@
 // alrix_ctrl_tb.sv         Directed checks of the control logic
 // =============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module alrix_ctrl_tb;
 
@@ -36,7 +36,18 @@ module alrix_ctrl_tb;
     alrix_ctrl dut (.*);
 
     always #5 clk = ~clk;
-    always #0.625 tap800 = ~tap800;
+
+    // Oscillator for the counts: band 16 is nearest 3.2 GHz, bands are 25 MHz
+    // apart and the gain taps move it by -+15 MHz, which asks for pump code 3.
+    // tap800 is fosc/4, and tap400 toggles on its rising edge.
+    real osc_ghz;
+    always begin
+        if (^{band, preset_low, preset_high} === 1'bx)
+            osc_ghz = 3.2;
+        else
+            osc_ghz = 3.203 + 0.025 * (16.0 - band) + 0.015 * (1.0 * preset_high - 1.0 * preset_low);
+        #(2.0 / osc_ghz) tap800 = ~tap800;
+    end
     always @(posedge tap800) tap400 = ~tap400;
 
     // Comparator model: swing above target once the tail code passes it
@@ -278,7 +289,7 @@ module alrix_ctrl_tb;
         $display("lock count 48: lock %0d cycles after the pump", lock_rise - pump_rise);
         check(lock && lock_rise - pump_rise == 48, "lock count follows LOCKCFG");
 
-        // Normal start: bias wait, amplitude search, band shell, gain wait
+        // Normal start: bias wait, amplitude search, band search, gain counts
         restart();
         write(4'h0, 8'h09);
         @(negedge clk);
@@ -290,15 +301,15 @@ module alrix_ctrl_tb;
         check(lock && !cal_fail, "lock after start-up");
         check(pump_rise == preset_fall, "bias aged before the preset is released");
 
-        // Longest count outlasts the searches, and a relock keeps the age
+        // The searches outlast the longest count, and a relock keeps the age
         restart();
         write(4'h5, 8'd255);
         write(4'h0, 8'h09);
         wait_for(2000, PUMP_ON, cycles);
         $display("count of 1020: preset released %0d, pump on %0d cycles after bias_en",
                  preset_fall - bias_rise, pump_rise - bias_rise);
-        check(preset_fall - bias_rise < 1020 && pump_rise - bias_rise == 1020,
-              "pump held past the searches");
+        check(preset_fall - bias_rise > 1020 && pump_rise == preset_fall,
+              "pump on at the release, after the longest count");
         wait_for(200, LOCK, cycles);
         lose_lock();
         @(negedge clk);
