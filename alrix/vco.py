@@ -48,7 +48,7 @@ def _control(vctrl, vdd):
     block = "\n".join([f"Vpre   pre_src 0 {vdd:g}",
                        "Rpre   pre_src pre_in 50",
                        "xbpr   pre pre_in vdd 0 sg13g2_buf_1",
-                       "xlf    vdd 0 cp_out vctrl pre loop_filter"])
+                       "xlf    vdd 0 cp_out vctrl pre 0 0 loop_filter"])
     return block, f" v(cp_out)={vdd / 2:g} v(vctrl)={vdd / 2:g} v(xlf.nz)={vdd / 2:g}"
 
 
@@ -79,7 +79,7 @@ xvco   vdd 0 vctrl outp outn b4 b3 b2 b1 b0 a4 a3 a2 a1 a0 ib_tail ib_cmp ref cm
 xdiv2  vdd 0 outp outn d2p d2n ib_cml div2
 xc2c3  vdd 0 outp outn out_3g2 c2c
 xc2c1  vdd 0 d2p d2n out_1g6 c2c
-xtspc  vdd 0 out_1g6 fb tap400 tspc_div16
+xtspc  vdd 0 out_1g6 fb tap400 tap800 tspc_div16
 Cl3    out_3g2 0 100f
 Cl1    out_1g6 0 100f
 

@@ -29,11 +29,11 @@ cin2  in2 0 100f
 cin3  in3 0 100f
 
 * ------------------------------------------------------------------------------
-* Dividers, each output on a pfd flip-flop clock pin and the tap on a logic gate
+* Dividers, each output on a pfd flip-flop clock pin and the taps on logic gates
 * ------------------------------------------------------------------------------
-xmid  vdd1 0 in1 out1 tap1 tspc_div16
-xlow  vdd2 0 in2 out2 tap2 tspc_div16
-xhigh vdd2 0 in3 out3 tap3 tspc_div16
+xmid  vdd1 0 in1 out1 tap1 tap8_1 tspc_div16
+xlow  vdd2 0 in2 out2 tap2 tap8_2 tspc_div16
+xhigh vdd2 0 in3 out3 tap3 tap8_3 tspc_div16
 xff1  q1 qn1 out1 qn1 vdrv vdrv 0 sg13g2_dfrbp_1
 xff2  q2 qn2 out2 qn2 vdd2 vdd2 0 sg13g2_dfrbp_1
 xff3  q3 qn3 out3 qn3 vdd2 vdd2 0 sg13g2_dfrbp_1
@@ -43,6 +43,12 @@ xlog3 tl3 tap3 vdd2 0 sg13g2_inv_1
 cw1   tap1 0 10f
 cw2   tap2 0 10f
 cw3   tap3 0 10f
+xlog4 tl4 tap8_1 vdrv 0 sg13g2_inv_1
+xlog5 tl5 tap8_2 vdd2 0 sg13g2_inv_1
+xlog6 tl6 tap8_3 vdd2 0 sg13g2_inv_1
+cw4   tap8_1 0 10f
+cw5   tap8_2 0 10f
+cw6   tap8_3 0 10f
 
 * Dynamic nodes float in the DC operating point, which then fails at -40 C. A 1 Gohm shunt on every
 * node lets it converge, and its nanoamp leakage is negligible against the divider currents.
@@ -72,11 +78,33 @@ meas tran high_a when v(out3)=v(half) rise=2
 meas tran high_b when v(out3)=v(half) rise=5
 let fout_high_mhz = 3e-6/(high_b - high_a)
 
+* tap buffers, from each stage's state to its tap, rising and falling
+let half = v(half)[0]
+meas tran q1_rise when v(xmid.q1)=$&half rise=20
+meas tran q1_fall when v(xmid.q1)=$&half fall=20
+meas tran t8_rise when v(tap8_1)=$&half rise=1 td=$&q1_rise
+meas tran t8_fall when v(tap8_1)=$&half fall=1 td=$&q1_fall
+meas tran q2_rise when v(xmid.q2)=$&half rise=10
+meas tran q2_fall when v(xmid.q2)=$&half fall=10
+meas tran t4_rise when v(tap1)=$&half rise=1 td=$&q2_rise
+meas tran t4_fall when v(tap1)=$&half fall=1 td=$&q2_fall
+let tap800_delay_ps = 1e12*max(t8_rise - q1_rise, t8_fall - q1_fall)
+let tap400_delay_ps = 1e12*max(t4_rise - q2_rise, t4_fall - q2_fall)
+
+* q2 moves on the rise of q1, so tap400 follows tap800's rise by the second stage's delay
+let clock_search = q2_rise - 400e-12
+meas tran q1_clock when v(xmid.q1)=$&half rise=1 td=$&clock_search
+meas tran t8_clock when v(tap8_1)=$&half rise=1 td=$&q1_clock
+let tap_skew_ps = 1e12*(t4_rise - t8_clock)
+
 echo "fout_mhz = $&fout_mhz"
 echo "ftap_mhz = $&ftap_mhz"
 echo "power_mw = $&power_mw"
 echo "fout_low_mhz = $&fout_low_mhz"
 echo "fout_high_mhz = $&fout_high_mhz"
+echo "tap800_delay_ps = $&tap800_delay_ps"
+echo "tap400_delay_ps = $&tap400_delay_ps"
+echo "tap_skew_ps = $&tap_skew_ps"
 .endc
 
 .end

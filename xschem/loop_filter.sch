@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-loop_filter.sch          Third-order passive loop filter with preset
+loop_filter.sch          Third-order passive loop filter with tapped preset
 ============================================================} 0 -860 0 0 0.3 0.3 {}
 T {Ports} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -640 0 0 {name=p1 lab=vdd}
@@ -13,6 +13,8 @@ C {iopin.sym} 40 -610 0 0 {name=p2 lab=vss}
 C {iopin.sym} 40 -580 0 0 {name=p3 lab=cp_out}
 C {iopin.sym} 40 -550 0 0 {name=p4 lab=vctrl}
 C {ipin.sym} 40 -520 0 0 {name=p5 lab=preset}
+C {ipin.sym} 40 -490 0 0 {name=p6 lab=preset_low}
+C {ipin.sym} 40 -460 0 0 {name=p7 lab=preset_high}
 T {Zero: R1 and C1} 300 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 320 -600 0 0 {name=R1 w=1e-6 l=36.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -630 0 0 {name=l1 lab=cp_out}
@@ -62,70 +64,166 @@ C {capa.sym} 940 -280 0 0 {name=Cw2 m=1 value=30f}
 C {lab_pin.sym} 940 -310 0 0 {name=l29 lab=vctrl}
 C {lab_pin.sym} 940 -250 0 0 {name=l30 lab=vss}
 T {wire load estimate, filter to varactor} 960 -290 0 0 0.2 0.2 {}
-T {Preset divider, gated so it draws nothing in lock} 1200 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -620 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=6.12p pd=37u ps=41u
+T {Preset string, gated so it draws nothing in lock} 1200 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -620 0 0 {name=M1 l=0.13u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X ad=163.2p as=166.6p pd=992.6u ps=1013u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1240 -650 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1200 -620 0 0 {name=l32 lab=preset_n}
 C {lab_pin.sym} 1240 -590 0 0 {name=l33 lab=top}
 C {lab_pin.sym} 1240 -620 0 0 {name=l34 lab=vdd}
-T {32 um: small against 500 ohm at ss} 1260 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 -520 0 0 {name=R4 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {960 um: 2 ohm, so its spread over the corners moves a tap by under 0.3 mV} 1260 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 -520 0 0 {name=R4 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -550 0 0 {name=l35 lab=top}
-C {lab_pin.sym} 1240 -490 0 0 {name=l36 lab=mid}
-T {500 ohm: 200 pF settles to 2 mV within 1 us at ss, 1.2 mA only while preset} 1260 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 -430 0 0 {name=R5 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 -460 0 0 {name=l37 lab=mid}
-C {lab_pin.sym} 1240 -400 0 0 {name=l38 lab=bot}
-T {equal to R4, so mid sits at vdd/2} 1260 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -340 0 0 {name=M2 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.04p as=2.55p pd=14u ps=18u
+C {lab_pin.sym} 1240 -490 0 0 {name=l36 lab=s1}
+T {44 ohm unit: 530 ohm in all, so C1 reaches a new tap in 0.3 us at ss, 2.2 mA only while preset} 1260 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 -430 0 0 {name=R5 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 -460 0 0 {name=l37 lab=s1}
+C {lab_pin.sym} 1240 -400 0 0 {name=l38 lab=s2}
+T {unit, as R4} 1260 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 -340 0 0 {name=R6 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 -370 0 0 {name=l39 lab=s2}
+C {lab_pin.sym} 1240 -310 0 0 {name=l40 lab=s3}
+T {unit, as R4} 1260 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 -250 0 0 {name=R7 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 -280 0 0 {name=l41 lab=s3}
+C {lab_pin.sym} 1240 -220 0 0 {name=l42 lab=s4}
+T {unit, as R4} 1260 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 -160 0 0 {name=R8 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 -190 0 0 {name=l43 lab=s4}
+C {lab_pin.sym} 1240 -130 0 0 {name=l44 lab=high}
+T {unit, as R4} 1260 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 -70 0 0 {name=R9 w=6e-6 l=0.76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 -100 0 0 {name=l45 lab=high}
+C {lab_pin.sym} 1240 -40 0 0 {name=l46 lab=mid}
+T {0.4 ohm above a unit: takes up M1 and M2, so the taps sit at 5/12, 6/12 and 7/12 of vdd} 1260 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1740 -520 0 0 {name=R10 w=6e-6 l=0.76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1740 -550 0 0 {name=l47 lab=mid}
+C {lab_pin.sym} 1740 -490 0 0 {name=l48 lab=low}
+T {as R9} 1760 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1740 -430 0 0 {name=R11 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1740 -460 0 0 {name=l49 lab=low}
+C {lab_pin.sym} 1740 -400 0 0 {name=l50 lab=t1}
+T {unit, as R4} 1760 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1740 -340 0 0 {name=R12 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1740 -370 0 0 {name=l51 lab=t1}
+C {lab_pin.sym} 1740 -310 0 0 {name=l52 lab=t2}
+T {unit, as R4} 1760 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1740 -250 0 0 {name=R13 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1740 -280 0 0 {name=l53 lab=t2}
+C {lab_pin.sym} 1740 -220 0 0 {name=l54 lab=t3}
+T {unit, as R4} 1760 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1740 -160 0 0 {name=R14 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1740 -190 0 0 {name=l55 lab=t3}
+C {lab_pin.sym} 1740 -130 0 0 {name=l56 lab=t4}
+T {unit, as R4} 1760 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1740 -70 0 0 {name=R15 w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1740 -100 0 0 {name=l57 lab=t4}
+C {lab_pin.sym} 1740 -40 0 0 {name=l58 lab=bot}
+T {unit, as R4} 1760 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 80 0 0 {name=M2 l=0.13u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=54.4p as=57.8p pd=330.9u ps=351.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1240 -370 0 0 {name=l39 lab=bot}
-C {lab_pin.sym} 1200 -340 0 0 {name=l40 lab=preset}
-C {lab_pin.sym} 1240 -310 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 1240 -340 0 0 {name=l42 lab=vss}
-T {12 um: matches M1} 1260 -350 0 0 0.2 0.2 {}
-T {Preset switches, one per node} 1500 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -620 0 0 {name=M3 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.4p as=4.25p pd=22u ps=27u
+C {lab_pin.sym} 1740 50 0 0 {name=l59 lab=bot}
+C {lab_pin.sym} 1700 80 0 0 {name=l60 lab=preset}
+C {lab_pin.sym} 1740 110 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 1740 80 0 0 {name=l62 lab=vss}
+T {320 um: as M1's resistance, so the taps stay centred} 1760 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 -520 0 0 {name=R16 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -550 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 2240 -490 0 0 {name=l64 lab=top}
+T {100 kohm keepers: hold the idle string near vdd/2, where every tap switch is off by at least 0.2 V, at 6 uA} 2260 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 -400 0 0 {name=R17 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -430 0 0 {name=l65 lab=bot}
+C {lab_pin.sym} 2240 -370 0 0 {name=l66 lab=vss}
+T {as R16} 2260 -410 0 0 0.2 0.2 {}
+T {Tap switches onto C1} 2900 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -620 0 0 {name=M3 l=0.13u w=100u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=17p as=19.83p pd=104.1u ps=121.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1540 -650 0 0 {name=l43 lab=mid}
-C {lab_pin.sym} 1500 -620 0 0 {name=l44 lab=preset}
-C {lab_pin.sym} 1540 -590 0 0 {name=l45 lab=nz}
-C {lab_pin.sym} 1540 -620 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -620 0 0 {name=M4 l=0.13u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=6.8p as=7.65p pd=43u ps=48u
+C {lab_pin.sym} 2940 -650 0 0 {name=l67 lab=nz}
+C {lab_pin.sym} 2900 -620 0 0 {name=l68 lab=sel_low}
+C {lab_pin.sym} 2940 -590 0 0 {name=l69 lab=low}
+C {lab_pin.sym} 2940 -620 0 0 {name=l70 lab=vss}
+T {100 um: 50 ohm at 5/12 vdd at ss, where a PMOS would be off} 2960 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -500 0 0 {name=M4 l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X ad=34p as=37.4p pd=206.8u ps=227.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 -650 0 0 {name=l47 lab=mid}
-C {lab_pin.sym} 1640 -620 0 0 {name=l48 lab=preset_n}
-C {lab_pin.sym} 1680 -590 0 0 {name=l49 lab=nz}
-C {lab_pin.sym} 1680 -620 0 0 {name=l50 lab=vdd}
-T {C1 switch: at ss and 125 C both halves sit near threshold at vdd/2, so 20 and 40 um} 1700 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -500 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.68p pd=2.7u ps=5.4u
+C {lab_pin.sym} 2940 -530 0 0 {name=l71 lab=nz}
+C {lab_pin.sym} 2900 -500 0 0 {name=l72 lab=sel_mid}
+C {lab_pin.sym} 2940 -470 0 0 {name=l73 lab=mid}
+C {lab_pin.sym} 2940 -500 0 0 {name=l74 lab=vss}
+T {200 um: 70 ohm at vdd/2 at ss, NMOS alone to keep PMOS drain leakage off C1} 2960 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -380 0 0 {name=M5 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.4p as=23.8p pd=124.1u ps=144.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1540 -530 0 0 {name=l51 lab=mid}
-C {lab_pin.sym} 1500 -500 0 0 {name=l52 lab=preset}
-C {lab_pin.sym} 1540 -470 0 0 {name=l53 lab=cp_out}
-C {lab_pin.sym} 1540 -500 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -500 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=1.36p pd=4.7u ps=9.4u
+C {lab_pin.sym} 2940 -410 0 0 {name=l75 lab=high}
+C {lab_pin.sym} 2900 -380 0 0 {name=l76 lab=sel_high_n}
+C {lab_pin.sym} 2940 -350 0 0 {name=l77 lab=nz}
+C {lab_pin.sym} 2940 -380 0 0 {name=l78 lab=vdd}
+T {120 um: 100 ohm at 7/12 vdd at ss, no wider since its drain leaks into C1 when hot} 2960 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -260 0 0 {name=M6 l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=20.4p as=23.8p pd=124.1u ps=144.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 -530 0 0 {name=l55 lab=mid}
-C {lab_pin.sym} 1640 -500 0 0 {name=l56 lab=preset_n}
-C {lab_pin.sym} 1680 -470 0 0 {name=l57 lab=cp_out}
-C {lab_pin.sym} 1680 -500 0 0 {name=l58 lab=vdd}
-T {C2 switch: 3 pF needs far less than the C1 switch} 1700 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -380 0 0 {name=M7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.68p pd=2.7u ps=5.4u
+C {lab_pin.sym} 2940 -290 0 0 {name=l79 lab=nz}
+C {lab_pin.sym} 2900 -260 0 0 {name=l80 lab=sel_high}
+C {lab_pin.sym} 2940 -230 0 0 {name=l81 lab=high}
+C {lab_pin.sym} 2940 -260 0 0 {name=l82 lab=vss}
+T {120 um: carries the start of a step up from the low tap, while M5 is still slow} 2960 -270 0 0 0.2 0.2 {}
+T {cp_out and vctrl switches} 2900 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -80 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1540 -410 0 0 {name=l59 lab=mid}
-C {lab_pin.sym} 1500 -380 0 0 {name=l60 lab=preset}
-C {lab_pin.sym} 1540 -350 0 0 {name=l61 lab=vctrl}
-C {lab_pin.sym} 1540 -380 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -380 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=1.36p pd=4.7u ps=9.4u
+C {lab_pin.sym} 2940 -110 0 0 {name=l83 lab=cp_out}
+C {lab_pin.sym} 2900 -80 0 0 {name=l84 lab=preset}
+C {lab_pin.sym} 2940 -50 0 0 {name=l85 lab=nz}
+C {lab_pin.sym} 2940 -80 0 0 {name=l86 lab=vss}
+T {4 and 8 um: cp_out trails nz by 0.1 mV at the end of a tap change} 2960 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 40 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=2.72p pd=8.68u ps=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 -410 0 0 {name=l63 lab=mid}
-C {lab_pin.sym} 1640 -380 0 0 {name=l64 lab=preset_n}
-C {lab_pin.sym} 1680 -350 0 0 {name=l65 lab=vctrl}
-C {lab_pin.sym} 1680 -380 0 0 {name=l66 lab=vdd}
-T {vctrl switch: same as the C2 switch, and R3 from cp_out helps it settle the oscillator's 6 pF} 1700 -390 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1560 -240 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1520 -240 0 0 {name=l67 lab=preset}
-C {lab_pin.sym} 1600 -240 0 0 {name=l68 lab=preset_n}
-T {kit inverter for the p-switch gates} 1620 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2940 10 0 0 {name=l87 lab=nz}
+C {lab_pin.sym} 2900 40 0 0 {name=l88 lab=preset_n}
+C {lab_pin.sym} 2940 70 0 0 {name=l89 lab=cp_out}
+C {lab_pin.sym} 2940 40 0 0 {name=l90 lab=vdd}
+T {8 um: twice M7, for the upper half of the range} 2960 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 160 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2940 130 0 0 {name=l91 lab=vctrl}
+C {lab_pin.sym} 2900 160 0 0 {name=l92 lab=preset}
+C {lab_pin.sym} 2940 190 0 0 {name=l93 lab=nz}
+C {lab_pin.sym} 2940 160 0 0 {name=l94 lab=vss}
+T {4 and 8 um: as the cp_out switch} 2960 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 280 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=2.72p pd=8.68u ps=17.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2940 250 0 0 {name=l95 lab=nz}
+C {lab_pin.sym} 2900 280 0 0 {name=l96 lab=preset_n}
+C {lab_pin.sym} 2940 310 0 0 {name=l97 lab=vctrl}
+C {lab_pin.sym} 2940 280 0 0 {name=l98 lab=vdd}
+T {8 um: as M8} 2960 270 0 0 0.2 0.2 {}
+T {Tap decode: low wins when both selects are high} 3700 -700 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 3760 -620 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 -620 0 0 {name=l99 lab=preset}
+C {lab_pin.sym} 3800 -620 0 0 {name=l100 lab=preset_n}
+T {inv_4: M1's 960 um gate} 3700 -570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3760 -520 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 -520 0 0 {name=l101 lab=preset_low}
+C {lab_pin.sym} 3800 -520 0 0 {name=l102 lab=preset_low_n}
+T {smallest kit cells: the switch gates may take nanoseconds} 3700 -470 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3760 -420 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 -420 0 0 {name=l103 lab=preset_high}
+C {lab_pin.sym} 3800 -420 0 0 {name=l104 lab=preset_high_n}
+T {as x2} 3700 -370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3780 -300 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 -320 0 0 {name=l105 lab=preset_n}
+C {lab_pin.sym} 3720 -280 0 0 {name=l106 lab=preset_low_n}
+C {lab_pin.sym} 3840 -300 0 0 {name=l107 lab=sel_low}
+T {as x2} 3720 -250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 3780 -160 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 -200 0 0 {name=l108 lab=preset_n}
+C {lab_pin.sym} 3720 -160 0 0 {name=l109 lab=preset_high_n}
+C {lab_pin.sym} 3720 -120 0 0 {name=l110 lab=preset_low}
+C {lab_pin.sym} 3840 -160 0 0 {name=l111 lab=sel_high}
+T {as x2} 3720 -110 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3760 -40 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 -40 0 0 {name=l112 lab=sel_high}
+C {lab_pin.sym} 3800 -40 0 0 {name=l113 lab=sel_high_n}
+T {as x2} 3700 10 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 3780 80 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3720 40 0 0 {name=l114 lab=preset_n}
+C {lab_pin.sym} 3720 80 0 0 {name=l115 lab=preset_low}
+C {lab_pin.sym} 3720 120 0 0 {name=l116 lab=preset_high}
+C {lab_pin.sym} 3840 80 0 0 {name=l117 lab=sel_mid}
+T {as x2} 3720 130 0 0 0.2 0.2 {}

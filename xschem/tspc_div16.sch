@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {============================================================
-tspc_div16.sch  TSPC divide-by-16 with 400 MHz tap
+tspc_div16.sch  TSPC divide-by-16 with 800 and 400 MHz taps
 ============================================================} 0 -500 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -350 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 120 -350 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 240 -350 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 360 -350 0 0 {name=p4 lab=out}
 C {devices/opin.sym} 480 -350 0 0 {name=p5 lab=tap400}
+C {devices/opin.sym} 600 -350 0 0 {name=p6 lab=tap800}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1_1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.51p as=0.51p pd=2.18u ps=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -308,3 +309,11 @@ C {devices/capa.sym} 1000 2100 0 0 {name=Cw7 m=1 value=0.5f footprint=1206 devic
 C {devices/lab_pin.sym} 1000 2070 0 0 {name=l165 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1000 2130 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {wire load estimate} 940 2150 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=xtap3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -40 2400 0 0 {name=l167 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 40 2400 0 0 {name=l168 sig_type=std_logic lab=tap8b}
+T {smallest kit inverter: adds 1.9 um of gate to the 5.2 um on q1} -60 2450 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 250 2400 0 0 {name=xtap4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 210 2400 0 0 {name=l169 sig_type=std_logic lab=tap8b}
+C {devices/lab_pin.sym} 290 2400 0 0 {name=l170 sig_type=std_logic lab=tap800}
+T {as xtap2, so the two taps' delays agree within 13 ps} 190 2450 0 0 0.2 0.2 {}
