@@ -40,6 +40,15 @@ def transimpedance(loop):
     return np.polymul([r1 * c1, 1], [1.0]), y_num
 
 
+def filter_impedances(loop, frequencies):
+    """Impedance at cp_out and transimpedance to vctrl (ohm, complex) of the filter at each frequency (Hz)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    s = 2j * np.pi * frequencies
+    num, den = transimpedance(loop)
+    z_vctrl = np.polyval(num, s) / np.polyval(den, s)
+    return z_vctrl * (1 + s * loop.r3 * loop.c3), z_vctrl
+
+
 def open_loop(loop):
     """G(s) = Icp Z(s) Kvco / (N s), with the PFD's Icp/2pi and the oscillator's 2pi Kvco/s."""
     num, den = transimpedance(loop)

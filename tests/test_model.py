@@ -89,3 +89,24 @@ def test_pump_code_ends():
 def test_pump_code_refuses_bad_gain(gain):
     with pytest.raises(ValueError):
         model.pump_code(gain, 12e3)
+
+
+# -----------------------------------------------------------------------------
+# Filter impedances
+# -----------------------------------------------------------------------------
+
+def test_filter_impedances_at_low_frequency_and_through_r3():
+    loop = model.Loop(r1=9.39e3, c1=199.8e-12, c2=3e-12, r3=3e3, c3=5.7e-12)
+    z_in, z_out = model.filter_impedances(loop, [100.0, 1e6])
+    total = loop.c1 + loop.c2 + loop.c3
+    assert -1 / (2 * np.pi * 100.0 * z_out[0].imag) == pytest.approx(total, rel=1e-4)
+    assert z_in[1] / z_out[1] == pytest.approx(1 + 2j * np.pi * 1e6 * loop.r3 * loop.c3, rel=1e-9)
+
+
+def test_filter_impedances_follow_r1():
+    loop = model.Loop(r1=9.39e3, c1=199.8e-12, c2=3e-12, r3=3e3, c3=5.7e-12)
+    # between the zero at 85 kHz and the C2 pole, the pump node sits near R1
+    drawn, _ = model.filter_impedances(loop, [1e6])
+    short, _ = model.filter_impedances(loop.with_(r1=loop.r1 / 3), [1e6])
+    assert abs(drawn[0]) == pytest.approx(loop.r1, rel=0.35)
+    assert 2.0 < abs(drawn[0]) / abs(short[0]) < 3.5
