@@ -4,6 +4,7 @@
 
 import io
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -13,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from PIL import Image
 
-from . import bench, loop, model, vco
+from . import bench, budget, loop, model, vco
 from .spice import waves
 from .sweep import figures, read_sweep, run_corner
 
@@ -164,12 +165,73 @@ def lock(out, run, corner="tt", commit="not recorded in the run folder"):
           f"bench printed {printed['agreement_pct']:.3f} %")
 
 
+# -----------------------------------------------------------------------------
+# Phase noise and jitter budget
+# -----------------------------------------------------------------------------
+
+BUDGET_COLOURS = {"reference": "tab:gray", "pfd_pump": "tab:blue", "filter": "tab:green",
+                  "oscillator": "tab:red", "dividers": "tab:purple"}
+
+
+def phase_noise(out, runs):
+    """Output phase noise by source at the first run's corner, with the jitter by source at every corner."""
+    loaded = [budget.read_result(budget.result_file(run)) for run in runs]
+    about, columns = loaded[0]
+    figure, (axis, side) = plt.subplots(1, 2, figsize=(9.6, 4.6), gridspec_kw={"width_ratios": [2.4, 1]})
+
+    offsets = columns["offset_hz"]
+    for source, label in budget.SOURCES.items():
+        axis.semilogx(offsets, columns[source], color=BUDGET_COLOURS[source], linewidth=1.3,
+                      label=f"{label}, {float(about[f'{source}_ps']):.3f} ps")
+    axis.semilogx(offsets, columns["total"], color="black", linewidth=2.0,
+                  label=f"Total, {float(about['total_ps']):.3f} ps rms")
+    axis.set_xlim(offsets[0], offsets[-1])
+    axis.set_ylim(max(-180, np.floor(min(columns[name].min() for name in budget.SOURCES) / 10) * 10),
+                  np.ceil(columns["total"].max() / 10) * 10 + 5)
+    axis.set_xlabel("offset from 3.2 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise at the 3.2 GHz output by source, {about['corner']}", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.grid(alpha=0.3, which="both")
+
+    # jitter by source and corner
+    corners = [entry["corner"] for entry, _ in loaded]
+    short = {"reference": "Reference", "pfd_pump": "PFD and pump", "filter": "Filter R1, R3",
+             "oscillator": "Oscillator", "dividers": "Dividers, buffers"}
+    rows = [[short[source]] + [f"{float(entry[f'{source}_ps']):.3f}" for entry, _ in loaded]
+            for source in budget.SOURCES]
+    rows.append(["Total (rss)"] + [f"{float(entry['total_ps']):.3f}" for entry, _ in loaded])
+    side.axis("off")
+    width = 0.55 / len(corners)
+    table = side.table(cellText=rows, colLabels=["ps rms"] + corners, loc="center", cellLoc="right",
+                       colLoc="right", colWidths=[0.45] + [width] * len(corners))
+    table.auto_set_font_size(False)
+    table.set_fontsize(7.5)
+    table.scale(1.0, 1.5)
+    side.set_title("Jitter, 10 kHz to 50 MHz (limit 1.5 ps)", fontsize=9)
+
+    lines = textwrap.wrap("Estimate from the loop model and device noise, since ngspice has no periodic noise "
+                          "analysis: .noise of the pump at lock weighted by the reset overlap, device noise over "
+                          "each detector, divider and buffer edge, 4kTR of R1 and R3, and the oscillator's estimate "
+                          "from its impulse sensitivity. The reference is an assumed crystal, -150 dBc/Hz at 10 kHz "
+                          "on a -160 dBc/Hz floor.", 165)
+    lines += [f"{entry['corner']}: run {budget.relative(entry['run'])}, commit {entry['commit']}, schematic"
+              for entry, _ in loaded]
+    figure.tight_layout(rect=(0, 0.028 * len(lines), 1, 1))
+    figure.text(0.01, 0.005, "\n".join(lines), **CAPTION)
+    save(figure, out)
+
+
 if __name__ == "__main__":
     # python3 -m alrix.plots tuning OUT.png SWEEP...
     # python3 -m alrix.plots lock OUT.png RUN [CORNER]
+    # python3 -m alrix.plots phase_noise OUT.png BUDGET_RUN...
     if len(sys.argv) >= 4 and sys.argv[1] == "tuning":
         tuning(sys.argv[2], sys.argv[3:])
     elif len(sys.argv) in (4, 5) and sys.argv[1] == "lock":
         lock(*sys.argv[2:])
+    elif len(sys.argv) >= 4 and sys.argv[1] == "phase_noise":
+        phase_noise(sys.argv[2], sys.argv[3:])
     else:
-        raise SystemExit("usage: python3 -m alrix.plots tuning OUT.png SWEEP... | lock OUT.png RUN [CORNER]")
+        raise SystemExit("usage: python3 -m alrix.plots tuning OUT.png SWEEP... | lock OUT.png RUN [CORNER] | "
+                         "phase_noise OUT.png BUDGET_RUN...")

@@ -6,7 +6,7 @@ tail_dac bench: tail current per code, output resistance and headroom
 * supply and bias
 Vdd     vdd       0         {vdd}
 Vref    ref       0         {vdd}
-Ibias   ref       ib_tail   50u
+Ibias   ref       ib_tail   500u
 Cbias   ib_tail   0         40f
 
 * code inputs, static, through a driver's output resistance

@@ -53,13 +53,13 @@ C {lab_pin.sym} 880 0 0 0 {name=l23 sig_type=std_logic lab=tail_mirror}
 C {lab_pin.sym} 920 -30 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l25 sig_type=std_logic lab=vdd}
 T {2 uA start-up sense, 4x the pull-down} 960 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=1u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.5p as=8.5p pd=28.4u ps=28.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=1u w=450u ng=90 m=1 model=sg13_lv_pmos spiceprefix=X ad=76.5p as=78.2p pd=255.6u ps=261.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 30 0 0 {name=l26 sig_type=std_logic lab=ib_tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l27 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 1180 0 0 0 {name=l27 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1220 -30 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l29 sig_type=std_logic lab=vdd}
-T {2.25 units: 50 uA out} 1260 40 0 0 0.15 0.15 {}
+T {2.25 times M29: 500 uA out, so its own and the DAC diode's noise stay small} 1260 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 l=1u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.935p as=0.935p pd=3.43u ps=3.43u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 320 170 0 0 {name=l30 sig_type=std_logic lab=pair_gate}
@@ -226,6 +226,89 @@ C {lab_pin.sym} 280 1580 0 0 {name=l119 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 1610 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1580 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {switch, DC only} 360 1620 0 0 0.15 0.15 {}
+T {TAIL FILTER} 1500 400 0 0 0.3 0.3 {}
+T {The tail current carries the reference's relative noise, and the oscillator moves 14 to 20 MHz for
+each mA of tail current, so M5's gate sits behind a 4 kHz low-pass. The self-cascode's flicker would
+otherwise set the close-in phase noise. The tail reference cannot drive CF quickly, so a copy (M30 to M32)
+sinks ten units through its own diode M29 to feed the filter. The pass gate shorts RF while en is younger
+than about 0.65 us, so CF holds the settled level when it opens, inside the 1 us that the sequencer gives
+the bias. M5's gate current and the hot junction leakage of M28 (up to 5 nA) then drop a few mV across RF,
+so the tail current drifts by up to 2.5 % over the next 100 us. The amplitude touch-up and the loop
+absorb it.} 1500 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M30 l=1u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X ad=17p as=18.7p pd=56.8u ps=62.48u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1620 630 0 0 {name=l134 sig_type=std_logic lab=copy_gate}
+C {lab_pin.sym} 1580 600 0 0 {name=l135 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 1620 570 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 600 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {5 units into M31} 1660 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 600 0 0 {name=M31 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.4p as=5.1p pd=11.36u ps=17.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1920 570 0 0 {name=l138 sig_type=std_logic lab=copy_gate}
+C {lab_pin.sym} 1880 600 0 0 {name=l139 sig_type=std_logic lab=copy_gate}
+C {lab_pin.sym} 1920 630 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 600 0 0 {name=l141 sig_type=std_logic lab=vss}
+T {20 um / 1 um diode, long for match with M32} 1960 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=M32 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=6.8p as=8.5p pd=22.72u ps=28.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2220 570 0 0 {name=l142 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2180 600 0 0 {name=l143 sig_type=std_logic lab=copy_gate}
+C {lab_pin.sym} 2220 630 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 600 0 0 {name=l145 sig_type=std_logic lab=vss}
+T {2:1 with M31: 220 uA slews CF in 0.1 us} 2260 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 600 0 0 {name=M29 l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X ad=34p as=35.7p pd=113.6u ps=119.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2520 630 0 0 {name=l146 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2480 600 0 0 {name=l147 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2520 570 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 600 0 0 {name=l149 sig_type=std_logic lab=vdd}
+T {10 units, M5 is 2.25 of it} 2560 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2820 630 0 0 {name=l150 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2780 600 0 0 {name=l151 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2820 570 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 600 0 0 {name=l153 sig_type=std_logic lab=vdd}
+T {switch, DC only: M5 off when disabled} 2860 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RF w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1600 770 0 0 {name=l154 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 1600 830 0 0 {name=l155 sig_type=std_logic lab=tail_gate}
+T {0.5 um x 480 um in four runs (b=3), 1 Mohm: with CF and M5 a 42 us pole} 1660 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 800 0 0 {name=CF model=cap_cmim w=163e-6 l=163e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1900 770 0 0 {name=l156 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 1900 830 0 0 {name=l157 sig_type=std_logic lab=vdd}
+T {163 um square, 40 pF to vdd, so supply steps reach M5's gate and source alike} 1960 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=M27 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.72p as=4.08p pd=9.36u ps=14.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 770 0 0 {name=l158 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2280 800 0 0 {name=l159 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2320 830 0 0 {name=l160 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 2320 800 0 0 {name=l161 sig_type=std_logic lab=vss}
+T {16 um: CF settles onto tail_copy before the bypass ends, at ss and -40 C too} 2360 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=M28 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=6.8p pd=18.72u ps=23.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2620 830 0 0 {name=l162 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2580 800 0 0 {name=l163 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2620 770 0 0 {name=l164 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 2620 800 0 0 {name=l165 sig_type=std_logic lab=vdd}
+T {32 um: twice M27, both near threshold at 0.6 V} 2660 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RD w=0.5e-6 l=540e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 970 0 0 {name=l166 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1600 1030 0 0 {name=l167 sig_type=std_logic lab=en_delay}
+T {0.5 um x 540 um, 280 kohm: with CD 0.5 to 0.8 us to the gate's threshold} 1660 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1000 0 0 {name=CD model=cap_cmim w=46e-6 l=46e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1900 970 0 0 {name=l168 sig_type=std_logic lab=en_delay}
+C {lab_pin.sym} 1900 1030 0 0 {name=l169 sig_type=std_logic lab=vss}
+T {46 um square, 3.2 pF} 1960 1040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2300 1000 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2240 980 0 0 {name=l170 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2240 1020 0 0 {name=l171 sig_type=std_logic lab=en_delay}
+C {lab_pin.sym} 2360 1000 0 0 {name=l172 sig_type=std_logic lab=bypass}
+T {minimum cell: bypass at once when en falls} 2380 1040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 1000 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2560 1000 0 0 {name=l173 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2640 1000 0 0 {name=l174 sig_type=std_logic lab=hold}
+T {minimum cell, static} 2660 1040 0 0 0.15 0.15 {}
 T {WIRE LOADS} 1800 -120 0 0 0.3 0.3 {}
 C {capa.sym} 1800 0 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 1800 -30 0 0 {name=l122 sig_type=std_logic lab=tail_mirror}
@@ -251,3 +334,15 @@ C {capa.sym} 2300 200 0 0 {name=C6 m=1 value=40f}
 C {lab_pin.sym} 2300 170 0 0 {name=l132 sig_type=std_logic lab=ib_cmp}
 C {lab_pin.sym} 2300 230 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {40f: wire load estimate} 2360 240 0 0 0.15 0.15 {}
+C {capa.sym} 2550 0 0 0 {name=C7 m=1 value=15f}
+C {lab_pin.sym} 2550 -30 0 0 {name=l175 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 2550 30 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {15f: wire load estimate} 2610 40 0 0 0.15 0.15 {}
+C {capa.sym} 2550 200 0 0 {name=C8 m=1 value=15f}
+C {lab_pin.sym} 2550 170 0 0 {name=l177 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 2550 230 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {15f: wire load estimate} 2610 240 0 0 0.15 0.15 {}
+C {capa.sym} 2800 0 0 0 {name=C9 m=1 value=10f}
+C {lab_pin.sym} 2800 -30 0 0 {name=l179 sig_type=std_logic lab=copy_gate}
+C {lab_pin.sym} 2800 30 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {10f: wire load estimate} 2860 40 0 0 0.15 0.15 {}

@@ -18,17 +18,17 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=a0}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=tail}
 T {Junction areas assume 0.34 um of diffusion per finger side, inner diffusions shared.} -400 400 0 0 0.2 0.2 {}
 T {MIRROR} 0 -120 0 0 0.3 0.3 {}
-T {The unit is one 2 um / 0.5 um finger (12.5 uA). Bits switch their gates, not their drains,
+T {The unit is one 2 um / 0.5 um finger (12.5 uA from 500 uA in M1). Bits switch their gates, not their drains,
 so the whole drop from tail to vss is left to the mirror. Code 16 gives 4.8 mA with tail at
 0.75 V, the typical need for 0.8 V peak. The need and ib_tail both rise when hot, so the
-code lands at 16 or 17 at tt, ss and ff, and the wide step is kept for the bands and crossings.} 0 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=2.04p pd=5.36u ps=8.04u
+code lands at 14 or 15 at tt, ss and ff and at 23 at ss and -40 C, and the wide step is kept for the bands.} 0 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X ad=13.6p as=14.28p pd=53.6u ps=56.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} 20 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {4 fingers: IC about 4 at 50 uA} 60 40 0 0 0.15 0.15 {}
+T {40 fingers: IC about 4 at 500 uA, a tenth of the mirror gain keeps its flicker off the tail} 60 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.5u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.48p as=8.16p pd=29.48u ps=32.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 320 -30 0 0 {name=l14 sig_type=std_logic lab=tail}
@@ -44,13 +44,13 @@ C {lab_pin.sym} -20 240 0 0 {name=l19 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 20 270 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {19 fingers: 1 x 0.26 mA} 60 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=2.72p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 410 0 0 {name=l22 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} -20 440 0 0 {name=l23 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 20 470 0 0 {name=l24 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 20 440 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {pass to mirror gate, DC only} 60 480 0 0 0.15 0.15 {}
+T {pass to mirror gate, 8 um for low channel noise on the bit's gate} 60 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 610 0 0 {name=l26 sig_type=std_logic lab=gate0}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 280 240 0 0 {name=l33 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 320 270 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 240 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {38 fingers: 2 x 0.26 mA} 360 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=M9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=2.72p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 320 410 0 0 {name=l36 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} 280 440 0 0 {name=l37 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 320 470 0 0 {name=l38 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 320 440 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {pass to mirror gate, DC only} 360 480 0 0 0.15 0.15 {}
+T {pass to mirror gate, 8 um for low channel noise on the bit's gate} 360 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 640 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 320 610 0 0 {name=l40 sig_type=std_logic lab=gate1}
@@ -94,13 +94,13 @@ C {lab_pin.sym} 580 240 0 0 {name=l47 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 620 270 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 240 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {76 fingers: 4 x 0.26 mA} 660 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=2.72p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 620 410 0 0 {name=l50 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} 580 440 0 0 {name=l51 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 620 470 0 0 {name=l52 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 620 440 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {pass to mirror gate, DC only} 660 480 0 0 0.15 0.15 {}
+T {pass to mirror gate, 8 um for low channel noise on the bit's gate} 660 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 620 610 0 0 {name=l54 sig_type=std_logic lab=gate2}
@@ -119,13 +119,13 @@ C {lab_pin.sym} 880 240 0 0 {name=l61 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 920 270 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 240 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {152 fingers: 8 x 0.26 mA} 960 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=2.72p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 410 0 0 {name=l64 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} 880 440 0 0 {name=l65 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 920 470 0 0 {name=l66 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 920 440 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {pass to mirror gate, DC only} 960 480 0 0 0.15 0.15 {}
+T {pass to mirror gate, 8 um for low channel noise on the bit's gate} 960 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 640 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 610 0 0 {name=l68 sig_type=std_logic lab=gate3}
@@ -144,13 +144,13 @@ C {lab_pin.sym} 1180 240 0 0 {name=l75 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1220 270 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {304 fingers: 16 x 0.26 mA} 1260 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=2.72p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 410 0 0 {name=l78 sig_type=std_logic lab=ib_tail}
 C {lab_pin.sym} 1180 440 0 0 {name=l79 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1220 470 0 0 {name=l80 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1220 440 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {pass to mirror gate, DC only} 1260 480 0 0 0.15 0.15 {}
+T {pass to mirror gate, 8 um for low channel noise on the bit's gate} 1260 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 610 0 0 {name=l82 sig_type=std_logic lab=gate4}
