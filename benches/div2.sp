@@ -84,12 +84,13 @@ let cin_ff = (ic*vs - is*vc)/(vc*vc + vs*vs)/omega*1e15
 print fout_ghz swing_mv duty_pct power_mw cin_ff
 
 * division over the tank range and at the low drive
+* 3.72 GHz is the top of the coverage at ss with bcs capacitors, 125 C.
 setplot new
 set results = $curplot
 let ratio_min = 10
 let ratio_max = 0
 let swing_min_mv = 1000
-foreach freq 2.86e9 3.2e9 3.59e9
+foreach freq 2.86e9 3.2e9 3.59e9 3.72e9
   foreach peak 0.4 0.25
     alter @vinp[sin] = [ 0 $peak $freq 0 0 0 ]
     alter @vinn[sin] = [ 0 $peak $freq 0 0 180 ]

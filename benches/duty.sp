@@ -18,7 +18,7 @@ Rinn   srcn   inn    300
 xdiv   vdd 0 inp inn d2p d2n ib_cml div2
 xc2c1  vdd 0 d2p d2n out_1g6 c2c
 xc2c3  vdd 0 inp inn out_3g2 c2c
-xtspc  vdd 0 out_1g6 fb tap400 tspc_div16
+xtspc  vdd 0 out_1g6 fb tap400 tap800 tspc_div16
 Cl1    out_1g6 0 100f
 Cl3    out_3g2 0 100f
 

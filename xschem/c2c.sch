@@ -12,14 +12,14 @@ C {devices/iopin.sym} 120 -350 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 240 -350 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} 360 -350 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} 480 -350 0 0 {name=p5 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ca model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ca model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ga}
-T {30 fF: twice the gate load} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 0 0 0 {name=Ra w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {60 fF: 78 % of the divider swing on the gate} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 0 0 0 {name=Ra w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -30 0 0 {name=l3 sig_type=std_logic lab=s1a}
 C {devices/lab_pin.sym} 250 30 0 0 {name=l4 sig_type=std_logic lab=ga}
-T {52 kohm: bias above input impedance} 190 50 0 0 0.2 0.2 {}
+T {26 kohm: bias settles within 2 ns} 190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN1a l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=s1a}
@@ -37,14 +37,14 @@ T {4.5 um: p/n 1.5, trip near vdd/2} 690 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN2a l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l13 sig_type=std_logic lab=s2a}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l14 sig_type=std_logic lab=s1a}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l14 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {3 um: fan-out 1, gain at ss -40 C} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=MP2a l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1270 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1230 0 0 0 {name=l18 sig_type=std_logic lab=s1a}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l18 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l19 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {4.5 um: p/n 1.5 as stage 1} 1190 50 0 0 0.2 0.2 {}
@@ -90,14 +90,14 @@ C {devices/lab_pin.sym} 1230 300 0 0 {name=l42 sig_type=std_logic lab=s4a}
 C {devices/lab_pin.sym} 1270 330 0 0 {name=l43 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1270 300 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {13 um: duty centred at 1.6 GHz} 1190 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l45 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l46 sig_type=std_logic lab=gb}
-T {30 fF: twice the gate load} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 600 0 0 {name=Rb w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {60 fF: 78 % of the divider swing on the gate} -60 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 600 0 0 {name=Rb w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 570 0 0 {name=l47 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 250 630 0 0 {name=l48 sig_type=std_logic lab=gb}
-T {52 kohm: bias above input impedance} 190 650 0 0 0.2 0.2 {}
+T {26 kohm: bias settles within 2 ns} 190 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MN1b l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l49 sig_type=std_logic lab=s1b}
@@ -115,14 +115,14 @@ T {4.5 um: p/n 1.5, trip near vdd/2} 690 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MN2b l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l57 sig_type=std_logic lab=s2b}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l58 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l58 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {3 um: fan-out 1, gain at ss -40 C} 940 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 600 0 0 {name=MP2b l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1270 570 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1230 600 0 0 {name=l62 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 1230 600 0 0 {name=l62 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 1270 630 0 0 {name=l63 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 1270 600 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {4.5 um: p/n 1.5 as stage 1} 1190 650 0 0 0.2 0.2 {}
@@ -244,3 +244,55 @@ C {devices/capa.sym} 750 1800 0 0 {name=Cwb7 m=1 value=1f footprint=1206 device=
 C {devices/lab_pin.sym} 750 1770 0 0 {name=l127 sig_type=std_logic lab=s4b}
 C {devices/lab_pin.sym} 750 1830 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {wire load estimate} 690 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C2a model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2070 0 0 {name=l129 sig_type=std_logic lab=s1a}
+C {devices/lab_pin.sym} 0 2130 0 0 {name=l130 sig_type=std_logic lab=g2a}
+T {60 fF: stage 2 at its own trip point} -60 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 2100 0 0 {name=R2a w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 250 2070 0 0 {name=l131 sig_type=std_logic lab=s2a}
+C {devices/lab_pin.sym} 250 2130 0 0 {name=l132 sig_type=std_logic lab=g2a}
+T {26 kohm: bias settles within 2 ns} 190 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C2b model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2070 0 0 {name=l133 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 500 2130 0 0 {name=l134 sig_type=std_logic lab=g2b}
+T {matches C2a} 440 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 2100 0 0 {name=R2b w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 750 2070 0 0 {name=l135 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 750 2130 0 0 {name=l136 sig_type=std_logic lab=g2b}
+T {26 kohm: bias settles within 2 ns} 690 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2100 0 0 {name=Cwa8 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 2070 0 0 {name=l137 sig_type=std_logic lab=g2a}
+C {devices/lab_pin.sym} 1000 2130 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {wire load estimate} 940 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 2100 0 0 {name=Cwb8 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1250 2070 0 0 {name=l139 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 1250 2130 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {wire load estimate} 1190 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNYa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.18u ps=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l141 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l142 sig_type=std_logic lab=s2a}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {0.5 um: weak, halves slice on their difference} -60 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 2400 0 0 {name=MPYa l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.255p as=0.255p pd=1.43u ps=1.43u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 270 2370 0 0 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 230 2400 0 0 {name=l146 sig_type=std_logic lab=s2a}
+C {devices/lab_pin.sym} 270 2430 0 0 {name=l147 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 270 2400 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {0.75 um: weak, p/n 1.5} 190 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2400 0 0 {name=MNYb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.18u ps=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 520 2370 0 0 {name=l149 sig_type=std_logic lab=s2a}
+C {devices/lab_pin.sym} 480 2400 0 0 {name=l150 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 520 2430 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 2400 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {0.5 um: weak, halves slice on their difference} 440 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 2400 0 0 {name=MPYb l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.255p as=0.255p pd=1.43u ps=1.43u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 770 2370 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 730 2400 0 0 {name=l154 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 770 2430 0 0 {name=l155 sig_type=std_logic lab=s2a}
+C {devices/lab_pin.sym} 770 2400 0 0 {name=l156 sig_type=std_logic lab=vdd}
+T {0.75 um: weak, p/n 1.5} 690 2450 0 0 0.2 0.2 {}

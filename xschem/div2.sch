@@ -66,7 +66,7 @@ C {lab_pin.sym} 1770 -650 2 0 {name=l23 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 1730 -620 0 0 {name=l24 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 1770 -590 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 -620 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {two fingers against 20 per tail, 1:10} 1900 -630 0 0 0.2 0.2 {}
+T {two fingers against 24 per tail, 1:12} 1900 -630 0 0 0.2 0.2 {}
 C {capa.sym} -700 -300 0 0 {name=CWIP m=1 value=2f}
 C {lab_pin.sym} -700 -330 0 0 {name=l27 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -700 -270 0 0 {name=l28 sig_type=std_logic lab=vss}
@@ -87,7 +87,7 @@ T {Master latch, transparent on ckp high} -600 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RM1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 30 0 0 {name=l36 sig_type=std_logic lab=mp}
-T {0.89 k: 0.45 V swing at 0.5 mA} -360 -10 0 0 0.2 0.2 {}
+T {0.89 k: 0.53 V swing at 0.6 mA} -360 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RM2 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 30 0 0 {name=l38 sig_type=std_logic lab=mn}
@@ -134,18 +134,18 @@ C {lab_pin.sym} 830 320 0 0 {name=l60 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 870 350 2 0 {name=l61 sig_type=std_logic lab=master_tail}
 C {lab_pin.sym} 870 320 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {matches MMC1} 1000 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=MMT l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.2p pd=47.6u ps=52.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=MMT l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=9.72p pd=57.12u ps=61.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 370 450 2 0 {name=l63 sig_type=std_logic lab=master_tail}
 C {lab_pin.sym} 330 480 0 0 {name=l64 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 370 510 2 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 480 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {20 fingers, ten diode units: 0.5 mA} 500 470 0 0 0.2 0.2 {}
+T {24 fingers, twelve diode units: 0.6 mA} 500 470 0 0 0.2 0.2 {}
 T {Slave latch, transparent on ckn high} -600 770 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -400 900 0 0 {name=RS1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 870 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 930 0 0 {name=l68 sig_type=std_logic lab=outp}
-T {0.89 k: 0.45 V swing at 0.5 mA} -360 890 0 0 0.2 0.2 {}
+T {0.89 k: 0.53 V swing at 0.6 mA} -360 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RS2 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 930 0 0 {name=l70 sig_type=std_logic lab=outn}
@@ -192,19 +192,19 @@ C {lab_pin.sym} 830 1220 0 0 {name=l92 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 870 1250 2 0 {name=l93 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 870 1220 2 0 {name=l94 sig_type=std_logic lab=vss}
 T {matches MSC1} 1000 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 1380 0 0 {name=MST l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.2p pd=47.6u ps=52.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1380 0 0 {name=MST l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=9.72p pd=57.12u ps=61.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 370 1350 2 0 {name=l95 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 330 1380 0 0 {name=l96 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 370 1410 2 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 1380 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {20 fingers, ten diode units: 0.5 mA} 500 1370 0 0 0.2 0.2 {}
+T {24 fingers, twelve diode units: 0.6 mA} 500 1370 0 0 0.2 0.2 {}
 T {Dummy load} 1500 -130 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CDMP model=cap_cmim w=3.2e-6 l=3.2e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CDMP model=cap_cmim w=3.4e-6 l=3.4e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l99 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1500 30 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {copy of the c2c input, 15 fF} 1540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1850 0 0 0 {name=CDMN model=cap_cmim w=3.2e-6 l=3.2e-6 spiceprefix=X m=1}
+T {copy of the c2c input, 17 fF} 1540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1850 0 0 0 {name=CDMN model=cap_cmim w=3.4e-6 l=3.4e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1850 -30 0 0 {name=l101 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1850 30 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {matches CDMP} 1890 -10 0 0 0.2 0.2 {}
