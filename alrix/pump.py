@@ -33,6 +33,13 @@ RUN_CYCLES      = 4
 RUN_STEP        = "100p"
 RUN_OPTIONS     = "reltol=1e-4 chgtol=1e-16"
 
+# lock window
+# A mismatch sample at tt read above 78 ps on one side, so the bracket reaches well past the rows' 85 ps.
+WINDOW_BRACKET  = (16e-12, 144e-12)  # bisected on both sides
+WINDOW_STEPS    = 6           # 2 ps apart at the end
+WINDOW_STEP     = "10p"       # 20p read the window 1 ps wide
+LATE_READ       = 8e-9        # into each cycle, 3 ns after the ref falling edge that samples late
+
 # Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both
 # loops have balanced at the output voltage, so the pump and ic_bias sit at the operating point that settled_deck
 # solves. A 3 us run at tt from a cold bias, the pump held off as through the age, ended within 0.2 mV of it on
@@ -73,6 +80,47 @@ def worst(values):
     if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
         raise measure.MeasureError(f"no worst of {values!r}")
     return float(values[np.argmax(np.abs(values))])
+
+
+def window_edge(trials):
+    """The error magnitude at which late sets, halfway between the largest error that left it clear and the smallest
+    that set it. `trials` holds (error magnitude, late) pairs on one side, in any order."""
+    trials = [(float(error), bool(late)) for error, late in trials]
+    if not trials or not all(np.isfinite(error) and error >= 0 for error, _ in trials):
+        raise measure.MeasureError(f"no window from {trials!r}")
+    clear = [error for error, late in trials if not late]
+    tripped = [error for error, late in trials if late]
+    if not clear or not tripped:
+        raise measure.MeasureError(f"late is {'never' if not tripped else 'always'} set over {sorted(trials)}")
+    if max(clear) >= min(tripped):
+        raise measure.MeasureError(f"late is set at {min(tripped) * 1e12:.2f} ps but clear at "
+                                   f"{max(clear) * 1e12:.2f} ps")
+    return 0.5 * (max(clear) + min(tripped))
+
+
+def window_margin(offsets, window_up, window_dn):
+    """The least distance from a static offset to the lock window on its side.
+
+    A positive offset lets fb lead in lock, so dn is the wider pulse and the window measured with fb early applies.
+    A negative one lets fb lag and meets the window measured with fb late (up wider)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError(f"no margin for offsets {offsets!r}")
+    for name, value in (("window_up", window_up), ("window_dn", window_dn)):
+        if not (np.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"{name} must be finite and positive, not {value!r}")
+    return float(np.min(np.where(offsets >= 0, window_dn - offsets, window_up + offsets)))
+
+
+def late_levels(table, vdd, times):
+    """The late flag at each time, as read from v(late). A level between the rails is an error."""
+    t, late = table["time"], table["v(late)"]
+    if not (t[0] <= min(times) and max(times) <= t[-1]):
+        raise measure.MeasureError(f"the trace does not reach {min(times):.4g} to {max(times):.4g} s")
+    levels = np.interp(times, t, late)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise measure.MeasureError(f"late sits between the rails: {levels} V")
+    return levels > 0.5 * vdd
 
 
 def ripple(t, v, frequency, start, stop):
@@ -209,11 +257,17 @@ Vprebias pre_cp 0 0
 """
 
 
-def _detector(vdd, fb_delay):
-    """ref through ref_buf, fb through a kit buffer standing for the divider, the detector and the lock window."""
+def _detector(vdd, fb_delay, errors=None):
+    """ref through ref_buf, fb through a kit buffer standing for the divider, the detector and the lock window.
+    With `errors`, fb is a list of edges and the edge of cycle k comes errors[k] late."""
+    if errors is None:
+        source = f"pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)"
+    else:
+        source = loop._ref_edges(vdd, [(fb_delay + index * loop.PERIOD + error, loop.PERIOD / 2 - 100e-12)
+                                       for index, error in enumerate(errors)])
     return f"""
 {loop.reference(vdd)}
-Vfb fbsrc 0 pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)
+Vfb fbsrc 0 {source}
 Rfb fbsrc fb_in 50
 xfbb fb fb_in vdd 0 sg13g2_buf_2
 xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
@@ -264,6 +318,35 @@ print {' '.join(f'v({node})' for node in nodes)}
 """
 
 
+def _filter(level, load):
+    """The loop filter and the varactor load on pump_out through Vsense, every filter node started at `level`."""
+    return f"""Vsense pump_out cp_out 0
+Vpre preset 0 0
+xlf  vdd 0 cp_out vctrl preset 0 0 loop_filter
+Cvar vctrl 0 {load:g}
+
+.ic v(cp_out)={level:.6g} v(vctrl)={level:.6g} v(xlf.nz)={level:.6g}"""
+
+
+def window_deck(vdd, code, fb_delay, errors, level, load):
+    """The filter deck's circuit, named in the same order, with the fb edge of cycle k errors[k] late. late is
+    read LATE_READ into each cycle."""
+    stop = loop.FIRST_EDGE + (len(errors) - 1) * loop.PERIOD + LATE_READ + 0.1e-9
+    return f"""
+{_pump(vdd, code)}
+{_detector(vdd, fb_delay, errors)}
+{_filter(level, load)}
+.options method=trap rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(late)
+tran 5p {stop:.6g} 0 {WINDOW_STEP}
+wrdata waves.txt v(ref) v(fb) v(late)
+.endc
+"""
+
+
 def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=RUN_OPTIONS):
     """The pump into the loop filter and the varactor load, every filter node started at `level`. Vsense reads the
     pump's current into the filter.
@@ -273,12 +356,7 @@ def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=R
     return f"""
 {_pump(vdd, code)}
 {_detector(vdd, fb_delay)}
-Vsense pump_out cp_out 0
-Vpre preset 0 0
-xlf  vdd 0 cp_out vctrl preset loop_filter
-Cvar vctrl 0 {load:g}
-
-.ic v(cp_out)={level:.6g} v(vctrl)={level:.6g} v(xlf.nz)={level:.6g}
+{_filter(level, load)}
 .options method=trap rshunt=1e9 {options}
 .control
 set wr_singlescale
@@ -360,6 +438,57 @@ def level_run(corner, name, code, fb_delay, level):
     current = measure.supply_power(table["time"], table["i(Vsense)"], 1.0, window, stop)
     amplitude = ripple(table["time"], table["v(vctrl)"], FREF, window, stop)
     return current * loop.PERIOD, lag, amplitude
+
+
+def cycle_errors(table, vdd, cycles):
+    """fb less ref at the detector in each of the first `cycles` reference cycles."""
+    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    found = []
+    for index in range(cycles):
+        nominal = loop.FIRST_EDGE + index * loop.PERIOD
+        inside = np.abs(times - nominal) < loop.PERIOD / 2
+        if np.count_nonzero(inside) != 1:
+            raise SimulationError(f"{np.count_nonzero(inside)} ref edges paired in cycle {index}")
+        found.append(float(errors[inside][0]))
+    return found
+
+
+def lock_window(corner, code, fb_delay, level):
+    """The lock window with fb late (up wider) and fb early (dn wider), as errors at the detector inputs.
+
+    Each run holds an aligned cycle, which must leave late clear, then one cycle on each side, and the two sides are
+    bisected together. The aligned cycles count as clear trials, so a window below the bracket still reads low. The
+    deck names its devices as the filter deck does, so a mismatch sample is the same circuit."""
+    inside = {1: WINDOW_BRACKET[0], -1: WINDOW_BRACKET[0]}
+    outside = {1: WINDOW_BRACKET[1], -1: WINDOW_BRACKET[1]}
+    trials = {1: [], -1: []}
+    start = cpu_seconds()
+    for step in range(WINDOW_STEPS):
+        tried = {side: 0.5 * (inside[side] + outside[side]) for side in (1, -1)}
+        name = f"pump_window{step}"
+        errors = [0.0, tried[1], -tried[-1]]
+        run(corner, name, window_deck(corner.vdd, code, fb_delay, errors, level, vco.CONTROL_LOAD[corner.cap]))
+        table = waves(corner.folder / name)
+        seen = cycle_errors(table, corner.vdd, len(errors))
+        late = late_levels(table, corner.vdd, [loop.FIRST_EDGE + index * loop.PERIOD + LATE_READ
+                                               for index in range(len(errors))])
+        if late[0]:
+            raise SimulationError(f"{name}: late is set with fb on ref ({seen[0] * 1e12:+.2f} ps)")
+        for side, index in ((1, 1), (-1, 2)):
+            trials[side].append((abs(seen[0]), False))
+            if np.sign(seen[index]) != side:
+                raise SimulationError(f"{name}: cycle {index} has {seen[index] * 1e12:+.2f} ps, "
+                                      f"not of sign {side:+d}")
+            trials[side].append((abs(seen[index]), late[index]))
+            if late[index]:
+                outside[side] = tried[side]
+            else:
+                inside[side] = tried[side]
+    _timed("pump_window", start)
+    try:
+        return window_edge(trials[1]), window_edge(trials[-1])
+    except measure.MeasureError as error:
+        raise SimulationError(f"lock window: {error}") from None
 
 
 def gain_run(corner, band, levels):
@@ -468,8 +597,11 @@ def measure_pump(corner):
         offsets.append(offset_time(charge, 0.5 * (up + down), lag))
         amplitudes.append(amplitude)
     up, down = currents[1]
+    window_up, window_dn = lock_window(corner, PUMP_CODE, fb_delay, vdd / 2)
 
     return {"spur_dbc": spur_dbc(gain, max(amplitudes)), "offset_ps": 1e12 * abs(worst(offsets)),
+            "window_up_ps": 1e12 * window_up, "window_dn_ps": 1e12 * window_dn,
+            "window_margin_ps": 1e12 * window_margin(offsets, window_up, window_dn),
             "offset_low_ps": 1e12 * offsets[0], "offset_mid_ps": 1e12 * offsets[1],
             "offset_high_ps": 1e12 * offsets[2], "ripple_uv": 1e6 * max(amplitudes),
             "kvco_max_mhz_v": gain / 1e6, "kvco_mid_mhz_v": centre / 1e6, "gain_band": band,

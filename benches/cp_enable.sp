@@ -1,13 +1,15 @@
-cp_enable bench: vctrl step when the pump is enabled in lock
+cp_enable bench: vctrl step at pump enable and at pump code steps in lock
 * =============================================================================
-* cp_enable.sp             vctrl step at pump enable
+* cp_enable.sp             vctrl step at pump enable and code steps
 * =============================================================================
 
 .param offset = 0
 .param level  = {vdd/2 + offset}
 .param period = 10n
 .param first  = 2n
-.param arm    = 295n
+.param arm    = 95n
+.param up     = 10u
+.param down   = 20u
 
 * -----------------------------------------------------------------------------
 * Supply, bias and code
@@ -27,10 +29,10 @@ xtlk    kb_tail  kb_tail  0 0    sg13_lv_nmos w=2u l=1u ng=1
 xmlk    kb_cml   kb_cml   0 0    sg13_lv_nmos w=2u l=1u ng=1
 xalk    kb_cmp   kb_cmp   0 0    sg13_lv_nmos w=2u l=1u ng=1
 
-* nominal code 3
-xbp2    p2       0        vdd 0  sg13g2_buf_1
-xbp1    p1       vdd      vdd 0  sg13g2_buf_1
-xbp0    p0       vdd      vdd 0  sg13g2_buf_1
+* twin at code 3
+xbp2k   p2k      0        vdd 0  sg13g2_buf_1
+xbp1k   p1k      vdd      vdd 0  sg13g2_buf_1
+xbp0k   p0k      vdd      vdd 0  sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Lock-like pulses: ref and fb aligned
@@ -65,6 +67,20 @@ Rarm    arm_src  arm_in   50
 xen     cp_en cp_enb clk arm_in rst_in vdd 0  sg13g2_dfrbp_1
 
 * -----------------------------------------------------------------------------
+* Pump code from a flop on the rising edge of ref, as a PUMP write reaches
+* the pump: code 3 in reset, code 4 from the edge after up and back to 3
+* from the edge after down
+* -----------------------------------------------------------------------------
+xbcode  clkp     ref_in   vdd 0  sg13g2_buf_2
+xbcodek clkpk    ref_ink  vdd 0  sg13g2_buf_2
+Vcode   code_src 0        pwl(0 0 {up} 0 {up+100p} {vdd} {down} {vdd} {down+100p} 0)
+Rcode   code_src code_in  50
+xcode   code4 code3 clkp code_in rst_in vdd 0  sg13g2_dfrbp_1
+xbp2    p2       code4    vdd 0  sg13g2_buf_1
+xbp1    p1       code3    vdd 0  sg13g2_buf_1
+xbp0    p0       code3    vdd 0  sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
 * Pump under test and a twin enabled throughout
 * -----------------------------------------------------------------------------
 * The twin has its own bias and detector and starts pumping from the preset
@@ -72,12 +88,12 @@ xen     cp_en cp_enb clk arm_in rst_in vdd 0  sg13g2_dfrbp_1
 * nothing. Each filter drives the oscillator's control input, 5.6 pF at tt,
 * as cap_cmim and the varactor's share.
 xcp     vdd 0 up  upb  dn  dnb  ib_cp  p2 p1 p0 0 cp_out   cp
-xlf     vdd 0 cp_out  vctrl  0  loop_filter
+xlf     vdd 0 cp_out  vctrl  0 0 0  loop_filter
 xcctl   vctrl    0        cap_cmim w=57.7e-6 l=57.7e-6 m=1
 cvar    vctrl    0        0.6p
 
-xcpk    vdd 0 upk upbk dnk dnbk ib_cpk p2 p1 p0 0 cp_outk  cp
-xlfk    vdd 0 cp_outk vctrlk 0  loop_filter
+xcpk    vdd 0 upk upbk dnk dnbk ib_cpk p2k p1k p0k 0 cp_outk  cp
+xlfk    vdd 0 cp_outk vctrlk 0 0 0  loop_filter
 xcctlk  vctrlk   0        cap_cmim w=57.7e-6 l=57.7e-6 m=1
 cvark   vctrlk   0        0.6p
 
@@ -88,15 +104,28 @@ cvark   vctrlk   0        0.6p
 .options method=trap
 
 * -----------------------------------------------------------------------------
-* Enable step at three levels
+* Enable step at three levels, then code steps at vdd/2
 * -----------------------------------------------------------------------------
-* The enable rises mid-cycle, before the ref edge of cycle 30. Both vctrl are
+* The enable rises mid-cycle, before the ref edge of cycle 10. Both vctrl are
 * sampled once a cycle, 100 ps before each ref edge at the source. The step is
-* the largest difference between the move of vctrl from cycle 30 and the
+* the largest difference between the move of vctrl from cycle 10 and the
 * twin's move over as many cycles from the first edge, so the ripple, the
 * static offset's drop across R1 and its ramp, which the loop nulls in lock
 * and static_offset bounds, fall out. The times below repeat the parameters
 * above.
+*
+* For the code steps both pumps are enabled from the start, the code goes to
+* 4 at the edge of cycle 20 and back to 3 at cycle 40, and each step is the
+* largest difference between the two pumps' moves from that cycle over the
+* next 20. At code 4 the pump's static offset ramps vctrl a quarter faster
+* than the twin's, which is below 0.1 mV over 20 cycles at the offsets that
+* static_offset allows.
+*
+* The tolerances are the pump bench's. At the default reltol and chgtol the
+* integration error on the filter's 0.6 V reached 0.5 mV, and the twin's own
+* vctrl jumped when the other pump was enabled. The runs then cost about 4.4
+* times as much, so each window is 20 cycles: about 19 CPU minutes at tt.
+.options reltol=1e-4 chgtol=1e-16
 .control
 set noaskquit
 let worst = 0
@@ -115,13 +144,13 @@ foreach where 1 2 3
   end
   reset
   save v(vctrl) v(vctrlk)
-  tran 10p 1.402u 0 100p
+  tran 10p 0.312u 0 100p
   linearize v(vctrl) v(vctrlk)
   let dt = time[1] - time[0]
   let period = 10n
   let first = 2n
   let cycles = floor((length(time) * dt - first) / period + 0.5)
-  let enabled = 30
+  let enabled = 10
   let pumped = vector(cycles)
   let twin = vector(cycles)
   let k = 0
@@ -155,6 +184,53 @@ foreach where 1 2 3
 end
 let enable_step_mv = worst
 echo "enable_step_mv = $&enable_step_mv"
+
+* code steps 3 to 4 and 4 to 3
+alterparam offset = 0
+alterparam arm = 1n
+alterparam up = 195n
+alterparam down = 395n
+reset
+save v(vctrl) v(vctrlk)
+tran 10p 0.612u 0 100p
+linearize v(vctrl) v(vctrlk)
+let dt = time[1] - time[0]
+let period = 10n
+let first = 2n
+let cycles = floor((length(time) * dt - first) / period + 0.5)
+let pumped = vector(cycles)
+let twin = vector(cycles)
+let k = 0
+while k lt cycles
+  let index = floor((k * period + first - 100p) / dt + 0.5)
+  let pumped[k] = v(vctrl)[index]
+  let twin[k] = v(vctrlk)[index]
+  let k = k + 1
+end
+let rise = 0
+let fall = 0
+let k = 1
+while k le 20
+  let change = pumped[20 + k] - pumped[20] - twin[20 + k] + twin[20]
+  if abs(change) gt abs(rise)
+    let rise = change
+  end
+  let change = pumped[40 + k] - pumped[40] - twin[40 + k] + twin[40]
+  if abs(change) gt abs(fall)
+    let fall = change
+  end
+  let k = k + 1
+end
+let code_up_mv = 1000 * rise
+let code_down_mv = 1000 * fall
+let code_step_mv = 1000 * abs(rise)
+if abs(fall) gt abs(rise)
+  let code_step_mv = 1000 * abs(fall)
+end
+echo "code_up_mv = $&code_up_mv"
+echo "code_down_mv = $&code_down_mv"
+echo "code_step_mv = $&code_step_mv"
+rusage all
 .endc
 
 .end

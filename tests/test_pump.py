@@ -331,3 +331,87 @@ def test_ic_lines_reject_other_nodes():
     for node in ("xlf.nz", "nb", "xcp."):
         with pytest.raises(MeasureError):
             pump.ic_lines({node: 0.5}, "xpll.xcp", "xpll.xbias")
+
+
+# -----------------------------------------------------------------------------
+# Lock window and margin
+# -----------------------------------------------------------------------------
+
+def test_window_edge_halfway_in_any_order():
+    trials = [(30e-12, False), (60e-12, True), (45e-12, False), (52.5e-12, True)]
+    assert pump.window_edge(trials) == pytest.approx(48.75e-12)
+    assert pump.window_edge(trials[::-1]) == pytest.approx(48.75e-12)
+    assert pump.window_edge([(0.0, False), (120e-12, True)]) == pytest.approx(60e-12)
+
+
+def test_window_edge_rejects_garbled():
+    for trials in ([], [(30e-12, False), (60e-12, False)], [(30e-12, True), (60e-12, True)],
+                   [(30e-12, True), (40e-12, False)], [(np.nan, False), (60e-12, True)],
+                   [(-10e-12, False), (60e-12, True)]):
+        with pytest.raises(MeasureError):
+            pump.window_edge(trials)
+
+
+def test_window_margin_takes_the_side_of_each_offset():
+    # +10 ps meets the fb-early window, -5 ps the fb-late one
+    offsets = [10e-12, -5e-12, 2e-12]
+    assert pump.window_margin(offsets, 50e-12, 40e-12) == pytest.approx(30e-12)
+    assert pump.window_margin(offsets, 40e-12, 50e-12) == pytest.approx(35e-12)
+    assert pump.window_margin([-20e-12], 50e-12, 30e-12) == pytest.approx(30e-12)
+    assert pump.window_margin([20e-12], 50e-12, 30e-12) == pytest.approx(10e-12)
+    assert pump.window_margin(offsets[::-1], 50e-12, 40e-12) == pytest.approx(30e-12)
+
+
+def test_window_margin_rejects_garbled():
+    for offsets, up, down in (([], 50e-12, 40e-12), ([np.nan], 50e-12, 40e-12), ([1e-12], 0.0, 40e-12),
+                              ([1e-12], 50e-12, np.nan), ([[1e-12]], 50e-12, 40e-12)):
+        with pytest.raises(MeasureError):
+            pump.window_margin(offsets, up, down)
+
+
+def test_late_levels_reads_each_time():
+    t = np.linspace(0, 20e-9, 2001)
+    table = {"time": t, "v(late)": np.where(t > 5e-9, 1.2, 0.0)}
+    assert list(pump.late_levels(table, 1.2, [4e-9, 6e-9, 19e-9])) == [False, True, True]
+
+
+def test_late_levels_rejects_mid_rail_and_short_traces():
+    t = np.linspace(0, 20e-9, 2001)
+    table = {"time": t, "v(late)": np.where(t > 5e-9, 0.6, 0.0)}
+    with pytest.raises(MeasureError):
+        pump.late_levels(table, 1.2, [6e-9])
+    with pytest.raises(MeasureError):
+        pump.late_levels({"time": t, "v(late)": np.zeros_like(t)}, 1.2, [25e-9])
+
+
+def shifted_clock(t, first, shifts, vdd=1.2, period=10e-9):
+    """A clock whose edge of cycle k comes shifts[k] late."""
+    out = np.zeros_like(t)
+    for index, shift in enumerate(shifts):
+        start = first + index * period + shift
+        out = np.maximum(out, np.clip((t - start) / 100e-12, 0, 1) * np.clip((start + 5e-9 - t) / 100e-12 + 1, 0, 1))
+    return vdd * out
+
+
+def test_cycle_errors_known():
+    t = np.arange(0, 30e-9, 2e-12)
+    table = {"time": t, "v(ref)": shifted_clock(t, 2e-9, [0, 0, 0]),
+             "v(fb)": shifted_clock(t, 2e-9, [0, 30e-12, -20e-12])}
+    assert pump.cycle_errors(table, 1.2, 3) == pytest.approx([0.0, 30e-12, -20e-12], abs=0.2e-12)
+
+
+def test_cycle_errors_needs_each_cycle():
+    t = np.arange(0, 30e-9, 2e-12)
+    table = {"time": t, "v(ref)": shifted_clock(t, 2e-9, [0, 0]), "v(fb)": shifted_clock(t, 2e-9, [0, 30e-12])}
+    with pytest.raises(SimulationError):
+        pump.cycle_errors(table, 1.2, 3)
+
+
+def test_window_deck_names_devices_as_the_filter_deck():
+    window = pump.window_deck(1.2, 3, 2.01e-9, [0.0, 40e-12, -40e-12], 0.6, 5.62e-12)
+    assert instances(window) == instances(pump.filter_deck(1.2, 3, 2.01e-9, 0.6, 67e-9, 5.62e-12))
+    assert "v(late)" in window and pump.WINDOW_STEP in window
+    # fb rises 40 ps late in cycle 1 and 40 ps early in cycle 2
+    source = next(line for line in window.splitlines() if line.startswith("Vfb "))
+    rises = [float(word) for word in source[source.index("(") + 1:-1].split()[2::8]]
+    assert rises == pytest.approx([2.01e-9, 12.05e-9, 21.97e-9])
