@@ -141,7 +141,8 @@ xal   ib_cmp  ib_cmp  0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 def settle_deck(corner, start, polynomial, c3, stop, lead=0.0):
     """PFD, lock window, pump, filter and logic on transistors; the oscillator and the divide-by-32 are a phase
-    integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz.
+    integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz and its
+    start, which the fb source adds as a constant.
 
     The integrator holds 100 MHz until the pump is enabled, so that every detector cycle before release sees the
     same error, and the frequency at release is the fit's at the filter voltage then. `lead` moves the fb source
@@ -160,7 +161,7 @@ xbon bias_on bias_en vdd 0 sg13g2_buf_1
 Bphase 0 phase i = u(v(en_cp) - {vdd / 2:g}) * ({fit} - {TARGET_HZ:g}) / {DIVIDE}
 Cphase phase 0 1
 Rphase phase 0 1e15
-Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(200 * sin(2 * pi * (1e8 * time + v(phase)))))
+Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(20 * sin(2 * pi * (1e8 * time + {phase0:.9g} + v(phase)))))
 Rfb fb_src fb_in 50
 xfbb fb fb_in vdd 0 sg13g2_buf_2
 Cvar vctrl 0 {c3:.4g}
@@ -169,13 +170,15 @@ Cvar vctrl 0 {c3:.4g}
 xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
 xwin vdd 0 up dn ref late lock_window
 xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
-xlf  vdd 0 cp_out vctrl pre loop_filter
+xlf  vdd 0 cp_out vctrl pre pre_low pre_high loop_filter
 xbp2 p2 pump2 vdd 0 sg13g2_buf_1
 xbp1 p1 pump1 vdd 0 sg13g2_buf_1
 xbp0 p0 pump0 vdd 0 sg13g2_buf_1
 xbce en_cp cp_en vdd 0 sg13g2_buf_1
 xbpb pre_cp prebias vdd 0 sg13g2_buf_1
 xbpr pre preset vdd 0 sg13g2_buf_1
+xbpl pre_low preset_low vdd 0 sg13g2_buf_1
+xbph pre_high preset_high vdd 0 sg13g2_buf_1
 Vcmp cmp 0 0
 Vtap tap400 0 0
 Vtap8 tap800 0 0
@@ -183,20 +186,22 @@ Vtap8 tap800 0 0
 {logic_block(vdd, writes(start))}
 
 * The filter nodes start at the lock voltage, where the preset would have left them after the band search and the
-* gain setting. rshunt gives the floating filter and phase nodes a DC path, without which the operating point can
-* fail. xmu damps the trapezoidal rule slightly: undamped, the run at ff stopped on a time step too small in a latch
-* of the PFD's up flip-flop.
-.ic v(phase)={phase0:.6g} v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
+* gain setting. The phase integrator starts at zero, and the fb source adds the start phase. rshunt gives the
+* floating filter and phase nodes a DC path, without which the operating point can fail. xmu damps the trapezoidal
+* rule slightly: undamped, the run at ff stopped on a time step too small in a latch of the PFD's up flip-flop.
+.ic v(phase)=0 v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
 .options method=trap rshunt=1e9 xmu=0.49
 
 * The logic's XSPICE devices make ngspice drop trtol to 1. xtrtol keeps 7, the tolerance of the oscillator decks
-* that the tuning fit comes from.
+* that the tuning fit comes from. At that tolerance the step is capped at 50 ps and the fb source's edges are 175 ps
+* long, so that both stay resolved: with 100 ps steps and 17 ps edges the fb edges fell on the time grid, and the
+* pump's charge per cycle with them.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
 set xtrtol=7
-tran 10p {stop:g} 0 100p
+tran 10p {stop:g} 0 50p
 wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
 rusage all
 .endc
@@ -286,17 +291,20 @@ Rref refsrc ref_in 50
 {_codes("amp", start.amp, vdd)}
 {_codes("pump", start.pump, vdd, 3)}
 Vpre preset 0 0
+Vprel preset_low 0 0
+Vpreh preset_high 0 0
 Vbias bias_en 0 {vdd:g}
 Vcpen cp_en 0 {pump_on}
 Vpreb prebias 0 0
 
 xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
-+ pump2 pump1 pump0 preset cp_en bias_en prebias pll_core
++ pump2 pump1 pump0 preset cp_en bias_en prebias tap800 preset_low preset_high pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
 xlate late_buf late vdd 0 sg13g2_buf_1
 xcmpb cmp_buf cmp vdd 0 sg13g2_buf_1
 xtapb tap_buf tap400 vdd 0 sg13g2_buf_1
+xtap8b tap8_buf tap800 vdd 0 sg13g2_buf_1
 
 {_start_conditions(vdd, start)}
 .control
@@ -340,7 +348,7 @@ Vdd vdd 0 {vdd:g}
 {reference(vdd, jump, stop, jump_edge, buffer=False)}
 
 xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
-+ pump2 pump1 pump0 preset cp_en bias_en prebias pll_core
++ pump2 pump1 pump0 preset cp_en bias_en prebias tap800 preset_low preset_high pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
 
