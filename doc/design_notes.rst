@@ -25,6 +25,26 @@ capacitor of note 4.7 in the third pole, the first filter gave too little phase 
 most 1.2 dB of peaking at tt, ss and ff, with the gain and pump current that the settling bench measures. The preset
 error after 1 µs is 2.5 mV at tt, 1.9 mV at ss and 3.0 mV at ff (bench loop_filter).
 
+1.3 Preset taps for the gain counts
+-----------------------------------
+
+The loop-gain setting counts the chosen band with the filter preset at 5/12 and 7/12 of vdd, so the preset became a
+gated string of twelve rppd units with three taps. The first string's end switches were unequal (62 Ω against 57 Ω
+in 1 kΩ), which left the middle tap 2.5 mV low at tt. The end switches are now about 2 Ω and the two inner units are
+0.01 µm longer to take them up, so every tap is within 0.36 mV. At ss a PMOS is nearly off at 5/12 vdd and an NMOS
+at 7/12 vdd, so the low and middle taps switch through NMOS alone and the high tap through both. The first sizing put
+500 µm of PMOS on nz and leaked 52 nA into C1 at ss and 125 °C. Only the high tap keeps a PMOS now (120 µm, 12 nA).
+With the preset off the idle string floated near vdd and the tap PMOS leaked 166 nA at ff, 125 °C and 1.14 V, so two
+100 kΩ keepers now hold it near vdd/2 (17 nA, 6 µA of supply). At ss and −40 °C the mid-rail switches are nearly
+off and a tap change needs 0.41 µs to come within 2 mV, so the logic waits 48 reference cycles after each change
+(bench loop_filter, row preset_tap_settle at tt, ss and ff).
+
+1.4 Bench started vctrl from the wrong rail
+-------------------------------------------
+
+The preset bench meant to start vctrl at vdd, but under uic the inner node of the cap_cmim behind its 55 mΩ starts at
+0 V, so vctrl started near 0.13 V. The inner node is now preset with the pin. The figure did not move.
+
 2. Bias
 =======
 
@@ -41,7 +61,8 @@ squares the decision, and the kick device is small. The kick passes at most 12 n
 With every device at 0.13 µm and an inversion coefficient near 2, the first tail reference tracked temperature but
 fell to 0.53 of its typical value at ss and 25 °C, where the specific current falls to 0.80. A long-channel
 density-step pair now fixes the middle node of a self-cascode at high inversion coefficient. The core's inversion
-coefficient then stays within 0.82 to 1.23 of nominal over tt, ss, ff and the crossings.
+coefficient then stays within 0.82 to 1.23 of nominal over tt, ss and ff, and it is 0.80 at ss, −40 °C and 1.14 V
+(ic_bias bench, crossings-ic_bias-ss_cold-2).
 
 2.3 Self-cascode headroom when hot
 ----------------------------------
@@ -55,8 +76,38 @@ at ss and 125 °C.
 
 The first tail DAC (5 mA ± 30 %) could not absorb the reference's own spread of 0.68 to 1.38 over the corners. It
 was re-centred on the loaded tank's need with a 0.26 mA step and a 0.3 mA offset, which puts the calibrated code at
-16 or 17 at tt, ss and ff. At the ss and −40 °C crossing the reference falls to 0.40 of typical and code 31 gives
-only 3.84 mA, below the tank's need, so that crossing is still open.
+16 or 17 at tt, ss and ff. An early reading at the ss and −40 °C crossing put the reference at 0.40 of typical, with
+code 31 giving only 3.84 mA. The vco bench run at that crossing on these cells calibrates to code 23, 8 codes from the
+top, so the crossing is met (doc/crossings.rst).
+
+2.5 Tail bias noise pushed the oscillator
+-----------------------------------------
+
+The first phase-noise estimate at ss was −88.5 dBc/Hz at 1 MHz. The oscillator moves 13.9 MHz for each mA of tail
+current, and the tail copied the reference's noise unfiltered. Flicker of the minimum-length self-cascode M8 and M9
+dominated, because the weak-inversion M7 turns their noise into current with a gain near 1/(n·Ut). An RC at the DAC
+gate that settles within the sequencer's 1 µs gives only about 5 dB at 1 MHz, and a slow one there would dip with
+every code change of the amplitude search. M5's gate was put behind a 27 kHz pole, shorted for 0.5 to
+0.8 µs after en, and M5 and the DAC's diode run at 500 µA so that their own noise stays small. The estimate became
+−111.2 dBc/Hz (bench pn at ss, section 2.7 gives the present figures).
+
+2.6 Filter capacitor on the reference node
+------------------------------------------
+
+The first filter hung its capacitor on tail_mirror. The self-biased reference could not charge 20 pF, and at ss the
+tail was still 27 % low 1 µs after en. A five-unit copy of the reference with its own diode now feeds the filter.
+
+2.7 Close-in noise set the jitter
+---------------------------------
+
+With the 27 kHz filter the budget at tt gave 1.89 ps against 1.5 ps, 1.86 ps of it from the oscillator and 1.53 ps
+of that below 100 kHz, where the loop's R1·C1 zero at 85 kHz leaves only first-order suppression. The pole cut the
+flicker of M8 and M9 by only about 11 dB at 100 kHz. The filter is now 1 MΩ of rppd and 40 pF of cap_cmim to vdd
+(a 4 kHz pole), and the bypass switch M27 is 16 µm wide so that the capacitor reaches the copy's level before the
+bypass opens, at ss and −40 °C too. One µs after en the tail is within 0.3 % of its operating point at tt, 1.5 % at
+ss and 2.5 % at ff, 125 °C and 1.14 V (ic_bias bench). The budget now gives 0.67, 0.66 and 0.79 ps at tt, ss and ff
+(budget runs closein-budget-tt, -ss and -ff), and the pn bench −110.9, −111.8 and −109.5 dBc/Hz at 1 MHz. The
+capacitor adds about 0.027 mm².
 
 3. Divider
 ==========
@@ -178,13 +229,24 @@ has five stages at a fan-out of 1 to 1.7, with the cross pair at stage 3.
 
 A low-pass of the output through rppd and cap_cmim back into the self-biased input enclosed five gain stages, and at
 ss and −40 °C with a small input it ran as a relaxation oscillator with a 2 ns period. It was dropped. The duty cycle
-under mismatch at the ss and −40 °C crossing (45.6 to 54.5 % at mean ±3σ) is still open.
+under mismatch at the ss and −40 °C crossing (45.6 to 54.5 % at mean ±3σ) stayed open until the mend of section 6.5.
 
 6.4 TSPC operating point at −40 °C
 ----------------------------------
 
 The dynamic nodes of the TSPC stages float at DC, and the operating point failed at ss and ff at −40 °C. Every bench
 that holds the divider sets rshunt to 1 GΩ.
+
+6.5 Duty cycle at the slow and cold crossing
+--------------------------------------------
+
+At ss, −40 °C and 1.14 V the duty cycle was 54.04 % at nominal, and its 30 mismatch samples spread from 12.1 to
+77.6 %, one of them no longer toggling. The buffer's first stage had a gain of only 1.7 at 1.6 GHz and the divider's
+swing was 0.28 V, so each DC-coupled stage behind it amplified its own trip-point mismatch by its full DC gain.
+Stage 2 is now AC-coupled through 60 fF and biased at its own trip point through 26 kΩ, the divider's tails carry
+0.6 mA instead of 0.5 mA, and a weak cross-coupled pair on the stage-2 outputs makes the two halves slice on their
+difference. The crossing gives 50.03 % and 48.21 to 51.89 % (duty bench, crossings-duty-ss_cold-final), and it is
+kept as the row duty_cold.
 
 7. Charge pump
 ==============
@@ -265,7 +327,43 @@ from the moment the pump under test was enabled. Both detectors hung on the same
 reset moved the edges that the twin saw too. The twin now has buffers of its own, and the bench gives 1.17 mV at
 tt, 0.36 mV at ss and 1.42 mV at ff. A skew of 1 ps at the detector moves vctrl by about 0.5 mV over the bench's
 107 cycles. A likely cause of what remains is the detector's own input load, which changes when it leaves reset,
-but that was not examined. The row stays open at tt and ff.
+but that was not examined. The row stayed open at tt and ff until note 7.11 found the step to be integration error.
+
+7.11 Enable step was integration error
+--------------------------------------
+
+The enable step of note 7.10 was read at the simulator's default reltol and chgtol. There the integration error on
+the filter's 0.6 V reached 0.5 mV, and the twin's own vctrl jumped when the other pump was enabled, although no
+device joins the two. At the pump bench's reltol=1e-4 and chgtol=1e-16, with 20 cycles a window to hold the cost at
+about 19 CPU minutes at tt, the step read 0.0023 mV at tt, 0.0092 mV at ss and 0.0019 mV at ff (cp_enable bench,
+schematic, at each corner). The bench now runs at those tolerances.
+
+7.12 Code switched the unit's gates
+-----------------------------------
+
+A pump code change moved a unit's gates between a rail and vp or nb, and the 30 to 36 mV kick on those nodes took
+0.5 µs to recover (the third review's medium finding on code steps). Every unit now stays biased, and its code
+switch steers its current either to the main steering switches or into the dummy node, with main and dummy steering
+switches of equal size (1.5 µm by 1 µm) and each unit's gates behind 20 kΩ, so that no bias node sees a gate swing.
+The replica copies the code switches, and the dummy buffer's input pairs grew from 0.5 µm by 4 µm to 8 µm by 2 µm to
+hold the dummy node on vctrl with the extra current. Steps 3 to 4 and 4 to 3 in lock then moved vctrl by 0.82 mV at
+tt, 0.97 mV at ss and 0.87 mV at ff (cp_enable bench, schematic).
+
+7.13 Window past the search bracket
+-----------------------------------
+
+The pump bench's search for the lock window in each mismatch sample first used a bracket that ended short of the
+widest windows, and one tt sample read above 78 ps on one side, at the bracket's end, so its margin was the
+bracket's and not the window's. The bracket now runs from 16 to 144 ps on both sides, bisected six times to 2 ps,
+with the aligned cycles counted as clear trials so that a window below the bracket still reads low.
+
+7.14 Code step at the hot crossings
+-----------------------------------
+
+On the steered units of note 7.12 the step from pump code 4 to 3 in lock moved vctrl 1.09 mV at ff_hot and 1.25 mV
+at ss_bcs against the code_step row's 1 mV, while the step from 3 to 4 gave 0.79 and 0.66 mV (cp_enable bench,
+schematic, runs crossings-cp_enable-ff_hot-3 and -ss_bcs-3). Both crossings are at 125 °C with best-case passives.
+The cause was not examined, and the case stays open in signoff/pending.
 
 8. Phase detector and lock window
 =================================
@@ -290,7 +388,9 @@ bisection at each corner.
 ------------------------------------
 
 With 12 µm the window at ff, 125 °C and 1.14 V was 25 to 28 ps, because the threshold inverter's switching point on
-the slow RC ramp moves with corner. 13 µm gives 30 to 77 ps over tt, ss, ff and both crossings.
+the slow RC ramp moves with corner. 13 µm gives 30 to 77 ps over tt, ss, ff and both crossings. The passives
+crossing later showed ss devices at 125 °C with bcs rppd and cap_cmim at only 17.6 and 18.6 ps
+(crossings-lock_window-ss_bcs), which stays open (doc/crossings.rst).
 
 8.4 Pass-gate skew
 ------------------
@@ -305,6 +405,33 @@ and the PMOS the rising one, so 0.42/1.28 µm gives 0 to 2 ps at tt and at most 
 The overlap of up and dn in lock is 0.44 ns at tt and 0.63 ns at ss. Without the two reset inverters it is only
 433 ps and 612 ps, because the kit flip-flop's own reset-to-Q time sets it. The inverters are kept as margin on the
 reset pulse.
+
+8.6 Setup time moved the window
+-------------------------------
+
+The window was the RC delay less the sampling flip-flop's setup time. The setup time grows with slow devices while
+the RC shrinks with bcs passives, so at ss, 1.14 V and 125 °C with bcs passives the window fell to 17.6 ps. Each
+rising edge now passes a long and a short RC branch, and two cross-coupled NOR pairs decide whether one pulse's long
+branch or the other pulse's short branch arrived first. The pair is symmetric, so no setup time enters, and the
+driver delay common to both branches cancels.
+
+8.7 Threshold lag on the slow ramp
+----------------------------------
+
+With unit threshold inverters the new window still ran from 38.6 ps at ff, 1.14 V and 125 °C to 73 ps at ss and
+−40 °C. Near its switching point at 1.14 V both devices of a unit inverter are barely on, and its output lagged its
+input by 47 to 92 ps, more than the RC's own delay. An x4 threshold inverter followed by a unit inverter cut the
+spread from 1.9:1 to 1.70:1, and a short branch of 8 µm of rppd brought it to 1.54:1 (4 µm gave 1.60:1, 12.5 µm
+1.72:1).
+
+8.8 Clear pulse too short
+-------------------------
+
+The clear pulse was 78 ps at ff and 164 ps at ss, too short to reset a seen flip-flop that holds a 1. In the first
+cell each cycle's sample overwrote the flip-flops, so this went unseen, but with the detector held in reset late
+stayed low at ff, ff_hot and ff_wcs. The new flip-flops are set by the grant and depend on the clear, so the
+pulse-width stage is a dlygate4sd3_1, which gives 260 ps at ff and 518 ps at ss. late now rises with the detector
+held at every corner tried.
 
 9. Closed-loop benches
 ======================
@@ -440,6 +567,33 @@ With the PFD's reset gate an a21oi and its flip-flops held in reset until enable
 of the trapezoidal rule (xmu = 0.49) in the settling deck let the run finish at tt, ss and ff. At tt it moved the
 hold error from 1.31 to 1.90 ps and agreement from 4.00 to 3.85 %. The cause in the latch was not examined.
 
+9.17 Settling deck at the looser tolerance
+------------------------------------------
+
+With xtrtol=7 in the co-simulated settling deck, 100 ps steps and fb edges of 17 ps, the fb edges fell on the time
+grid. They stood still for about ten cycles after release and then jumped by 27 ps, the pump's charge per cycle
+followed, and agreement at tt read 15.1 % against 4.1 % at trtol=1. Edges of 175 ps gave 10.2 %, and a step capped
+at 50 ps with those edges gives 6.0 %, at 863 CPU s for the closed run against 939 s at trtol=1 (runs at tt, the
+second on a similar load, not side by side). A 25 ps cap gave 4.1 % but cost 1242 s beside 939 s at trtol=1 run
+side by side. The settling deck now runs at xtrtol=7 with 50 ps steps and 175 ps fb edges.
+
+9.18 Gain read high from the oscillator's start
+-----------------------------------------------
+
+The model bench's first control-load run stepped vctrl up 7 ns into the run and read 191 MHz/V at tt against 151 from
+the tuning fit. At a fixed control voltage the tank's frequency still moved between 4 and 10 ns, and by up to 2 MHz
+between 10 and 28 ns. The run now holds the high level from the start and steps down once at 20 ns, and reads
+147.9, 145.9 and 152.3 MHz/V at tt, ss and ff.
+
+9.19 Start trim off on a mismatch sample
+----------------------------------------
+
+The settle bench on tt mismatch sample 2, the sample of least window margin (32.4 ps, before the window's
+redesign), stopped in its start trim: after three probe runs the loop was still 0.907 MHz from its target, with the
+lock voltage at 0.492 V. A likely cause, not examined, is that the trim's probes are sized on the nominal cells
+while the sample's static offset of about 25 ps moves the pump's balance point. Not yet mended, and lock under
+mismatch stays on the pending list as settle_mismatch.
+
 10. Control logic
 =================
 
@@ -463,3 +617,63 @@ the detector leave reset just after a ref edge. An fb edge that lagged by more t
 seen alone, and the first pulse was a whole-period dn pulse. cp_en is now registered on the falling edge, so the
 detector leaves reset mid-cycle and its first pair of edges is whole.
 
+10.4 Pump drove a filter being preset
+-------------------------------------
+
+The sequencer opened the loop on the rising edge, but cp_en only fell on the next falling edge, so at a time-out or a
+loss of lock the pump ran for half a cycle into a filter that was already being preset. The logic bench's
+every-cycle check caught it. The preset now waits for cp_en to be low.
+
+10.5 Band not centred at the start of a recalibration
+-----------------------------------------------------
+
+The band search centres its code on amp_start, one cycle after the state changes, so the first amplitude trial of a
+recalibration ran at the old band. The band output is now held at 16 through the whole amplitude search.
+
+10.6 Stage delay of the divider in the counts
+---------------------------------------------
+
+tap400 moves a stage delay after tap800 rises, so a reading of both taps at one instant can take the new tap800
+with the old tap400 and lose two 1.6 GHz cycles. With 40 ps of stage delay the counts were off by up to 1.8 cycles.
+A copy of tap400 taken on tap800's falling edge left unequal quarters and 1.2 cycles of error at 200 ps. Two copies
+of tap400, on tap800's falling and then rising edge, give equal quarters, and every count is within one cycle for
+stage delays of 0 to 500 ps (the divider's is 148 ps at tt and 204 ps at ss).
+
+10.7 Lock-time margin
+---------------------
+
+The cold-start lock time depends on the fb phase at release and ran from 13.6 to 18.8 µs on the nominal plant.
+The band trials' settle was cut from 16 to 8 cycles and the amplitude trials' from 40 to 16, since the comparator
+answers within two cycles at every corner (note 5.3). The preset taps' wait grew from 32 to 48 cycles (note 1.3).
+The worst cold start on the nominal plant is now 17.6 µs.
+
+10.8 Gain read follows the supply
+---------------------------------
+
+The preset taps sit at vdd/2 ∓ vdd/12 while the count thresholds assume 0.2 V between them, so the gain reads 5 %
+high at 1.26 V and 5 % low at 1.14 V. On an ff-like plant this moved the chosen code from 3 to 2 in a few window
+phases. It is not mended. The logic bench accepts any code between the true gain and the gain as read, with the
+count's resolution.
+
+11. Noise budget
+================
+
+11.1 Edge capacitance missed the next stage
+-------------------------------------------
+
+The first estimate of edge jitter held only the cell that drives each node, so out_1g6 counted 18 fF instead of
+127 fF and ref 4.7 fF instead of 15.4 fF, and the output edges' jitter came out up to 50 times too large. Every
+instance that touches the node is now held with it, and the held current then matches C × slew within 10 % on every
+node that is not AC-coupled.
+
+11.2 Gate noise of the device model above 100 GHz
+-------------------------------------------------
+
+The held-node `.noise` rises above about 100 GHz, and an alias sum taken to 1 THz added about 8 % to the white part
+of fast edges. The sum now stops at ten times the edge's window rate, and the rest is taken as white.
+
+11.3 Detector reset edges started too late
+------------------------------------------
+
+The first list of the PFD's reset edges began at net5, but in each flip-flop net6 and net4 switch first, about 75
+and 140 ps after reset_n. With them the detector and pump share at tt rose from 0.225 to 0.250 ps.

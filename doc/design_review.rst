@@ -24,16 +24,17 @@ fix and the test or run that covers it now, or the part of the work that will br
        spread of pump current, oscillator gain, R and C the bandwidth ran from 0.71 to 2.5 MHz.
      - R1 7 kΩ, C1 250 pF, C2 10 pF, R3 20 kΩ into the varactor, sized for the −3 dB bandwidth with the third pole
        counted. Pump current derived from a voltage across rppd so that Icp·R1 holds.
-     - tests/test_model.py gives 1.08 MHz, 1.06 dB and 59.7° for the plan values. The bandwidth and peaking rows
-       come with the model bench. The first-cut values of the case itself are not in the plan, so that case has no
-       test.
+     - tests/test_model.py gives 1.08 MHz, 1.06 dB and 59.7° for the plan values. Rows bandwidth and peaking
+       (model bench, on the values measured from the cells) at tt, ss and ff. The first-cut values of the case
+       itself are not in the plan, so that case has no test.
    * - DR-02
      - high
      - The preset could only pull vctrl to vss, so the band search measured every band below the control window.
      - loop_filter has vdd and cp_out, and an rppd divider presets every node to vdd/2 through its own switch.
        A lock time-out of 1000 reference cycles raises cal_fail.
      - Row preset_settle (bench loop_filter, from the opposite rails, 1 µs) at tt, ss and ff. The time-out case is
-       in tb/alrix_ctrl_tb.sv. The cases with the target past a band end come with the band search.
+       in tb/alrix_ctrl_tb.sv and in the logic bench (lock_time_out). The targets past either band end are the
+       logic bench's band_too_slow and band_too_fast scenarios, which must raise cal_fail (row cal_fail_flag).
    * - DR-03
      - high
      - A 2.95 to 3.50 GHz span, moved by the plan's own +6 %, starts above 3.12 GHz at ff.
@@ -58,7 +59,9 @@ fix and the test or run that covers it now, or the part of the work that will br
      - medium
      - The loop bench's logic ran its own 10.8 µs sequence after reset, so a short run never closed the loop.
      - A force bit skips the bias wait and the searches, applies the override codes and releases the preset.
-     - The settle and loop benches start through the force bit. lock_time comes with the model bench.
+     - The settle and loop benches start through the force bit. Row lock_time (model bench, the logic bench on
+       each corner's fitted plant, from rst_n release) at tt, ss and ff, and the logic bench's force_cold
+       scenario.
    * - DR-07
      - medium
      - A CML divider fed straight from the tank, whose DC level is vdd, cannot be biased.
@@ -68,18 +71,24 @@ fix and the test or run that covers it now, or the part of the work that will br
      - medium
      - One count of the feedback clock in 128 cycles is 25 MHz, so the band search can stop a band away.
      - Count the 400 MHz tap and finish with a 128-cycle count of the final band and its neighbour.
-     - Comes with the band search and the self-checking logic bench.
+     - The logic bench's cold_start, band_fastest, band_slowest and band_midway scenarios check the band kept
+       against the plant's nearest band, and window_phase sweeps the count window against the oscillator's edges
+       (rows logic_bench and logic_scenarios).
    * - DR-09
      - medium
      - A tail DAC centred on 5 mA may miss the loaded tank's need, so cal_fail rises in a normal start-up.
      - Target of 0.8 V differential peak, DAC centred on the loaded tank's need, calibrated code at least four
        codes from either end.
-     - Row tail_margin (vco bench) at every corner, with the code found by the transistor comparator.
+     - Row tail_margin (vco bench) at every corner, with the code found by the transistor comparator, and at ss
+       and −40 °C in the crossings (doc/crossings.rst). The logic bench's cmp_never_trips and cmp_always_trips
+       scenarios check that the binary search raises cal_fail at either end.
    * - DR-10
      - medium
      - The oscillator's jitter share holds only at −112 dBc/Hz or better.
      - The budget plans −115 dBc/Hz.
-     - Comes with the noise budget and the phase noise bench.
+     - Row phase_noise (pn bench at ss, an estimate from simulated sensitivities and device noise) and row
+       jitter (model bench, from the budget of every source) at tt, ss and ff. `make budget` prints the jitter by
+       source and draws doc/plots/phase_noise.png.
 
 2. Second review
 ================
@@ -105,8 +114,10 @@ A second reading of the plan found the cases below. Each held for the plan as it
        bandwidth below 0.6 MHz.
      - The gain count is dropped. The pump code is fixed at 3, which holds the bandwidth for ±30 % of oscillator
        gain, and loop_filter needs no second preset level.
-     - alrix_ctrl keeps the pump code at 3 outside force. The bandwidth rows over corners come with the model
-       bench.
+     - Superseded by DR-11 and DR-16. The gain is counted again, with fine counts from the divider's first two
+       stages, at filter taps of 5/12 and 7/12 of vdd (vdd/2 ∓ 0.1 V), and sets the pump code. The logic bench
+       checks the code chosen against the plant's gain (pump_allowed), and rows bandwidth and peaking (model
+       bench) hold at tt, ss and ff.
    * - 3
      - No row used the transistor amplitude comparator, so a detector that never trips would pass every row.
      - The vco bench searches the tail code against the transistor amp_det at each corner and uses that code. It
@@ -145,8 +156,9 @@ match. The table gives each finding, the fix made in the design and the bench or
      - alrix_ctrl holds the pump enable for a bias-age count of 300 reference cycles on every path, force
        included. BIASCFG shortens it for a bench that starts with the pump's slow nodes preset. A prebias switch
        holds the pump's servo at its diode for the first quarter of the count (design note 7.9).
-     - The force-from-cold and prebias cases of the logic bench (tb/alrix_ctrl_tb.sv). Row cp_start (bench
-       cp_start, run outside CI for time, met at tt, ss and ff).
+     - The force-from-cold and prebias cases of tb/alrix_ctrl_tb.sv, and the logic bench, which checks the bias
+       age before every pump enable in every scenario (force_cold among them). Row cp_start (bench cp_start, run
+       outside CI for time, met at tt, ss and ff).
    * - DR-13
      - medium
      - Enabling the pump pulled vctrl 4 mV down at ss, so a lag was corrected with the wrong sign.
@@ -174,7 +186,10 @@ match. The table gives each finding, the fix made in the design and the bench or
      - high
      - A 128-cycle count of the 400 MHz tap resolves only 6.25 MHz, so the gain count and the band choice err.
      - Fine counts from the first two stages of the divider.
-     - Comes with the band search and the loop-gain setting in the logic.
+     - alrix_tap counts the 400 MHz tap and reads the first two divider stages at both ends of each window, so a
+       count resolves 1.56 MHz at the oscillator. The logic bench's window_phase scenario sweeps the window's
+       phase over the oscillator's edges and checks every count within one 1.6 GHz cycle, and the band and pump
+       code chosen.
    * - DR-17
      - medium
      - Agreement referred to the run's own final cycles reads 11 to 13 % for a perfect model.
@@ -186,4 +201,68 @@ match. The table gives each finding, the fix made in the design and the bench or
      - The model takes the plan's filter values scaled by corner, so a slip in the loop_filter cell moves no
        row.
      - The model bench measures the filter, the varactor load, the gain and the pump current on the cells.
-     - Comes with the model bench and fault_loop_filter.
+     - The model bench measures each value through the corner's own netlists and prints bandwidth, peaking,
+       jitter and lock_time. fault_loop_filter (R1 drawn at 12.1 µm instead of 36.3 µm) fails row
+       filter_impedance in CI: the filter's impedance at 1 MHz falls from 7.92 to 3.07 kΩ at tt (loop_filter
+       bench with the fault's patch applied to a copy, signoff sim at tt), against its 6 to 11 kΩ. The row is
+       the loop_filter bench's, which costs 7 CPU s where the model bench costs about 1200 CPU s a corner.
+
+4. Third review
+===============
+
+The cells and benches were read as built, with one CI run on a clean clone and its waveforms, and the whole loop
+deck was profiled at tt. The plan was revised to match. The table gives each finding, the fix and the run or row
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-19
+     - high
+     - Tail code 15 to 16 at tt moved the oscillator by −6.35 MHz for 0.20 mA, and the tail mirrored ic_bias's
+       reference branch about 80 times with no filter, so the bias's baseband noise became frequency noise that
+       an estimate from the core pair alone would not see.
+     - The pn bench takes every device of ic_bias, the tail DAC and the varactor bias as a source, with the
+       measured pushing times each device's baseband noise. The tail DAC's diode carries 500 µA from a 450 µm
+       output of ic_bias, and that output's gate is filtered by 1 MΩ rppd and 40 pF cap_cmim, bypassed for the
+       first 0.5 to 0.8 µs so that the bias starts inside its age (design notes 2.5 to 2.7).
+     - Row phase_noise (pn bench at ss), printed by source with the bias and tail devices among them. Row jitter
+       (model bench) at tt, ss and ff, whose oscillator share comes from the same estimate.
+   * - DR-20
+     - high
+     - Static offsets of 10 to 42 ps over ten tt mismatch samples, against a lock window of 46 to 58 ps, so a
+       part at 3σ may never declare lock or may chatter into recalibration.
+     - Main and dummy steering switches of equal size, fed through code switches that the replica copies
+       (design note 7.12). The dummy buffer's input pairs are 8 µm by 2 µm in place of 0.5 µm by 4 µm, and each
+       unit's gates sit behind 20 kΩ. The lock window was widened by its redesign (design notes 8.6 to 8.8) to
+       55 to 58 ps at tt and 44 to 75 ps over the four crossings. The pump bench measures the window in every
+       mismatch sample and prints the margin over the larger of the sample's static offsets.
+     - Row window_margin (pump bench, ten mismatch samples) at tt, ss and ff. With the window cell before its redesign, pump bench runs outside CI gave least margins of
+       32.4 ps at tt over ten samples, 13.8 ps at ss and 41.9 ps at ff over four; the README gives the CI run's
+       figures on the present cells. The settle bench on the tt sample of least margin stopped in its start
+       trim, 0.907 MHz off after three probe runs (design note 9.19), so lock under mismatch is not yet shown
+       and stays on the pending list as settle_mismatch.
+   * - DR-21
+     - medium
+     - A pump code change moved a unit's bias gates between a rail and vp or nb, which kicked those nodes by
+       30 to 36 mV and took 0.5 µs to recover.
+     - Every unit stays biased, and the code steers its current to the steering switches or into the
+       dummy node, so no gate moves between a rail and a bias (design note 7.12). The logic is unchanged.
+     - Row code_step (cp_enable bench, steps 3 to 4 and 4 to 3 in lock against a twin at code 3) at tt, ss and
+       ff. The logic bench checks, in each of its scenarios, that the calibration moves no band or pump code while
+       the pump is enabled; a write under force is applied at once, as the code_step row's bench uses it.
+   * - DR-22
+     - medium
+     - ngspice lowers trtol from 7 to 1 in a deck with an XSPICE device, which took the loop deck to 5.5 CPU s a
+       simulated ns against 3.65. The loop deck held a second ref_buf beside pll_core's own, both driving ref.
+     - `xtrtol=7` in the settle and loop decks, the settle deck's feedback edge smoothed and its step held to
+       50 ps, one ref_buf (design note 9.17). The lock_tt reasons in signoff/pending name the deck's cost as what
+       the three attempts measured.
+     - The settle rows at tt, ss and ff in CI with each bench's CPU before and after in the README. The loop
+       bench when it returns to CI.
