@@ -131,7 +131,7 @@ check: netlist cosim rtl-check logic-tb logic-bench $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: $(PACKAGES)
+test: logic-bench $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 pending:

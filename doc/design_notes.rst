@@ -677,3 +677,14 @@ of fast edges. The sum now stops at ten times the edge's window rate, and the re
 
 The first list of the PFD's reset edges began at net5, but in each flip-flop net6 and net4 switch first, about 75
 and 140 ps after reset_n. With them the detector and pump share at tt rose from 0.225 to 0.250 ps.
+
+12. Build
+=========
+
+12.1 make test without the logic bench
+--------------------------------------
+
+On a fresh clone in a new virtual environment with none of the packages, `make test` installed requirements.txt
+behind its stamp, but four tests of tests/test_logic.py failed, because the target did not build the Verilator logic
+bench that they run; `make check` builds it first. `make test` now depends on logic-bench, and the same try then
+gave 185 passed.
