@@ -27,7 +27,10 @@ LOOP_GAIN = 1.461e4           # A Hz/V, pump current times measured gain for 1.0
 SETTLE_RELEASE = 3.1e-6       # bias on at the fifth reference edge, pump enable 300 edges later
 SETTLE_TIME = 2.0e-6          # run after release: settling and 64 cycles of lock count
 SETTLE_PROBE = 1.2e-6         # past the force write, the charge sharing and the pump bias start
-PRESET_KEEP = 0.6             # share of the filter's start offset left after the preset, for the first trim step
+PRESET_KEEP = 0.25            # share of the filter's start offset left after the preset, for the first trim step:
+                              # 0.15 to 0.48 over tt, ss and ff with the loop_filter's tap switches
+SETTLE_PROBES = 5             # probe runs of the start trim; the share is not linear, so the secant needs three
+                              # or four
 
 LOOP_AGE = 40                 # reference cycles of bias age: ic_bias restarts cold at edge 2, the tank near 130 ns
 LOOP_LOCK_COUNT = 48
@@ -121,7 +124,7 @@ def settle_trim(corner, start, tuning, load):
     """Secant steps of the filter's start voltage until the fit puts vctrl within TRIM_HZ after the probe. The
     first step takes the share of the start offset that the preset leaves."""
     tried = []
-    for attempt in range(TRIM_RUNS):
+    for attempt in range(SETTLE_PROBES):
         name = f"settle_probe{attempt}"
         deck = loop.settle_deck(corner, start, tuning.polynomial, load, SETTLE_PROBE)
         run(corner, name, deck, cosim=True)
@@ -138,7 +141,7 @@ def settle_trim(corner, start, tuning, load):
             (first, seen_first), (last, seen_last) = tried[-2:]
             move = (tuning.vlock - seen_last) * (last - first) / (seen_last - seen_first)
         start = replace(start, vlock=start.vlock + move)
-    raise SimulationError(f"the settling deck is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} probe runs")
+    raise SimulationError(f"the settling deck is still {error / 1e6:.3f} MHz off after {SETTLE_PROBES} probe runs")
 
 
 def slope(polynomial, vctrl):

@@ -590,9 +590,19 @@ between 10 and 28 ns. The run now holds the high level from the start and steps 
 
 The settle bench on tt mismatch sample 2, the sample of least window margin (32.4 ps, before the window's
 redesign), stopped in its start trim: after three probe runs the loop was still 0.907 MHz from its target, with the
-lock voltage at 0.492 V. A likely cause, not examined, is that the trim's probes are sized on the nominal cells
-while the sample's static offset of about 25 ps moves the pump's balance point. Not yet mended, and lock under
-mismatch stays on the pending list as settle_mismatch.
+lock voltage at 0.492 V. The same trim later ran out of its three probes on the nominal cells at tt (note 9.20),
+so this stop may have the same cause rather than the sample's mismatch; the sample has not been rerun with the
+mended trim, and lock under mismatch stays on the pending list as settle_mismatch.
+
+9.20 Start trim out of probes
+-----------------------------
+
+In the CI run of 88df7dd the settle bench at tt stopped in its start trim, 0.522 MHz off after three probe runs,
+and ss and ff met the trim's 0.2 MHz only at their third probe. The first step took 60 % of the start offset as
+what the preset leaves, but with the loop_filter's tap switches the probes left 15 to 48 % over the three corners
+(tt 0.20, ss 0.48, ff 0.16), so the first step fell far short at tt and ff and the secant had too few runs left.
+The first step now takes 25 %, and the trim has five probes. Replayed on that run's probe points, the trim ends at
+the third probe at tt and ff and the fourth at ss.
 
 10. Control logic
 =================
