@@ -54,7 +54,7 @@ wait, 6 locked and 7 failed. cal_fail is asserted in the failed state, with the 
 
 Writing CTRL with enable set starts the sequence below. Each step runs on the reference clock, and the times are
 the entry times of the slowest of 32 starting phases in the logic bench's cold start (`python3 -m alrix.bench
-logic`, behavioural plant of the nominal corner, @@LOGICRUN@@).
+logic`, behavioural plant of the nominal corner, CI run of 234adaa).
 
 | Step            | What happens                                                                  | Entered (µs) |
 |-----------------|-------------------------------------------------------------------------------|--------------|
@@ -101,12 +101,194 @@ listed in signoff/pending with its reason. That list also holds every cell, benc
 
 The flow needs ngspice with its XSPICE d_cosim model and `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys with
 read_slang, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest
-(requirements.txt). The two-command set-up was tried on a fresh clone in a new virtual environment with none of
-those packages: `make test` installed them and passed.
+(requirements.txt). The two-command set-up was tried on a fresh clone of 255a5bf in a new virtual environment with
+none of those packages: `make test` installed them and gave 185 passed. The CI run of section 3 ran `.ci/run`, which installs
+requirements.txt itself before `make check`, in another new virtual environment.
 
 ## 3. Results
 
-@@RESULTS@@
+Each figure names the run that made it. Every figure here comes from the schematic, with estimated wire loads and
+junction areas; nothing is drawn or extracted yet, and the model's figures are labelled model. Unless a row says
+otherwise, the figures come from one CI run of `.ci/run` on a clean clone of 234adaa, in an empty HOME and a new
+Python virtual environment, which took 88.2 minutes of wall time on 8 cores with no other run on the machine and
+37907 CPU seconds in all. The CPU figures are each bench's own count of its simulations' CPU in that run, or
+ngspice's elapsed time where a deck runs alone on a core.
+
+### 3.1 Oscillator
+
+The vco bench calibrates the tail code against the transistor amplitude comparator and then sweeps every band over
+the control window (`make vco CORNER=x`).
+
+| Figure (vco bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest covered frequency (GHz) | 2.882 | 2.793 | 2.955 | at most 3.12 |
+| Highest covered frequency (GHz) | 3.593 | 3.514 | 3.649 | at least 3.28 |
+| Least overlap of adjacent bands (MHz) | 50.3 | 42.2 | 61.8 | at least 1 |
+| Calibrated tail code | 14 | 15 | 14 |  |
+| Codes from the nearer end | 14 | 15 | 14 | at least 4 |
+| Swing at band 16, differential peak (mV) | 831 | 760 | 873 |  |
+| Oscillator, bias and divider current (mA) | 9.66 | 10.83 | 9.02 |  |
+| Bench CPU (s) | 671 | 598 | 721 |  |
+
+The phase noise at 1 MHz is estimated at ss after amplitude calibration from each device's impulse sensitivity and
+its .noise, with the bias and tail devices' baseband noise taken through the measured pushing
+(-13.9 MHz/mA). ngspice's devices are silent in transient, so it is an estimate
+from simulated sensitivities and device noise, not a simulated spectrum.
+
+| Source at ss (pn bench) | dBc/Hz at 1 MHz |
+|---|---|
+| Whole oscillator (row phase_noise, at most −106) | -111.8 |
+| Tail DAC | -114.5 |
+| ic_bias | -118.5 |
+| Varactor bias | -120.8 |
+| Coil | -124.1 |
+| Core pair | -125.1 |
+| Band bank | -133.7 |
+| Loads | -140.9 |
+| Varactors | -143.4 |
+| At 100 kHz and 10 MHz | -82.8 and -134.3 |
+| Bench CPU (s) | 597 |
+
+### 3.2 Block benches
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| 1.6 GHz duty cycle, nominal (%) | 49.86 | 50.01 | 50.05 | 47 to 53 |
+| 1.6 GHz duty cycle, mean ±3σ of 30 samples (%) | 49.07 – 50.85 | – | – | 47 to 53 |
+| The same at ss and −40 °C (row duty_cold, %) | – | 48.21 – 51.89 | – | 47 to 53 |
+| Amplitude comparator trip, differential peak (mV) | 796 | 740 | 856 | 700 to 900 |
+| Lock window, ref leading (ps) | 58.1 | 64.2 | 51.9 | 25 to 85 |
+| Lock window, ref lagging (ps) | 55.1 | 64.4 | 50.8 | 25 to 85 |
+| Filter preset error 1 µs after the opposite rails (mV) | 0.29 | 0.32 | 0.12 | at most 10 |
+| Filter tap error 0.3 µs after a change (mV) | 0.34 | 0.94 | 0.28 | at most 2 |
+| Filter impedance at 1 MHz (kΩ, own row) | 7.92 | 8.40 | 7.38 | 6 to 11 |
+| Reference spur, nominal (dBc) | -101.8 | -102.3 | -101.4 | at most −42 |
+| Reference spur, worst of 10 mismatch samples (dBc) | -95.3 | -93.7 | -97.2 | at most −42 |
+| Static offset, nominal, worst of three levels (ps, stretch) | 12.35 | 8.87 | 6.04 | at most 10 |
+| Static offset, worst of 10 mismatch samples (ps) | 25.4 | 40.4 | 16.6 | |
+| Window with the pump as load, ref leading and lagging (ps) | 57.1, 55.1 | 63.1, 63.0 | 50.6, 49.4 | |
+| Window margin over the offset, least of 10 samples (ps, own row) | 35.8 | 26.6 | 35.8 | at least 10 |
+| Pump current at the lock voltage (µA) | 98.3 | 108.4 | 95.0 |  |
+| Pump bench CPU, nominal run (s) | 285 | 282 | 280 |  |
+| vctrl step at pump enable (mV, own row) | 0.0023 | 0.0092 | 0.0019 | at most 1 |
+| vctrl step after a code step 3 to 4 or 4 to 3 (mV, own row) | 0.82 | 0.97 | 0.87 | at most 1 |
+| cp_enable run time (s) | 1092 | 1067 | 1109 |  |
+
+The pump bench ran at tt, ss and ff with ten mismatch samples each, 10232 CPU s in all. The static offset
+is a stretch row of the specification: it is printed and gates nothing, and it is missed at tt. Over the mismatch
+samples the offset reaches 40.4 ps, and the own row window_margin holds the lock
+window, measured again in each sample with the pump's gates as the detector's load, at least 10 ps beyond it.
+
+### 3.3 Loop model and jitter budget
+
+The model bench measures on the cells at each corner the pump current at the lock voltage, the filter by .ac on
+loop_filter, the varactor load and the whole chain's gain, fits the phase-domain loop to them, runs the logic bench
+on that corner's plant for the lock time, and takes every noise source through the loop's transfer functions for
+the jitter from 10 kHz to 50 MHz (`make model CORNER=x`). Every figure in this table is a model figure, made from
+schematic measurements; the jitter is an estimate from simulated sensitivities and device noise.
+
+| Figure (model bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, tail and pump code | 14, 14, 3 | 11, 15, 3 | 18, 14, 3 |  |
+| Pump current (µA) | 97.9 | 108.7 | 94.9 |  |
+| Gain at lock (MHz/V) | 150.0 | 145.4 | 150.6 |  |
+| R1 (kΩ), C1 (pF), C2 (pF) | 9.39, 200, 3.03 | 10.54, 220, 3.34 | 8.39, 180, 2.73 | |
+| Control load (pF) | 5.66 | 6.09 | 5.16 |  |
+| Bandwidth, −3 dB (MHz) | 1.005 | 1.191 | 0.864 | 0.6 to 1.8 |
+| Peaking (dB) | 0.98 | 0.90 | 1.22 | at most 2 |
+| Phase margin (°) | 61.6 | 56.7 | 64.0 |  |
+| Cold start to lock, logic bench on the corner's plant (µs) | 16.89 | 17.86 | 16.23 | at most 20 |
+| Jitter, 10 kHz to 50 MHz (ps) | 0.673 | 0.666 | 0.795 | at most 1.5 |
+| of which oscillator (ps) | 0.582 | 0.445 | 0.754 |  |
+| of which PFD and pump (ps) | 0.259 | 0.397 | 0.183 |  |
+| of which filter resistors (ps) | 0.165 | 0.179 | 0.148 |  |
+| of which dividers and buffers (ps) | 0.142 | 0.234 | 0.089 |  |
+| of which reference, assumed crystal at −150 dBc/Hz at 10 kHz onto −160 dBc/Hz (ps) | 0.026 | 0.028 | 0.025 |  |
+| Area estimate (mm², stretch) | 0.535 | 0.535 | 0.535 |  |
+| Bench CPU (s), of it the budget | 1127, 477 | 1037, 452 | 1175, 487 |  |
+
+### 3.4 Settling and ten-cycle benches
+
+The settling bench (`make settle`) runs the loop with a behavioural oscillator and dividers fitted to the corner's
+whole-chain tuning, and the PFD, lock window, pump, filter and logic as transistors, co-simulated at xtrtol=7. The
+behavioural oscillator is held at 100 MHz until the pump is enabled. The band and pump code are chosen by the
+bench's Python from whole-chain runs, as the logic's band search and gain setting would choose them, and not by the
+logic itself. The bench trims the filter's start voltage by probe runs and releases the pump 300 reference cycles
+after the force write with a phase step of about 250 ps.
+
+| Figure (settle bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, lock voltage (V) | 14, 0.554 | 11, 0.635 | 18, 0.630 | |
+| Gain at lock (MHz/V) | 148.6 | 153.0 | 150.7 |  |
+| Pump code and current (µA) | 3, 98.0 | 3, 108.8 | 3, 95.0 | |
+| Frequency error after the last probe (MHz) | +0.151 | -0.060 | +0.056 | trim target under 0.2 |
+| Frequency error at release (MHz) | +0.136 | -0.066 | +0.038 |  |
+| Phase step at release (ps) | 242.9 | 249.8 | 248.6 | at least 200 |
+| Hold error, last 20 cycles (ps) | 1.51 | 0.56 | 0.19 | at most 10 |
+| Lock flag at the end | 1 | 1 | 1 | 1 |
+| Agreement with the model (%) | 9.72 | 2.15 | 8.86 | at most 20 |
+| Closed run CPU (s) | 1047 | 1015 | 1051 |  |
+| Bench CPU, probes included (s) | 1877 | 1976 | 1873 |  |
+
+In the CI run of bc29b8a, at trtol=1, the settle bench took 2254, 2328 and 2517 CPU s at tt, ss and ff.
+
+The ten-cycle bench (`make cycles`) runs every analog block as transistors with fixed codes. It trims the filter
+preset by the whole chain's frequency, aligns the reference to the open-loop fb edges, enables the pump and applies
+a 150 ps lag or lead for ten reference cycles, each judged against a run with no error.
+
+| Figure (cycles bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Frequency error at the start (MHz) | +0.071 | +0.051 | -0.008 | trim target under 0.2 |
+| Count error over the feedback periods | 0 | 0 | 0 | 0 |
+| Correction of the right sign | 1 | 1 | 1 | 1 |
+| Bench CPU (s) | 4073 | 2830 | 4250 |  |
+
+### 3.5 Logic
+
+The logic bench (Verilator, `python3 -m alrix.bench logic`) closes the RTL's loops around a behavioural plant of the
+nominal corner and checks every step itself: 12 scenarios, 1552 checks,
+0 failures, cal_fail raised where the calibration cannot reach its target, and a cold start
+locked in 17.57 µs at worst over its starting phases. The Icarus reset test checked
+1160 output bits, 0
+unknown. Both planted faults, fault_band_search and fault_loop_filter, were caught.
+
+### 3.6 Outside CI
+
+The tuning curves below are drawn by `make plots` from 12 ns tone runs at six control voltages in every band at tt,
+ss and ff (schematic, build/plots/sweep_tt, sweep_ss and sweep_ff, on e708f7f), before ic_bias's tail filter and the
+present tail DAC; the vco bench's figures above are on the present cells.
+
+![Tuning curves and gain at tt, ss and ff](doc/plots/tuning.png)
+
+The phase noise by source at tt and the jitter by source at tt, ss and ff below are drawn by `make budget` (the
+budget bench of benches/budget.toml, runs build/budget/tt, ss and ff on 234adaa, whose tree differed only by these
+README edits; 1034, 879 and 1002 CPU s). They give 0.675, 0.662 and 0.791 ps at tt, ss and ff, beside the model
+bench's 0.673, 0.666 and 0.795 ps in CI. They are model figures from schematic measurements, estimates from
+simulated sensitivities and device noise.
+
+![Phase noise and jitter by source](doc/plots/phase_noise.png)
+
+The pump's start after bias enable is an own row of benches/long.toml, kept outside CI for its cost (about 21 CPU
+minutes a corner). In its deck a source holds the pump's output at the control voltage. On the cells of 88df7dd
+(`make cp_start`, runs lead-cp_start-tt, -ss and -ff) the charge came within 2 % of settled 0.74 µs after enable at
+tt, 1.22 µs at ss and 0.75 µs at ff, against at most 3 µs.
+
+The whole transistor loop (`make loop`, benches/long.toml) still runs outside CI, and its rows stay on the pending
+list until the whole specification is built. The three recorded attempts (doc/attempts/) measured the loop deck's
+cost: 5.5 CPU s a simulated ns at trtol=1 against 3.65 with xtrtol=7, measured side by side at tt. The only closed
+run so far, attempt 2, ran on the cells of that time, before the pump's and the lock window's last changes. It drew
+10.24 mW at tt, started from an 892 ps step instead of 250 ps and did not lock within 1.1 µs; doc/plots/lock.png
+shows its phase error against the model.
+
+Every block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at
+125 °C and 1.14 V, ss with best-case passives, ff with worst-case ones), outside CI; doc/crossings.rst gives every
+figure with its run. Two cases stay open on the pending list: the filter's tap error at ss and −40 °C, 7.34 mV 0.3 µs
+after a change against 2 mV (1.11 mV after the logic's 0.48 µs wait), and the pump's code step at ff_hot and
+ss_bcs, 1.09 and 1.25 mV against 1 mV. The settle bench on the tt mismatch sample of least window margin stopped in
+its start trim before the trim was mended, so lock under mismatch is not yet shown.
+
+Rows not met, and every cell, fault and row not built yet, are listed in signoff/pending, which `make check`
+prints. The divider's layout, the logic's OpenROAD flow and the total power remain.
 
 ## 4. Documents
 
