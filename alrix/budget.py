@@ -768,6 +768,8 @@ def table(runs):
         lines.append(f"{label:32s}" + "".join(f"{cell:>18s}" for cell in cells))
     lines.append(f"{'Total (root sum square)':32s}" + "".join(f"{float(about['total_ps']):11.3f} ps    "
                                                              for about in loaded))
+    lines.append("Estimates from the loop model and .noise device densities, since ngspice's devices are silent in "
+                 "transient; the reference is an assumed crystal.")
     return "\n".join(lines)
 
 

@@ -690,8 +690,8 @@ def compare(folder, corner):
     runs = sorted((ROOT / "build" / "signoff").glob(f"*/spec/settle/{corner}/settle/waves.txt"),
                   key=lambda path: path.stat().st_mtime)
     if not runs:
-        print(f"no settling run at {corner} under build/signoff, so the model is not compared with one")
-        return
+        raise SimulationError(f"no settling run at {corner} under build/signoff to compare with: "
+                              f"make settle CORNER={corner} first")
     settle = runs[-1].parent
     log = settle.parent / "command.log"
     offset = figures_of(log).get("offset_ps")

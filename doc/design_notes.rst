@@ -78,7 +78,7 @@ The first tail DAC (5 mA ± 30 %) could not absorb the reference's own spread of
 was re-centred on the loaded tank's need with a 0.26 mA step and a 0.3 mA offset, which puts the calibrated code at
 16 or 17 at tt, ss and ff. An early reading at the ss and −40 °C crossing put the reference at 0.40 of typical, with
 code 31 giving only 3.84 mA. The vco bench run at that crossing on these cells calibrates to code 23, 8 codes from the
-top, so the crossing is met (doc/crossings.rst).
+top, so the crossing is met (Alrix block benches at the range crossings, section 2.2).
 
 2.5 Tail bias noise pushed the oscillator
 -----------------------------------------
@@ -390,7 +390,8 @@ bisection at each corner.
 With 12 µm the window at ff, 125 °C and 1.14 V was 25 to 28 ps, because the threshold inverter's switching point on
 the slow RC ramp moves with corner. 13 µm gives 30 to 77 ps over tt, ss, ff and both crossings. The passives
 crossing later showed ss devices at 125 °C with bcs rppd and cap_cmim at only 17.6 and 18.6 ps
-(crossings-lock_window-ss_bcs), which stays open (doc/crossings.rst).
+(crossings-lock_window-ss_bcs), which the redesign of notes 8.6 to 8.8 mends (Alrix block benches at the
+range crossings, section 2.7).
 
 8.4 Pass-gate skew
 ------------------

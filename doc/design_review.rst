@@ -80,7 +80,7 @@ fix and the test or run that covers it now, or the part of the work that will br
      - Target of 0.8 V differential peak, DAC centred on the loaded tank's need, calibrated code at least four
        codes from either end.
      - Row tail_margin (vco bench) at every corner, with the code found by the transistor comparator, and at ss
-       and −40 °C in the crossings (doc/crossings.rst). The logic bench's cmp_never_trips and cmp_always_trips
+       and −40 °C in the crossings (Alrix block benches at the range crossings, section 2.2). The logic bench's cmp_never_trips and cmp_always_trips
        scenarios check that the binary search raises cal_fail at either end.
    * - DR-10
      - medium

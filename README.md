@@ -281,8 +281,8 @@ run so far, attempt 2, ran on the cells of that time, before the pump's and the 
 shows its phase error against the model.
 
 Every block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at
-125 °C and 1.14 V, ss with best-case passives, ff with worst-case ones), outside CI; doc/crossings.rst gives every
-figure with its run. Two cases stay open on the pending list: the filter's tap error at ss and −40 °C, 7.34 mV 0.3 µs
+125 °C and 1.14 V, ss with best-case passives, ff with worst-case ones), outside CI; Alrix block benches at the
+range crossings gives every figure with its run. Two cases stay open on the pending list: the filter's tap error at ss and −40 °C, 7.34 mV 0.3 µs
 after a change against 2 mV (1.11 mV after the logic's 0.48 µs wait), and the pump's code step at ff_hot and
 ss_bcs, 1.09 and 1.25 mV against 1 mV. The settle bench on the tt mismatch sample of least window margin stopped in
 its start trim before the trim was mended, so lock under mismatch is not yet shown.
