@@ -43,9 +43,10 @@ module alrix_amp #(
 
     assign settled = settle_count == 6'(SETTLE - 1);
 
-    // Binary search, one bit per trial. The touch-up tries one code up, and
-    // if the swing is already above target there, the code in use, moving at
-    // most one code either way.
+    // Binary search, one bit per trial. The touch-up tries one code up and
+    // keeps it unless the swing is above target there; it then returns to the
+    // code in use, and goes one lower if the swing is above target there too,
+    // so the code moves by at most one either way.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= IDLE;

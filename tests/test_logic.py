@@ -24,7 +24,7 @@ scenarios = 2
 checks = 40
 cal_fail_flag = 0
 lock_time_us = 17.085
-- /work/main/tb/logic/alrix_logic_tb.sv:821: Verilog $finish
+- /work/main/tb/logic/alrix_logic_tb.sv:946: Verilog $finish
 """
 
 
@@ -174,4 +174,6 @@ def test_bench_rejects_garbled_plant(tmp_path, old, new):
 
 def test_bench_reads_nominal_plant(tmp_path):
     figures = logic.run(logic.NOMINAL, tmp_path / "run", scenario="cmp_never_trips")
-    assert figures == {"failures": 0, "scenarios": 1, "checks": figures["checks"], "cal_fail_flag": 1}
+    assert set(figures) == {"failures", "scenarios", "checks", "cal_fail_flag"}
+    assert (figures["failures"], figures["scenarios"], figures["cal_fail_flag"]) == (0, 1, 1)
+    assert figures["checks"] > 0
