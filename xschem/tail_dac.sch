@@ -20,8 +20,8 @@ T {Junction areas assume 0.34 um of diffusion per finger side, inner diffusions 
 T {MIRROR} 0 -120 0 0 0.3 0.3 {}
 T {The unit is one 2 um / 0.5 um finger (12.5 uA from 500 uA in M1). Bits switch their gates, not their drains,
 so the whole drop from tail to vss is left to the mirror. Code 16 gives 4.8 mA with tail at
-0.75 V, the typical need for 0.8 V peak. The need and ib_tail both rise when hot, so the
-code lands at 14 or 15 at tt, ss and ff and at 23 at ss and -40 C, and the wide step is kept for the bands.} 0 -90 0 0 0.15 0.15 {}
+0.75 V, a little above the typical need for 0.8 V peak. The need and ib_tail both rise when hot, so the
+calibration lands at code 14 or 15 at tt, ss and ff and at 23 at ss and -40 C, and the wide step is kept for the bands.} 0 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X ad=13.6p as=14.28p pd=53.6u ps=56.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 sig_type=std_logic lab=ib_tail}
