@@ -50,23 +50,48 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 sizing: $(PACKAGES)
 	$(PYTHON) -m alrix.sizing doc/sizing.rst
 
-vco pn settle pump cycles cp_enable: netlist cosim $(PACKAGES)
+vco pn settle pump cycles cp_enable: netlist layout cosim $(PACKAGES)
 	signoff sim signoff/alrix.toml $@ --corner $(CORNER)
 
 # The model bench runs in a folder of its own, so that it leaves the latest settling run in place for the
 # comparison of the phase-step response.
 .PHONY: model
 
-model: netlist logic-bench $(PACKAGES)
+model: netlist layout logic-bench $(PACKAGES)
 	signoff sim signoff/alrix.toml model --corner $(CORNER) --out build/signoff/model-$(CORNER)
 	$(PYTHON) -m alrix.fit compare build/signoff/model-$(CORNER) $(CORNER)
 
 # Benches outside CI have a configuration of their own.
-loop cp_start: netlist cosim $(PACKAGES)
+loop cp_start: netlist layout cosim $(PACKAGES)
 	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Divider layout
+# -----------------------------------------------------------------------------
+
+# The klayout module comes with the kit's Python, which is not the one that installs requirements.txt.
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: build/layout/div2.spice
+
+# A label that lands on no metal is a port or net lost, so it stops the build here rather than in LVS.
+build/layout/div2.spice: layout/div2.tcl layout/extract.tcl layout/extblock.py layout/fingers.py layout/render.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/div2.tcl > build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log; exit 1; }
+	@! grep "to space in cell" build/layout/draw.log
+	@test -s build/layout/div2.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/div2.gds
+	rm -f build/layout/*.ext build/layout/div2_fingers.spice
+	cd build/layout && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@test -s build/layout/div2_fingers.spice
+	$(PYTHON) layout/fingers.py build/layout/div2_fingers.spice $@
+	$(PYTHON_EXE) layout/render.py build/layout/div2.gds doc/plots/layout.png
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -126,9 +151,24 @@ CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(CONFIGS))
 
 .PHONY: check test signoff pending
 
-check: netlist cosim rtl-check logic-tb logic-bench $(PACKAGES)
+# The short configurations run beside alrix.toml, whose longest bench sets the wall time, and their reports
+# follow its own.
+SIDE_CONFIGS := $(filter-out signoff/alrix.toml,$(CONFIGS))
+
+check: netlist layout cosim rtl-check logic-tb logic-bench $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check
+	@status=0; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/check/$$name.rc; \
+		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	done; \
+	signoff run signoff/alrix.toml || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); echo; cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: logic-bench $(PACKAGES)
@@ -148,7 +188,7 @@ LOCK_RUN     ?= build/signoff/alrix-long
 
 # A sweep runs only when its file is missing, so a new one needs its folder removed. make -j3 runs the corners
 # side by side.
-build/plots/sweep_%/tuning.csv: $(PACKAGES) | netlist
+build/plots/sweep_%/tuning.csv: $(PACKAGES) | netlist layout
 	signoff sim signoff/alrix.toml vco --corner $* --out build/plots/vco_$* --samples 0
 	OMP_NUM_THREADS=1 $(PYTHON) -m alrix.sweep build/plots/vco_$* build/plots/sweep_$*
 
@@ -165,7 +205,7 @@ BUDGET_RUN ?= build/budget
 .PHONY: budget
 
 # The corners run one after the other, each as the command bench of benches/budget.toml.
-budget: netlist $(PACKAGES)
+budget: netlist layout $(PACKAGES)
 	for corner in $(PLOT_CORNERS); do \
 		signoff sim benches/budget.toml budget --corner $$corner --out $(BUDGET_RUN)/$$corner --samples 0 || exit 1; \
 	done

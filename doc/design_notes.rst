@@ -699,3 +699,58 @@ On a fresh clone in a new virtual environment with none of the packages, `make t
 behind its stamp, but four tests of tests/test_logic.py failed, because the target did not build the Verilator logic
 bench that they run; `make check` builds it first. `make test` now depends on logic-bench, and the same try then
 gave 185 passed.
+
+13. Divider layout
+==================
+
+13.1 Kit resistors dropped by their corner
+------------------------------------------
+
+The first layout failed 27 rules of the kit's DRC deck (Cnt.j, Gat.f, Sal.e and others), all in the tail rows.
+Magic's gencell places a generated cell by its lower-left corner, so every rppd unit of the bias row sat 4.9 µm
+higher than drawn and lay across the tail transistors. Each generated cell is now moved after placement so that
+its own origin, the centre of the device, lands on the point asked for.
+
+13.2 Previous drawing read back
+-------------------------------
+
+A second run wrote an empty GDS with "Failure to read entire subtree". `load div2` had read the previous run's
+div2.mag, whose generated subcells were never saved. The script now deletes its own outputs before it starts.
+
+13.3 Metal2 islands and doubled vias at the resistor contacts
+-------------------------------------------------------------
+
+The rppd generator draws its own Via1 and Metal2 pad on each contact by default. Where nothing else met them they
+broke the Metal2 minimum area (M2.d, 10 places), and where the routing's own via fell on them the merged cut
+broke V1.a. The resistors are now drawn with `vias 0`, and the routing places the only via.
+
+13.4 Metal4 bridges too close
+-----------------------------
+
+The Metal4 bridges between the latches were 0.3 µm wide on a 0.6 µm pitch, with 0.4 µm via pads. The pads left
+notches, and widening the bridges to 0.4 µm left 0.2 µm between them (M4.b, 0.21 µm). They are now 0.4 µm wide on
+a 0.7 µm pitch.
+
+13.5 Spines split by rounding
+-----------------------------
+
+The vss label fell on empty space because the master's vss spine ended short of it. Spine positions come from
+arithmetic such as 6.5 − 3.3 + 0.6, and 3.8000000000000003 and 3.8 were kept as two spines, each drawn only
+over its own connections. Positions are now rounded to 1 nm before they are compared.
+
+13.6 Resistors missing from LVS and extraction
+----------------------------------------------
+
+netgen found no rppd in the layout. Magic writes rppd without the EXTBlock layer (111/0) that marks it, and reads
+a GDS back without recognising the resistor unless the layer is there (0 rppd read back from the unmarked GDS, 12
+from the marked one). layout/extblock.py draws EXTBlock over each rppd cell's pSD and SalBlock, as the kit's own
+cell does, and the extraction reads the marked GDS back rather than running in the drawing session.
+
+13.7 One extracted device per finger
+------------------------------------
+
+Magic extracts every gate finger as a transistor, 98 in place of the schematic's 15, and the duty bench at tt
+then took 13.5 CPU minutes against 9.4 for the schematic, run side by side. layout/fingers.py merges the
+fingers that share gate, bulk, length and both ends into one device with summed width, ng and exactly summed
+junction areas and perimeters. The same bench then took 9.6 CPU minutes against 9.5 for the schematic, side by
+side, and gave a nominal duty cycle of 49.96 % (schematic 49.85 %).

@@ -67,22 +67,6 @@ C {lab_pin.sym} 1730 -620 0 0 {name=l24 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 1770 -590 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 -620 2 0 {name=l26 sig_type=std_logic lab=vss}
 T {two fingers against 24 per tail, 1:12} 1900 -630 0 0 0.2 0.2 {}
-C {capa.sym} -700 -300 0 0 {name=CWIP m=1 value=2f}
-C {lab_pin.sym} -700 -330 0 0 {name=l27 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -700 -270 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wire load estimate} -670 -310 0 0 0.2 0.2 {}
-C {capa.sym} -550 -300 0 0 {name=CWIN m=1 value=2f}
-C {lab_pin.sym} -550 -330 0 0 {name=l29 sig_type=std_logic lab=inn}
-C {lab_pin.sym} -550 -270 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire load estimate} -520 -310 0 0 0.2 0.2 {}
-C {capa.sym} -400 -300 0 0 {name=CWCP m=1 value=2f}
-C {lab_pin.sym} -400 -330 0 0 {name=l31 sig_type=std_logic lab=ckp}
-C {lab_pin.sym} -400 -270 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire load estimate} -370 -310 0 0 0.2 0.2 {}
-C {capa.sym} -250 -300 0 0 {name=CWCN m=1 value=2f}
-C {lab_pin.sym} -250 -330 0 0 {name=l33 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} -250 -270 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire load estimate} -220 -310 0 0 0.2 0.2 {}
 T {Master latch, transparent on ckp high} -600 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RM1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
@@ -208,19 +192,3 @@ C {sg13g2_pr/cap_cmim.sym} 1850 0 0 0 {name=CDMN model=cap_cmim w=3.4e-6 l=3.4e-
 C {lab_pin.sym} 1850 -30 0 0 {name=l101 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1850 30 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {matches CDMP} 1890 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2200 0 0 0 {name=CWMP m=1 value=3f}
-C {lab_pin.sym} 2200 -30 0 0 {name=l103 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 2200 30 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {wire load estimate} 2230 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2500 0 0 0 {name=CWMN m=1 value=3f}
-C {lab_pin.sym} 2500 -30 0 0 {name=l105 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 2500 30 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire load estimate} 2530 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2200 800 0 0 {name=CWOP m=1 value=3f}
-C {lab_pin.sym} 2200 770 0 0 {name=l107 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2200 830 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {wire load estimate} 2230 790 0 0 0.2 0.2 {}
-C {capa.sym} 2500 800 0 0 {name=CWON m=1 value=3f}
-C {lab_pin.sym} 2500 770 0 0 {name=l109 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2500 830 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {wire load estimate} 2530 790 0 0 0.2 0.2 {}

@@ -1,0 +1,83 @@
+# =============================================================================
+# fingers.py               Transistor fingers merged into one device each
+# =============================================================================
+
+"""Magic extracts every gate finger as a transistor of its own. The schematic and the kit's model take a
+device as its total width with ng fingers, so the fingers that share gate, bulk, length and the pair of
+drain and source nets are written back as one device. Widths, junction areas and perimeters are summed,
+with the areas kept on the terminal that they belong to."""
+
+import re
+import sys
+
+NUMBER = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15}
+MODEL = "sg13_lv_nmos"
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match or match.group(2) not in SCALE:
+        raise ValueError(f"unreadable value {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parse(line):
+    words = line.split()
+    drain, gate, source, bulk = words[1:5]
+    fields = {}
+    for word in words[6:]:
+        key, _, text = word.partition("=")
+        fields[key.lower()] = text
+    if "m" in fields and fields["m"] != "1":
+        raise ValueError(f"multiplier in: {line}")
+    numbers = {key: value(fields[key]) for key in ("w", "l", "ad", "as", "pd", "ps")}
+    return drain, gate, source, bulk, numbers
+
+
+def merge(lines):
+    groups = {}
+    others = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != MODEL:
+            others.append(line)
+            continue
+        drain, gate, source, bulk, numbers = parse(line)
+        ends = tuple(sorted((drain, source)))
+        key = (ends, gate, bulk, round(numbers["l"] * 1e9))
+        if drain != ends[0]:
+            numbers["ad"], numbers["as"] = numbers["as"], numbers["ad"]
+            numbers["pd"], numbers["ps"] = numbers["ps"], numbers["pd"]
+        total = groups.setdefault(key, {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0,
+                                        "l": numbers["l"]})
+        for name in ("w", "ad", "as", "pd", "ps"):
+            total[name] += numbers[name]
+        total["ng"] += 1
+    devices = []
+    for index, ((ends, gate, bulk, _), total) in enumerate(sorted(groups.items())):
+        devices.append(
+            f"XM{index} {ends[0]} {gate} {ends[1]} {bulk} {MODEL} w={total['w'] * 1e6:.4g}u l={total['l'] * 1e6:.4g}u "
+            f"ng={total['ng']} ad={total['ad'] * 1e12:.4g}p as={total['as'] * 1e12:.4g}p "
+            f"pd={total['pd'] * 1e6:.4g}u ps={total['ps'] * 1e6:.4g}u")
+    return others, devices
+
+
+def main(source, target):
+    with open(source) as handle:
+        lines = handle.read().splitlines()
+    others, devices = merge(lines)
+    if not devices:
+        raise SystemExit(f"{source}: no transistor found")
+    ends = [index for index, line in enumerate(others) if line.strip().lower() == ".ends"]
+    if len(ends) != 1:
+        raise SystemExit(f"{source}: expected one .ends line, found {len(ends)}")
+    body = others[:ends[0]] + devices + others[ends[0]:]
+    with open(target, "w") as handle:
+        handle.write(f"* {target}: written by layout/fingers.py from {source}\n")
+        handle.write("\n".join(body) + "\n")
+    print(f"{target}: {len(devices)} transistors from {sum(1 for line in lines if MODEL in line.split())} fingers")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

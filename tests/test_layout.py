@@ -1,0 +1,124 @@
+# =============================================================================
+# test_layout.py           Known-answer cases for the layout scripts
+# =============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import fingers  # noqa: E402
+
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+# Two fingers of one pair, the second extracted with drain and source swapped, and one of another device.
+PAIR = """\
+.subckt pair d1 d2 g1 g2 s vss
+X0 d1 g1 s vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u
+X1 s g1 d1 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+X2 d2 g2 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+X3 d1 vss cap_cmim l=3.4u w=3.4u
+C0 d1 vss 1.5f
+.ends
+"""
+
+
+def merged(tmp_path, text):
+    source = tmp_path / "fingers.spice"
+    target = tmp_path / "merged.spice"
+    source.write_text(text)
+    fingers.main(str(source), str(target))
+    return target.read_text().splitlines()
+
+
+# -----------------------------------------------------------------------------
+# Finger merge
+# -----------------------------------------------------------------------------
+
+def test_fingers_merge_with_areas_on_their_own_terminals(tmp_path):
+    lines = merged(tmp_path, PAIR)
+    devices = [line for line in lines if "sg13_lv_nmos" in line]
+    assert len(devices) == 2
+    first = next(line for line in devices if " g1 " in line)
+    words = dict(word.split("=") for word in first.split()[6:])
+    assert first.split()[1:5] == ["d1", "g1", "s", "vss"]
+    assert words["w"] == "4u" and words["ng"] == "2"
+    assert words["ad"] == "1.06p" and words["as"] == "0.76p"
+    assert words["pd"] == "7.06u" and words["ps"] == "4.76u"
+
+
+def test_fingers_keep_other_devices_and_capacitors(tmp_path):
+    lines = merged(tmp_path, PAIR)
+    assert "X3 d1 vss cap_cmim l=3.4u w=3.4u" in lines
+    assert "C0 d1 vss 1.5f" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_fingers_refuse_a_multiplier(tmp_path):
+    with pytest.raises(ValueError):
+        merged(tmp_path, PAIR.replace("l=0.13u\nX1", "l=0.13u M=2\nX1"))
+
+
+def test_fingers_refuse_garbled_values(tmp_path):
+    with pytest.raises(ValueError):
+        merged(tmp_path, PAIR.replace("ad=0.68p", "ad=0.68q"))
+
+
+def test_fingers_refuse_a_netlist_without_transistors(tmp_path):
+    with pytest.raises(SystemExit):
+        merged(tmp_path, ".subckt empty a b\nC0 a b 1f\n.ends\n")
+
+
+# -----------------------------------------------------------------------------
+# EXTBlock marker
+# -----------------------------------------------------------------------------
+
+MAKE_GDS = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("top")
+if sys.argv[2] == "rppd":
+    resistor = layout.create_cell("rppd_TEST")
+    resistor.shapes(layout.layer(14, 0)).insert(db.Box(0, 0, 900, 10000))
+    resistor.shapes(layout.layer(28, 0)).insert(db.Box(-100, 500, 1000, 9500))
+    top.insert(db.CellInstArray(resistor.cell_index(), db.Trans()))
+else:
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+layout.write(sys.argv[1])
+"""
+
+COUNT = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(111, 0))).merged()
+print(region.bbox())
+"""
+
+
+def klayout_python(*arguments):
+    return subprocess.run([PYTHON_EXE, *arguments], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_extblock_covers_psd_and_salblock(tmp_path):
+    gds = tmp_path / "marked.gds"
+    assert klayout_python("-c", MAKE_GDS, str(gds), "rppd").returncode == 0
+    run = klayout_python("layout/extblock.py", str(gds))
+    assert run.returncode == 0, run.stderr
+    assert klayout_python("-c", COUNT, str(gds)).stdout.strip() == "(-100,0;1000,10000)"
+
+
+def test_extblock_fails_without_a_resistor(tmp_path):
+    gds = tmp_path / "plain.gds"
+    assert klayout_python("-c", MAKE_GDS, str(gds), "none").returncode == 0
+    run = klayout_python("layout/extblock.py", str(gds))
+    assert run.returncode != 0
+    assert "no rppd cell" in run.stderr
