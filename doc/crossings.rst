@@ -5,7 +5,7 @@ Alrix block benches at the range crossings
 The specification's three corners pair slow transistors with 1.14 V, 125 °C and worst-case passives, and fast
 transistors with 1.26 V, −40 °C and best-case passives. Its ranges allow other pairings, and four of them are the
 crossings below. Each block's shortest bench was run once at each crossing, outside CI, on the schematics with their
-estimated wire loads and junction areas. No cell is drawn yet, so every figure here is a schematic figure.
+estimated wire loads and junction areas. The runs were made before the divider was drawn, so every figure here is a schematic figure.
 
 1. Crossings
 ============

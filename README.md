@@ -3,8 +3,8 @@
 Alrix is a 3.2 GHz integer-N charge-pump PLL on IHP SG13G2, the general clock generator of a system on chip. A
 100 MHz reference is multiplied by 32. The LC oscillator gives the 3.2 GHz output, a CML divide-by-2 the 1.6 GHz
 output, and a TSPC divide-by-16 the feedback clock. It runs from 1.2 V ±5 % between −40 °C and 125 °C. Every
-circuit is a first cut on schematics, and the control logic calibrates the oscillator and the loop from a cold
-reset.
+circuit is a first cut. The CML divide-by-2 is drawn and simulated from its extracted layout, the other blocks from
+their schematics, and the control logic calibrates the oscillator and the loop from a cold reset.
 
 ## 1. Design
 
@@ -86,10 +86,11 @@ requirements.txt into the python3 on the path, once, behind the stamp build/pyth
 
 | Command                 | What it does                                                                          |
 |-------------------------|---------------------------------------------------------------------------------------|
-| `make check`            | netlists, co-simulation library, logic checks and logic bench, pytest, `signoff run` on each configuration, and the pending list |
+| `make check`            | netlists, divider layout, co-simulation library, logic checks and logic bench, pytest, `signoff run` on each configuration, and the pending list |
 | `make vco`, `make pn`, `make settle`, `make pump`, `make cycles`, `make cp_enable` | one bench at `CORNER` (default tt) |
 | `make model`            | the model bench at `CORNER`, then its comparison with the settle run's phase-step response |
 | `make budget`           | the jitter budget by source at tt, ss and ff and doc/plots/phase_noise.png            |
+| `make layout`           | draws div2 in Magic, extracts it (capacitance only) and draws doc/plots/layout.png     |
 | `make logic-bench`      | builds the Verilator logic bench (`python3 -m alrix.bench logic` runs it)             |
 | `make loop`, `make cp_start` | the whole transistor loop and the pump's start, outside CI (benches/long.toml)   |
 | `make plots`            | the tuning sweeps at tt, ss and ff and doc/plots/tuning.png, and doc/plots/lock.png from the loop run in `LOCK_RUN` |
@@ -100,18 +101,23 @@ listed in signoff/pending with its reason. That list also holds every cell, benc
 `make check` prints it.
 
 The flow needs ngspice with its XSPICE d_cosim model and `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys with
-read_slang, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest
+read_slang, xschem, Magic, netgen, the KLayout Python module of `$PYTHON_EXE` (default /opt/eda/bin/python3) and
+the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest
 (requirements.txt). The two-command set-up was tried on a fresh clone of 255a5bf in a new virtual environment with
 none of those packages: `make test` installed them and gave 185 passed. The CI run of section 3 ran `.ci/run`, which installs
 requirements.txt itself before `make check`, in another new virtual environment.
 
 ## 3. Results
 
-Each figure names the run that made it. Every figure here comes from the schematic, with estimated wire loads and
-junction areas; nothing is drawn or extracted yet, and the model's figures are labelled model. Unless a row says
-otherwise, the figures come from one CI run of `.ci/run` on a clean clone of 234adaa, in an empty HOME and a new
-Python virtual environment, which took 88.2 minutes of wall time on 8 cores with no other run on the machine and
-37907 CPU seconds in all. The CPU figures are each bench's own count of its simulations' CPU in that run, or
+Each figure names the run that made it, and the model's figures are labelled model. Sections 3.1, 3.2 and 3.4 to
+3.6 come from one CI run of `.ci/run` on a clean clone of 234adaa, before the divider was drawn, so every figure
+there comes from the schematics with estimated wire loads and junction areas. That run took 88.2 minutes of wall
+time on 8 cores with no other run on the machine and 37907 CPU seconds in all. Section 3.3 gives the drawn divider's
+figures from the CI run of `.ci/run` on a clean clone of c5b6122, which simulated the extracted divider in every
+bench that holds it. It passed (SIGNOFF OPEN for alrix.toml, SIGNOFF PASS for div2.toml) after 110.2 minutes of
+wall time, with its benches started in the order of the file. The benches now start with the longest, and the
+figures of the two runs agree closely (for example the vco bench's coverage at tt, 2.883 to 3.595 GHz against
+2.882 to 3.593, and the model's jitter, 0.667, 0.660 and 0.805 ps against 0.673, 0.666 and 0.795). The CPU figures are each bench's own count of its simulations' CPU in that run, or
 ngspice's elapsed time where a deck runs alone on a core.
 
 ### 3.1 Oscillator
@@ -153,9 +159,6 @@ from simulated sensitivities and device noise, not a simulated spectrum.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| 1.6 GHz duty cycle, nominal (%) | 49.86 | 50.01 | 50.05 | 47 to 53 |
-| 1.6 GHz duty cycle, mean ±3σ of 30 samples (%) | 49.07 – 50.85 | – | – | 47 to 53 |
-| The same at ss and −40 °C (row duty_cold, %) | – | 48.21 – 51.89 | – | 47 to 53 |
 | Amplitude comparator trip, differential peak (mV) | 796 | 740 | 856 | 700 to 900 |
 | Lock window, ref leading (ps) | 58.1 | 64.2 | 51.9 | 25 to 85 |
 | Lock window, ref lagging (ps) | 55.1 | 64.4 | 50.8 | 25 to 85 |
@@ -179,7 +182,48 @@ is a stretch row of the specification: it is printed and gates nothing, and it i
 samples the offset reaches 40.4 ps, and the own row window_margin holds the lock
 window, measured again in each sample with the pump's gates as the detector's load, at least 10 ps beyond it.
 
-### 3.3 Loop model and jitter budget
+### 3.3 Divider layout
+
+The divider div2 is the one drawn block. layout/div2.tcl draws it in Magic, with the kit's generators for the rppd
+and cap_cmim units and transistor rows of its own. Master and slave are the same latch drawing side by side. Each
+data and latch pair is one row of sixteen 2 µm fingers around a shared source, interdigitated ABBA ABBA ABBA ABBA,
+so that both halves have their centroid at the row's centre. The clock pairs are ABBA rows of four fingers, and
+each tail is twelve 4 µm fingers. Drains and sources rise in Metal1 to Metal2 tracks above their row and gates drop
+to tracks below. Metal3 spines join the rows of a latch, and Metal4 bridges join the latches. Below the latches sit
+the eight rppd units of the clock bias and vcm divider with the mirror reference, and under them the coupling and
+vcm capacitors, each top plate reaching its spine through a TopMetal1 tab.
+
+![div2 layout](doc/plots/layout.png)
+
+`make layout` writes build/layout/div2.gds and adds the EXTBlock layer that Magic leaves off the rppd units
+(layout/extblock.py). It then reads the GDS back into Magic for a capacitance-only extraction (layout/extract.tcl)
+and merges the extracted fingers into one device each (layout/fingers.py, 98 fingers into 15 transistors), which
+keeps the benches' cost at the schematic's (design note 13.7). signoff/div2.toml checks that netlist against the
+schematic and runs the row divide_range on it. Every bench of signoff/alrix.toml that holds div2 simulates the same
+netlist in place of the schematic, which has lost its estimated wire loads.
+
+The table gives the drawn divider's figures beside the schematic's. The extracted and check figures come from the CI
+run of c5b6122. The schematic's divide_range figures come from `signoff sim` of benches/div2_range.sp on the
+present schematic, whose netlist holds no wire loads; its duty figures are those of the CI run of 234adaa, with the
+wire-load estimates of that time.
+
+| Figure | Schematic tt | ss | ff | Extracted tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| Highest tank frequency halved exactly (GHz, row divide_range) | 7.675 | 6.825 | at least 8 | 5.35 | 4.6 | 5.7 | at least 3.6 |
+| 1.6 GHz duty cycle, nominal (%) | 49.86 | 50.01 | 50.05 | 49.96 | 50.20 | 50.09 | 47 to 53 |
+| 1.6 GHz duty cycle, mean ±3σ of 30 samples (%) | 49.07 – 50.85 | – | – | 49.15 – 50.96 | – | – | 47 to 53 |
+| The same at ss and −40 °C (row duty_cold, %) | – | 48.21 – 51.89 | – | – | 48.07 – 51.33 | – | 47 to 53 |
+| Wiring capacitance on mp, mn, outp, outn (fF) | 3 each | | | 28.0, 31.3, 29.0, 23.9 | | | |
+| Wiring capacitance on ckp, ckn (fF) | 2 each | | | 11.8, 10.1 | | | |
+
+The check found zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on this cell),
+an LVS match by netgen, 2894.7 µm² of area and 176.7 fF of extracted wiring capacitance in all. The extracted
+divider halves up to 4.6 GHz at ss, against 6.8 GHz on its schematic. Its wiring on each latch output is 24 to 31
+fF against the 3 fF estimated, the largest difference between the two netlists. Both planted faults of the divider were caught: fault_divider_layout, a
+copy of the script without the load resistors' lower vias, by LVS, and fault_output_buffer, a copy of the c2c cell
+with its output driver's two widths exchanged, by the duty row.
+
+### 3.4 Loop model and jitter budget
 
 The model bench measures on the cells at each corner the pump current at the lock voltage, the filter by .ac on
 loop_filter, the varactor load and the whole chain's gain, fits the phase-domain loop to them, runs the logic bench
@@ -207,7 +251,7 @@ schematic measurements; the jitter is an estimate from simulated sensitivities a
 | Area estimate (mm², stretch) | 0.535 | 0.535 | 0.535 |  |
 | Bench CPU (s), of it the budget | 1127, 477 | 1037, 452 | 1175, 487 |  |
 
-### 3.4 Settling and ten-cycle benches
+### 3.5 Settling and ten-cycle benches
 
 The settling bench (`make settle`) runs the loop with a behavioural oscillator and dividers fitted to the corner's
 whole-chain tuning, and the PFD, lock window, pump, filter and logic as transistors, co-simulated at xtrtol=7. The
@@ -243,16 +287,16 @@ a 150 ps lag or lead for ten reference cycles, each judged against a run with no
 | Correction of the right sign | 1 | 1 | 1 | 1 |
 | Bench CPU (s) | 4073 | 2830 | 4250 |  |
 
-### 3.5 Logic
+### 3.6 Logic
 
 The logic bench (Verilator, `python3 -m alrix.bench logic`) closes the RTL's loops around a behavioural plant of the
 nominal corner and checks every step itself: 12 scenarios, 1552 checks,
 0 failures, cal_fail raised where the calibration cannot reach its target, and a cold start
 locked in 17.57 µs at worst over its starting phases. The Icarus reset test checked
 1160 output bits, 0
-unknown. Both planted faults, fault_band_search and fault_loop_filter, were caught.
+unknown. The planted faults fault_band_search and fault_loop_filter were caught.
 
-### 3.6 Outside CI
+### 3.7 Outside CI
 
 The tuning curves below are drawn by `make plots` from 12 ns tone runs at six control voltages in every band at tt,
 ss and ff (schematic, build/plots/sweep_tt, sweep_ss and sweep_ff, on e708f7f), before ic_bias's tail filter and the
@@ -288,7 +332,7 @@ ss_bcs, 1.09 and 1.25 mV against 1 mV. The settle bench on the tt mismatch sampl
 its start trim before the trim was mended, so lock under mismatch is not yet shown.
 
 Rows not met, and every cell, fault and row not built yet, are listed in signoff/pending, which `make check`
-prints. The divider's layout, the logic's OpenROAD flow and the total power remain.
+prints. The logic's OpenROAD flow and the total power remain.
 
 ## 4. Documents
 
@@ -299,3 +343,4 @@ prints. The divider's layout, the logic's OpenROAD flow and the total power rema
 | doc/crossings.rst       | every block's shortest bench at the crossings of the ranges   |
 | doc/sizing.rst          | specific current and slope factor of sg13_lv_nmos at tt, ss and ff (generated) |
 | doc/attempts/           | recorded attempts at rows not met                             |
+| doc/plots/layout.png    | the divider's layout, drawn by `make layout`                  |
