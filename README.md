@@ -115,9 +115,9 @@ there comes from the schematics with estimated wire loads and junction areas. Th
 time on 8 cores with no other run on the machine and 37907 CPU seconds in all. Section 3.3 gives the drawn divider's
 figures from the CI run of `.ci/run` on a clean clone of c5b6122, which simulated the extracted divider in every
 bench that holds it. It passed (SIGNOFF OPEN for alrix.toml, SIGNOFF PASS for div2.toml) after 110.2 minutes of
-wall time, with its benches started in the order of the file. The benches now start with the longest, and the
-figures of the two runs agree closely (for example the vco bench's coverage at tt, 2.883 to 3.595 GHz against
-2.882 to 3.593, and the model's jitter, 0.667, 0.660 and 0.805 ps against 0.673, 0.666 and 0.795). The CPU figures are each bench's own count of its simulations' CPU in that run, or
+wall time, over the 100 minutes that CI must keep to (design note 12.2). The figures of the two runs agree closely,
+for example the vco bench's coverage at tt (2.883 to 3.595 GHz against 2.882 to 3.593) and the model's jitter
+(0.667, 0.660 and 0.805 ps against 0.673, 0.666 and 0.795 ps at tt, ss and ff). The CPU figures are each bench's own count of its simulations' CPU in that run, or
 ngspice's elapsed time where a deck runs alone on a core.
 
 ### 3.1 Oscillator
