@@ -81,7 +81,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/m
 layout: build/layout/div2.spice
 
 # A label that lands on no metal is a port or net lost, so it stops the build here rather than in LVS.
-build/layout/div2.spice: layout/div2.tcl layout/extract.tcl layout/extblock.py layout/fingers.py layout/render.py
+build/layout/div2.spice: layout/div2.tcl layout/extract.tcl layout/extblock.py layout/render.py alrix/fingers.py $(PACKAGES)
 	@mkdir -p build/layout
 	$(MAGIC) layout/div2.tcl > build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log; exit 1; }
 	@! grep "to space in cell" build/layout/draw.log
@@ -90,7 +90,7 @@ build/layout/div2.spice: layout/div2.tcl layout/extract.tcl layout/extblock.py l
 	rm -f build/layout/*.ext build/layout/div2_fingers.spice
 	cd build/layout && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@test -s build/layout/div2_fingers.spice
-	$(PYTHON) layout/fingers.py build/layout/div2_fingers.spice $@
+	$(PYTHON) -m alrix.fingers build/layout/div2_fingers.spice $@
 	$(PYTHON_EXE) layout/render.py build/layout/div2.gds doc/plots/layout.png
 
 # -----------------------------------------------------------------------------

@@ -700,6 +700,18 @@ behind its stamp, but four tests of tests/test_logic.py failed, because the targ
 bench that they run; `make check` builds it first. `make test` now depends on logic-bench, and the same try then
 gave 185 passed.
 
+12.2 CI over its 100 minutes
+----------------------------
+
+The CI run of c5b6122, the first with the drawn divider, passed but took 110.2 minutes of wall time, against 88.2
+for 234adaa. Benches that hold no divider slowed too. The cp_enable deck took 1318 s
+elapsed at tt against 1092 s, and the pump bench's nominal run took 435 CPU s against 285. Run side by side at tt
+outside CI, the vco bench took 837 CPU s on the extracted divider and 840 on the schematic, against 671 in the
+run of 234adaa. The extraction adds no cost to that bench, and the host ran slower. signoff starts the runs in the
+order of the specification's rows, so the ten-cycle run at ff starts about 37 minutes in, behind the pump and duty
+samples, and sets the wall time. This is not mended yet. The cost of the pump bench and of the ten-cycle run's
+calibration is where time can be won without dropping a row.
+
 13. Divider layout
 ==================
 
@@ -750,19 +762,8 @@ cell does, and the extraction reads the marked GDS back rather than running in t
 ------------------------------------
 
 Magic extracts every gate finger as a transistor, 98 in place of the schematic's 15, and the duty bench at tt
-then took 13.5 CPU minutes against 9.4 for the schematic, run side by side. layout/fingers.py merges the
+then took 13.5 CPU minutes against 9.4 for the schematic, run side by side. alrix/fingers.py merges the
 fingers that share gate, bulk, length and both ends into one device with summed width, ng and exactly summed
 junction areas and perimeters. The same bench then took 9.6 CPU minutes against 9.5 for the schematic, side by
 side, and gave a nominal duty cycle of 49.96 % (schematic 49.85 %).
 
-12.2 CI over its 100 minutes
-----------------------------
-
-The CI run of c5b6122, the first with the drawn divider, passed but took 110.2 minutes of wall time, against 88.2
-for 234adaa. Benches that hold no divider ran as much slower as those that do. The cp_enable deck took 1318 s
-elapsed at tt against 1092 s, and the pump bench's nominal run took 435 CPU s against 285. Run side by side at tt
-outside CI, the vco bench took 837 CPU s on the extracted divider and 840 on the schematic, against 671 in the
-run of 234adaa. The extraction therefore adds no cost, and the host ran slower. signoff starts the runs in the
-order of the specification's rows, so the ten-cycle run at ff starts about 37 minutes in, behind the pump and duty
-samples, and sets the wall time. This is not mended yet. The cost of the pump bench and of the ten-cycle run's
-calibration is where time can be won without dropping a row.

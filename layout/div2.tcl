@@ -130,7 +130,7 @@ proc connect {} {
 
 # One nmos diffusion of len(gates) fingers, each finger W wide and L long. Drain and source strips are listed
 # left to right and rise in Metal1 to their tracks above; gates drop through poly contacts to theirs below.
-# The tracks are given as lists of nets, nearest first. Returns the diffusion's right edge.
+# The tracks are given as lists of nets, nearest first.
 proc mosrow {x0 y0 width length gates strips above below} {
     set pitch [expr {$length + 0.38}]
     set count [llength $gates]
@@ -165,7 +165,6 @@ proc mosrow {x0 y0 width length gates strips above below} {
         track $net $y [expr {$xc - 0.15}] [expr {$xc + 0.15}]
         incr index
     }
-    return $right
 }
 
 # Substrate tie: a p+ strip with one column of contacts under Metal1.
@@ -229,7 +228,7 @@ proc latch {x0 drain_a drain_b data_a data_b clock_a clock_b track hold tail} {
     global column_width
     set xc [expr {$x0 + $column_width / 2}]
 
-    # spines, left to right
+    # spines, left to right; the supply rail joins both columns, so only the master has a vdd spine
     set index 0
     foreach net [list $drain_a vss $data_a $clock_a $track $tail ib_cml $hold $clock_b vdd $data_b $drain_b] {
         if {$net ne "vdd" || $x0 == 0} { spine $net [expr {$xc - 3.3 + 0.6 * $index}] }

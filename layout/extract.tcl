@@ -18,7 +18,7 @@ foreach name {vdd vss inp inn outp outn ib_cml} {
     port make
 }
 
-# Capacitance only, one device a finger, which layout/fingers.py merges.
+# Capacitance only, one device a finger, which alrix/fingers.py merges.
 extract do local
 extract no resistance
 extract all

@@ -4,15 +4,14 @@
 
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
+from alrix import fingers
+from alrix.measure import MeasureError
 
-import fingers  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
@@ -65,8 +64,8 @@ def test_fingers_refuse_a_multiplier(tmp_path):
 
 
 def test_fingers_refuse_garbled_values(tmp_path):
-    with pytest.raises(ValueError):
-        merged(tmp_path, PAIR.replace("ad=0.68p", "ad=0.68q"))
+    with pytest.raises(MeasureError):
+        merged(tmp_path, PAIR.replace("ad=0.68p", "ad=p0.68"))
 
 
 def test_fingers_refuse_a_netlist_without_transistors(tmp_path):

@@ -7,19 +7,11 @@ device as its total width with ng fingers, so the fingers that share gate, bulk,
 drain and source nets are written back as one device. Widths, junction areas and perimeters are summed,
 with the areas kept on the terminal that they belong to."""
 
-import re
 import sys
 
-NUMBER = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15}
+from alrix.fit import spice_number
+
 MODEL = "sg13_lv_nmos"
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match or match.group(2) not in SCALE:
-        raise ValueError(f"unreadable value {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def parse(line):
@@ -31,7 +23,7 @@ def parse(line):
         fields[key.lower()] = text
     if "m" in fields and fields["m"] != "1":
         raise ValueError(f"multiplier in: {line}")
-    numbers = {key: value(fields[key]) for key in ("w", "l", "ad", "as", "pd", "ps")}
+    numbers = {key: spice_number(fields[key]) for key in ("w", "l", "ad", "as", "pd", "ps")}
     return drain, gate, source, bulk, numbers
 
 
@@ -74,7 +66,7 @@ def main(source, target):
         raise SystemExit(f"{source}: expected one .ends line, found {len(ends)}")
     body = others[:ends[0]] + devices + others[ends[0]:]
     with open(target, "w") as handle:
-        handle.write(f"* {target}: written by layout/fingers.py from {source}\n")
+        handle.write(f"* {target}: written by alrix/fingers.py from {source}\n")
         handle.write("\n".join(body) + "\n")
     print(f"{target}: {len(devices)} transistors from {sum(1 for line in lines if MODEL in line.split())} fingers")
 

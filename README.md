@@ -197,14 +197,14 @@ vcm capacitors, each top plate reaching its spine through a TopMetal1 tab.
 
 `make layout` writes build/layout/div2.gds and adds the EXTBlock layer that Magic leaves off the rppd units
 (layout/extblock.py). It then reads the GDS back into Magic for a capacitance-only extraction (layout/extract.tcl)
-and merges the extracted fingers into one device each (layout/fingers.py, 98 fingers into 15 transistors), which
+and merges the extracted fingers into one device each (alrix/fingers.py, 98 fingers into 15 transistors), which
 keeps the benches' cost at the schematic's (design note 13.7). signoff/div2.toml checks that netlist against the
 schematic and runs the row divide_range on it. Every bench of signoff/alrix.toml that holds div2 simulates the same
 netlist in place of the schematic, which has lost its estimated wire loads.
 
 The table gives the drawn divider's figures beside the schematic's. The extracted and check figures come from the CI
 run of c5b6122. The schematic's divide_range figures come from `signoff sim` of benches/div2_range.sp on the
-present schematic, whose netlist holds no wire loads; its duty figures are those of the CI run of 234adaa, with the
+present schematic, whose netlist holds no wire loads (runs build/scratch/tt, ss and ff, 149, 119 and 140 CPU s); its duty figures are those of the CI run of 234adaa, with the
 wire-load estimates of that time.
 
 | Figure | Schematic tt | ss | ff | Extracted tt | ss | ff | Limit |
@@ -219,9 +219,10 @@ wire-load estimates of that time.
 The check found zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on this cell),
 an LVS match by netgen, 2894.7 µm² of area and 176.7 fF of extracted wiring capacitance in all. The extracted
 divider halves up to 4.6 GHz at ss, against 6.8 GHz on its schematic. Its wiring on each latch output is 24 to 31
-fF against the 3 fF estimated, the largest difference between the two netlists. Both planted faults of the divider were caught: fault_divider_layout, a
-copy of the script without the load resistors' lower vias, by LVS, and fault_output_buffer, a copy of the c2c cell
-with its output driver's two widths exchanged, by the duty row.
+fF against the 3 fF estimated, the largest difference between the two netlists. The two planted faults that come with the
+drawn divider were caught: fault_divider_layout, a copy of the script without the load resistors' lower vias, by
+LVS, and fault_output_buffer, a copy of the c2c cell with its output driver's two widths exchanged, by the duty
+row.
 
 ### 3.4 Loop model and jitter budget
 
