@@ -17,12 +17,7 @@ from .spice import ROOT, Corner, SimulationError, run, run_cost, waves
 
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
-# loop filter, nominal
-R1 = 9.39e3
-C1 = 199.8e-12
-C2 = 3.0e-12
-R3 = 3.0e3
-LOOP_GAIN = 1.461e4           # A Hz/V, pump current times measured gain for 1.0 MHz at tt
+R1, C1, C2, R3, LOOP_GAIN = model.R1, model.C1, model.C2, model.R3, model.LOOP_GAIN
 
 SETTLE_RELEASE = 3.1e-6       # bias on at the fifth reference edge, pump enable 300 edges later
 SETTLE_TIME = 2.0e-6          # run after release: settling and 64 cycles of lock count

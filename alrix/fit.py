@@ -555,8 +555,22 @@ def chain_lock(tuning, vdd):
     return min(inside, key=lambda root: abs(root - vdd / 2)), offset
 
 
+def measured_loop(corner, tuning, code, level):
+    """The phase-domain loop measured on this corner's cells at `level`: the pump current at `code`, the filter by
+    .ac on loop_filter, and the control-input load and the whole chain's gain from one step in the running
+    oscillator. Returns the loop, the control-load run and the filter fit."""
+    load = control_load(corner, tuning.band, tuning.amp, level)
+    fitted = filter_fit(corner, level, load.capacitance, (model.R1, model.C1, model.C2, model.R3, load.capacitance))
+    if fitted.error > FILTER_LIMIT:
+        raise SimulationError(f"the filter fit is {100 * fitted.error:.2f} % off, over {100 * FILTER_LIMIT:g} %")
+    up, down = pump.pump_current(corner, code, level)
+    measured = model.Loop(icp=0.5 * (up + down), kvco=load.gain, r1=fitted.r1, c1=fitted.c1, c2=fitted.c2,
+                          r3=fitted.r3, c3=fitted.c3)
+    return measured, load, fitted
+
+
 def bench_model(corner):
-    from .bench import C1, C2, LOOP_GAIN, R1, R3
+    R1, C1, C2, R3, LOOP_GAIN = model.R1, model.C1, model.C2, model.R3, model.LOOP_GAIN
 
     start_cpu = pump.cpu_seconds()
     vdd = corner.vdd

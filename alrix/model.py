@@ -123,6 +123,13 @@ def agreement(loop, times, errors, settled):
 
 PUMP_UNIT  = 25e-6            # A, pump current per code step, code 0 giving one step
 PUMP_CODES = 8
+LOOP_GAIN  = 1.461e4          # A Hz/V, pump current times measured gain for 1.0 MHz at tt
+
+# loop filter as drawn, typical passives; the first guess of the .ac fit
+R1 = 9.39e3
+C1 = 199.8e-12
+C2 = 3.0e-12
+R3 = 3.0e3
 
 
 def pump_code(gain, product):
