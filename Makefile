@@ -151,23 +151,16 @@ CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(CONFIGS))
 
 .PHONY: check test signoff pending
 
-# The short configurations run beside alrix.toml, whose longest bench sets the wall time, and their reports
-# follow its own.
+# signoff fills every core with alrix.toml's runs, so the short configurations follow it rather than run beside
+# it, where their checks would take cores that its runs count on.
 SIDE_CONFIGS := $(filter-out signoff/alrix.toml,$(CONFIGS))
 
 check: netlist layout cosim rtl-check logic-tb logic-bench $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/check
 	@status=0; \
-	for config in $(SIDE_CONFIGS); do \
-		name=$$(basename $$config .toml); rm -f build/check/$$name.rc; \
-		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
-	done; \
 	signoff run signoff/alrix.toml || status=1; \
-	wait; \
 	for config in $(SIDE_CONFIGS); do \
-		name=$$(basename $$config .toml); echo; cat build/check/$$name.log; \
-		test "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 || status=1; \
+		echo; signoff run $$config || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
