@@ -7,7 +7,7 @@ cp_enable bench: vctrl step at pump enable and at pump code steps in lock
 .param level  = {vdd/2 + offset}
 .param period = 10n
 .param first  = 2n
-.param arm    = 95n
+.param arm    = 15n
 .param up     = 10u
 .param down   = 20u
 
@@ -104,27 +104,33 @@ cvark   vctrlk   0        0.6p
 .options method=trap
 
 * -----------------------------------------------------------------------------
-* Enable step at three levels, then code steps at vdd/2
+* Enable step at three levels, code steps at vdd/2
 * -----------------------------------------------------------------------------
-* The enable rises mid-cycle, before the ref edge of cycle 10. Both vctrl are
+* The enable rises mid-cycle, before the ref edge of cycle 2. Both vctrl are
 * sampled once a cycle, 100 ps before each ref edge at the source. The step is
-* the largest difference between the move of vctrl from cycle 10 and the
-* twin's move over as many cycles from the first edge, so the ripple, the
-* static offset's drop across R1 and its ramp, which the loop nulls in lock
-* and static_offset bounds, fall out. The times below repeat the parameters
-* above.
+* the largest difference over 10 cycles between the move of vctrl from cycle 2
+* and the twin's move over as many cycles from the first edge, so the ripple,
+* the static offset's drop across R1 and its ramp, which the loop nulls in lock
+* and static_offset bounds, fall out.
 *
-* For the code steps both pumps are enabled from the start, the code goes to
-* 4 at the edge of cycle 20 and back to 3 at cycle 40, and each step is the
-* largest difference between the two pumps' moves from that cycle over the
-* next 20. At code 4 the pump's static offset ramps vctrl a quarter faster
-* than the twin's, which is below 0.1 mV over 20 cycles at the offsets that
-* static_offset allows.
+* No node is preset for the early enable. The held pump sees no pulses and its
+* bias is on from the operating point, so its vp, nb and dummy nodes moved by
+* less than 0.1 uV between the operating point and cycle 10 at tt. Two held
+* cycles leave the state that ten did.
+*
+* The mid run goes on into the code steps, with the code at 4 from the edge of
+* cycle 12 and back at 3 from cycle 32. Each step is the largest difference
+* between the two pumps' moves from its cycle, over the 20 cycles up to the
+* step back for the first and over 10 cycles for the second. Both steps peak
+* in their second cycle and decay over about 10. The step back waits 20 cycles
+* so that the first step's tail has left its start. At code 4 the pump's
+* static offset ramps vctrl a quarter faster than the twin's, which is below
+* 0.1 mV over 20 cycles at the offsets that static_offset allows. The times
+* below repeat the parameters above.
 *
 * The tolerances are the pump bench's. At the default reltol and chgtol the
 * integration error on the filter's 0.6 V reached 0.5 mV, and the twin's own
-* vctrl jumped when the other pump was enabled. The runs then cost about 4.4
-* times as much, so each window is 20 cycles: about 19 CPU minutes at tt.
+* vctrl jumped when the other pump was enabled.
 .options reltol=1e-4 chgtol=1e-16
 .control
 set noaskquit
@@ -132,25 +138,36 @@ let worst = 0
 foreach where 1 2 3
   if $where eq 1
     set name = low
+    set stop = 122n
     alterparam offset = -0.15
+    alterparam up = 10u
+    alterparam down = 20u
   end
   if $where eq 2
-    set name = mid
-    alterparam offset = 0
+    set name = high
+    set stop = 122n
+    alterparam offset = 0.15
+    alterparam up = 10u
+    alterparam down = 20u
   end
   if $where eq 3
-    set name = high
-    alterparam offset = 0.15
+    set name = mid
+    set stop = 422n
+    alterparam offset = 0
+    alterparam up = 115n
+    alterparam down = 315n
   end
   reset
   save v(vctrl) v(vctrlk)
-  tran 10p 0.312u 0 100p
+  tran 10p $stop 0 100p
+  rusage time
   linearize v(vctrl) v(vctrlk)
+
+  * once-a-cycle samples
   let dt = time[1] - time[0]
   let period = 10n
   let first = 2n
-  let cycles = floor((length(time) * dt - first) / period + 0.5)
-  let enabled = 10
+  let cycles = floor((time[length(time) - 1] - first + 100p) / period) + 1
   let pumped = vector(cycles)
   let twin = vector(cycles)
   let k = 0
@@ -161,9 +178,11 @@ foreach where 1 2 3
     let k = k + 1
   end
 
+  * enable step
+  let enabled = 2
   let step = 0
   let k = 1
-  while k lt cycles - enabled
+  while k le 10
     let change = pumped[enabled + k] - pumped[enabled] - twin[k] + twin[0]
     if abs(change) gt abs(step)
       let step = change
@@ -171,9 +190,41 @@ foreach where 1 2 3
     let k = k + 1
   end
   let step_mv = 1000 * step
-  let offset_mv = 1000 * (twin[cycles - enabled - 1] - twin[0])
+  let offset_mv = 1000 * (twin[10] - twin[0])
   echo "step_{$name}_mv = $&step_mv"
   echo "twin_{$name}_mv = $&offset_mv"
+
+  * code steps 3 to 4 and 4 to 3
+  if $where eq 3
+    let rise = 0
+    let fall = 0
+    let k = 1
+    while k le 20
+      let change = pumped[12 + k] - pumped[12] - twin[12 + k] + twin[12]
+      if abs(change) gt abs(rise)
+        let rise = change
+      end
+      let k = k + 1
+    end
+    let k = 1
+    while k le 10
+      let change = pumped[32 + k] - pumped[32] - twin[32 + k] + twin[32]
+      if abs(change) gt abs(fall)
+        let fall = change
+      end
+      let k = k + 1
+    end
+    let code_up_mv = 1000 * rise
+    let code_down_mv = 1000 * fall
+    let code_step_mv = 1000 * abs(rise)
+    if abs(fall) gt abs(rise)
+      let code_step_mv = 1000 * abs(fall)
+    end
+    echo "code_up_mv = $&code_up_mv"
+    echo "code_down_mv = $&code_down_mv"
+    echo "code_step_mv = $&code_step_mv"
+  end
+
   set result = "$&step_mv"
   setplot const
   let size = abs($result)
@@ -184,52 +235,6 @@ foreach where 1 2 3
 end
 let enable_step_mv = worst
 echo "enable_step_mv = $&enable_step_mv"
-
-* code steps 3 to 4 and 4 to 3
-alterparam offset = 0
-alterparam arm = 1n
-alterparam up = 195n
-alterparam down = 395n
-reset
-save v(vctrl) v(vctrlk)
-tran 10p 0.612u 0 100p
-linearize v(vctrl) v(vctrlk)
-let dt = time[1] - time[0]
-let period = 10n
-let first = 2n
-let cycles = floor((length(time) * dt - first) / period + 0.5)
-let pumped = vector(cycles)
-let twin = vector(cycles)
-let k = 0
-while k lt cycles
-  let index = floor((k * period + first - 100p) / dt + 0.5)
-  let pumped[k] = v(vctrl)[index]
-  let twin[k] = v(vctrlk)[index]
-  let k = k + 1
-end
-let rise = 0
-let fall = 0
-let k = 1
-while k le 20
-  let change = pumped[20 + k] - pumped[20] - twin[20 + k] + twin[20]
-  if abs(change) gt abs(rise)
-    let rise = change
-  end
-  let change = pumped[40 + k] - pumped[40] - twin[40 + k] + twin[40]
-  if abs(change) gt abs(fall)
-    let fall = change
-  end
-  let k = k + 1
-end
-let code_up_mv = 1000 * rise
-let code_down_mv = 1000 * fall
-let code_step_mv = 1000 * abs(rise)
-if abs(fall) gt abs(rise)
-  let code_step_mv = 1000 * abs(fall)
-end
-echo "code_up_mv = $&code_up_mv"
-echo "code_down_mv = $&code_down_mv"
-echo "code_step_mv = $&code_step_mv"
 rusage all
 .endc
 
