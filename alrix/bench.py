@@ -80,7 +80,7 @@ def bench_vco(corner):
         f_low, f_high, overlap = measure.band_coverage(spans, vco.TARGET_HZ)
     except measure.MeasureError as error:
         raise SimulationError(f"band coverage: {error}") from None
-    middle = table[16][2]
+    middle = table[vco.SWING_BAND][2]
     report(f_low_ghz=f_low / 1e9, f_high_ghz=f_high / 1e9, overlap_mhz=overlap / 1e6, tail_code=amp,
            tail_margin=margin, swing_mv=1e3 * max(end.swing for end in middle),
            current_ma=1e3 * max(end.current for end in middle))

@@ -13,6 +13,24 @@ TARGET_HZ = 3.2e9
 WINDOW_MARGIN = 0.30          # control window is 0.30 V to vdd - 0.30 V
 CODES = 32
 
+# A trial ends just after the comparator's third clock (21.2 ns), which decides it. Near the trip the comparator's
+# output takes 20 ns or more to cross (code 14 at tt crosses 1.0 ns before that clock), so an earlier clock reads a
+# different tail code.
+CAL_STOP = 22e-9
+
+# Band table runs. Band 16 keeps the 11 ns run, because its swing and supply current are reported and the mean
+# current over a short window moves by up to 0.15 mA with the window's phase against the dividers. The other bands
+# step vctrl at 5 ns and read 1 ns windows, which give the band ends of the 11 ns run within 0.8 MHz at ff and 0.4 MHz
+# at tt. An earlier step or window reads the ff ends while they still move by about 1 MHz a ns.
+SWING_BAND   = 16
+SHORT_SWITCH = 5e-9
+SHORT_STOP   = 9e-9
+SHORT_WINDOW = 1e-9
+
+# Codes that the searches found at each corner, used only as the searches' first trials
+FIRST_TAIL = {"tt": 13, "ss": 15, "ff": 14}
+FIRST_BAND = {"tt": 15, "ss": 10, "ff": 18}
+
 # Control-input capacitance at lock, varactor and decoupling together, from 40 mV steps of vctrl in the running
 # oscillator at tt, ss and ff (keyed by the cap_cmim corner)
 CONTROL_LOAD = {"typ": 5.62e-12, "wcs": 6.10e-12, "bcs": 5.15e-12}
@@ -115,39 +133,75 @@ def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):
 # Amplitude calibration against the transistor comparator
 # -----------------------------------------------------------------------------
 
-def calibrate(corner, band=16):
-    """Successive approximation of the tail code against amp_det, bit by bit from the top as alrix_ctrl does it:
-    each bit is set, and cleared again when the comparator says the swing is above target.
+def calibrate(corner, band=16, first=None):
+    """Tail code against amp_det at band 16: the largest code whose comparator stays clear, and whether the
+    comparator changed at all (it is monotonic in the code).
 
-    Returns the code and whether the comparator ever changed. The comparator needs two clock edges after the tank
-    settles, so each trial runs past 25 ns."""
+    With no first code the search runs bit by bit from the top as alrix_ctrl does it. With a first code it tests
+    that code and its neighbour towards the trip and widens only when the two do not bracket it."""
     vctrl = corner.vdd / 2
+    names = iter(range(CODES))
+
+    def trips(code):
+        return bool(tone(corner, f"cal{next(names)}", band, code, vctrl, stop=CAL_STOP, record=4e-9).cmp)
+
+    if first is None:
+        return successive_approximation(trips)
+    return trip_search(trips, first)
+
+
+def successive_approximation(trips, width=5):
+    """Each bit is set, and cleared again when the comparator says the swing is above target."""
     code = 0
     seen = set()
-    for bit in reversed(range(5)):
+    for bit in reversed(range(width)):
         trial = code | (1 << bit)
-        result = tone(corner, f"cal{4 - bit}", band, trial, vctrl, stop=26e-9, record=4e-9)
-        seen.add(result.cmp)
-        if not result.cmp:
+        above = trips(trial)
+        seen.add(above)
+        if not above:
             code = trial
     return code, len(seen) > 1
+
+
+def trip_search(trips, first, lowest=1, highest=CODES - 1):
+    """The same answer as successive_approximation for a monotonic comparator, from a first guess.
+
+    The guess and its neighbour towards the trip are tried first. Steps away from a one-sided result then double
+    until the trip is bracketed, and the bracket is bisected. Code 0 is never tried, as in the bit search."""
+    clear, tripped = lowest - 1, highest + 1
+    seen = {}
+    trial, step = min(max(first, lowest), highest), 1
+    while tripped - clear > 1:
+        seen[trial] = trips(trial)
+        if seen[trial]:
+            tripped = trial
+            trial -= step
+        else:
+            clear = trial
+            trial += step
+        if clear in seen and tripped in seen:
+            trial = (clear + tripped) // 2
+        else:
+            step *= 2
+        trial = min(max(trial, clear + 1), tripped - 1)
+    return clear, len(set(seen.values())) > 1
 
 
 # -----------------------------------------------------------------------------
 # Band table
 # -----------------------------------------------------------------------------
 
-def band_ends(corner, band, amp, switch=6e-9, stop=11e-9):
+def band_ends(corner, band, amp, switch=6e-9, stop=11e-9, window=2.5e-9):
     """Frequency, swing and current at both ends of the control window, in one run: vctrl steps from the low end to
-    the high end at `switch`, and each end is measured over the last 2.5 ns before its change."""
+    the high end at `switch`, and each end is measured over the last `window` before its change."""
     low_v, high_v = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
     pwl = f"pwl(0 {low_v:g} {switch:.6g} {low_v:g} {switch + 200e-12:.6g} {high_v:g})"
     name = f"band{band}"
-    _, folder = run(corner, name, tank_deck(corner, band, amp, pwl, stop, stop - switch + 2.7e-9))
+    _, folder = run(corner, name, tank_deck(corner, band, amp, pwl, stop, stop - switch + window + 0.2e-9))
     table = waves(folder)
     ends = []
     for finish in (switch, stop):
-        inside = (table["time"] >= finish - 2.5e-9) & (table["time"] <= finish)
+        inside = (table["time"] >= finish - window) & (table["time"] <= finish)
         t, vdiff = table["time"][inside], table["vdiff"][inside]
         try:
             frequency = measure.frequency(t, vdiff, 0.0)
@@ -162,7 +216,10 @@ def band_ends(corner, band, amp, switch=6e-9, stop=11e-9):
 def band_table(corner, amp, codes=range(CODES)):
     table = {}
     for code in codes:
-        ends = band_ends(corner, code, amp)
+        if code == SWING_BAND:
+            ends = band_ends(corner, code, amp)
+        else:
+            ends = band_ends(corner, code, amp, SHORT_SWITCH, SHORT_STOP, SHORT_WINDOW)
         frequencies = sorted(end.frequency for end in ends)
         table[code] = (frequencies[0], frequencies[1], ends)
     return table
@@ -170,23 +227,41 @@ def band_table(corner, amp, codes=range(CODES)):
 
 def choose_band(corner, amp, target=TARGET_HZ):
     """The band whose frequency is nearest the target as the counting search sees it: the whole chain with the
-    loop filter holding its vdd/2 preset. Bisection on the monotonic band code, then the nearer neighbour."""
-    low, high = 0, CODES - 1
+    loop filter holding its vdd/2 preset."""
+    names = iter(range(CODES))
+    first = FIRST_BAND.get(corner.name, CODES // 2)
+    return nearest_band(lambda code: tone(corner, f"pick{next(names)}", code, amp, None).frequency, first, target)
+
+
+def nearest_band(frequency, first, target, codes=CODES):
+    """Band codes run from high to low frequency. The search stops once the band on each side of the target is
+    measured, so the nearest of the two is the nearest of all.
+
+    The first band's neighbour towards the target comes next. Later steps are sized by the measured band step,
+    and a bracket wider than one band is bisected."""
     found = {}
-    for step in range(5):
-        code = (low + high + 1) // 2
-        found[code] = tone(corner, f"pick{step}", code, amp, None).frequency
-        if found[code] > target:
-            low = code
-        else:
-            high = code - 1
-        if low >= high:
+    code = min(max(first, 0), codes - 1)
+    while True:
+        found[code] = frequency(code)
+        if not np.isfinite(found[code]):
+            raise SimulationError(f"band {code} gave no frequency")
+        above = [c for c in found if found[c] > target]
+        below = [c for c in found if found[c] <= target]
+        last_above = max(above, default=-1)
+        first_below = min(below, default=codes)
+        if first_below - last_above == 1:
             break
-    nearest = min(found, key=lambda code: abs(found[code] - target))
-    neighbour = nearest + 1 if found[nearest] > target else nearest - 1
-    if 0 <= neighbour < CODES and neighbour not in found:
-        found[neighbour] = tone(corner, "pick_neighbour", neighbour, amp, None).frequency
-    return min(found, key=lambda code: abs(found[code] - target)), found
+
+        # Next band
+        if above and below:
+            code = (last_above + first_below) // 2
+            continue
+        near = sorted(found)[-2:] if above else sorted(found)[:2]
+        edge = near[-1] if above else near[0]
+        step = abs(found[near[0]] - found[near[-1]]) / (near[-1] - near[0]) if len(near) > 1 else 0.0
+        count = max(int(np.ceil(abs(found[edge] - target) / step)), 1) if step > 0 else 1
+        code = min(max(edge + count if above else edge - count, last_above + 1), first_below - 1)
+    return min(found, key=lambda c: abs(found[c] - target)), found
 
 
 @dataclass
@@ -222,7 +297,7 @@ def tuning_fit(corner, band, amp, target=TARGET_HZ):
 def prepare(corner):
     """Tail code from the transistor comparator, the band nearest the target on the whole chain, and the tuning
     fit there."""
-    amp, tripped = calibrate(corner)
+    amp, tripped = calibrate(corner, first=FIRST_TAIL.get(corner.name, CODES // 2))
     if not tripped:
         raise SimulationError(f"the amplitude comparator never changed during calibration (code {amp})")
     band, found = choose_band(corner, amp)
