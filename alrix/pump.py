@@ -11,34 +11,37 @@ import numpy as np
 from . import loop, measure, vco
 from .spice import SimulationError, run, waves
 
-FREF            = 1e8
-PUMP_CODE       = 3
+FREF              = 1e8
+PUMP_CODE         = 3
 
 # oscillator gain
-GUESS_BAND      = 16
-GAIN_TAIL       = 16          # within one code of what calibration finds at tt, ss and ff (15, 15, 16)
-BAND_STEP       = 0.006       # relative frequency step a band code near the target, first guess only
-BAND_RUNS       = 3
-GAIN_LEVELS     = 7
-LOCK_SPAN       = 0.15        # V, the band search leaves lock this close to vdd/2
-STEP_START      = 6e-9
-STEP_HOLD       = 3e-9
-STEP_READ       = 2.5e-9
+GUESS_BAND        = 16          # first band tried at a corner not in CORNER_BAND
+CORNER_BAND       = {"tt": 12, "ss": 9, "ff": 15}   # where the band search ends on the nominal cells
+GAIN_TAIL         = 16          # within one code of what calibration finds at tt, ss and ff (15, 15, 16)
+BAND_STEP         = 0.006       # relative frequency step a band code near the target, first guess only
+BAND_RUNS         = 3
+GAIN_LEVELS       = 7
+LOCK_SPAN         = 0.15        # V, the band search leaves lock this close to vdd/2
+STEP_START        = 6e-9
+STEP_HOLD         = 3e-9
+STEP_READ         = 2.5e-9
 
 # detector and pump
-ALIGN_STOP      = 25e-9
-ALIGN_TOLERANCE = 1e-12
-RUN_STOP        = 52e-9
-RUN_CYCLES      = 4
-RUN_STEP        = "100p"
-RUN_OPTIONS     = "reltol=1e-4 chgtol=1e-16"
+ALIGN_STOP        = 3e-9        # past the first ref and fb edges at the detector
+ALIGN_TOLERANCE   = 1e-12
+RUN_STOP          = 52e-9
+RUN_CYCLES        = 4
+RUN_STEP          = "100p"
+RUN_OPTIONS       = "reltol=1e-4 chgtol=1e-16"
 
 # lock window
-# A mismatch sample at tt read above 78 ps on one side, so the bracket reaches well past the rows' 85 ps.
-WINDOW_BRACKET  = (16e-12, 144e-12)  # bisected on both sides
-WINDOW_STEPS    = 6           # 2 ps apart at the end
-WINDOW_STEP     = "10p"       # 20p read the window 1 ps wide
-LATE_READ       = 8e-9        # into each cycle, 3 ns after the ref falling edge that samples late
+# The bracket holds the cell's own windows at the corners and crossings (44 to 75 ps). A side found outside it is
+# followed past its end, since one mismatch sample at tt read above 78 ps.
+WINDOW_BRACKET    = (40e-12, 72e-12)
+WINDOW_RESOLUTION = 2e-12
+WINDOW_RUNS       = 12
+WINDOW_STEP       = "10p"       # 20p read the window 1 ps wide
+LATE_READ         = 8e-9        # into each cycle, 3 ns after the ref falling edge that samples late
 
 # Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both
 # loops have balanced at the output voltage, so the pump and ic_bias sit at the operating point that settled_deck
@@ -96,6 +99,32 @@ def window_edge(trials):
         raise measure.MeasureError(f"late is set at {min(tripped) * 1e12:.2f} ps but clear at "
                                    f"{max(clear) * 1e12:.2f} ps")
     return 0.5 * (max(clear) + min(tripped))
+
+
+def next_trial(tried, bracket=WINDOW_BRACKET, resolution=WINDOW_RESOLUTION):
+    """The next error to try on one side, or None once the largest clear and the smallest late trial lie within
+    `resolution`. `tried` holds (error, late) pairs, and an error of zero counts as clear.
+
+    The search bisects inside the bracket and tries its end before it crosses, so a window outside the bracket is
+    followed there rather than read at the bracket's end."""
+    if not all(np.isfinite(error) and error >= 0 for error, _ in tried):
+        raise measure.MeasureError(f"no search from {tried!r}")
+    clear = max([error for error, late in tried if not late], default=0.0)
+    late = min([error for error, late in tried if late], default=math.inf)
+    if clear >= late:
+        raise measure.MeasureError(f"late is set at {late * 1e12:.2f} ps but clear at {clear * 1e12:.2f} ps")
+    resolution *= 1 + 1e-9
+    if late - clear <= resolution:
+        return None
+
+    low, high = max(bracket[0], clear), min(bracket[1], late)
+    if low >= high:
+        if math.isinf(late):
+            return clear + bracket[1] - bracket[0]
+        return 0.5 * (clear + late)
+    if high - low > resolution:
+        return 0.5 * (low + high)
+    return low if low > clear else high
 
 
 def window_margin(offsets, window_up, window_dn):
@@ -410,16 +439,31 @@ def skew(table, vdd, after):
     return float(np.mean(errors))
 
 
+def first_skew(table, vdd):
+    """fb less ref at the detector inputs, from the first rising edge of each."""
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    if ref.size == 0 or fb.size == 0:
+        raise SimulationError(f"{ref.size} ref and {fb.size} fb edges")
+    lag = float(fb[0] - ref[0])
+    if abs(lag) >= loop.PERIOD / 2:
+        raise SimulationError(f"the first fb edge is {lag * 1e9:.3f} ns from the first ref edge")
+    return lag
+
+
 def align(corner, code):
     """The fb source delay that puts the fb edges on the ref edges at the detector.
 
-    A shift of the fb source shifts its edges by the same time, so one run gives the delay, and every later run
-    checks its own edges."""
+    A shift of the fb source shifts its edges by the same time, so the first edge of one run gives the delay, and
+    every later run checks its own edges. The first edge sits within 0.01 ps of the later ones at tt."""
     name = "pump_align"
     start = cpu_seconds()
-    run(corner, name, filter_deck(corner.vdd, code, loop.FIRST_EDGE, corner.vdd / 2, ALIGN_STOP, vco.CONTROL_LOAD[corner.cap]))
-    _timed(name, start)
-    return loop.FIRST_EDGE - skew(waves(corner.folder / name), corner.vdd, 0.0)
+    run(corner, name, filter_deck(corner.vdd, code, loop.FIRST_EDGE, corner.vdd / 2, ALIGN_STOP,
+                                  vco.CONTROL_LOAD[corner.cap]))
+    seconds = cpu_seconds() - start
+    lag = first_skew(waves(corner.folder / name), corner.vdd)
+    print(f"{name}: {seconds:.1f} CPU s, fb {lag * 1e12:+.3f} ps from ref before the shift")
+    return loop.FIRST_EDGE - lag
 
 
 def level_run(corner, name, code, fb_delay, level):
@@ -428,11 +472,12 @@ def level_run(corner, name, code, fb_delay, level):
     the ripple needs."""
     start = cpu_seconds()
     run(corner, name, filter_deck(corner.vdd, code, fb_delay, level, RUN_STOP, vco.CONTROL_LOAD[corner.cap]))
-    _timed(name, start)
+    seconds = cpu_seconds() - start
     table = waves(corner.folder / name)
     stop = RUN_STOP - loop.PERIOD / 2
     window = stop - RUN_CYCLES * loop.PERIOD
     lag = skew(table, corner.vdd, window)
+    print(f"{name}: {seconds:.1f} CPU s, fb {lag * 1e12:+.3f} ps from ref")
     if abs(lag) > ALIGN_TOLERANCE:
         raise SimulationError(f"{name}: fb is {lag * 1e12:.2f} ps from ref")
     current = measure.supply_power(table["time"], table["i(Vsense)"], 1.0, window, stop)
@@ -456,34 +501,41 @@ def cycle_errors(table, vdd, cycles):
 def lock_window(corner, code, fb_delay, level):
     """The lock window with fb late (up wider) and fb early (dn wider), as errors at the detector inputs.
 
-    Each run holds an aligned cycle, which must leave late clear, then one cycle on each side, and the two sides are
-    bisected together. The aligned cycles count as clear trials, so a window below the bracket still reads low. The
-    deck names its devices as the filter deck does, so a mismatch sample is the same circuit."""
-    inside = {1: WINDOW_BRACKET[0], -1: WINDOW_BRACKET[0]}
-    outside = {1: WINDOW_BRACKET[1], -1: WINDOW_BRACKET[1]}
+    Each run holds an aligned cycle, which must leave late clear and counts as a clear trial on both sides, then one
+    cycle for every side still open, at the error that next_trial gives. No trial is placed in the first cycle, which
+    read the window about 1 ps narrower than a later cycle on a tt mismatch sample. The deck names its devices as the
+    filter deck does, so a mismatch sample is the same circuit."""
+    vdd = corner.vdd
+    tried = {1: [], -1: []}
     trials = {1: [], -1: []}
     start = cpu_seconds()
-    for step in range(WINDOW_STEPS):
-        tried = {side: 0.5 * (inside[side] + outside[side]) for side in (1, -1)}
-        name = f"pump_window{step}"
-        errors = [0.0, tried[1], -tried[-1]]
-        run(corner, name, window_deck(corner.vdd, code, fb_delay, errors, level, vco.CONTROL_LOAD[corner.cap]))
+    for count in range(WINDOW_RUNS + 1):
+        try:
+            shifts = {side: next_trial(tried[side]) for side in (1, -1)}
+        except measure.MeasureError as error:
+            raise SimulationError(f"lock window: {error}") from None
+        sides = [side for side in (1, -1) if shifts[side] is not None]
+        if not sides:
+            break
+        if count == WINDOW_RUNS:
+            raise SimulationError(f"lock window still open after {WINDOW_RUNS} runs: {tried}")
+
+        name = f"pump_window{count}"
+        errors = [0.0] + [side * shifts[side] for side in sides]
+        run(corner, name, window_deck(vdd, code, fb_delay, errors, level, vco.CONTROL_LOAD[corner.cap]))
         table = waves(corner.folder / name)
-        seen = cycle_errors(table, corner.vdd, len(errors))
-        late = late_levels(table, corner.vdd, [loop.FIRST_EDGE + index * loop.PERIOD + LATE_READ
-                                               for index in range(len(errors))])
+        seen = cycle_errors(table, vdd, len(errors))
+        late = late_levels(table, vdd, [loop.FIRST_EDGE + index * loop.PERIOD + LATE_READ
+                                        for index in range(len(errors))])
         if late[0]:
             raise SimulationError(f"{name}: late is set with fb on ref ({seen[0] * 1e12:+.2f} ps)")
-        for side, index in ((1, 1), (-1, 2)):
-            trials[side].append((abs(seen[0]), False))
+
+        for index, side in enumerate(sides, start=1):
             if np.sign(seen[index]) != side:
                 raise SimulationError(f"{name}: cycle {index} has {seen[index] * 1e12:+.2f} ps, "
                                       f"not of sign {side:+d}")
-            trials[side].append((abs(seen[index]), late[index]))
-            if late[index]:
-                outside[side] = tried[side]
-            else:
-                inside[side] = tried[side]
+            tried[side].append((shifts[side], late[index]))
+            trials[side] += [(abs(seen[0]), False), (abs(seen[index]), late[index])]
     _timed("pump_window", start)
     try:
         return window_edge(trials[1]), window_edge(trials[-1])
@@ -525,8 +577,9 @@ def gain_band(corner):
     A band that locks within LOCK_SPAN of vdd/2 runs below the target at vdd/2 - LOCK_SPAN, so it is slower than
     this band."""
     level = corner.vdd / 2 - LOCK_SPAN
-    known = {GUESS_BAND: band_frequency(corner, GUESS_BAND, level)}
-    code = next_band(GUESS_BAND, known[GUESS_BAND])
+    guess = CORNER_BAND.get(corner.name, GUESS_BAND)
+    known = {guess: band_frequency(corner, guess, level)}
+    code = next_band(guess, known[guess])
     for _ in range(BAND_RUNS):
         if code in known:
             break

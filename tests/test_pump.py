@@ -206,6 +206,22 @@ def test_band_step_rejects_garbled():
         pump.band_step(13, 0.0, 16, 3.2e9)
 
 
+def test_gain_band_lands_on_the_slowest_reaching(monkeypatch):
+    # 0.6 % a code, and the slowest band that reaches runs 0.2 % above the target
+    asked = []
+    for name, slowest, picks in (("tt", 12, [12]), ("tt", 13, [12, 13]), ("ss", 12, [9, 12]),
+                                 ("ss_cold", 12, [16, 12])):
+        def frequency(corner, band, level, slowest=slowest):
+            asked.append(band)
+            return 3.2e9 * 1.006 ** (slowest + 0.35 - band)
+
+        monkeypatch.setattr(pump, "band_frequency", frequency)
+        asked.clear()
+        band, found = pump.gain_band(type("Corner", (), {"name": name, "vdd": 1.2})())
+        assert band == slowest and found > 3.2e9
+        assert asked == picks
+
+
 # -----------------------------------------------------------------------------
 # Edge alignment
 # -----------------------------------------------------------------------------
@@ -226,6 +242,22 @@ def test_skew_needs_edges():
     flat = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": np.zeros_like(t)}
     with pytest.raises(MeasureError):
         pump.skew(flat, 1.2, 0.0)
+
+
+def test_first_skew_sign():
+    t = np.arange(0, 3e-9, 2e-12)
+    lag = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 2.03e-9)}
+    lead = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 1.98e-9)}
+    assert pump.first_skew(lag, 1.2) == pytest.approx(30e-12, abs=0.2e-12)
+    assert pump.first_skew(lead, 1.2) == pytest.approx(-20e-12, abs=0.2e-12)
+
+
+def test_first_skew_needs_both_edges():
+    t = np.arange(0, 3e-9, 2e-12)
+    with pytest.raises(SimulationError):
+        pump.first_skew({"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": np.zeros_like(t)}, 1.2)
+    with pytest.raises(SimulationError):
+        pump.first_skew({"time": t, "v(ref)": np.zeros_like(t), "v(fb)": clock(t, 2e-9)}, 1.2)
 
 
 # -----------------------------------------------------------------------------
@@ -415,3 +447,48 @@ def test_window_deck_names_devices_as_the_filter_deck():
     source = next(line for line in window.splitlines() if line.startswith("Vfb "))
     rises = [float(word) for word in source[source.index("(") + 1:-1].split()[2::8]]
     assert rises == pytest.approx([2.01e-9, 12.05e-9, 21.97e-9])
+
+
+def search(window, bracket=pump.WINDOW_BRACKET, limit=20):
+    """The trials that next_trial asks for against a cell whose late sets above `window`."""
+    tried = []
+    for _ in range(limit):
+        error = pump.next_trial(tried, bracket)
+        if error is None:
+            return tried
+        tried.append((error, error > window))
+    raise AssertionError(f"no end after {limit} trials: {tried}")
+
+
+def test_next_trial_inside_the_bracket():
+    for window in (41.3e-12, 55.1e-12, 57.1e-12, 63.0e-12, 71.4e-12):
+        tried = search(window)
+        clear = max(error for error, late in tried if not late)
+        late = min(error for error, late in tried if late)
+        assert clear < window < late and late - clear <= pump.WINDOW_RESOLUTION + 1e-18
+        assert len(tried) <= 5
+    assert len(search(63.0e-12)) == 4
+    # 56 clear, 64 late, 60 late, 58 late
+    assert [error * 1e12 for error, _ in search(57.1e-12)] == pytest.approx([56, 64, 60, 58])
+
+
+def test_next_trial_follows_a_window_outside_the_bracket():
+    for window in (78.5e-12, 121.3e-12, 33e-12, 3e-12):
+        tried = search(window)
+        clear = max([error for error, late in tried if not late], default=0.0)
+        late = min(error for error, late in tried if late)
+        assert clear < window < late and late - clear <= pump.WINDOW_RESOLUTION + 1e-18
+
+
+def test_next_trial_either_order():
+    tried = [(56e-12, False), (64e-12, True), (60e-12, True)]
+    assert pump.next_trial(tried) == pytest.approx(58e-12)
+    assert pump.next_trial(tried[::-1]) == pytest.approx(58e-12)
+    assert pump.next_trial([(56e-12, False), (58e-12, True)]) is None
+
+
+def test_next_trial_rejects_garbled():
+    for tried in ([(60e-12, False), (50e-12, True)], [(np.nan, False)], [(-4e-12, True)]):
+        with pytest.raises(MeasureError):
+            pump.next_trial(tried)
+
