@@ -55,10 +55,36 @@ def merge(lines):
     return others, devices
 
 
+def ordered_capacitors(lines):
+    """The extracted capacitors, each with its nets in order, renumbered in the order of their nets and value, in
+    the place of the first.
+
+    Magic writes them in an order that changes from build to build, and ngspice's result moves with the order by
+    up to 0.1 MHz in a whole-chain tone, so two builds of one tree would not compare. A trailing comment, such as
+    Magic's mark of a floating net, is kept."""
+    found = [index for index, line in enumerate(lines) if line[:1].upper() == "C"]
+    rows = []
+    for index in found:
+        text, _, comment = lines[index].partition("$")
+        words = text.split()
+        if len(words) != 4:
+            raise ValueError(f"not a two-terminal capacitor: {lines[index]}")
+        nets = sorted(words[1:3])
+        rows.append((nets, spice_number(words[3]), words[3], f" ${comment}" if comment else ""))
+    rows = [f"C{number} {' '.join(nets)} {value}{comment}"
+            for number, (nets, _, value, comment) in enumerate(sorted(rows))]
+    skipped = set(found)
+    kept = [line for index, line in enumerate(lines) if index not in skipped]
+    if found:
+        kept[found[0]:found[0]] = rows
+    return kept
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.read().splitlines()
     others, devices = merge(lines)
+    others = ordered_capacitors(others)
     if not devices:
         raise SystemExit(f"{source}: no transistor found")
     ends = [index for index, line in enumerate(others) if line.strip().lower() == ".ends"]

@@ -58,6 +58,20 @@ def test_fingers_keep_other_devices_and_capacitors(tmp_path):
     assert lines[-1] == ".ends"
 
 
+def test_capacitors_in_one_order_whatever_the_extraction_order():
+    head = [".subckt div2 a b c", "X0 a c rppd l=1u w=1u"]
+    first = head + ["C0 b a 2f", "C1 c a 0 $ **FLOATING", "C2 a b 1f"] + [".ends"]
+    second = head + ["C0 a b 1f", "C1 a c 0 $ **FLOATING", "C2 a b 2f"] + [".ends"]
+    expected = head + ["C0 a b 1f", "C1 a b 2f", "C2 a c 0 $ **FLOATING", ".ends"]
+    assert fingers.ordered_capacitors(first) == expected
+    assert fingers.ordered_capacitors(second) == expected
+
+
+def test_capacitors_refuse_a_garbled_line():
+    with pytest.raises(ValueError):
+        fingers.ordered_capacitors(["C0 a b"])
+
+
 def test_fingers_refuse_a_multiplier(tmp_path):
     with pytest.raises(ValueError):
         merged(tmp_path, PAIR.replace("l=0.13u\nX1", "l=0.13u M=2\nX1"))
