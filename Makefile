@@ -204,10 +204,10 @@ BUDGET_RUN ?= build/budget
 
 .PHONY: budget
 
-# The corners run one after the other, each as the command bench of benches/budget.toml.
+# The corners run one after the other, each as the budget bench of the sign-off configuration.
 budget: netlist layout $(PACKAGES)
 	for corner in $(PLOT_CORNERS); do \
-		signoff sim benches/budget.toml budget --corner $$corner --out $(BUDGET_RUN)/$$corner --samples 0 || exit 1; \
+		signoff sim signoff/alrix.toml budget --corner $$corner --out $(BUDGET_RUN)/$$corner --samples 0 -j 1 || exit 1; \
 	done
 	$(PYTHON) -m alrix.budget $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)
 	$(PYTHON) -m alrix.plots phase_noise doc/plots/phase_noise.png $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)

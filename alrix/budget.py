@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import fit, measure, model, pn, pump, vco
 from . import loop as loopdecks
-from . import measure, model, pump, vco
-from .spice import ROOT, Corner, SimulationError, run
+from .spice import ROOT, SimulationError, element, run, subcircuits, waves
 from .sweep import commit, read_sweep
 
 OFFSET_LOW      = 10e3        # Hz, integration band of the jitter row
@@ -24,9 +24,9 @@ CRYSTAL_FLOOR   = -160.0      # dBc/Hz
 
 NOISE_SWEEP     = "dec 10 1k 1e12"
 ADMITTANCE_AT   = 1e9         # Hz, where a node's capacitance is read
-OVERLAP_STOP    = 28e-9
-OVERLAP_WINDOW  = (7e-9, 27e-9)   # two whole reference cycles, edges at 12 and 22 ns
-EDGE_STOP       = 32e-9
+OVERLAP_STOP    = 18e-9
+OVERLAP_WINDOW  = (7e-9, 17e-9)   # one whole reference cycle, its edge at 12 ns
+EDGE_STOP       = 23e-9       # a reference cycle after EDGE_RECORD, and the 1 ns that the edge search leaves
 EDGE_RECORD     = 10e-9       # the tank and the dividers have settled by then
 EDGE_STEP       = 4e-12
 
@@ -118,8 +118,7 @@ def resistor_transfers(loop, frequencies):
     R1's voltage in its branch is a current of v / (R1 + 1/sC1) into cp_out beside that branch, which the filter's
     transimpedance carries to vctrl. R3's voltage drives the loop of C1 and C2, R3 and C3."""
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    num, den = model.transimpedance(loop)
-    z_vctrl = np.polyval(num, s) / np.polyval(den, s)
+    _, z_vctrl = model.filter_impedances(loop, frequencies)
     branch = loop.r1 + 1 / (s * loop.c1)
     through_r1 = z_vctrl / branch
     z_cp = 1 / (1 / branch + s * loop.c2)
@@ -267,34 +266,12 @@ def edge(t, v, direction, before):
 # Netlist flattening
 # =============================================================================
 
-def subcircuits(text):
-    """Every .subckt of a netlist: name to (ports, element lines), all in lower case."""
-    lines = []
-    for raw in text.lower().split("\n"):
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    return found
-
-
 def flatten(library, cell, path, connections):
     """The devices of one instance with hierarchical node names, as (name, nodes, model and parameters). Ports take
     the nets they connect to; inner nodes are named path.node as ngspice names them, and ground stays 0."""
     if cell not in library:
         raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
-    ports, body = library[cell]
+    ports, body = library[cell].ports, library[cell].lines
     if len(ports) != len(connections):
         raise measure.MeasureError(f"{path}: {len(connections)} nets for the {len(ports)} ports of {cell}")
     nets = dict(zip(ports, connections))
@@ -304,20 +281,12 @@ def flatten(library, cell, path, connections):
 
     devices = []
     for line in body:
-        words = line.split()
-        kind = words[0][0]
-        if kind == "x":
-            plain = [index for index, word in enumerate(words) if "=" in word]
-            end = plain[0] if plain else len(words)
-            nodes, model_name = words[1:end - 1], words[end - 1]
-            if model_name in library:
-                devices += flatten(library, model_name, f"{path}.{words[0]}", [net(node) for node in nodes])
-                continue
-            devices.append((f"{path}.{words[0]}", [net(node) for node in nodes], " ".join(words[end - 1:])))
-        elif kind in "crl":
-            devices.append((f"{path}.{words[0]}", [net(node) for node in words[1:3]], " ".join(words[3:])))
+        part = element(line)
+        name, nodes = f"{path}.{part.name}", [net(node) for node in part.nodes]
+        if part.name[0] == "x" and part.model in library:
+            devices += flatten(library, part.model, name, nodes)
         else:
-            raise measure.MeasureError(f"{path}: element {words[0]} is not a device the flattener knows")
+            devices.append((name, nodes, part.text()))
     return devices
 
 
@@ -379,11 +348,7 @@ def overlap_deck(vdd, code, level, load):
     return f"""
 {pump._pump(vdd, code)}
 {pump._detector(vdd, loopdecks.FIRST_EDGE)}
-Vpre preset 0 0
-xlf  vdd 0 pump_out vctrl preset 0 0 loop_filter
-Cvar vctrl 0 {load:g}
-
-.ic v(pump_out)={level:.6g} v(vctrl)={level:.6g} v(xlf.nz)={level:.6g}
+{pump._filter(level, load)}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -394,7 +359,7 @@ wrdata overlap.txt v(upb) v(dn)
 """
 
 
-def pump_noise(corner, code, level, frequencies):
+def pump_noise(corner, code, level, load, frequencies):
     """The pump's current noise into the filter, averaged over the reference cycle, and the overlap's duty.
 
     The switches steer the unit currents into the output only while up and dn overlap after the reset, so the
@@ -402,8 +367,8 @@ def pump_noise(corner, code, level, frequencies):
     then scales by the duty, noise slower than the reference by its square."""
     start = pump.cpu_seconds()
     name = "budget_overlap"
-    run(corner, name, overlap_deck(corner.vdd, code, level, vco.CONTROL_LOAD[corner.cap]))
-    table = measure.read_wrdata(corner.folder / name / "overlap.txt")
+    _, folder = run(corner, name, overlap_deck(corner.vdd, code, level, load))
+    table = waves(folder, "overlap.txt")
     duty = overlap_duty(table["time"], table["v(upb)"], table["v(dn)"], corner.vdd, *OVERLAP_WINDOW)
     pump._timed(name, start)
 
@@ -487,7 +452,7 @@ INSTANCES = {
 LOADS = {"cl3": ("cl3", ["out_3g2", "0"], "100f"), "cl1": ("cl1", ["out_1g6", "0"], "100f")}
 
 
-def chain_deck(corner, tuning, code, nodes):
+def chain_deck(corner, tuning, code, load, nodes):
     """The oscillator at the lock voltage with every divider, buffer and the detector on its real loads. The pump
     drives its own copy of the filter, and the reference runs at its own phase, so every detector edge occurs
     each cycle without closing the loop.
@@ -495,30 +460,11 @@ def chain_deck(corner, tuning, code, nodes):
     The tank starts from a small differential kick, and the filter copy at the lock voltage, where the locked
     loop holds it."""
     vdd = corner.vdd
-    pump_bits = "\n".join(f"Vp{bit} p{bit} 0 {vdd * value:g}" for bit, value in zip((2, 1, 0), vco.bits(code, 3)))
+    circuit, start = vco.oscillator(corner, tuning.band, tuning.amp, tuning.vlock, clock=loopdecks.reference(vdd),
+                                    pump=True)
     saved = " ".join(f"v({node})" for node in nodes)
-    return f"""
-.include "{ROOT}/spice/coil.spice"
-.include "{ROOT}/spice/vco.spice"
-
-Vdd    vdd    0 {vdd:g}
-Vctrl  vctrl  0 {tuning.vlock:.6g}
-{vco.levels("b", tuning.band, vdd)}
-{vco.levels("a", tuning.amp, vdd)}
-{loopdecks.reference(vdd)}
-
-xbias  vdd 0 vdd ib_tail ib_cp ib_cml ib_cmp ic_bias
-xvco   vdd 0 vctrl outp outn b4 b3 b2 b1 b0 a4 a3 a2 a1 a0 ib_tail ib_cmp ref cmp vco
-
-* dividers and buffers
-xdiv2  vdd 0 outp outn d2p d2n ib_cml div2
-xc2c3  vdd 0 outp outn out_3g2 c2c
-xc2c1  vdd 0 d2p d2n out_1g6 c2c
-xtspc  vdd 0 out_1g6 fb tap400 tap800 tspc_div16
-
-* output pins as in the tuning runs, taps into one logic input each
-Cl3    out_3g2 0 100f
-Cl1    out_1g6 0 100f
+    return f"""{circuit}
+* taps into one logic input each
 xt4    tap400_load tap400 vdd 0 sg13g2_buf_1
 xt8    tap800_load tap800 vdd 0 sg13g2_buf_1
 
@@ -527,14 +473,14 @@ xpfd   vdd 0 ref fb up upb dn dnb en_cp pfd
 xwin   vdd 0 up dn ref late lock_window
 xlate  late_load late vdd 0 sg13g2_buf_1
 xcp    vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
-{pump_bits}
+{loopdecks._codes("p", code, vdd, 3)}
 Ven    en_cp  0 {vdd:g}
 Vpreb  pre_cp 0 0
 Vpre   pre    0 0
 xlf    vdd 0 cp_out vlf pre 0 0 loop_filter
-Cvar   vlf 0 {vco.CONTROL_LOAD[corner.cap]:g}
+Cvar   vlf 0 {load:g}
 
-.ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g} v(cp_out)={tuning.vlock:.6g} v(vlf)={tuning.vlock:.6g} v(xlf.nz)={tuning.vlock:.6g}
+{start} v(cp_out)={tuning.vlock:.6g} v(vlf)={tuning.vlock:.6g} v(xlf.nz)={tuning.vlock:.6g}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -579,7 +525,7 @@ def instance_nodes(devices):
     return sorted({node for _, nodes, _ in devices for node in nodes if node != "0"})
 
 
-def edge_noise(corner, tuning, code, frequencies):
+def edge_noise(corner, tuning, code, load, frequencies):
     """Timing noise (s^2/Hz) of the detector's edges, the feedback path's and the output buffer's, with the
     jitter of each path as a figure."""
     # every instance flattened, its nodes recorded in one run
@@ -591,8 +537,8 @@ def edge_noise(corner, tuning, code, frequencies):
 
     start = pump.cpu_seconds()
     name = "budget_edges"
-    run(corner, name, chain_deck(corner, tuning, code, everything))
-    table = measure.read_wrdata(corner.folder / name / "edges.txt")
+    _, folder = run(corner, name, chain_deck(corner, tuning, code, load, everything))
+    table = waves(folder, "edges.txt")
     pump._timed(name, start)
     time = table["time"]
     trace = {node: table[f"v({node})"] for node in everything}
@@ -664,7 +610,6 @@ def node_noise(corner, name, devices, values, target):
 def oscillator_noise(corner, tuning, frequencies):
     """Free-running S_phi (rad^2/Hz) of the oscillator at the lock point, from the phase-noise bench's estimate, and
     its L(f) at 1 MHz (dBc/Hz)."""
-    from . import pn
     if not hasattr(pn, "oscillator_noise"):
         raise SimulationError("alrix.pn gives no oscillator_noise, so the budget has no oscillator share")
     start = pump.cpu_seconds()
@@ -682,12 +627,13 @@ def oscillator_noise(corner, tuning, frequencies):
 # Budget at one corner
 # =============================================================================
 
-def jitter(corner, loop, pump_code, tuning):
-    """The jitter budget at this corner for a fitted loop, the pump code in use and the oscillator's tuning."""
+def jitter(corner, loop, pump_code, tuning, load):
+    """The jitter budget at this corner for a measured loop, the pump code in use, the oscillator's tuning and the
+    control-input load (F) that the filter copies drive."""
     frequencies = offsets()
     start = pump.cpu_seconds()
-    pump_density, figures = pump_noise(corner, pump_code, tuning.vlock, frequencies)
-    timing, edge_figures = edge_noise(corner, tuning, pump_code, frequencies)
+    pump_density, figures = pump_noise(corner, pump_code, tuning.vlock, load, frequencies)
+    timing, edge_figures = edge_noise(corner, tuning, pump_code, load, frequencies)
     figures.update(edge_figures)
     partial = Noise(pump=pump_density, detector=timing["detector"], feedback=timing["feedback"],
                     output=timing["output"], oscillator=np.zeros_like(frequencies), temperature=corner.temp)
@@ -705,6 +651,11 @@ def jitter(corner, loop, pump_code, tuning):
 # =============================================================================
 # Command bench, result file and table
 # =============================================================================
+
+def report(**values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
 
 def relative(path):
     """A run folder as the project names it, from its root where it lies inside."""
@@ -773,43 +724,44 @@ def table(runs):
     return "\n".join(lines)
 
 
-def bench(corner):
-    """Tuning and pump code as the loop-gain setting leaves them, then the budget at this corner."""
-    from . import bench as benches
+def bench_budget(corner):
+    """The loop and every noise source measured on this corner's cells, at the pump code that the loop-gain setting
+    leaves."""
     tuning = vco.prepare(corner)
-    code, fitted = benches.loop_gain_setting(corner, tuning)
-    budget = jitter(corner, fitted, code, tuning)
+    level, offset = fit.chain_lock(tuning, corner.vdd)
+    code = model.pump_code(tuning.secant, model.LOOP_GAIN)
+    loop, load, fitted = fit.measured_loop(corner, tuning, code, level)
+    bandwidth, peaking = model.bandwidth_peaking(loop)
+    print("budget: loop measured on the cells")
+    report(band_code=tuning.band, tail_code=tuning.amp, pump_code=code, vlock_v=level, vlock_bench_v=tuning.vlock,
+           chain_offset_mhz=offset / 1e6, icp_ua=1e6 * loop.icp, kvco_mhz_v=loop.kvco / 1e6,
+           control_load_pf=1e12 * load.capacitance, r1_ohm=fitted.r1, c1_pf=1e12 * fitted.c1,
+           c2_pf=1e12 * fitted.c2, r3_ohm=fitted.r3, c3_pf=1e12 * fitted.c3, bandwidth_mhz=bandwidth / 1e6,
+           peaking_db=peaking)
+
+    budget = jitter(corner, loop, code, tuning, load.capacitance)
     print("The jitter figures are estimates from the loop model and .noise device densities, since ngspice's "
           "devices are silent in transient. The reference is an assumed crystal of -150 dBc/Hz at 10 kHz on a "
           "-160 dBc/Hz floor.")
-    write_result(corner.folder / "budget.csv", corner.name, fitted, budget,
+    write_result(corner.folder / "budget.csv", corner.name, loop, budget,
                  {"run": relative(corner.folder), "commit": commit(), "pump_code": code, "band": tuning.band,
                   "tail_code": tuning.amp, "vlock_v": f"{tuning.vlock:.5f}"})
-    figures = {"jitter_ps": budget.total, **{f"jitter_{name}_ps": value for name, value in budget.by_source.items()},
-               **{f"part_{name}_ps": value for name, value in budget.parts.items()}, **budget.figures}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(jitter_ps=budget.total, **{f"jitter_{name}_ps": value for name, value in budget.by_source.items()},
+           **{f"part_{name}_ps": value for name, value in budget.parts.items()}, **budget.figures)
 
 
 def main(argv):
-    if len(argv) > 1:
-        try:
-            print(table(argv[1:]))
-        except measure.MeasureError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        return 0
+    if len(argv) < 2:
+        print("usage: python3 -m alrix.budget RUN...", file=sys.stderr)
+        return 2
     try:
-        bench(Corner.from_environment())
-    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(table(argv[1:]))
+    except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    finally:
-        print(f"bench CPU: {pump.cpu_seconds():.1f} s in its simulations")
     return 0
 
 
 if __name__ == "__main__":
-    # python3 -m alrix.budget            the command bench, at the corner signoff gives
-    # python3 -m alrix.budget RUN...     the table by source of finished runs
+    # python3 -m alrix.budget RUN...     the table by source of finished budget runs
     sys.exit(main(sys.argv))

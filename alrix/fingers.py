@@ -9,7 +9,7 @@ with the areas kept on the terminal that they belong to."""
 
 import sys
 
-from alrix.fit import spice_number
+from alrix.spice import spice_number
 
 MODEL = "sg13_lv_nmos"
 

@@ -6,17 +6,14 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from . import loop, measure, model, pump, vco
-from .spice import ROOT, SimulationError, run, waves
-
-PARALLEL          = int(os.environ.get("ALRIX_MODEL_RUNS", "4"))   # ngspice runs at once
+from . import logic, loop, measure, model, pump, vco
+from .spice import ROOT, SimulationError, element, figures, run, spice_number, subcircuit, subcircuits, waves
 
 # filter .ac
 FILTER_START      = 1e4       # Hz
@@ -37,9 +34,6 @@ WINDOW_LOW        = 25e-12
 WINDOW_HIGH       = 85e-12
 WINDOW_STEPS      = 4
 
-# band table
-BAND_ANCHORS      = (0, vco.CODES // 2, vco.CODES - 1)   # the ends and the middle
-
 # area
 LAYOUT_FACTOR     = 2.0       # drawn devices to layout: spacing, guard rings and wiring
 COIL_SIDE         = 300e-6    # m, a 200 um coil with 50 um kept clear on every side (assumed)
@@ -50,16 +44,10 @@ RESISTOR_MODELS   = ("rppd", "rsil", "rhigh")
 CAPACITOR_MODELS  = ("cap_cmim",)
 LIBERTY           = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-
-def report(**figures):
-    for name, value in figures.items():
+def report(**values):
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
-
-
-def figure_name(text):
-    return re.sub(r"\W+", "_", text.strip().lower()).strip("_")
 
 
 # -----------------------------------------------------------------------------
@@ -74,15 +62,6 @@ class FilterFit:
     r3: float
     c3: float
     error: float              # worst relative magnitude error, either impedance
-
-
-def subckt_ports(text, name):
-    """Port names of subcircuit `name` in a SPICE text, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined, re.I | re.M)
-    if not match:
-        raise SimulationError(f"the netlist defines no {name}")
-    return [word for word in match.group(1).split() if "=" not in word]
 
 
 def filter_deck(vdd, ports, level, load):
@@ -170,7 +149,7 @@ def fit_filter(frequencies, z_in, z_out, guess):
 
 def filter_fit(corner, level, load, guess):
     name = "filter_ac"
-    ports = subckt_ports(corner.netlist.read_text(), "loop_filter")
+    ports = subcircuit(corner.netlist.read_text(), "loop_filter").ports
     _, folder = run(corner, name, filter_deck(corner.vdd, ports, level, load))
     try:
         return fit_filter(*read_filter(folder / "filter.txt"), guess)
@@ -217,21 +196,14 @@ def step_load(t, source, node, resistance, switch, read, end):
     return capacitance, first, last
 
 
-def _swap(text, old, new):
-    if text.count(old) != 1:
-        raise SimulationError(f"the oscillator deck no longer holds {old!r} exactly once")
-    return text.replace(old, new)
-
-
 def load_deck(corner, band, amp, level):
     """The oscillator deck with its real loads, vctrl driven through LOAD_SOURCE and stepped down by 2 * LOAD_STEP
     across `level`."""
     low, high = level - LOAD_STEP, level + LOAD_STEP
     stop = LOAD_SWITCH + LOAD_HOLD
     pwl = f"pwl(0 {high:.6g} {LOAD_SWITCH:.6g} {high:.6g} {LOAD_SWITCH + 100e-12:.6g} {low:.6g})"
-    deck = vco.tank_deck(corner, band, amp, pwl, stop, LOAD_HOLD + LOAD_READ + 0.5e-9)
-    deck = _swap(deck, f"Vctrl  vctrl  0 {pwl}", f"Vctrl  vsrc   0 {pwl}\nRsrc   vsrc   vctrl {LOAD_SOURCE:g}")
-    return _swap(deck, "wrdata waves.txt vdiff idd v(cmp)", "wrdata waves.txt vdiff idd v(cmp) v(vctrl) v(vsrc)")
+    return vco.tank_deck(corner, band, amp, pwl, stop, LOAD_HOLD + LOAD_READ + 0.5e-9, resistance=LOAD_SOURCE,
+                         probes=("v(vctrl)", "v(vsrc)"))
 
 
 @dataclass
@@ -287,9 +259,12 @@ def tank_frequencies(law, codes):
 
 
 def measured_bands(chosen):
-    """The ends, the middle, the chosen band and its neighbours."""
-    near = [code for code in (chosen - 1, chosen, chosen + 1) if 0 <= code < vco.CODES]
-    return sorted(set(BAND_ANCHORS) | set(near))
+    """The chosen band and its neighbours, three adjacent codes at either end of the range.
+
+    The plant's band search decides the far bands by a wide margin, so their extrapolation by the tank law leaves
+    the lock time as it is, while the neighbours set the search's last choice."""
+    first = min(max(chosen - 1, 0), vco.CODES - 3)
+    return [first, first + 1, first + 2]
 
 
 def band_table(ends, offset):
@@ -329,37 +304,10 @@ def shape(points, frequencies, low, high, degree=3):
 # Area
 # -----------------------------------------------------------------------------
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise measure.MeasureError(f"{text!r} is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def subcircuits(texts):
-    """Instance lines of every subcircuit in the SPICE texts, continuations joined, keyed by lower-case name."""
-    found, body = {}, None
-    for text in texts:
-        for line in re.sub(r"\n\+", " ", text).split("\n"):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                if len(words) < 2:
-                    raise measure.MeasureError(f"a .subckt line without a name: {line!r}")
-                body = found.setdefault(words[1].lower(), [])
-            elif keyword == ".ends":
-                body = None
-            elif body is not None and keyword[0] == "x":
-                body.append(line)
-    return found
-
-
 def drawn_area(texts, top, cell_areas, coil="coil"):
     """Drawn area (m2) under `top`: cap_cmim and resistors by w * l, transistors by gate and diffusion, kit cells
     by `cell_areas` (m2 each), and the number of coils. Plain R, C and L are wire loads or the coil's model."""
-    cells = subcircuits(texts)
+    cells = subcircuits(*texts)
     cell_areas = {name.lower(): area for name, area in cell_areas.items()}
     if top.lower() not in cells:
         raise measure.MeasureError(f"no subcircuit {top}")
@@ -368,35 +316,29 @@ def drawn_area(texts, top, cell_areas, coil="coil"):
     def walk(name, count, depth):
         if depth > 20:
             raise measure.MeasureError(f"{name} nests too deep")
-        for line in cells[name]:
-            words = line.split()
-            values = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, _, value = word.partition("=")
-                    values[key.lower()] = value
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise measure.MeasureError(f"{words[0]} in {name} names no nodes and model")
-            model_name = positional[-1].lower()
+        for line in cells[name].lines:
+            if line[0] != "x":
+                continue
+            instance = element(line)
+            values = instance.parameters
             many = count * spice_number(values.get("m", "1"))
-            if model_name in cell_areas:
-                totals["cells"] += many * cell_areas[model_name]
-            elif model_name == coil:
+            if instance.model in cell_areas:
+                totals["cells"] += many * cell_areas[instance.model]
+            elif instance.model == coil:
                 totals["coils"] += many
-            elif model_name in cells:
-                walk(model_name, many, depth + 1)
-            elif model_name in MOS_MODELS:
+            elif instance.model in cells:
+                walk(instance.model, many, depth + 1)
+            elif instance.model in MOS_MODELS:
                 width, length = spice_number(values["w"]), spice_number(values["l"])
                 if "ad" in values and "as" in values:
                     diffusion = spice_number(values["ad"]) + spice_number(values["as"])
                 else:
                     diffusion = 2 * width * DIFFUSION
                 totals["devices"] += many * (width * length + diffusion)
-            elif model_name in RESISTOR_MODELS or model_name in CAPACITOR_MODELS:
+            elif instance.model in RESISTOR_MODELS or instance.model in CAPACITOR_MODELS:
                 totals["devices"] += many * spice_number(values["w"]) * spice_number(values["l"])
             else:
-                raise measure.MeasureError(f"no drawn area for {model_name} in {name}")
+                raise measure.MeasureError(f"no drawn area for {instance.model} in {name}")
 
     try:
         walk(top.lower(), 1.0, 0)
@@ -453,13 +395,29 @@ def area(corner):
 # Lock window and pump
 # -----------------------------------------------------------------------------
 
-def window_deck(vdd, error):
-    """The detector and the lock window with fb `error` behind ref. late is read after the second reference cycle,
-    and the pulse widths are those of that cycle."""
+def window_deck(vdd, errors):
+    """The detector and the lock window with fb errors[k] behind ref in reference cycle k. Each cycle's pulse widths
+    and its late level, sampled at the ref falling edge, are printed with the cycle's number."""
+    points = ["0 0"]
+    for index, error in enumerate(errors):
+        rise = 1e-9 + index * loop.PERIOD + error
+        points += [f"{rise:.9g} 0", f"{rise + 100e-12:.9g} {vdd:g}", f"{rise + 5e-9:.9g} {vdd:g}",
+                   f"{rise + 5.1e-9:.9g} 0"]
+    lines = []
+    for index in range(len(errors)):
+        start = index * loop.PERIOD
+        inside = f"from={(start + 0.5e-9) * 1e9:g}n to={(start + 6e-9) * 1e9:g}n"
+        lines += [f"meas tran level{index} avg v(late) from={(start + 6.6e-9) * 1e9:g}n to={(start + 7e-9) * 1e9:g}n",
+                  *(f"meas tran {pin}_{edge}{index} when v({pin})={vdd / 2:g} {edge}=1 {inside}"
+                    for pin in ("up", "dn") for edge in ("rise", "fall")),
+                  f"let late_level{index} = level{index} / {vdd:g}",
+                  f"let width_ps{index} = 1e12 * ((up_fall{index} - up_rise{index}) - (dn_fall{index} - dn_rise{index}))",
+                  f"print late_level{index} width_ps{index}"]
+    measures = "\n".join(lines)
     return f"""
 Vdd    vdd    0 {vdd:g}
 Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)
-Vfb    fbsrc  0 pulse(0 {vdd:g} {1e-9 + error:.6g} 100p 100p 4.9n 10n)
+Vfb    fbsrc  0 pwl({" ".join(points)})
 Rref   refsrc ref_in 50
 Rfb    fbsrc  fb_in  50
 xbref  ref ref_in vdd 0 sg13g2_buf_1
@@ -475,67 +433,70 @@ xlate  late_in late vdd 0 sg13g2_buf_1
 
 .options method=trap
 .control
-tran 5p 17n
-meas tran level avg v(late) from=16.6n to=17n
-meas tran up_rise when v(up)={vdd / 2:g} rise=1 from=10.5n to=16n
-meas tran up_fall when v(up)={vdd / 2:g} fall=1 from=10.5n to=16n
-meas tran dn_rise when v(dn)={vdd / 2:g} rise=1 from=10.5n to=16n
-meas tran dn_fall when v(dn)={vdd / 2:g} fall=1 from=10.5n to=16n
-let late_level = level / {vdd:g}
-let width_ps = 1e12 * ((up_fall - up_rise) - (dn_fall - dn_rise))
-print late_level width_ps
+tran 5p {(len(errors) - 1) * loop.PERIOD * 1e9 + 7:g}n
+{measures}
 .endc
 """
 
 
-def bisect_window(probe, low=WINDOW_LOW, high=WINDOW_HIGH, steps=WINDOW_STEPS):
-    """The width difference at which late sets, by bisection of the error between `low` and `high`.
+def bisect_window(probe, low=WINDOW_LOW, high=WINDOW_HIGH, steps=WINDOW_STEPS, sides=("lead", "lag")):
+    """The width difference at which late sets on each side, by bisection of the error between `low` and `high`.
 
-    probe(error) gives (late, width difference) for an error magnitude. The result is the mean of the width
-    differences of the last error inside and the last outside, so both must have been seen."""
-    bounds = f"{low * 1e12:.0f} to {high * 1e12:.0f} ps"
-    inside = outside = None
+    probe(errors) takes an error magnitude for every side and gives (late, width difference) for each. A side's
+    result is the mean of the width differences of its last error inside and its last outside, so both must have
+    been seen."""
+    bounds = {side: [low, high] for side in sides}
+    inside = dict.fromkeys(sides)
+    outside = dict.fromkeys(sides)
     for _ in range(steps):
-        error = 0.5 * (low + high)
-        late, width = probe(error)
-        if not np.isfinite(width):
-            raise measure.MeasureError(f"no width difference at {error * 1e12:.1f} ps")
-        if late:
-            high, outside = error, abs(width)
-        else:
-            low, inside = error, abs(width)
-    if inside is None or outside is None:
-        raise measure.MeasureError(f"the lock window lies outside {bounds}")
-    return 0.5 * (inside + outside)
+        errors = {side: 0.5 * sum(bounds[side]) for side in sides}
+        seen = probe(errors)
+        for side in sides:
+            late, width = seen[side]
+            if not np.isfinite(width):
+                raise measure.MeasureError(f"no width difference at {errors[side] * 1e12:.1f} ps on the {side} side")
+            if late:
+                bounds[side][1], outside[side] = errors[side], abs(width)
+            else:
+                bounds[side][0], inside[side] = errors[side], abs(width)
+    missing = [side for side in sides if inside[side] is None or outside[side] is None]
+    if missing:
+        raise measure.MeasureError(f"the lock window on the {' and '.join(missing)} side lies outside "
+                                   f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    return {side: 0.5 * (inside[side] + outside[side]) for side in sides}
 
 
-def window_side(corner, sign):
-    """One side of the lock window (s): fb lagging for a positive sign, leading for a negative one."""
-    side = "lag" if sign > 0 else "lead"
+def lock_window(corner):
+    """Both sides of the lock window (s), fb leading and lagging. Each run holds a lagging cycle and then a leading
+    one, so both sides are bisected together."""
     runs = []
 
-    def probe(error):
-        name = f"window_{side}{len(runs)}"
+    def probe(errors):
+        name = f"window{len(runs)}"
         runs.append(name)
-        figures, _ = run(corner, name, window_deck(corner.vdd, sign * error))
-        if "late_level" not in figures or "width_ps" not in figures:
-            raise SimulationError(f"{name} printed no late level or width")
-        return figures["late_level"] > 0.5, 1e-12 * figures["width_ps"]
+        printed, _ = run(corner, name, window_deck(corner.vdd, [errors["lag"], -errors["lead"]]))
+        missing = [key for key in ("late_level0", "width_ps0", "late_level1", "width_ps1") if key not in printed]
+        if missing:
+            raise SimulationError(f"{name} printed no {', '.join(missing)}")
+        return {"lag": (printed["late_level0"] > 0.5, 1e-12 * printed["width_ps0"]),
+                "lead": (printed["late_level1"] > 0.5, 1e-12 * printed["width_ps1"])}
 
     try:
-        return bisect_window(probe)
+        found = bisect_window(probe)
     except measure.MeasureError as error:
-        raise SimulationError(f"lock window, fb on the {side} side: {error}") from None
+        raise SimulationError(f"lock window: {error}") from None
+    return found["lead"], found["lag"]
 
 
-def pump_codes(corner, level, pool):
-    """(up, dn) of every pump code into a node at `level`, one operating point each, side by side."""
-    decks = {f"icp_code{code}": pump.current_deck(corner.vdd, code, [level]) for code in range(model.PUMP_CODES)}
+def pump_codes(corner, level):
+    """(up, dn) of every pump code into a node at `level`, one operating point each."""
     currents = []
-    for name, figures in zip(decks, pool.map(lambda item: run(corner, *item)[0], decks.items())):
-        if "iup0" not in figures or "idn0" not in figures:
+    for code in range(model.PUMP_CODES):
+        name = f"icp_code{code}"
+        printed, _ = run(corner, name, pump.current_deck(corner.vdd, code, [level]))
+        if "iup0" not in printed or "idn0" not in printed:
             raise SimulationError(f"{name} printed no pump current")
-        currents.append((figures["iup0"], figures["idn0"]))
+        currents.append((printed["iup0"], printed["idn0"]))
     return currents
 
 
@@ -547,12 +508,10 @@ def chain_lock(tuning, vdd):
     """Lock voltage of the whole chain: the oscillator bench's fit, moved by the offset between the whole chain and
     that fit at the vdd/2 preset."""
     offset = tuning.preset_hz - float(np.polyval(tuning.polynomial, vdd / 2))
-    roots = np.roots(np.polysub(tuning.polynomial, [0, 0, 0, vco.TARGET_HZ - offset]))
-    low, high = vco.WINDOW_MARGIN, vdd - vco.WINDOW_MARGIN
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and low <= root.real <= high]
-    if not inside:
+    level = vco.lock_root(tuning.polynomial, vdd, vco.TARGET_HZ - offset)
+    if level is None:
         raise SimulationError(f"the whole chain does not reach {vco.TARGET_HZ / 1e9:g} GHz in band {tuning.band}")
-    return min(inside, key=lambda root: abs(root - vdd / 2)), offset
+    return level, offset
 
 
 def measured_loop(corner, tuning, code, level):
@@ -561,6 +520,8 @@ def measured_loop(corner, tuning, code, level):
     oscillator. Returns the loop, the control-load run and the filter fit."""
     load = control_load(corner, tuning.band, tuning.amp, level)
     fitted = filter_fit(corner, level, load.capacitance, (model.R1, model.C1, model.C2, model.R3, load.capacitance))
+    print(f"filter fit: worst magnitude error {100 * fitted.error:.2f} % from {FILTER_START / 1e3:g} kHz to "
+          f"{FILTER_STOP / 1e6:g} MHz")
     if fitted.error > FILTER_LIMIT:
         raise SimulationError(f"the filter fit is {100 * fitted.error:.2f} % off, over {100 * FILTER_LIMIT:g} %")
     up, down = pump.pump_current(corner, code, level)
@@ -570,36 +531,25 @@ def measured_loop(corner, tuning, code, level):
 
 
 def bench_model(corner):
-    R1, C1, C2, R3, LOOP_GAIN = model.R1, model.C1, model.C2, model.R3, model.LOOP_GAIN
-
     start_cpu = pump.cpu_seconds()
     vdd = corner.vdd
     low_end, high_end = vco.WINDOW_MARGIN, vdd - vco.WINDOW_MARGIN
     tuning = vco.prepare(corner)
     level, offset = chain_lock(tuning, vdd)
-    code = model.pump_code(tuning.secant, LOOP_GAIN)
+    code = model.pump_code(tuning.secant, model.LOOP_GAIN)
+
+    # Loop on the cells
+    loop_model, load, fitted = measured_loop(corner, tuning, code, level)
+    bandwidth, peaking = model.bandwidth_peaking(loop_model)
+    crossover, margin = model.crossover_margin(loop_model)
+
+    # Plant of the start-up
+    currents = pump_codes(corner, level)
+    static = -pump.static_offset(corner, code, level)
+    lead, lag = lock_window(corner)
+    window = min(lead, lag)
     codes = measured_bands(tuning.band)
-    failures = []
-
-    # Block runs side by side
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        load_job = pool.submit(control_load, corner, tuning.band, tuning.amp, level)
-        offset_job = pool.submit(pump.static_offset, corner, code, level)
-        window_jobs = [pool.submit(window_side, corner, sign) for sign in (-1, 1)]
-        ends_jobs = {band: pool.submit(vco.band_ends, corner, band, tuning.amp) for band in codes}
-        currents = pump_codes(corner, level, pool)
-        load = load_job.result()
-        fitted = filter_fit(corner, level, load.capacitance, (R1, C1, C2, R3, load.capacitance))
-        ends = {band: [tone.frequency for tone in job.result()] for band, job in ends_jobs.items()}
-        static = -offset_job.result()
-        lead, lag = (job.result() for job in window_jobs)
-        window = min(lead, lag)
-
-    # Filter fit
-    print(f"filter fit: worst magnitude error {100 * fitted.error:.2f} % from {FILTER_START / 1e3:g} kHz to "
-          f"{FILTER_STOP / 1e6:g} MHz")
-    if fitted.error > FILTER_LIMIT:
-        raise SimulationError(f"the filter fit is {100 * fitted.error:.2f} % off, over {100 * FILTER_LIMIT:g} %")
+    ends = {band: [tone.frequency for tone in vco.band_ends(corner, band, tuning.amp)] for band in codes}
 
     # Band table and shape
     band_low, band_high, band_error = band_table(ends, offset)
@@ -608,32 +558,23 @@ def bench_model(corner):
               "on the oscillator bench")
     print(f"band table: the tank law through bands {', '.join(map(str, codes))}, the other bands fitted; the whole "
           f"chain's offset of {offset / 1e6:+.2f} MHz at band {tuning.band} is applied to every band")
-    mid = vdd / 2
-    points = [mid + step for step in vco.FIT_OFFSETS]
+    points = [vdd / 2 + step for step in vco.FIT_OFFSETS]
     cubic = shape([low_end, *points, high_end],
                   [ends[tuning.band][0], *np.polyval(tuning.polynomial, points), ends[tuning.band][1]],
                   low_end, high_end)
     plant_hz = band_low[tuning.band] + (band_high[tuning.band] - band_low[tuning.band]) * np.polyval(cubic, level)
-
-    # Loop model
     for index, (up, down) in enumerate(currents):
         print(f"pump code {index}: up {1e6 * up:.2f} uA, dn {1e6 * down:.2f} uA at {level:.4f} V")
-    icp = 0.5 * sum(currents[code])
-    loop_model = model.Loop(icp=icp, kvco=load.gain, r1=fitted.r1, c1=fitted.c1, c2=fitted.c2, r3=fitted.r3,
-                            c3=fitted.c3)
-    bandwidth, peaking = model.bandwidth_peaking(loop_model)
-    crossover, margin = model.crossover_margin(loop_model)
 
     print("model: loop parameters measured on the cells")
     report(band_code=tuning.band, tail_code=tuning.amp, pump_code=code, vdd_v=vdd, vlock_v=level,
            vlock_bench_v=tuning.vlock, chain_offset_mhz=offset / 1e6,
            chain_error_mhz=(load.frequency - vco.TARGET_HZ) / 1e6, plant_error_mhz=(plant_hz - vco.TARGET_HZ) / 1e6,
-           band_fit_error_mhz=band_error / 1e6, icp_ua=1e6 * icp, kvco_mhz_v=load.gain / 1e6,
+           band_fit_error_mhz=band_error / 1e6, icp_ua=1e6 * loop_model.icp, kvco_mhz_v=load.gain / 1e6,
            kvco_bench_mhz_v=tuning.gain / 1e6, control_load_pf=1e12 * load.capacitance,
            r1_ohm=fitted.r1, c1_pf=1e12 * fitted.c1, c2_pf=1e12 * fitted.c2, r3_ohm=fitted.r3,
            c3_pf=1e12 * fitted.c3, filter_fit_error_pct=100 * fitted.error, window_lead_ps=1e12 * lead,
-           window_lag_ps=1e12 * lag, window_ps=1e12 * window,
-           offset_ps=1e12 * static)
+           window_lag_ps=1e12 * lag, window_ps=1e12 * window, offset_ps=1e12 * static)
     print("model: figures of the linear phase-domain loop")
     report(bandwidth_mhz=bandwidth / 1e6, peaking_db=peaking, crossover_mhz=crossover / 1e6,
            phase_margin_deg=margin)
@@ -641,66 +582,48 @@ def bench_model(corner):
     # Start-up around the model
     plant = corner.folder / "plant.txt"
     try:
-        from . import logic
         logic.write_plant(plant, vdd=vdd, fref=pump.FREF, divide=loop.DIVIDE, band_low=list(band_low),
                           band_high=list(band_high), shape=list(cubic), amp_trip=tuning.amp + 1,
                           icp=[0.5 * (up + down) for up, down in currents], r1=fitted.r1, c1=fitted.c1,
                           c2=fitted.c2, r3=fitted.r3, c3=fitted.c3, window=window, offset=static)
         result = logic.run(plant, corner.folder / "logic")
-        report(lock_time_us=result["lock_time_us"], logic_failures=result["failures"])
-    except (AttributeError, ImportError, KeyError, SimulationError, ValueError) as error:
-        failures.append(f"logic bench on the plant: {type(error).__name__}: {error}")
-
-    # Jitter estimate
-    budget_start = pump.cpu_seconds()
-    try:
-        from . import budget
-        estimate = budget.jitter(corner, loop_model, code, tuning)
-        print("model: integrated jitter from 10 kHz to 50 MHz, an estimate from simulated device noise")
-        shares = {f"jitter_{figure_name(name)}_ps": value for name, value in estimate.by_source.items()}
-        report(jitter_ps=estimate.total, **shares)
-    except (AttributeError, ImportError, SimulationError, ValueError) as error:
-        failures.append(f"jitter budget: {type(error).__name__}: {error}")
-    budget_cpu = pump.cpu_seconds() - budget_start
+    except (SimulationError, ValueError) as error:
+        raise SimulationError(f"logic bench on the plant: {error}") from None
+    report(lock_time_us=result["lock_time_us"], logic_failures=result["failures"])
 
     # Area estimate
     total, parts = area(corner)
     print(f"area: drawn devices times {LAYOUT_FACTOR:g}, a {COIL_SIDE * 1e6:.0f} um square for the coil (assumed), "
           f"kit cells and alrix_ctrl's cells at {100 * LOGIC_UTILISATION:.0f} % utilisation")
     report(area_mm2=total, **parts)
-    report(cpu_s=pump.cpu_seconds() - start_cpu, budget_cpu_s=budget_cpu)
-    if failures:
-        raise SimulationError("; ".join(failures))
+    report(cpu_s=pump.cpu_seconds() - start_cpu)
 
 
 # -----------------------------------------------------------------------------
 # Model against the settling run (make model)
 # -----------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$", re.M)
-
-
 def figures_of(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
-    return {name: float(value) for name, value in FIGURE.findall(path.read_text())}
+    return figures(path.read_text())
 
 
-def fitted_from(figures):
+def fitted_from(printed):
     names = ("icp_ua", "kvco_mhz_v", "r1_ohm", "c1_pf", "c2_pf", "r3_ohm", "c3_pf", "vdd_v")
-    missing = [name for name in names if name not in figures]
+    missing = [name for name in names if name not in printed]
     if missing:
         raise SimulationError(f"the model run printed no {', '.join(missing)}")
-    return model.Loop(icp=1e-6 * figures["icp_ua"], kvco=1e6 * figures["kvco_mhz_v"], r1=figures["r1_ohm"],
-                      c1=1e-12 * figures["c1_pf"], c2=1e-12 * figures["c2_pf"], r3=figures["r3_ohm"],
-                      c3=1e-12 * figures["c3_pf"])
+    return model.Loop(icp=1e-6 * printed["icp_ua"], kvco=1e6 * printed["kvco_mhz_v"], r1=printed["r1_ohm"],
+                      c1=1e-12 * printed["c1_pf"], c2=1e-12 * printed["c2_pf"], r3=printed["r3_ohm"],
+                      c3=1e-12 * printed["c3_pf"])
 
 
 def compare(folder, corner):
     """The fitted model's phase-step response against the phase error of the latest settling run at `corner`."""
-    figures = figures_of(Path(folder) / "spec" / "model" / corner / "command.log")
-    fitted = fitted_from(figures)
+    printed = figures_of(Path(folder) / "spec" / "model" / corner / "command.log")
+    fitted = fitted_from(printed)
     runs = sorted((ROOT / "build" / "signoff").glob(f"*/spec/settle/{corner}/settle/waves.txt"),
                   key=lambda path: path.stat().st_mtime)
     if not runs:
@@ -712,7 +635,7 @@ def compare(folder, corner):
     if offset is None:
         raise SimulationError(f"{log} gives no offset_ps")
     table = waves(settle)
-    vdd = figures["vdd_v"]
+    vdd = printed["vdd_v"]
     settled = loop.analyse(table, vdd, loop.release_at(table, vdd))
     agreement = model.agreement(fitted, settled.times, settled.errors, 1e-12 * offset)
     print(f"model against {settle.relative_to(ROOT)}: step {1e12 * settled.step:.1f} ps, offset {offset:.2f} ps")

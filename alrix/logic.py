@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .spice import ROOT, SimulationError
+from .spice import FIGURE, ROOT, SimulationError
 
 BANDS = 32
 PUMP_CODES = 8
@@ -23,7 +23,6 @@ BINARY = ROOT / "build" / "logic" / "alrix_logic_tb"
 NOMINAL = ROOT / "tests" / "cases" / "plant_nominal.txt"
 FIGURES = ("failures", "scenarios", "checks", "cal_fail_flag", "lock_time_us")
 
-FIGURE = re.compile(r"^([a-z_]+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 SCENARIO = re.compile(r"^scenario \w+: (met|missed)(, .*)?$")
 MISS = re.compile(r"^miss \w+: .+$")
 FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")

@@ -3,16 +3,13 @@
 # =============================================================================
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import measure, vco
 from .measure import MeasureError
-from .spice import SimulationError, run, run_cost, waves
-
-PARALLEL        = 2           # ngspice runs at once
+from .spice import SimulationError, element, run, run_cost, subcircuit, waves
 
 # kick runs: two cycles leave about 2 % of a kick's phase to the next kick, which only smooths the ISF
 STEPS_PER_CYCLE = 200
@@ -234,29 +231,9 @@ class OscillatorNoise:
 # Netlist look-ups
 # -----------------------------------------------------------------------------
 
-@dataclass
-class Device:
-    name: str
-    nodes: list
-    model: str
-    parameters: str
-
-
 def subckt_devices(text, cell):
-    """Instances of a subcircuit in a netlist, with their nodes, model and parameters."""
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError(f"the netlist holds no subcircuit {cell}")
-    devices = []
-    for line in match.group(1).split("\n"):
-        words = line.split()
-        if not words or words[0][0] not in "Xx":
-            continue
-        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
-        devices.append(Device(words[0].lower(), [word.lower() for word in words[1:first - 1]], words[first - 1],
-                              " ".join(words[first:])))
-    return devices
+    """The X instances of a subcircuit in a netlist."""
+    return [element(line) for line in subcircuit(text, cell).lines if line[0] == "x"]
 
 
 def oscillator_devices(netlist):
@@ -276,14 +253,10 @@ def oscillator_devices(netlist):
 
 
 def tank_netlist(corner, band, amp, vctrl, start=True):
-    """The oscillator with its real loads, as vco.tank_deck builds it, without its control block. Without start,
-    the .ic lines are dropped too."""
-    text = vco.tank_deck(corner, band, amp, vctrl)
-    cut = text.find("\n.control")
-    if cut < 0 or "\n.ic " not in text:
-        raise SimulationError("vco.tank_deck no longer has the .ic line and control block that pn.py extends")
-    lines = text[:cut].split("\n")
-    return "\n".join(line for line in lines if start or not line.startswith(".ic "))
+    """The oscillator with its real loads, as the oscillator bench runs it, with its start from a kick or, without
+    start, from the operating point."""
+    circuit, kick = vco.oscillator(corner, band, amp, vctrl)
+    return "\n".join([circuit, kick if start else "", ".options method=trap rshunt=1e9"])
 
 
 def group_of(name, pair, varactors):
@@ -353,9 +326,8 @@ def sensitivities(corner, band, amp, vctrl, name, tail):
                      f"Rfeedn feed xvco.xcore.gate_mid_n {GATE_FEED:g}"),
     }
     names = {key: f"{name}_{key}" for key in extras}
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        list(pool.map(lambda key: run(corner, names[key], _tone_deck(corner, band, amp, vctrl, tail, extras[key])),
-                      extras))
+    for key, extra in extras.items():
+        run(corner, names[key], _tone_deck(corner, band, amp, vctrl, tail, extra))
     tables = {key: waves(corner.folder / names[key]) for key in extras}
     reference = tables["tone"]
     late = reference["time"] >= TONE_READ
@@ -413,9 +385,8 @@ def impulse_sensitivities(corner, band, amp, vctrl, name, frequency, probes):
     stop = kicks[-1] + spacing + 1.0 / frequency
     runs = {f"{name}_isf": ("outp", 0.0)}
     runs.update({f"{name}_isf_{label}": (node, KICK_CHARGE) for label, node in KICK_NODES.items()})
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        list(pool.map(lambda item: run(corner, item[0], _kick_deck(corner, band, amp, vctrl, *item[1], step, kicks,
-                                                                   stop, probes)), runs.items()))
+    for run_name, (node, charge) in runs.items():
+        run(corner, run_name, _kick_deck(corner, band, amp, vctrl, node, charge, step, kicks, stop, probes))
     reference = waves(corner.folder / f"{name}_isf")
     phases = kick_phases(reference["time"], reference["vdiff"], kicks)
     isf = {}
@@ -465,7 +436,7 @@ def cycle_noise_deck(phases, roles, bias):
             drain = devices[0].nodes[0]
             for number, device in enumerate(devices):
                 terminals = " ".join(nets.get(node, "0") for node in device.nodes)
-                lines.append(f"X{label}_{number} {terminals} {device.model} {device.parameters}")
+                lines.append(f"X{label}_{number} {terminals} {device.text()}")
             lines.append(f"H{label} o{label} 0 V{label}_{drain} 1")
             outputs.append(f"o{label}")
     control = ["set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
@@ -549,6 +520,15 @@ def device_densities(text):
             raise SimulationError(f"section {section} of the bias noise run holds no device")
         own = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
         totals[section] = {name: values[name] for name in own}
+
+    # Every baseband section must list the same devices, or a device would count as silent at some offsets.
+    baseband = [section for section in totals if section != "carrier"]
+    devices = set(totals[baseband[0]])
+    for section in baseband[1:]:
+        if set(totals[section]) != devices:
+            odd = sorted(devices ^ set(totals[section]))
+            raise SimulationError(f"section {section} of the bias noise run differs in its devices: "
+                                  f"{', '.join(odd[:4])}")
     return totals
 
 
@@ -584,11 +564,8 @@ def oscillator_noise(corner, band, amp, vctrl, name="pn"):
 
     # device noise at the cycle's bias points and at the DC point
     roles = {"p": ("vco_core", [core["outp"]]), "n": ("vco_core", [core["outn"]]), "t": ("tail_dac", tail)}
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        cycle = pool.submit(cycle_noise, corner, name, phases, roles, bias)
-        dc = pool.submit(bias_noise, corner, band, amp, vctrl, name, means, sense, frequency)
-        grid, white, excess, cycle_cost = cycle.result()
-        densities, dc_cost = dc.result()
+    grid, white, excess, cycle_cost = cycle_noise(corner, name, phases, roles, bias)
+    densities, dc_cost = bias_noise(corner, band, amp, vctrl, name, means, sense, frequency)
 
     # core pair: drain to tail, white over the cycle and flicker through the ISF's mean
     sources = {group: Source() for group in GROUPS}
@@ -619,9 +596,9 @@ def oscillator_noise(corner, band, amp, vctrl, name="pn"):
         group = group_of(device, pair_names, varactors)
         if group == "core pair":
             continue
-        values = np.array([densities[f"{offset:.6e}"].get(device, 0.0) for offset in BASEBAND])
+        values = np.array([densities[f"{offset:.6e}"][device] for offset in BASEBAND])
         sources[group] = sources[group].add(Source(grid=BASEBAND, baseband=(2 * np.pi) ** 2 * values))
-        shares[device] = shares.get(device, 0.0) + densities[f"{1e6:.6e}"].get(device, 0.0) / 1e12
+        shares[device] = shares.get(device, 0.0) + densities[f"{1e6:.6e}"][device] / 1e12
 
     charge_swing = 1.0 / (2 * max(abs(fundamental(phases, isf["outp"])), abs(fundamental(phases, isf["outn"]))))
     details = {"frequency_hz": frequency, "swing_v": swing, "kick_share": KICK_CHARGE / charge_swing,

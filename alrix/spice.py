@@ -16,7 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                    r"unable to open|no such command|could not find|undefined parameter|is not a valid", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.M)
+FIGURE = re.compile(rf"^([A-Za-z_]\w*) = ({NUMBER})$", re.M)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class SimulationError(RuntimeError):
@@ -105,3 +108,94 @@ def need(figures, *names):
     if missing:
         raise SimulationError(f"the run printed no {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def figures(text):
+    """The `name = number` lines of a bench's output."""
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+# -----------------------------------------------------------------------------
+# Netlist reader
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str                # subcircuit or device model; the value of a plain R, C or L
+    parameters: dict          # key = value words in their order
+
+    def text(self):
+        """The model and parameters as a netlist line carries them."""
+        return " ".join([self.model] + [f"{key}={value}" for key, value in self.parameters.items()])
+
+
+@dataclass
+class Subcircuit:
+    ports: list
+    lines: list               # element lines, continuations joined, comments dropped
+
+
+def subcircuits(*texts):
+    """Every .subckt of the SPICE texts by name, in lower case as ngspice names them."""
+    found, body = {}, None
+    for text in texts:
+        lines = []
+        for raw in text.lower().split("\n"):
+            line = raw.split(";")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if words[0] == ".subckt":
+                if len(words) < 2:
+                    raise MeasureError(f"a .subckt line without a name: {line!r}")
+                body = Subcircuit([word for word in words[2:] if "=" not in word], [])
+                found[words[1]] = body
+            elif words[0] == ".ends":
+                body = None
+            elif body is not None:
+                body.lines.append(line)
+    return found
+
+
+def subcircuit(text, name):
+    cells = subcircuits(text)
+    if name.lower() not in cells:
+        raise SimulationError(f"the netlist defines no {name}")
+    return cells[name.lower()]
+
+
+def element(line):
+    """One instance or device line. An X line ends its nodes at the word before its first parameter; R, C and L
+    have two nodes and then their value."""
+    words = line.split()
+    kind = words[0][0]
+    if kind == "x":
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        if first < 3:
+            raise MeasureError(f"{words[0]} names no nodes and model")
+        nodes, model, rest = words[1:first - 1], words[first - 1], words[first:]
+    elif kind in "rcl":
+        if len(words) < 4:
+            raise MeasureError(f"{words[0]} names no two nodes and a value")
+        nodes, model, rest = words[1:3], words[3], words[4:]
+    else:
+        raise MeasureError(f"element {words[0]} is not one the reader knows")
+    parameters = {}
+    for word in rest:
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise MeasureError(f"{words[0]}: {word!r} after the parameters began")
+        parameters[key] = value
+    return Element(words[0], nodes, model, parameters)
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)

@@ -13,10 +13,10 @@ import numpy as np
 
 from . import vco
 from .spice import ROOT, Corner
+from .spice import figures as printed_figures
 
 POINTS = 6                    # vctrl points per band, window ends included
 COLUMNS = ("band", "vctrl_v", "frequency_hz", "swing_v")
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 # -----------------------------------------------------------------------------
@@ -45,7 +45,7 @@ def run_corner(folder, netlist=None, work=None):
 
 def figures(folder):
     """The name = value lines that a command bench printed."""
-    return {name: float(value) for name, value in FIGURE.findall((folder / "command.log").read_text())}
+    return printed_figures((folder / "command.log").read_text())
 
 
 def commit():

@@ -39,12 +39,16 @@ def levels(prefix, code, vdd):
 # Oscillator with its real loads
 # -----------------------------------------------------------------------------
 
-def _control(vctrl, vdd):
-    """vctrl as a level or a PWL text, or None for the loop filter holding its preset, as during the band search.
+def _control(vctrl, vdd, resistance=None):
+    """vctrl as a level or a PWL text, through `resistance` if given, or None for the loop filter holding its
+    preset, as during the band search.
 
     The preset divider itself holds every filter node at vdd/2, so the nodes start there."""
     if vctrl is not None:
-        return f"Vctrl  vctrl  0 {vctrl if isinstance(vctrl, str) else f'{vctrl:.6g}'}", ""
+        level = vctrl if isinstance(vctrl, str) else f"{vctrl:.6g}"
+        if resistance is None:
+            return f"Vctrl  vctrl  0 {level}", ""
+        return f"Vctrl  vsrc   0 {level}\nRsrc   vsrc   vctrl {resistance:g}", ""
     block = "\n".join([f"Vpre   pre_src 0 {vdd:g}",
                        "Rpre   pre_src pre_in 50",
                        "xbpr   pre pre_in vdd 0 sg13g2_buf_1",
@@ -52,12 +56,21 @@ def _control(vctrl, vdd):
     return block, f" v(cp_out)={vdd / 2:g} v(vctrl)={vdd / 2:g} v(xlf.nz)={vdd / 2:g}"
 
 
-def tank_deck(corner, band, amp, vctrl, stop=12e-9, record=4e-9):
+def oscillator(corner, band, amp, vctrl, resistance=None, clock=None, pump=False):
     """The vco level with ic_bias, the reference buffer for the comparator clock, div2, both c2c buffers and the
-    TSPC divider as loads. The tank starts from a small differential kick."""
+    TSPC divider as loads, and the .ic line that starts the tank from a small differential kick.
+
+    `clock` replaces the reference block. With `pump`, ib_cp is left for the deck's own charge pump instead of
+    its dummy load."""
     vdd = corner.vdd
-    control, preset = _control(vctrl, vdd)
-    return f"""
+    control, preset = _control(vctrl, vdd, resistance)
+    if clock is None:
+        clock = "\n".join(["* comparator clock from the reference buffer",
+                           f"Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)",
+                           "Rref   refsrc ref_in 50",
+                           "xref   vdd 0 ref_in ref ref_buf"])
+    load = "" if pump else "\nxcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1"
+    circuit = f"""
 .include "{ROOT}/spice/coil.spice"
 .include "{ROOT}/spice/vco.spice"
 
@@ -66,13 +79,9 @@ Vdd    vdd    0 {vdd:g}
 {levels("b", band, vdd)}
 {levels("a", amp, vdd)}
 
-* comparator clock from the reference buffer
-Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)
-Rref   refsrc ref_in 50
-xref   vdd 0 ref_in ref ref_buf
+{clock}
 
-xbias  vdd 0 vdd ib_tail ib_cp ib_cml ib_cmp ic_bias
-xcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xbias  vdd 0 vdd ib_tail ib_cp ib_cml ib_cmp ic_bias{load}
 xvco   vdd 0 vctrl outp outn b4 b3 b2 b1 b0 a4 a3 a2 a1 a0 ib_tail ib_cmp ref cmp vco
 
 * dividers and buffers as the tank's load
@@ -82,8 +91,17 @@ xc2c1  vdd 0 d2p d2n out_1g6 c2c
 xtspc  vdd 0 out_1g6 fb tap400 tap800 tspc_div16
 Cl3    out_3g2 0 100f
 Cl1    out_1g6 0 100f
+"""
+    return circuit, f".ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}{preset}"
 
-.ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}{preset}
+
+def tank_deck(corner, band, amp, vctrl, stop=12e-9, record=4e-9, resistance=None, probes=()):
+    """The oscillator run from its kick, with vdiff, the supply current, the comparator and any `probes` written
+    over the last `record` of the run."""
+    circuit, start = oscillator(corner, band, amp, vctrl, resistance)
+    saved = " ".join(["vdiff idd v(cmp)", *probes])
+    return f"""{circuit}
+{start}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -91,9 +109,17 @@ set wr_vecnames
 tran 6.25p {stop:g} {stop - record:g} 6.25p
 let vdiff = v(outp) - v(outn)
 let idd = -i(Vdd)
-wrdata waves.txt vdiff idd v(cmp)
+wrdata waves.txt {saved}
 .endc
 """
+
+
+def lock_root(polynomial, vdd, target=TARGET_HZ):
+    """The control voltage inside the window, nearest vdd/2, at which a tuning polynomial reaches `target`, or None."""
+    roots = np.roots(np.polysub(polynomial, [target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-9 and WINDOW_MARGIN <= root.real <= vdd - WINDOW_MARGIN]
+    return min(inside, key=lambda root: abs(root - vdd / 2)) if inside else None
 
 
 def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):

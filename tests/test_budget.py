@@ -3,12 +3,13 @@
 # =============================================================================
 
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from alrix import budget, measure, model, pn
-from alrix.spice import SimulationError
+from alrix import budget, measure, model, pn, spice
+from alrix.spice import Corner, SimulationError
 
 CARRIER = 3.2e9
 
@@ -279,7 +280,7 @@ x2 mid out vdd vss inner
 
 
 def test_flatten_names_nodes_as_ngspice_does():
-    devices = budget.flatten(budget.subcircuits(LIBRARY), "outer", "xo", ["pin", "pout", "vdd", "0"])
+    devices = budget.flatten(spice.subcircuits(LIBRARY), "outer", "xo", ["pin", "pout", "vdd", "0"])
     named = {name: (nodes, rest) for name, nodes, rest in devices}
     assert named["xo.x1.xn0"] == (["xo.mid", "pin", "0", "0"], "sg13_lv_nmos w=1u l=0.13u")
     assert named["xo.x2.xp0"][0] == ["pout", "xo.mid", "vdd", "vdd"]
@@ -289,13 +290,26 @@ def test_flatten_names_nodes_as_ngspice_does():
 
 
 def test_flatten_refuses_what_it_cannot_read():
-    library = budget.subcircuits(LIBRARY)
+    library = spice.subcircuits(LIBRARY)
     with pytest.raises(measure.MeasureError):
         budget.flatten(library, "outer", "xo", ["pin", "pout", "vdd"])
     with pytest.raises(measure.MeasureError):
         budget.flatten(library, "missing", "xo", [])
     with pytest.raises(measure.MeasureError):
-        budget.flatten(budget.subcircuits(".subckt odd a b\nQ1 a b 0 npn\n.ends\n"), "odd", "xq", ["a", "b"])
+        budget.flatten(spice.subcircuits(".subckt odd a b\nQ1 a b 0 npn\n.ends\n"), "odd", "xq", ["a", "b"])
+
+
+def test_chain_deck_puts_the_pump_on_ib_cp_and_the_load_on_the_filter_copy():
+    corner = Corner("tt", 1.2, 27, Path("header"), Path("cells"), Path("run"))
+    tuning = types.SimpleNamespace(band=15, amp=13, vlock=0.65)
+    deck = budget.chain_deck(corner, tuning, 3, 5.6e-12, ["fb", "xpfd.q_up"])
+    assert "xcpld" not in deck
+    assert "xcp    vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp" in deck
+    assert "Vp2 p2 0 0\nVp1 p1 0 1.2\nVp0 p0 0 1.2" in deck
+    assert "Vref refsrc 0 pulse(0 1.2 2e-09 " in deck
+    assert "Cvar   vlf 0 5.6e-12" in deck
+    assert ".ic v(outp)=1.25 v(outn)=1.15 v(cp_out)=0.65 v(vlf)=0.65 v(xlf.nz)=0.65" in deck
+    assert "save v(fb) v(xpfd.q_up)" in deck
 
 
 # -----------------------------------------------------------------------------

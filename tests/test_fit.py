@@ -9,7 +9,7 @@ import pytest
 
 from alrix import fit, model, vco
 from alrix.measure import MeasureError
-from alrix.spice import SimulationError
+from alrix.spice import Corner, SimulationError
 
 DRAWN = (9.39e3, 199.8e-12, 3.0e-12, 3.0e3, 5.7e-12)
 
@@ -97,14 +97,10 @@ def test_read_filter(tmp_path):
         fit.read_filter(tmp_path / "missing.txt")
 
 
-def test_subckt_ports_and_deck():
-    text = "* cell\n.subckt loop_filter vdd vss cp_out vctrl\n+ preset preset_low preset_high\nR1 a b 1\n.ends\n"
-    ports = fit.subckt_ports(text, "loop_filter")
-    assert ports == ["vdd", "vss", "cp_out", "vctrl", "preset", "preset_low", "preset_high"]
+def test_filter_deck_ties_the_preset_ports_low():
+    ports = ["vdd", "vss", "cp_out", "vctrl", "preset", "preset_low", "preset_high"]
     deck = fit.filter_deck(1.2, ports, 0.62, 5.7e-12)
     assert "xlf    vdd 0 cp_out vctrl 0 0 0 loop_filter" in deck
-    with pytest.raises(SimulationError):
-        fit.subckt_ports(text, "cp")
     with pytest.raises(SimulationError):
         fit.filter_deck(1.2, ports + ["bias"], 0.62, 5.7e-12)
 
@@ -121,6 +117,15 @@ def rc_step(capacitance, resistance=200.0, low=0.57, high=0.63, switch=7e-9, sto
     for index in range(1, t.size):
         node[index] = node[index - 1] + (source[index - 1] - node[index - 1]) * 1e-12 / (resistance * capacitance)
     return t, source, node + ripple * np.sin(2 * np.pi * 6.4e9 * t)
+
+
+def test_load_deck_drives_vctrl_through_the_source():
+    corner = Corner("tt", 1.2, 27, Path("header"), Path("cells"), Path("run"))
+    deck = fit.load_deck(corner, 15, 13, 0.6)
+    assert "Vctrl  vsrc   0 pwl(0 0.63 2e-08 0.63 2.01e-08 0.57)\nRsrc   vsrc   vctrl 200\n" in deck
+    assert "wrdata waves.txt vdiff idd v(cmp) v(vctrl) v(vsrc)" in deck
+    assert "tran 6.25p 2.9e-08 1.7e-08 6.25p" in deck
+    assert deck.count("xcpld") == 1
 
 
 def test_step_load_gives_known_capacitance():
@@ -174,37 +179,51 @@ def test_step_load_stops_at_its_end():
 # Lock window
 # -----------------------------------------------------------------------------
 
-def test_bisect_window_finds_the_threshold():
+def test_bisect_window_finds_the_threshold_on_each_side():
     seen = []
 
-    def probe(error):
-        seen.append(error)
-        return error > 55e-12, error + 2e-12
+    def probe(errors):
+        seen.append(dict(errors))
+        return {"lead": (errors["lead"] > 45e-12, errors["lead"] + 2e-12),
+                "lag": (errors["lag"] > 65e-12, errors["lag"] - 1e-12)}
 
     window = fit.bisect_window(probe)
-    assert window == pytest.approx(57e-12, abs=0.5 * (85e-12 - 25e-12) / 2 ** 4)
+    step = 0.5 * (85e-12 - 25e-12) / 2 ** 4
+    assert window["lead"] == pytest.approx(47e-12, abs=step)
+    assert window["lag"] == pytest.approx(64e-12, abs=step)
     assert len(seen) == fit.WINDOW_STEPS
+    assert seen[1] == {"lead": pytest.approx(40e-12), "lag": pytest.approx(70e-12)}
 
 
 def test_bisect_window_uses_magnitudes():
-    window = fit.bisect_window(lambda error: (error > 40e-12, -error))
-    assert window == pytest.approx(40e-12, abs=4e-12)
+    window = fit.bisect_window(lambda errors: {side: (error > 40e-12, -error) for side, error in errors.items()})
+    assert window["lead"] == pytest.approx(40e-12, abs=4e-12)
+    assert window["lag"] == pytest.approx(40e-12, abs=4e-12)
 
 
 def test_bisect_window_fails_outside_its_rows():
+    def sides(lead, lag):
+        return lambda errors: {"lead": lead(errors["lead"]), "lag": lag(errors["lag"])}
+
+    def inside(error):
+        return error > 55e-12, error
+
     with pytest.raises(MeasureError):
-        fit.bisect_window(lambda error: (False, error))
+        fit.bisect_window(sides(inside, lambda error: (False, error)))
     with pytest.raises(MeasureError):
-        fit.bisect_window(lambda error: (True, error))
+        fit.bisect_window(sides(lambda error: (True, error), inside))
     with pytest.raises(MeasureError):
-        fit.bisect_window(lambda error: (error > 55e-12, float("nan")))
+        fit.bisect_window(sides(inside, lambda error: (error > 55e-12, float("nan"))))
 
 
-def test_window_deck_sign():
-    lag = fit.window_deck(1.2, 50e-12)
-    lead = fit.window_deck(1.2, -50e-12)
-    assert "Vfb    fbsrc  0 pulse(0 1.2 1.05e-09" in lag
-    assert "Vfb    fbsrc  0 pulse(0 1.2 9.5e-10" in lead
+def test_window_deck_cycles_and_signs():
+    deck = fit.window_deck(1.2, [50e-12, -30e-12])
+    assert "Vfb    fbsrc  0 pwl(0 0 1.05e-09 0 1.15e-09 1.2 6.05e-09 1.2 6.15e-09 0 1.097e-08 0 " in deck
+    assert "tran 5p 17n" in deck
+    assert "meas tran level1 avg v(late) from=16.6n to=17n" in deck
+    assert "meas tran up_rise1 when v(up)=0.6 rise=1 from=10.5n to=16n" in deck
+    assert "meas tran dn_fall0 when v(dn)=0.6 fall=1 from=0.5n to=6n" in deck
+    assert "print late_level1 width_ps1" in deck
 
 
 # -----------------------------------------------------------------------------
@@ -236,8 +255,9 @@ def test_tank_law_refuses_garbled_input():
 
 def test_band_table_adds_offset_and_reports_error():
     measured = fit.measured_bands(15)
-    assert measured == [0, 14, 15, 16, 31]
-    assert fit.measured_bands(31) == [0, 16, 30, 31]
+    assert measured == [14, 15, 16]
+    assert fit.measured_bands(31) == [29, 30, 31]
+    assert fit.measured_bands(0) == [0, 1, 2]
     ends = {code: (tank(code), 1.04 * tank(code)) for code in measured}
     low, high, worst = fit.band_table(ends, 5e6)
     assert low == pytest.approx(tank(range(32)) + 5e6, rel=1e-9)
@@ -316,17 +336,6 @@ def test_drawn_area_refuses_garbled_input():
         fit.drawn_area([NETLIST.replace(" w=1e-6 l=10e-6", "")], "top", {"sg13g2_inv_1": 5e-12})
     with pytest.raises(MeasureError):
         fit.drawn_area([NETLIST.replace("xb vdd vss part", "xb")], "top", {"sg13g2_inv_1": 5e-12})
-
-
-def test_spice_numbers():
-    assert fit.spice_number("0.13u") == pytest.approx(0.13e-6)
-    assert fit.spice_number("5.44p") == pytest.approx(5.44e-12)
-    assert fit.spice_number("1meg") == pytest.approx(1e6)
-    assert fit.spice_number("2m") == pytest.approx(2e-3)
-    assert fit.spice_number("3e-6") == pytest.approx(3e-6)
-    for text in ("", "u", "1..2", "abc"):
-        with pytest.raises(MeasureError):
-            fit.spice_number(text)
 
 
 def test_liberty_areas():

@@ -239,3 +239,11 @@ def test_device_densities_refuse_a_short_print():
         pn.device_densities(noise_log(sections))
     with pytest.raises(SimulationError):
         pn.device_densities("")
+
+
+def test_device_densities_refuse_a_device_missing_from_a_section():
+    sections = ["carrier"] + [f"{offset:.6e}" for offset in pn.BASEBAND]
+    text = noise_log(sections)
+    cut = text.rindex("onoise_r.xvco.xcoil.rp = 1.0e+00")
+    with pytest.raises(SimulationError):
+        pn.device_densities(text[:cut] + text[cut:].replace("onoise_r.xvco.xcoil.rp = 1.0e+00", ""))
