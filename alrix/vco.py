@@ -310,11 +310,9 @@ def tuning_fit(corner, band, amp, target=TARGET_HZ):
     points = np.array([mid + offset for offset in FIT_OFFSETS])
     frequencies = np.array([tone(corner, f"fit{index}", band, amp, v).frequency for index, v in enumerate(points)])
     polynomial = np.polyfit(points, frequencies, 3)
-    roots = np.roots(np.polysub(polynomial, [0, 0, 0, target]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and WINDOW_MARGIN <= r.real <= corner.vdd - WINDOW_MARGIN]
-    if not roots:
+    lock = lock_root(polynomial, corner.vdd, target)
+    if lock is None:
         raise SimulationError(f"band {band} does not reach {target / 1e9:g} GHz inside the control window")
-    lock = min(roots, key=lambda r: abs(r - mid))
     gain = float(np.polyval(np.polyder(polynomial), lock))
     secant = float((frequencies[3] - frequencies[1]) / (points[3] - points[1]))
     return lock, gain, secant, polynomial
