@@ -34,7 +34,8 @@ LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock cou
 
 TRIM_HZ = 0.2e6               # whole-chain frequency error left at the preset
 TRIM_RUNS = 3
-CYCLES_STOP = 175e-9          # open-loop run: 40 ns of start-up and thirteen fb periods
+CYCLES_START = 20e-9          # tank and dividers started, fb edges used from here on
+CYCLES_STOP = CYCLES_START + 115e-9   # open-loop run: the first fb edge after the start and ten periods
 
 
 def report(**figures):
@@ -145,45 +146,48 @@ def slope(polynomial, vctrl):
 
 
 def open_run(corner, name, start, stop):
-    """The whole transistor chain with the pump off and no reference: its frequency after 40 ns and its fb edges."""
+    """The whole transistor chain with the pump off and no reference: its frequency after the start and its fb
+    edges."""
     run(corner, name, loop.cycles_deck(corner, start, [], stop, stop))
     table = waves(corner.folder / name)
     fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    late = fb[fb > 40e-9]
+    late = fb[fb > CYCLES_START]
     if late.size < 3:
-        raise SimulationError(f"{name}: {late.size} fb edges after 40 ns")
+        raise SimulationError(f"{name}: {late.size} fb edges after {CYCLES_START * 1e9:g} ns")
     return loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]), fb
 
 
 def trimmed(corner, start, polynomial, stop):
-    """Moves the filter preset by the whole chain's frequency error over the gain until under TRIM_HZ.
-
-    The first run is short and only trims; the runs after it are as long as `stop`, and the last gives the
-    open-loop fb edges. Returns the start, the frequency error left and those edges."""
-    length = min(stop, 80e-9)
+    """Moves the filter preset by the whole chain's frequency error over the fit's slope until under TRIM_HZ. Every
+    run is as long as `stop`, so the last one gives the open-loop fb edges. Returns the start, the frequency error
+    left and those edges."""
     for attempt in range(TRIM_RUNS):
-        frequency, fb = open_run(corner, f"trim{attempt}", start, length)
+        name = f"trim{attempt}"
+        frequency, fb = open_run(corner, name, start, stop)
         error = frequency - vco.TARGET_HZ
-        print(f"trim {attempt}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target")
-        if abs(error) < TRIM_HZ and length == stop:
+        seconds, steps = run_cost(corner.folder / name, name)
+        print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target, "
+              f"{seconds:.0f} CPU s, {steps} steps")
+        if abs(error) < TRIM_HZ:
             return start, error, fb
-        if abs(error) >= TRIM_HZ:
-            start = replace(start, vlock=start.vlock - error / slope(polynomial, start.vlock))
-        length = stop
+        start = replace(start, vlock=start.vlock - error / slope(polynomial, start.vlock))
     raise SimulationError(f"the whole chain is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} trim runs")
 
 
 def bench_cycles(corner, error=150e-12, cycles=10):
     tuning = vco.prepare(corner)
     code = model.pump_code(tuning.secant, LOOP_GAIN)
-    start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, error)
+    vlock, offset = fit.chain_lock(tuning, corner.vdd)
+    print(f"whole chain {offset / 1e6:+.2f} MHz from the fit at the vdd/2 preset, so the preset starts at "
+          f"{vlock:.5f} V")
+    start = loop.Start(tuning.band, tuning.amp, code, vlock, error)
     start, frequency_error, open_fb = trimmed(corner, start, tuning.polynomial, CYCLES_STOP)
     level = corner.vdd / 2
 
     # The reference follows the open-loop fb edges from the first, so the detector starts in lock, and the pump is
-    # enabled after the first pair has cleared the detector. The error starts once the tank has settled.
-    first = int(np.searchsorted(open_fb, 40e-9))
-    if first < 3 or first + cycles + 1 >= open_fb.size:
+    # enabled after the first pair has cleared the detector. The error starts at the first fb edge after the start.
+    first = int(np.searchsorted(open_fb, CYCLES_START))
+    if first < 1 or first + cycles >= open_fb.size:
         raise SimulationError(f"the open-loop run gave {open_fb.size} fb edges, too few to align a reference")
     enable_at = open_fb[0] + loop.PERIOD / 2
     reference = open_fb[first: first + cycles + 1]
@@ -192,37 +196,58 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     # A run with no error gives the fb edges that the pump's enable step alone leaves, and each correction is
     # judged against it. The pump must move the fb edges against the error that it saw: a lag pulls them earlier,
     # and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer, and
-    # the errors are weighted by the cycles left after them. The three runs are independent and run at once.
+    # the errors are weighted by the cycles left after them.
     shifts = {"cycles_zero": 0.0, "cycles_lag": error, "cycles_lead": -error}
-    decks = {name: loop.cycles_deck(corner, start, loop.cycles_reference(open_fb, shift, first, cycles), enable_at, stop)
-             for name, shift in shifts.items()}
-    with ThreadPoolExecutor(len(decks)) as pool:
-        list(pool.map(lambda item: run(corner, *item), decks.items()))
-    counts, right, last = [], [], {}
+    counts, right, last, detector = [], [], {}, {}
     for name, shift in shifts.items():
+        rises = loop.cycles_reference(open_fb, shift, first, cycles)
+        run(corner, name, loop.cycles_deck(corner, start, rises, enable_at, stop))
+        seconds, steps = run_cost(corner.folder / name, name)
         table = waves(corner.folder / name)
         fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
+        ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
         inside = fb[fb > reference[0] - loop.PERIOD / 2][: cycles + 1]
         if inside.size < cycles + 1:
             raise SimulationError(f"{name}: {inside.size} fb edges in the error cycles, not {cycles + 1}")
         counts += loop.oscillator_counts(table, inside)
         last[name] = float(inside[-1])
+        detector[name] = loop.cycle_errors(ref, inside[:-1])
         if not shift:
             print(f"{name}: fb edge moved {(last[name] - reference[-1]) * 1e12:.2f} ps from the open loop "
-                  f"after {cycles} cycles")
+                  f"after {cycles} cycles, {seconds:.0f} CPU s, {steps} steps")
             continue
-        ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
         seen = [float(edge - ref[np.argmin(np.abs(ref - edge))]) for edge in reference[:-1]]
         weighted = float(np.dot(np.arange(cycles, 0, -1), seen))
         move = last[name] - last["cycles_zero"]
         right.append((np.sign(weighted), np.sign(move) == -np.sign(weighted) and abs(move) > 0.1e-12))
         print(f"{name}: phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps at the detector, "
-              f"fb edge moved {move * 1e12:.2f} ps from the run with no error after {cycles} cycles")
+              f"fb edge moved {move * 1e12:.2f} ps from the run with no error after {cycles} cycles, "
+              f"{seconds:.0f} CPU s, {steps} steps")
     count_error = max(abs(count - loop.DIVIDE) for count in counts)
     both_signs = {sign for sign, _ in right} == {1.0, -1.0}
     correct = int(both_signs and all(ok for _, ok in right))
-    report(count_error=count_error, correct_sign=correct, start_error_mhz=frequency_error / 1e6,
-           vlock_v=start.vlock, band_code=start.band, tail_code=start.amp, pump_code=code)
+
+    # Model on this corner's cells at the preset. Its input is each cycle's detector error less that of the run
+    # with no error, because the moves are taken against that run and its errors already hold the enable step.
+    measured, _, fitted = fit.measured_loop(corner, tuning, code, start.vlock)
+    print(f"model: icp {measured.icp * 1e6:.2f} uA, kvco {measured.kvco / 1e6:.1f} MHz/V, r1 {fitted.r1:.0f} ohm, "
+          f"c1 {fitted.c1 * 1e12:.1f} pF, c2 {fitted.c2 * 1e12:.2f} pF, r3 {fitted.r3:.0f} ohm, "
+          f"c3 {fitted.c3 * 1e12:.2f} pF")
+    moves, modelled = {}, {}
+    for name in ("cycles_lag", "cycles_lead"):
+        errors, centres = detector[name]
+        difference = errors - detector["cycles_zero"][0]
+        moves[name] = last[name] - last["cycles_zero"]
+        modelled[name] = model.charge_move(measured, difference, centres, last["cycles_zero"])
+        print(f"{name}: detector error {difference[0] * 1e12:+.1f} to {difference[-1] * 1e12:+.1f} ps against the "
+              f"run with no error, fb edge moved {moves[name] * 1e12:+.2f} ps, model {modelled[name] * 1e12:+.2f} ps")
+    worst = loop.move_error(list(moves.values()), list(modelled.values()))
+
+    report(count_error=count_error, correct_sign=correct, lag_move_ps=1e12 * moves["cycles_lag"],
+           lead_move_ps=1e12 * moves["cycles_lead"], lag_model_ps=1e12 * modelled["cycles_lag"],
+           lead_model_ps=1e12 * modelled["cycles_lead"], move_error_pct=worst,
+           start_error_mhz=frequency_error / 1e6, vlock_v=start.vlock, band_code=start.band, tail_code=start.amp,
+           pump_code=code, bench_cpu_s=pump.cpu_seconds())
 
 
 def detector_error(table, vdd, when):

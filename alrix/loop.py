@@ -314,6 +314,7 @@ save v(ref) v(fb) v(xpll.outp) v(xpll.outn) v(xpll.vctrl)
 tran 6.25p {stop:g} 0 6.25p
 let vdiff = v(xpll.outp) - v(xpll.outn)
 wrdata waves.txt v(ref) v(fb) vdiff v(xpll.vctrl)
+rusage all
 .endc
 """
 
@@ -333,6 +334,33 @@ def cycles_reference(fb_edges, error, first, cycles, delay=200e-12):
     for index, edge in enumerate(fb_edges[: first + cycles + 2]):
         rises.append((edge - (error if index >= first else 0.0) - delay, PERIOD / 2))
     return rises
+
+
+def cycle_errors(ref_edges, fb_edges):
+    """Detector error of each fb edge against its nearest ref edge (s, positive where fb lags), and the middle of
+    the pump pulse that it drives."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.ndim != 1 or fb_edges.ndim != 1 or ref_edges.size == 0 or fb_edges.size == 0:
+        raise measure.MeasureError(f"{fb_edges.size} fb edges against {ref_edges.size} ref edges")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise measure.MeasureError("an edge time is not finite")
+    nearest = ref_edges[np.argmin(np.abs(fb_edges[:, None] - ref_edges[None, :]), axis=1)]
+    errors = fb_edges - nearest
+    if np.any(np.abs(errors) >= PERIOD / 4):
+        raise measure.MeasureError("an fb edge has no ref edge within a quarter period")
+    return errors, 0.5 * (fb_edges + nearest)
+
+
+def move_error(moves, modelled):
+    """Worst of |move / model - 1| over the runs, in percent."""
+    moves = np.asarray(moves, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if moves.ndim != 1 or moves.size == 0 or moves.shape != modelled.shape:
+        raise measure.MeasureError(f"{moves.size} moves against {modelled.size} modelled moves")
+    if not (np.all(np.isfinite(moves)) and np.all(np.isfinite(modelled))) or np.any(modelled == 0):
+        raise measure.MeasureError("a move is not finite or the model moves nothing")
+    return 100 * float(np.max(np.abs(moves / modelled - 1)))
 
 
 def loop_deck(corner, start, events, preset, jump, jump_edge, stop):

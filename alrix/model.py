@@ -5,7 +5,7 @@
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy import signal
+from scipy import linalg, signal
 
 
 @dataclass(frozen=True)
@@ -115,6 +115,44 @@ def agreement(loop, times, errors, settled):
         raise ValueError("no initial phase step")
     modelled = phase_step(loop, step, times - times[0])
     return 100 * float(np.max(np.abs(measured - modelled))) / abs(step)
+
+
+# -----------------------------------------------------------------------------
+# Pump pulses with the loop open
+# -----------------------------------------------------------------------------
+
+def charge_steps(loop, delays):
+    """Step response of the filter's transimpedance (ohm) after each delay (s): the time integral of vctrl per
+    coulomb put on cp_out at t = 0."""
+    num, den = transimpedance(loop)
+    a, b, c, d = signal.tf2ss(np.trim_zeros(np.asarray(num, dtype=float), "f"),
+                              np.trim_zeros(np.asarray(den, dtype=float), "f"))
+
+    # Unit current step: the state is the top right block of the augmented exponential
+    order = a.shape[0]
+    augmented = np.zeros((order + 1, order + 1))
+    augmented[:order, :order] = a
+    augmented[:order, order:] = b
+    steps = [float((c @ linalg.expm(augmented * delay)[:order, order:] + d).item())
+             for delay in np.asarray(delays, dtype=float)]
+    return np.array(steps)
+
+
+def charge_move(loop, errors, times, end):
+    """fb edge displacement (s) at `end` from the pump pulses of the detector errors given, with the loop open.
+
+    Each error (s, positive where fb lags ref) drives Icp for its own length at its time, and the fb phase follows
+    Kvco v(vctrl) / N from then to `end`. A lag moves the edge earlier, so the result has the opposite sign."""
+    errors = np.asarray(errors, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or errors.shape != times.shape:
+        raise ValueError(f"{errors.size} detector errors against {times.size} times")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(times)) and np.isfinite(end)):
+        raise ValueError("a detector error or time is not finite")
+    if np.any(times > end):
+        raise ValueError("a pump pulse falls after the edge that it is to move")
+    cycles = loop.kvco / loop.divide * loop.icp * float(np.dot(errors, charge_steps(loop, end - times)))
+    return -cycles / loop.fref
 
 
 # -----------------------------------------------------------------------------

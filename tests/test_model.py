@@ -110,3 +110,59 @@ def test_filter_impedances_follow_r1():
     short, _ = model.filter_impedances(loop.with_(r1=loop.r1 / 3), [1e6])
     assert abs(drawn[0]) == pytest.approx(loop.r1, rel=0.35)
     assert 2.0 < abs(drawn[0]) / abs(short[0]) < 3.5
+
+
+# -----------------------------------------------------------------------------
+# Pump pulses with the loop open
+# -----------------------------------------------------------------------------
+
+# A 1 uF C1 leaves R1 alone for 100 ns: 150 ps at 100 uA through 9.39 kohm at 149 MHz/V over 32 is 6.558 ps
+def test_single_pulse_through_r1():
+    loop = model.Loop(icp=100e-6, kvco=149e6, r1=9.39e3, c1=1e-6, c2=0.0, r3=0.0, c3=0.0)
+    lag = model.charge_move(loop, [150e-12], [0.0], 100e-9)
+    lead = model.charge_move(loop, [-150e-12], [0.0], 100e-9)
+    assert lag == pytest.approx(-6.558e-12, rel=2e-3)
+    assert lead == pytest.approx(6.558e-12, rel=2e-3)
+
+
+# R1 and C1 with C2 across them: integral of v per coulomb is t / Ct + R1 (C1 / Ct)^2 (1 - exp(-t / tau)), with
+# tau = R1 C1 C2 / Ct
+def test_pulses_through_r1_c1_c2_by_hand():
+    r1, c1, c2 = 10e3, 200e-12, 20e-12
+    loop = model.Loop(icp=80e-6, kvco=120e6, divide=32, r1=r1, c1=c1, c2=c2, r3=0.0, c3=0.0, fref=100e6)
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+
+    def by_hand(delay):
+        return delay / total + r1 * (c1 / total) ** 2 * (1 - np.exp(-delay / tau))
+
+    errors = [150e-12, 90e-12, -40e-12]
+    times = [2e-9, 12e-9, 22e-9]
+    end = 60e-9
+    expected = -80e-6 * 120e6 / 32 / 100e6 * sum(error * by_hand(end - time) for error, time in zip(errors, times))
+    assert model.charge_move(loop, errors, times, end) == pytest.approx(expected, rel=1e-6)
+    assert model.charge_steps(loop, [5e-9, 40e-9]) == pytest.approx([by_hand(5e-9), by_hand(40e-9)], rel=1e-6)
+
+
+def test_moves_add_and_late_pulses_count_less():
+    loop = model.Loop(icp=98e-6, kvco=149e6, r1=9.39e3, c1=199.8e-12, c2=3e-12, r3=3e3, c3=5.6e-12)
+    times = np.arange(10) * 10e-9
+    errors = np.full(10, 150e-12)
+    whole = model.charge_move(loop, errors, times, 100e-9)
+    parts = sum(model.charge_move(loop, [error], [time], 100e-9) for error, time in zip(errors, times))
+    assert whole == pytest.approx(parts, rel=1e-9)
+    early = model.charge_move(loop, [150e-12], [0.0], 100e-9)
+    late = model.charge_move(loop, [150e-12], [90e-9], 100e-9)
+    assert early < late < 0
+    assert model.charge_move(loop, [150e-12], [100e-9], 100e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, times, end", [
+    ([150e-12, 150e-12], [0.0], 100e-9),
+    ([], [], 100e-9),
+    ([150e-12], [float("nan")], 100e-9),
+    ([150e-12], [110e-9], 100e-9),
+])
+def test_charge_move_refuses_bad_input(errors, times, end):
+    with pytest.raises(ValueError):
+        model.charge_move(model.Loop(), errors, times, end)

@@ -1,0 +1,55 @@
+# =============================================================================
+# test_loop.py             Ten-cycle bench measurements
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from alrix import loop
+from alrix.measure import MeasureError
+
+
+# -----------------------------------------------------------------------------
+# Detector errors
+# -----------------------------------------------------------------------------
+
+def test_cycle_errors_pair_each_fb_edge_with_its_ref_edge():
+    ref = np.array([10e-9, 20e-9, 30e-9, 40e-9])
+    fb = np.array([20.150e-9, 29.900e-9, 40.020e-9])
+    errors, centres = loop.cycle_errors(ref, fb)
+    assert errors == pytest.approx([150e-12, -100e-12, 20e-12], abs=1e-15)
+    assert centres == pytest.approx([20.075e-9, 29.950e-9, 40.010e-9], abs=1e-15)
+
+
+def test_cycle_errors_need_a_ref_edge_near_every_fb_edge():
+    with pytest.raises(MeasureError):
+        loop.cycle_errors([10e-9, 20e-9], [25e-9])
+    with pytest.raises(MeasureError):
+        loop.cycle_errors([], [25e-9])
+    with pytest.raises(MeasureError):
+        loop.cycle_errors([10e-9, float("nan")], [10.1e-9])
+
+
+# -----------------------------------------------------------------------------
+# Moves against the model
+# -----------------------------------------------------------------------------
+
+def test_move_error_takes_the_worse_run_in_either_order():
+    assert loop.move_error([-20e-12, 18e-12], [-25e-12, 20e-12]) == pytest.approx(20.0)
+    assert loop.move_error([18e-12, -20e-12], [20e-12, -25e-12]) == pytest.approx(20.0)
+    assert loop.move_error([-50e-12, 20e-12], [-25e-12, 20e-12]) == pytest.approx(100.0)
+
+
+def test_move_error_counts_a_wrong_sign_in_full():
+    assert loop.move_error([10e-12], [-10e-12]) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("moves, modelled", [
+    ([1e-12, 2e-12], [1e-12]),
+    ([], []),
+    ([1e-12], [0.0]),
+    ([float("nan")], [1e-12]),
+])
+def test_move_error_refuses_bad_input(moves, modelled):
+    with pytest.raises(MeasureError):
+        loop.move_error(moves, modelled)
