@@ -22,26 +22,30 @@ BAND_STEP         = 0.006       # relative frequency step a band code near the t
 BAND_RUNS         = 3
 GAIN_LEVELS       = 7
 LOCK_SPAN         = 0.15        # V, the band search leaves lock this close to vdd/2
-STEP_START        = 6e-9
-STEP_HOLD         = 3e-9
-STEP_READ         = 2.5e-9
+PICK_STOP         = 6e-9
+PICK_READ         = 2.5e-9
+STEP_START        = 5e-9
+STEP_HOLD         = 2e-9
+STEP_READ         = 1.5e-9
 
 # detector and pump
 ALIGN_STOP        = 3e-9        # past the first ref and fb edges at the detector
 ALIGN_TOLERANCE   = 1e-12
-RUN_STOP          = 52e-9
-RUN_CYCLES        = 4
+RUN_STOP          = 42e-9
+RUN_CYCLES        = 3
 RUN_STEP          = "100p"
 RUN_OPTIONS       = "reltol=1e-4 chgtol=1e-16"
+RUN_WINDOW        = (RUN_STOP - (RUN_CYCLES + 0.5) * loop.PERIOD, RUN_STOP - 0.5 * loop.PERIOD)
 
 # lock window
-# The bracket holds the cell's own windows at the corners and crossings (44 to 75 ps). A side found outside it is
-# followed past its end, since one mismatch sample at tt read above 78 ps.
-WINDOW_BRACKET    = (40e-12, 72e-12)
+# Trials sit on a grid of WINDOW_RESOLUTION from zero, so the pair of trials that ends a search, and the window read
+# from it, do not depend on the guess it started from.
 WINDOW_RESOLUTION = 2e-12
 WINDOW_RUNS       = 12
 WINDOW_STEP       = "10p"       # 20p read the window 1 ps wide
-LATE_READ         = 8e-9        # into each cycle, 3 ns after the ref falling edge that samples late
+LATE_READ         = 6.5e-9      # into each cycle, about 1 ns after late settles at ss (5.55 ns)
+LATCH_SHARE       = 0.2         # of a seen latch's rise delay, fitted to both windows at tt, ss and ff
+RACE_NODES        = ("up_long_n", "dn_short_n", "dn_long_n", "up_short_n", "lead_dn", "lag_up")
 
 # Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both
 # loops have balanced at the output voltage, so the pump and ic_bias sit at the operating point that settled_deck
@@ -101,30 +105,32 @@ def window_edge(trials):
     return 0.5 * (max(clear) + min(tripped))
 
 
-def next_trial(tried, bracket=WINDOW_BRACKET, resolution=WINDOW_RESOLUTION):
-    """The next error to try on one side, or None once the largest clear and the smallest late trial lie within
+def next_trials(tried, guess, resolution=WINDOW_RESOLUTION):
+    """The errors to try next on one side, none once the largest clear and the smallest late trial lie within
     `resolution`. `tried` holds (error, late) pairs, and an error of zero counts as clear.
 
-    The search bisects inside the bracket and tries its end before it crosses, so a window outside the bracket is
-    followed there rather than read at the bracket's end."""
-    if not all(np.isfinite(error) and error >= 0 for error, _ in tried):
-        raise measure.MeasureError(f"no search from {tried!r}")
+    The first two trials straddle `guess` on a grid of `resolution`. While every trial falls on one side of the
+    window, one more steps on past them by a step that doubles each time, and a gap between a clear and a late trial
+    is halved on the grid."""
+    if not (np.isfinite(guess) and guess > 0) or not all(np.isfinite(error) and error >= 0 for error, _ in tried):
+        raise measure.MeasureError(f"no search from {tried!r} and a guess of {guess!r}")
     clear = max([error for error, late in tried if not late], default=0.0)
     late = min([error for error, late in tried if late], default=math.inf)
     if clear >= late:
         raise measure.MeasureError(f"late is set at {late * 1e12:.2f} ps but clear at {clear * 1e12:.2f} ps")
-    resolution *= 1 + 1e-9
-    if late - clear <= resolution:
-        return None
+    slack = 1e-9 * resolution
+    if late - clear <= resolution + slack:
+        return []
 
-    low, high = max(bracket[0], clear), min(bracket[1], late)
-    if low >= high:
-        if math.isinf(late):
-            return clear + bracket[1] - bracket[0]
-        return 0.5 * (clear + late)
-    if high - low > resolution:
-        return 0.5 * (low + high)
-    return low if low > clear else high
+    if not tried:
+        low = resolution * max(math.floor(guess / resolution + 1e-9), 1)
+        return [low, low + resolution]
+    step = resolution * 2 ** max(len(tried) - 2, 0)
+    if math.isinf(late):
+        return [clear + step]
+    if all(is_late for _, is_late in tried) and late - step > clear + slack:
+        return [late - step]
+    return [resolution * round(0.5 * (clear + late) / resolution)]
 
 
 def window_margin(offsets, window_up, window_dn):
@@ -141,6 +147,14 @@ def window_margin(offsets, window_up, window_dn):
     return float(np.min(np.where(offsets >= 0, window_dn - offsets, window_up + offsets)))
 
 
+def cycle_charges(t, current, start, cycles, period=loop.PERIOD):
+    """Net charge of `current` in each of `cycles` whole periods from `start`."""
+    if not (isinstance(cycles, int) and cycles > 0):
+        raise measure.MeasureError(f"no charges over {cycles!r} cycles")
+    return [measure.supply_power(t, current, 1.0, start + index * period, start + (index + 1) * period) * period
+            for index in range(cycles)]
+
+
 def late_levels(table, vdd, times):
     """The late flag at each time, as read from v(late). A level between the rails is an error."""
     t, late = table["time"], table["v(late)"]
@@ -150,6 +164,43 @@ def late_levels(table, vdd, times):
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise measure.MeasureError(f"late sits between the rails: {levels} V")
     return levels > 0.5 * vdd
+
+
+def window_guess(table, vdd, after, share=LATCH_SHARE):
+    """Where late should set with fb late and with fb early, from the lock window's races in the cycles after
+    `after`, as error magnitudes at the detector inputs.
+
+    With fb late by e, dn_short_n and up_long_n race, and dn_seen needs lead_dn, which dn_short_n's fall raises, to
+    win before up_long_n falls. The race is decided `share` of the way through lead_dn's rise delay, so the window
+    on that side is e plus the time left between the two. The early side is the mirror image, with up_short_n,
+    dn_long_n and lag_up."""
+    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    keep = times > after
+    if not np.any(keep):
+        raise measure.MeasureError(f"no ref edge after {after:.4g} s")
+    edges = {}
+    for node in RACE_NODES:
+        name = f"v(xwin.{node})"
+        if name not in table:
+            raise measure.MeasureError(f"the trace holds no {name}")
+        edges[node] = measure.crossings(table["time"], table[name], vdd / 2,
+                                        "rise" if node in ("lead_dn", "lag_up") else "fall")
+
+    guesses = []
+    for edge, error in zip(times[keep], errors[keep]):
+        found = {}
+        for node, crossing in edges.items():
+            inside = crossing[(crossing > edge) & (crossing < edge + loop.PERIOD / 2)]
+            if inside.size == 0:
+                raise measure.MeasureError(f"{node} does not switch after the ref edge at {edge:.4g} s")
+            found[node] = inside[0]
+        late_side = error + found["up_long_n"] - found["dn_short_n"] - share * (found["lead_dn"] - found["dn_short_n"])
+        early_side = -error + found["dn_long_n"] - found["up_short_n"] - share * (found["lag_up"] - found["up_short_n"])
+        guesses.append((late_side, early_side))
+    late_side, early_side = np.mean(guesses, axis=0)
+    if not (late_side > 0 and early_side > 0):
+        raise measure.MeasureError(f"the races leave no window ({late_side * 1e12:.2f} and {early_side * 1e12:.2f} ps)")
+    return float(late_side), float(early_side)
 
 
 def ripple(t, v, frequency, start, stop):
@@ -382,6 +433,7 @@ def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=R
 
     The tolerances are tight because the net charge a cycle is about 2 % of each pulse's charge. At the default
     tolerances and a 20 ps step limit it came out 15 % high at tt, and it moved with the step limit."""
+    races = " ".join(f"v(xwin.{node})" for node in RACE_NODES)
     return f"""
 {_pump(vdd, code)}
 {_detector(vdd, fb_delay)}
@@ -390,9 +442,9 @@ def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=R
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) i(Vsense)
+save v(ref) v(fb) v(vctrl) i(Vsense) {races}
 tran 5p {stop:g} 0 {step}
-wrdata waves.txt v(ref) v(fb) v(vctrl) i(Vsense)
+wrdata waves.txt v(ref) v(fb) v(vctrl) i(Vsense) {races}
 .endc
 """
 
@@ -474,14 +526,15 @@ def level_run(corner, name, code, fb_delay, level):
     run(corner, name, filter_deck(corner.vdd, code, fb_delay, level, RUN_STOP, vco.CONTROL_LOAD[corner.cap]))
     seconds = cpu_seconds() - start
     table = waves(corner.folder / name)
-    stop = RUN_STOP - loop.PERIOD / 2
-    window = stop - RUN_CYCLES * loop.PERIOD
+    window, stop = RUN_WINDOW
     lag = skew(table, corner.vdd, window)
     print(f"{name}: {seconds:.1f} CPU s, fb {lag * 1e12:+.3f} ps from ref")
     if abs(lag) > ALIGN_TOLERANCE:
         raise SimulationError(f"{name}: fb is {lag * 1e12:.2f} ps from ref")
     current = measure.supply_power(table["time"], table["i(Vsense)"], 1.0, window, stop)
     amplitude = ripple(table["time"], table["v(vctrl)"], FREF, window, stop)
+    charges = cycle_charges(table["time"], table["i(Vsense)"], window, RUN_CYCLES)
+    print(f"{name}: {', '.join(f'{charge * 1e15:.4f}' for charge in charges)} fC in each cycle")
     return current * loop.PERIOD, lag, amplitude
 
 
@@ -498,12 +551,13 @@ def cycle_errors(table, vdd, cycles):
     return found
 
 
-def lock_window(corner, code, fb_delay, level):
-    """The lock window with fb late (up wider) and fb early (dn wider), as errors at the detector inputs.
+def lock_window(corner, code, fb_delay, level, guess):
+    """The lock window with fb late (up wider) and fb early (dn wider), as errors at the detector inputs, searched
+    from `guess`, its expected (late, early) pair.
 
     Each run holds an aligned cycle, which must leave late clear and counts as a clear trial on both sides, then one
-    cycle for every side still open, at the error that next_trial gives. No trial is placed in the first cycle, which
-    read the window about 1 ps narrower than a later cycle on a tt mismatch sample. The deck names its devices as the
+    cycle for every error that next_trials gives on either side. No trial is placed in the first cycle, which read
+    the window about 1 ps narrower than a later cycle on a tt mismatch sample. The deck names its devices as the
     filter deck does, so a mismatch sample is the same circuit."""
     vdd = corner.vdd
     tried = {1: [], -1: []}
@@ -511,17 +565,17 @@ def lock_window(corner, code, fb_delay, level):
     start = cpu_seconds()
     for count in range(WINDOW_RUNS + 1):
         try:
-            shifts = {side: next_trial(tried[side]) for side in (1, -1)}
+            shifts = {side: next_trials(tried[side], expected) for side, expected in zip((1, -1), guess)}
         except measure.MeasureError as error:
             raise SimulationError(f"lock window: {error}") from None
-        sides = [side for side in (1, -1) if shifts[side] is not None]
-        if not sides:
+        cycles = [(side, shift) for side in (1, -1) for shift in shifts[side]]
+        if not cycles:
             break
         if count == WINDOW_RUNS:
             raise SimulationError(f"lock window still open after {WINDOW_RUNS} runs: {tried}")
 
         name = f"pump_window{count}"
-        errors = [0.0] + [side * shifts[side] for side in sides]
+        errors = [0.0] + [side * shift for side, shift in cycles]
         run(corner, name, window_deck(vdd, code, fb_delay, errors, level, vco.CONTROL_LOAD[corner.cap]))
         table = waves(corner.folder / name)
         seen = cycle_errors(table, vdd, len(errors))
@@ -530,13 +584,14 @@ def lock_window(corner, code, fb_delay, level):
         if late[0]:
             raise SimulationError(f"{name}: late is set with fb on ref ({seen[0] * 1e12:+.2f} ps)")
 
-        for index, side in enumerate(sides, start=1):
+        for index, (side, shift) in enumerate(cycles, start=1):
             if np.sign(seen[index]) != side:
                 raise SimulationError(f"{name}: cycle {index} has {seen[index] * 1e12:+.2f} ps, "
                                       f"not of sign {side:+d}")
-            tried[side].append((shifts[side], late[index]))
+            tried[side].append((shift, late[index]))
             trials[side] += [(abs(seen[0]), False), (abs(seen[index]), late[index])]
-    _timed("pump_window", start)
+    seconds = cpu_seconds() - start
+    print(f"pump_window: {seconds:.1f} CPU s, {count} runs from {guess[0] * 1e12:.2f} and {guess[1] * 1e12:.2f} ps")
     try:
         return window_edge(trials[1]), window_edge(trials[-1])
     except measure.MeasureError as error:
@@ -566,7 +621,7 @@ def band_frequency(corner, band, level):
     """Frequency of the oscillator in `band` with vctrl at `level`, from a short run."""
     name = f"gain_pick{band}"
     start = cpu_seconds()
-    frequency = vco.tone(corner, name, band, GAIN_TAIL, level, stop=STEP_START, record=STEP_READ).frequency
+    frequency = vco.tone(corner, name, band, GAIN_TAIL, level, stop=PICK_STOP, record=PICK_READ).frequency
     _timed(name, start)
     return frequency
 
@@ -650,7 +705,11 @@ def measure_pump(corner):
         offsets.append(offset_time(charge, 0.5 * (up + down), lag))
         amplitudes.append(amplitude)
     up, down = currents[1]
-    window_up, window_dn = lock_window(corner, PUMP_CODE, fb_delay, vdd / 2)
+    try:
+        guess = window_guess(waves(corner.folder / "pump_mid"), vdd, RUN_WINDOW[0])
+    except measure.MeasureError as error:
+        raise SimulationError(f"pump_mid: {error}") from None
+    window_up, window_dn = lock_window(corner, PUMP_CODE, fb_delay, vdd / 2, guess)
 
     return {"spur_dbc": spur_dbc(gain, max(amplitudes)), "offset_ps": 1e12 * abs(worst(offsets)),
             "window_up_ps": 1e12 * window_up, "window_dn_ps": 1e12 * window_dn,

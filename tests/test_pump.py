@@ -57,6 +57,27 @@ def test_offset_time_takes_off_skew():
         pump.offset_time(1e-15, 100e-6, np.nan)
 
 
+def test_cycle_charges_known_in_order():
+    t = np.linspace(0, 42e-9, 42001)
+    current = np.zeros_like(t)
+    for index, (width, sign) in enumerate(((10e-12, 1), (20e-12, 1), (30e-12, -1))):
+        rise = 12e-9 + index * 10e-9
+        current[(t >= rise) & (t < rise + width)] = sign * 100e-6
+    charges = pump.cycle_charges(t, current, 7e-9, 3)
+    assert charges == pytest.approx([1e-15, 2e-15, -3e-15], rel=0.1)
+    assert pump.cycle_charges(t, current, 17e-9, 2) == pytest.approx(charges[1:], rel=1e-9)
+
+
+def test_cycle_charges_rejects_short_traces_and_counts():
+    t = np.linspace(0, 42e-9, 4201)
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(t, np.zeros_like(t), 7e-9, 4)
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(t, np.zeros_like(t), 7e-9, 0)
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(t, np.full_like(t, np.nan), 7e-9, 3)
+
+
 def test_worst_keeps_sign_either_order():
     assert pump.worst([1.0, -3.0, 2.0]) == -3.0
     assert pump.worst([2.0, -3.0, 1.0]) == -3.0
@@ -449,46 +470,116 @@ def test_window_deck_names_devices_as_the_filter_deck():
     assert rises == pytest.approx([2.01e-9, 12.05e-9, 21.97e-9])
 
 
-def search(window, bracket=pump.WINDOW_BRACKET, limit=20):
-    """The trials that next_trial asks for against a cell whose late sets above `window`."""
-    tried = []
+def search(window, guess, limit=12):
+    """The runs of trials that next_trials asks for against a cell whose late sets above `window`."""
+    tried, runs = [], []
     for _ in range(limit):
-        error = pump.next_trial(tried, bracket)
-        if error is None:
-            return tried
-        tried.append((error, error > window))
-    raise AssertionError(f"no end after {limit} trials: {tried}")
+        errors = pump.next_trials(tried, guess)
+        if not errors:
+            return tried, runs
+        runs.append(errors)
+        tried += [(error, error > window) for error in errors]
+    raise AssertionError(f"no end after {limit} runs: {tried}")
 
 
-def test_next_trial_inside_the_bracket():
-    for window in (41.3e-12, 55.1e-12, 57.1e-12, 63.0e-12, 71.4e-12):
-        tried = search(window)
-        clear = max(error for error, late in tried if not late)
-        late = min(error for error, late in tried if late)
-        assert clear < window < late and late - clear <= pump.WINDOW_RESOLUTION + 1e-18
-        assert len(tried) <= 5
-    assert len(search(63.0e-12)) == 4
-    # 56 clear, 64 late, 60 late, 58 late
-    assert [error * 1e12 for error, _ in search(57.1e-12)] == pytest.approx([56, 64, 60, 58])
+def test_next_trials_straddle_a_good_guess():
+    tried, runs = search(57.1e-12, 57.9e-12)
+    assert len(runs) == 1
+    assert [error * 1e12 for error in runs[0]] == pytest.approx([56, 58])
+    _, runs = search(55.1e-12, 54.2e-12)
+    assert [error * 1e12 for error in runs[0]] == pytest.approx([54, 56])
 
 
-def test_next_trial_follows_a_window_outside_the_bracket():
-    for window in (78.5e-12, 121.3e-12, 33e-12, 3e-12):
-        tried = search(window)
-        clear = max([error for error, late in tried if not late], default=0.0)
-        late = min(error for error, late in tried if late)
-        assert clear < window < late and late - clear <= pump.WINDOW_RESOLUTION + 1e-18
+def test_next_trials_end_on_the_grid_cell_of_the_window():
+    # the bisection from the 40 to 72 ps bracket ended on the same cells
+    for window in (3e-12, 41.3e-12, 48.9e-12, 55.1e-12, 57.1e-12, 63.0e-12, 71.4e-12, 78.5e-12):
+        for guess in (window - 7e-12, window - 1.5e-12, window, window + 0.9e-12, window + 6e-12):
+            tried, runs = search(window, max(guess, 1e-12))
+            clear = max([error for error, late in tried if not late], default=0.0)
+            late = min(error for error, late in tried if late)
+            assert late == pytest.approx(2e-12 * math.ceil(window / 2e-12))
+            assert clear < window < late and late - clear <= pump.WINDOW_RESOLUTION + 1e-18
+            assert len(runs) <= 6
+    # one run when the guess lies in the window's own cell, two when it is a cell off
+    assert len(search(57.1e-12, 56.2e-12)[1]) == 1
+    assert len(search(57.1e-12, 58.3e-12)[1]) == 2
+    assert len(search(57.1e-12, 80e-12)[1]) <= 8
 
 
-def test_next_trial_either_order():
-    tried = [(56e-12, False), (64e-12, True), (60e-12, True)]
-    assert pump.next_trial(tried) == pytest.approx(58e-12)
-    assert pump.next_trial(tried[::-1]) == pytest.approx(58e-12)
-    assert pump.next_trial([(56e-12, False), (58e-12, True)]) is None
+def test_next_trials_step_on_past_a_wrong_guess():
+    assert pump.next_trials([(56e-12, False), (58e-12, False)], 57e-12) == pytest.approx([60e-12])
+    assert pump.next_trials([(56e-12, True), (58e-12, True)], 57e-12) == pytest.approx([54e-12])
+    # the step doubles while the trials stay on one side
+    assert pump.next_trials([(56e-12, True), (58e-12, True), (54e-12, True)], 57e-12) == pytest.approx([50e-12])
+    assert pump.next_trials([(56e-12, False), (58e-12, False), (60e-12, False)], 57e-12) == pytest.approx([64e-12])
+    assert pump.next_trials([(4e-12, True), (6e-12, True)], 5e-12) == pytest.approx([2e-12])
 
 
-def test_next_trial_rejects_garbled():
-    for tried in ([(60e-12, False), (50e-12, True)], [(np.nan, False)], [(-4e-12, True)]):
+def test_next_trials_halve_a_wide_gap_either_order():
+    tried = [(52e-12, False), (60e-12, True), (62e-12, True)]
+    assert pump.next_trials(tried, 57e-12) == pytest.approx([56e-12])
+    assert pump.next_trials(tried[::-1], 57e-12) == pytest.approx([56e-12])
+    assert pump.next_trials([(56e-12, False), (58e-12, True)], 57e-12) == []
+    assert pump.next_trials([(58e-12, True), (56e-12, False)], 40e-12) == []
+
+
+def test_next_trials_rejects_garbled():
+    for tried, guess in (([(60e-12, False), (50e-12, True)], 55e-12), ([(np.nan, False)], 55e-12),
+                         ([(-4e-12, True)], 55e-12), ([], np.nan), ([], -5e-12), ([], 0.0)):
         with pytest.raises(MeasureError):
-            pump.next_trial(tried)
+            pump.next_trials(tried, guess)
 
+
+def race_table(vdd=1.2, step=1e-12, late_lead=70e-12, early_lead=68e-12, rise=80e-12, errors=(0.0, 0.0, 0.0)):
+    """Aligned-run traces in which, after each ref edge, dn_short_n leads up_long_n by `late_lead` and up_short_n
+    leads dn_long_n by `early_lead`, each seen latch rising `rise` after its own short edge."""
+    t = np.arange(0, 35e-9, step)
+    table = {"time": t, "v(ref)": shifted_clock(t, 2e-9, [0.0] * len(errors), vdd),
+             "v(fb)": shifted_clock(t, 2e-9, list(errors), vdd)}
+
+    def level(times, falling):
+        out = np.zeros_like(t)
+        for time in times:
+            out = np.maximum(out, np.clip((t - time) / 20e-12 + 0.5, 0, 1) * np.clip((time + 1e-9 - t) / 20e-12, 0, 1))
+        return vdd * (1 - out) if falling else vdd * out
+
+    edges = [2.05e-9 + index * 10e-9 for index in range(len(errors))]
+    dn = [edge + 0.6e-9 + error for edge, error in zip(edges, errors)]
+    up = [edge + 0.6e-9 for edge in edges]
+    table["v(xwin.dn_short_n)"] = level(dn, True)
+    table["v(xwin.up_long_n)"] = level([time + late_lead for time in up], True)
+    table["v(xwin.up_short_n)"] = level(up, True)
+    table["v(xwin.dn_long_n)"] = level([time + early_lead for time in dn], True)
+    table["v(xwin.lead_dn)"] = level([time + rise for time in dn], False)
+    table["v(xwin.lag_up)"] = level([time + rise for time in up], False)
+    return table
+
+
+def test_window_guess_known_sides():
+    # 70 ps less a fifth of 80 ps with fb late, 68 ps less 16 ps with fb early
+    late_side, early_side = pump.window_guess(race_table(), 1.2, 7e-9)
+    assert late_side == pytest.approx(54e-12, abs=0.1e-12)
+    assert early_side == pytest.approx(52e-12, abs=0.1e-12)
+    late_side, early_side = pump.window_guess(race_table(late_lead=62e-12, early_lead=75e-12, rise=60e-12), 1.2, 0.0)
+    assert (late_side, early_side) == pytest.approx((50e-12, 63e-12), abs=0.1e-12)
+
+
+def test_window_guess_counts_the_error_of_each_cycle():
+    # fb 3 ps late moves dn's edges with it, so the race margins shrink and grow by 3 ps, and the guess stays
+    table = race_table(errors=(3e-12, 3e-12, 3e-12))
+    assert pump.window_guess(table, 1.2, 0.0) == pytest.approx((54e-12, 52e-12), abs=0.1e-12)
+
+
+def test_window_guess_rejects_missing_nodes_and_edges():
+    table = race_table()
+    del table["v(xwin.lag_up)"]
+    with pytest.raises(MeasureError):
+        pump.window_guess(table, 1.2, 7e-9)
+    table = race_table()
+    table["v(xwin.lead_dn)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        pump.window_guess(table, 1.2, 7e-9)
+    with pytest.raises(MeasureError):
+        pump.window_guess(race_table(), 1.2, 30e-9)
+    with pytest.raises(MeasureError):
+        pump.window_guess(race_table(late_lead=10e-12), 1.2, 7e-9)
