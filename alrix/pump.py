@@ -110,8 +110,8 @@ def next_trials(tried, guess, resolution=WINDOW_RESOLUTION):
     `resolution`. `tried` holds (error, late) pairs, and an error of zero counts as clear.
 
     The first two trials straddle `guess` on a grid of `resolution`. While every trial falls on one side of the
-    window, one more steps on past them by a step that doubles each time, and a gap between a clear and a late trial
-    is halved on the grid."""
+    window, one more steps on past them, a grid step at a time twice and then by a step that doubles, and a gap
+    between a clear and a late trial is halved on the grid."""
     if not (np.isfinite(guess) and guess > 0) or not all(np.isfinite(error) and error >= 0 for error, _ in tried):
         raise measure.MeasureError(f"no search from {tried!r} and a guess of {guess!r}")
     clear = max([error for error, late in tried if not late], default=0.0)
@@ -125,7 +125,7 @@ def next_trials(tried, guess, resolution=WINDOW_RESOLUTION):
     if not tried:
         low = resolution * max(math.floor(guess / resolution + 1e-9), 1)
         return [low, low + resolution]
-    step = resolution * 2 ** max(len(tried) - 2, 0)
+    step = resolution * 2 ** max(len(tried) - 3, 0)
     if math.isinf(late):
         return [clear + step]
     if all(is_late for _, is_late in tried) and late - step > clear + slack:

@@ -500,18 +500,23 @@ def test_next_trials_end_on_the_grid_cell_of_the_window():
             assert late == pytest.approx(2e-12 * math.ceil(window / 2e-12))
             assert clear < window < late and late - clear <= pump.WINDOW_RESOLUTION + 1e-18
             assert len(runs) <= 6
-    # one run when the guess lies in the window's own cell, two when it is a cell off
+    # one run when the guess lies in the window's own cell, two or three when it is one or two cells off
     assert len(search(57.1e-12, 56.2e-12)[1]) == 1
     assert len(search(57.1e-12, 58.3e-12)[1]) == 2
-    assert len(search(57.1e-12, 80e-12)[1]) <= 8
+    assert len(search(62.9e-12, 66.0e-12)[1]) == 3
+    assert len(search(57.1e-12, 80e-12)[1]) <= 9
 
 
 def test_next_trials_step_on_past_a_wrong_guess():
     assert pump.next_trials([(56e-12, False), (58e-12, False)], 57e-12) == pytest.approx([60e-12])
     assert pump.next_trials([(56e-12, True), (58e-12, True)], 57e-12) == pytest.approx([54e-12])
-    # the step doubles while the trials stay on one side
-    assert pump.next_trials([(56e-12, True), (58e-12, True), (54e-12, True)], 57e-12) == pytest.approx([50e-12])
-    assert pump.next_trials([(56e-12, False), (58e-12, False), (60e-12, False)], 57e-12) == pytest.approx([64e-12])
+    # one more grid step, then a step that doubles while the trials stay on one side
+    tried = [(56e-12, True), (58e-12, True), (54e-12, True)]
+    assert pump.next_trials(tried, 57e-12) == pytest.approx([52e-12])
+    assert pump.next_trials(tried + [(52e-12, True)], 57e-12) == pytest.approx([48e-12])
+    tried = [(56e-12, False), (58e-12, False), (60e-12, False), (62e-12, False)]
+    assert pump.next_trials(tried, 57e-12) == pytest.approx([66e-12])
+    assert pump.next_trials(tried + [(66e-12, False)], 57e-12) == pytest.approx([74e-12])
     assert pump.next_trials([(4e-12, True), (6e-12, True)], 5e-12) == pytest.approx([2e-12])
 
 
