@@ -209,6 +209,16 @@ A falling swing took 2.5 reference cycles to show at ss. The first stage drove a
 current. The tail was raised to 20 µA and the second-stage PMOS shrunk to 2 µm, and every corner now answers within
 two cycles.
 
+5.4 Read time set the tail code
+-------------------------------
+
+Near the trip the comparator's output takes 20 ns or more to cross, and at tt code 14 crossed only 1.0 ns before
+the trial's third clock at 21.2 ns. A trial read at an earlier clock therefore finds a different tail code. The
+calibration's trials now end at 22 ns, just after that clock, and find codes 13, 15 and 14 at tt, ss and ff,
+the codes of the full-length trials. alrix_ctrl reads the comparator at its own count of clocks after a code
+change, which near the trip at ss can keep a code one below the bench's. This is not mended. tail_margin reads the
+bench's search, and the logic bench closes its loop around a behavioural plant.
+
 6. Clock path
 =============
 
@@ -689,6 +699,25 @@ of fast edges. The sum now stops at ten times the edge's window rate, and the re
 The first list of the PFD's reset edges began at net5, but in each flip-flop net6 and net4 switch first, about 75
 and 140 ps after reset_n. With them the detector and pump share at tt rose from 0.225 to 0.250 ps.
 
+11.4 Budget split from the model bench
+--------------------------------------
+
+The model bench ran the noise budget too, about 19 CPU minutes a corner, so fault_loop_filter could not be aimed
+at a row of the model without rerunning the budget at every corner. The budget is now a bench of its own, which
+measures the loop and every noise source on the corner's cells and gives the jitter row, and the model bench keeps
+the pump current, the filter's .ac fit, the control load, the chain's gain and the lock time. With the fault's
+patch applied to a copy, signoff sim of the model bench at tt fitted R1 at 3178 Ω and read a bandwidth of 0.444 MHz,
+so the fault now fails bandwidth.
+
+11.5 Several ngspice at once
+----------------------------
+
+The model bench ran its four noise and load runs at once, pn two and the cycles bench three, while signoff already
+gives each bench run one core and fills all eight. In the CI run of 7dd40b8 the pump's nominal runs, started
+beside those benches and beside div2.toml's checks, took 393 to 420 CPU s against 337 to 351 for the same bench's
+samples started later. Every bench now runs one ngspice at a time, and `make check` runs div2.toml after
+alrix.toml.
+
 12. Build
 =========
 
@@ -711,6 +740,50 @@ run of 234adaa. The extraction adds no cost to that bench, and the host ran slow
 order of the specification's rows, so the ten-cycle run at ff starts about 37 minutes in, behind the pump and duty
 samples, and sets the wall time. This is not mended yet. The cost of the pump bench and of the ten-cycle run's
 calibration is where time can be won without dropping a row.
+
+12.3 Enable deck waited ten cycles
+----------------------------------
+
+The cp_enable deck held the pump off for ten cycles before its enable and ran the code steps in a fourth run of
+their own, 1172 CPU s at tt. The held pump sees no pulses and its bias is on from the operating point, so its vp,
+nb and dummy nodes moved by less than 0.1 µV between the operating point and cycle 10 at tt. The pump is now
+enabled after two cycles, each enable window is ten cycles, and the mid run goes on into the code steps. Side by
+side at tt the deck took 537 CPU s against 1172, and 512 and 576 CPU s at ss and ff. The enable step read 0.0019,
+0.0026 and 0.0014 mV and the code step 0.827, 0.971 and 0.875 mV at tt, ss and ff, at the tolerances of before.
+
+12.4 Calibration searches from the start
+----------------------------------------
+
+The shared calibration (vco.prepare, run by every command bench but logic and reset) searched the tail code and
+searched the tail code bit by bit from the top, as alrix_ctrl does, in 26 ns trials, and the band from the middle
+of its range. The searches now start from the codes found at each corner (tail 13, 15 and 14, band 15, 10 and 18 at
+tt, ss and ff), try the guess and its neighbour first and widen only when both fall on one side, and each tail
+trial ends after the comparator's deciding clock at 22 ns (note 5.4). The calibration took 223, 238 and 248 CPU s at
+tt, ss and ff against 431, 428 and 506 before, with the same codes, bands and tuning fits. The pn bench at ss went
+from 733 to 536 CPU s. The vco bench keeps its full tail search, which tail_margin reads.
+
+12.5 Band table runs
+--------------------
+
+The vco bench ran every band of its table for 11 ns, with vctrl stepped at 6 ns and 2.5 ns windows. Only band 16
+needs that length, since its swing and supply
+current are reported and the mean current over a short window moves by up to 0.15 mA with the window's phase
+against the dividers. The other bands step vctrl at 5 ns and read 1 ns windows, which give the band ends of the
+11 ns run within 0.4 MHz at tt and 0.8 MHz at ff. An earlier step read the ff ends while they still moved by about
+1 MHz a ns. With the calibration of note 12.4 the vco bench took 747 CPU s at tt against 892, side by side, and
+658 and 824 CPU s at ss and ff.
+
+12.6 Pump bench searches
+------------------------
+
+The pump bench bisected each lock-window side over 16 to 144 ps in six runs, repeated an aligned cycle in every
+window run and searched the gain's band from band 16 at tight tolerances. The window search now starts from the
+lock window's own races in the mid-level run, read from its internal nodes, on a 2 ps grid, so that the trials
+that end a search do not depend on the guess. The band search starts from the corner's band, the alignment run
+ends 3 ns in, past the first edges at the detector, and the level runs last three cycles. Side by side at tt the
+nominal run took 208.3 CPU s against 309.8, and three mismatch samples 785 against 1033. The nominal runs at ss
+and ff took 216 and 230 CPU s. Every figure of the bench agreed with the bench before within its search's 2 ps
+grid and the level runs' accuracy.
 
 13. Divider layout
 ==================
@@ -767,3 +840,10 @@ fingers that share gate, bulk, length and both ends into one device with summed 
 junction areas and perimeters. The same bench then took 9.6 CPU minutes against 9.5 for the schematic, side by
 side, and gave a nominal duty cycle of 49.96 % (schematic 49.85 %).
 
+13.8 Extracted capacitors in Magic's order
+------------------------------------------
+
+Two builds of one tree wrote the extracted divider's capacitors in different orders, and since ngspice's matrix
+and time steps follow the netlist's order, one bench gave slightly different figures on the two builds. The finger
+merge (alrix/fingers.py) now writes the capacitors sorted by their nets, with Magic's floating-node comments kept,
+so that every build of one tree simulates alike.

@@ -53,8 +53,8 @@ fix and the test or run that covers it now, or the part of the work that will br
      - Every corner uses a settling run with a behavioural oscillator and ten cycles on transistors. The whole
        loop was to run in CI at tt, but the drawn-up circuit needed about 10 CPU hours as first built, so it runs
        outside CI with make loop until its short run fits (doc/attempts/).
-     - lock, lock_step, lock_flag and agreement (settle bench, in CI at every corner), cycle_count and cycle_sign
-       (cycles bench, outside CI). The lock_tt rows stay open.
+     - lock, lock_step, lock_flag and agreement (settle bench), cycle_count, cycle_sign and cycle_move (cycles
+       bench), all in CI at tt, ss and ff. The lock_tt rows stay open.
    * - DR-06
      - medium
      - The loop bench's logic ran its own 10.8 µs sequence after reset, so a short run never closed the loop.
@@ -87,7 +87,7 @@ fix and the test or run that covers it now, or the part of the work that will br
      - The oscillator's jitter share holds only at −112 dBc/Hz or better.
      - The budget plans −115 dBc/Hz.
      - Row phase_noise (pn bench at ss, an estimate from simulated sensitivities and device noise) and row
-       jitter (model bench, from the budget of every source) at tt, ss and ff. `make budget` prints the jitter by
+       jitter (budget bench, from the budget of every source) at tt, ss and ff. `make budget` prints the jitter by
        source and draws doc/plots/phase_noise.png.
 
 2. Second review
@@ -201,11 +201,9 @@ match. The table gives each finding, the fix made in the design and the bench or
      - The model takes the plan's filter values scaled by corner, so a slip in the loop_filter cell moves no
        row.
      - The model bench measures the filter, the varactor load, the gain and the pump current on the cells.
-     - The model bench measures each value through the corner's own netlists and prints bandwidth, peaking,
-       jitter and lock_time. fault_loop_filter (R1 drawn at 12.1 µm instead of 36.3 µm) fails row
-       filter_impedance in CI: the filter's impedance at 1 MHz falls from 7.92 to 3.07 kΩ at tt (loop_filter
-       bench with the fault's patch applied to a copy, signoff sim at tt), against its 6 to 11 kΩ. The row is
-       the loop_filter bench's, which costs 7 CPU s where the model bench costs about 1200 CPU s a corner.
+     - The model bench measures each value through the corner's own netlists and prints bandwidth, peaking
+       and lock_time, and the budget bench prints jitter. fault_loop_filter (R1 drawn at 12.1 µm instead of
+       36.3 µm) fails row bandwidth in CI (DR-28).
 
 4. Third review
 ===============
@@ -266,3 +264,67 @@ that covers it.
        the three attempts measured.
      - The settle rows at tt, ss and ff in CI with each bench's CPU before and after in the README. The loop
        bench when it returns to CI.
+
+5. Fourth review
+================
+
+The drawn divider and the cost of CI were reviewed from the CI run of 7dd40b8 on a clean clone, which took 106.1
+minutes of wall time and 770 CPU minutes on 8 cores. The plan's section 8 was revised with a budget for each bench.
+The table gives each finding, the fix and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-23
+     - high
+     - CI sat near its hard limit with the loop bench and the flow still outside it. signoff starts its runs in
+       the order of the rows, so the ten-cycle run at ff started 35 to 37 minutes in and set the wall time, and
+       benches that ran several ngspice at once took 1.15 to 1.45 times their CPU.
+     - The locked rows are listed by their bench's cost, longest first. Every bench runs one ngspice at a time,
+       and div2.toml runs after alrix.toml. Each bench's runs were cut to what its rows need and run side by side
+       with the bench before (design notes 12.3 to 12.9).
+     - Each bench's CPU at each corner and the CI rehearsal's wall time and total CPU, in the README's results.
+       ci_wall_time stays on the pending list until CI keeps to 65 minutes.
+   * - DR-24
+     - high
+     - The loop bench restarts ic_bias and the tank from cold in each of its runs, about 57 % of its
+       10,800 CPU s.
+     - The loop bench's logic wrapper holds the bias on through reset, one trim run as in the cycles bench, and
+       a closed run of about 1.07 µs.
+     - The lock_tt rows in CI, with the bench's CPU printed, when the whole transistor loop joins CI. They stay
+       on the pending list until then.
+   * - DR-25
+     - medium
+     - The settle bench's model and its behavioural oscillator's control input took the filter and the varactor
+       load from constants, so a slip in loop_filter or a wrong load moved the deck and not the model.
+     - The settle bench takes the filter from the .ac fit of loop_filter and the load from the control-load run
+       at that corner, in its model and in the control input of its behavioural oscillator. The oscillator's
+       gain is seen by agreement_tt on the whole transistor loop.
+     - agreement at tt, ss and ff (settle bench), which prints the fitted filter and the measured load.
+   * - DR-26
+     - medium
+     - correct_sign asked only for a move of 0.1 ps, so a loop gain a hundred times low passed.
+     - The cycles bench prints the lag's and the lead's moves after ten cycles and the model's move for the
+       detector errors that the run saw, on the loop measured at the corner.
+     - Row cycle_move (cycles bench), within 30 % at tt, ss and ff.
+   * - DR-27
+     - medium
+     - The wire-load estimates of the schematic cells were 8 to 10 times below the drawn divider's extracted
+       capacitance, and tspc_div16 must divide the top of the coverage at ss and ff, above where its bench stops.
+     - Estimates scaled from the drawn divider's extracted nets, and a range row for tspc_div16 at least 5 %
+       above half the top of the coverage at each corner.
+     - Rows tspc_range at tt, ss and ff, and the duty rows, once the wire loads are rescaled. tspc_range is on
+       the pending list until it is built.
+   * - DR-28
+     - medium
+     - fault_loop_filter moved a block row, filter_impedance, and no row of the model, because the model bench
+       also ran the noise budget at a cost of about 19 CPU minutes a corner.
+     - A budget bench of its own gives the jitter row, the model bench keeps the loop's parameters and the lock
+       time, and fault_loop_filter fails bandwidth.
+     - fault_loop_filter caught on bandwidth in CI; jitter at tt, ss and ff (budget bench).
