@@ -19,13 +19,12 @@ RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance agai
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
 R1, C1, C2, R3, LOOP_GAIN = model.R1, model.C1, model.C2, model.R3, model.LOOP_GAIN
 
-SETTLE_RELEASE = 3.1e-6       # bias on at the fifth reference edge, pump enable 300 edges later
-SETTLE_TIME = 2.0e-6          # run after release: settling and 64 cycles of lock count
-SETTLE_PROBE = 1.2e-6         # past the force write, the charge sharing and the pump bias start
-PRESET_KEEP = 0.25            # share of the filter's start offset left after the preset, for the first trim step:
-                              # 0.15 to 0.48 over tt, ss and ff with the loop_filter's tap switches
-SETTLE_PROBES = 5             # probe runs of the start trim; the share is not linear, so the secant needs three
-                              # or four
+SETTLE_AGE = 100              # reference cycles of bias age from the preset pump nodes, for ss
+SETTLE_LOCK_COUNT = 64        # the reset value
+SETTLE_TIME = 2.05e-6         # run after the release edge: settling and the lock count
+SETTLE_PROBE_EDGE = 8         # probe end, past the preset's release and the register writes
+PRESET_KEEP = 0.63            # share of the start offset left after the preset, for the first trim step
+SETTLE_PROBES = 5
 
 LOOP_AGE = 40                 # reference cycles of bias age: ic_bias restarts cold at edge 2, the tank near 130 ns
 LOOP_LOCK_COUNT = 48
@@ -86,23 +85,57 @@ def bench_vco(corner):
            current_ma=1e3 * max(end.current for end in middle))
 
 
+def settle_model(corner, tuning, code):
+    """The loop that the settling deck holds: the pump current at `code`, the .ac fit of loop_filter and the
+    control-input load measured at this corner, and the tuning fit's gain that the behavioural oscillator has.
+    Returns the model and the load."""
+    measured, load, fitted = fit.measured_loop(corner, tuning, code, tuning.vlock)
+    held = replace(measured, kvco=tuning.gain)
+    bandwidth, peaking = model.bandwidth_peaking(held)
+    report(pump_code=code, icp_ua=1e6 * held.icp, kvco_mhz_v=held.kvco / 1e6,
+           chain_kvco_mhz_v=load.gain / 1e6, secant_mhz_v=tuning.secant / 1e6, vlock_v=tuning.vlock,
+           band_code=tuning.band, tail_code=tuning.amp, control_load_pf=1e12 * load.capacitance,
+           r1_ohm=held.r1, c1_pf=1e12 * held.c1, c2_pf=1e12 * held.c2, r3_ohm=held.r3,
+           c3_pf=1e12 * held.c3, filter_fit_error_pct=100 * fitted.error,
+           model_bandwidth_mhz=bandwidth / 1e6, model_peaking_db=peaking)
+    return held, load.capacitance
+
+
+def printed_model(printed):
+    """The settling run's model from the figures that its bench printed."""
+    names = ("icp_ua", "kvco_mhz_v", "r1_ohm", "c1_pf", "c2_pf", "r3_ohm", "c3_pf")
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise SimulationError(f"the settling run printed no {', '.join(missing)}")
+    if not all(np.isfinite(printed[name]) and printed[name] > 0 for name in names):
+        raise SimulationError(f"the settling run printed a loop value that is not positive: "
+                              f"{', '.join(f'{name} = {printed[name]}' for name in names)}")
+    return model.Loop(icp=1e-6 * printed["icp_ua"], kvco=1e6 * printed["kvco_mhz_v"], r1=printed["r1_ohm"],
+                      c1=1e-12 * printed["c1_pf"], c2=1e-12 * printed["c2_pf"], r3=printed["r3_ohm"],
+                      c3=1e-12 * printed["c3_pf"])
+
+
 def bench_settle(corner, step=250e-12):
     tuning = vco.prepare(corner)
-    code, fitted = loop_gain_setting(corner, tuning)
+    code = model.pump_code(tuning.secant, LOOP_GAIN)
+    fitted, load = settle_model(corner, tuning, code)
     offset = -pump.static_offset(corner, code, tuning.vlock)
     start = loop.Start(tuning.band, tuning.amp, code, tuning.vlock, step)
-    load = vco.CONTROL_LOAD[corner.cap]
+    preset = pump.settled_nodes(corner, code, tuning.vlock, "xcp")
+    events = loop.preset_writes(start, True, SETTLE_AGE, SETTLE_LOCK_COUNT)
+    release_edge = 2 + SETTLE_AGE
 
-    # Probe runs past the force write. The preset holds the filter towards vdd/2 until force releases it, and the
-    # pump's bias start moves cp_out for about 1 us, so the filter's start voltage moves until vctrl settles at the
-    # lock voltage. The last probe also gives the step that the buffers leave at the detector, and the fb source
-    # moves to suit.
-    start, vctrl, table = settle_trim(corner, start, tuning, load)
-    frequency_error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
-    lead = detector_error(table, corner.vdd, SETTLE_PROBE - loop.PERIOD) - step
+    # Short probe runs. The preset holds the filter towards vdd/2 until force takes effect, and its start voltage
+    # is trimmed until the filter's charge puts vctrl at the lock voltage. The held pump moves no charge, so the
+    # level found at the end of the probe is the level at release. The last probe also gives the step that the
+    # buffers leave at the detector, and the fb source moves to suit.
+    start, level, table = settle_trim(corner, start, tuning, fitted, load, events, preset)
+    frequency_error = float(np.polyval(tuning.polynomial, level)) - vco.TARGET_HZ
+    lead = detector_error(table, corner.vdd, loop.edge_time(SETTLE_PROBE_EDGE) - loop.PERIOD) - step
 
-    stop = SETTLE_RELEASE + SETTLE_TIME
-    run(corner, "settle", loop.settle_deck(corner, start, tuning.polynomial, load, stop, lead), cosim=True)
+    stop = loop.edge_time(release_edge) + SETTLE_TIME
+    run(corner, "settle", loop.settle_deck(corner, start, tuning.polynomial, load, events, preset, stop, lead),
+        cosim=True)
     table = waves(corner.folder / "settle")
     release = loop.release_at(table, corner.vdd)
     settled = loop.analyse(table, corner.vdd, release)
@@ -112,26 +145,30 @@ def bench_settle(corner, step=250e-12):
     report(step_ps=1e12 * settled.step, hold_error_ps=1e12 * settled.hold, lock_flag=settled.lock,
            agreement_pct=loop.agreement(fitted, settled, offset), offset_ps=1e12 * offset,
            start_error_mhz=frequency_error / 1e6, release_error_mhz=release_error / 1e6, release_us=1e6 * release,
-           cpu_s=seconds, steps=steps)
+           bias_age=SETTLE_AGE, lock_count=SETTLE_LOCK_COUNT, cpu_s=seconds, steps=steps,
+           bench_cpu_s=pump.cpu_seconds())
 
 
-def settle_trim(corner, start, tuning, load):
-    """Secant steps of the filter's start voltage until the fit puts vctrl within TRIM_HZ after the probe. The
-    first step takes the share of the start offset that the preset leaves."""
+def settle_trim(corner, start, tuning, fitted, load, events, preset):
+    """Secant steps of the filter's start voltage until the fit puts the filter's shared-out level within TRIM_HZ.
+    The first step takes the share of the start offset that the preset leaves."""
+    stop = loop.edge_time(SETTLE_PROBE_EDGE)
     tried = []
     for attempt in range(SETTLE_PROBES):
         name = f"settle_probe{attempt}"
-        deck = loop.settle_deck(corner, start, tuning.polynomial, load, SETTLE_PROBE)
+        deck = loop.settle_deck(corner, start, tuning.polynomial, load, events, preset, stop)
         run(corner, name, deck, cosim=True)
         table = waves(corner.folder / name)
-        vctrl = float(np.mean(table["v(vctrl)"][table["time"] > SETTLE_PROBE - loop.PERIOD]))
-        error = float(np.polyval(tuning.polynomial, vctrl)) - vco.TARGET_HZ
-        print(f"{name}: start {start.vlock:.5f} V, vctrl {vctrl:.5f} V after the preset, {error / 1e6:+.3f} MHz")
+        level = loop.filter_level(table, fitted, stop)
+        error = float(np.polyval(tuning.polynomial, level)) - vco.TARGET_HZ
+        seconds, _ = run_cost(corner.folder / name, name)
+        print(f"{name}: start {start.vlock:.5f} V, filter {level:.5f} V after the preset, {error / 1e6:+.3f} MHz, "
+              f"{seconds:.1f} CPU s")
         if abs(error) < TRIM_HZ:
-            return start, vctrl, table
-        tried.append((start.vlock, vctrl))
+            return start, level, table
+        tried.append((start.vlock, level))
         if len(tried) < 2:
-            move = (tuning.vlock - vctrl) / PRESET_KEEP
+            move = (tuning.vlock - level) / PRESET_KEEP
         else:
             (first, seen_first), (last, seen_last) = tried[-2:]
             move = (tuning.vlock - seen_last) * (last - first) / (seen_last - seen_first)

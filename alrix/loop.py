@@ -34,12 +34,6 @@ def edge_time(edge):
     return FIRST_EDGE + edge * PERIOD
 
 
-def writes(start):
-    """The codes, then force with the pump enable. alrix_ctrl turns the bias on and holds the pump off until the
-    bias has aged 300 reference cycles, which the pump's matching loop needs from a cold bias."""
-    return [(1, BAND, start.band), (2, AMP, start.amp), (3, PUMP, start.pump), (4, CTRL, CTRL_CLOSED)]
-
-
 def preset_writes(start, closed, age, lock_count):
     """For a deck whose slow nodes are preset: force, with the pump enable when closed, then a short bias age, the
     codes and the lock count.
@@ -139,10 +133,11 @@ xal   ib_cmp  ib_cmp  0 0 sg13_lv_nmos w=2u l=1u ng=1
 # Settling run: behavioural oscillator and dividers
 # -----------------------------------------------------------------------------
 
-def settle_deck(corner, start, polynomial, c3, stop, lead=0.0):
+def settle_deck(corner, start, polynomial, load, events, preset, stop, lead=0.0):
     """PFD, lock window, pump, filter and logic on transistors; the oscillator and the divide-by-32 are a phase
     integrator fitted to this corner's tuning curve. v(phase) is the fb phase in cycles beyond 100 MHz and its
-    start, which the fb source adds as a constant.
+    start, which the fb source adds as a constant. `load` is the control-input load measured in the running
+    oscillator, and `preset` holds .ic lines for the pump's and ic_bias's slow nodes.
 
     The integrator holds 100 MHz until the pump is enabled, so that every detector cycle before release sees the
     same error, and the frequency at release is the fit's at the filter voltage then. `lead` moves the fb source
@@ -164,7 +159,7 @@ Rphase phase 0 1e15
 Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(20 * sin(2 * pi * (1e8 * time + {phase0:.9g} + v(phase)))))
 Rfb fb_src fb_in 50
 xfbb fb fb_in vdd 0 sg13g2_buf_2
-Cvar vctrl 0 {c3:.4g}
+Cvar vctrl 0 {load:.6g}
 
 * detector, lock window, pump and filter
 xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
@@ -183,13 +178,20 @@ Vcmp cmp 0 0
 Vtap tap400 0 0
 Vtap8 tap800 0 0
 
-{logic_block(vdd, writes(start))}
+{logic_block(vdd, events)}
 
-* The filter nodes start at the lock voltage, where the preset would have left them after the band search and the
-* gain setting. The phase integrator starts at zero, and the fb source adds the start phase. rshunt gives the
-* floating filter and phase nodes a DC path, without which the operating point can fail. xmu damps the trapezoidal
-* rule slightly: undamped, the run at ff stopped on a time step too small in a latch of the PFD's up flip-flop.
+* Preset nodes
+* The filter nodes start at the trimmed start voltage, which the logic's preset pulls towards vdd/2 until force
+* takes effect, and the phase integrator starts at zero. The pump's matching and dummy-branch loops start at the
+* operating point of the enabled pump with its output at the lock voltage, the state that a 3 us bias age from
+* cold reaches within 0.2 mV with the pump held. ic_bias starts there too, but the logic's reset holds bias_en
+* low and pulls its nodes to the rails, so the bias restarts in about 150 ns and the prebias switch pulls vp off
+* its preset meanwhile. The bias age written to BIASCFG covers both.
+* rshunt gives the floating filter and phase nodes a DC path, without which the operating point can fail. xmu
+* damps the trapezoidal rule slightly: undamped, the run at ff stopped on a time step too small in a latch of
+* the PFD's up flip-flop.
 .ic v(phase)=0 v(cp_out)={start.vlock:.6g} v(vctrl)={start.vlock:.6g} v(xlf.nz)={start.vlock:.6g}
+{preset}
 .options method=trap rshunt=1e9 xmu=0.49
 
 * The logic's XSPICE devices make ngspice drop trtol to 1. xtrtol keeps 7, the tolerance of the oscillator decks
@@ -199,10 +201,10 @@ Vtap8 tap800 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
+save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz) v(pre)
 set xtrtol=7
 tran 10p {stop:g} 0 50p
-wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz)
+wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz) v(pre)
 rusage all
 .endc
 """
@@ -210,6 +212,22 @@ rusage all
 
 def _power(name, power):
     return "1" if power == 0 else "*".join([name] * power)
+
+
+def filter_level(table, filter_loop, when):
+    """The voltage that the filter's nodes share out to once the pump is held: their mean at `when`, weighted by
+    C1 at nz, C2 at cp_out and C3 at vctrl."""
+    weights = {"v(xlf.nz)": filter_loop.c1, "v(cp_out)": filter_loop.c2, "v(vctrl)": filter_loop.c3}
+    missing = [name for name in ("time", *weights) if name not in table]
+    if missing:
+        raise SimulationError(f"the probe wrote no {', '.join(missing)}")
+    if not all(np.isfinite(weight) and weight > 0 for weight in weights.values()):
+        raise SimulationError(f"no filter level with capacitances {list(weights.values())}")
+    time = table["time"]
+    if not (time[0] <= when <= time[-1]):
+        raise SimulationError(f"the probe ends at {time[-1] * 1e9:.1f} ns, before {when * 1e9:.1f} ns")
+    charge = sum(weight * float(np.interp(when, time, table[name])) for name, weight in weights.items())
+    return charge / sum(weights.values())
 
 
 def release_at(table, vdd, column="v(en_cp)"):

@@ -130,8 +130,11 @@ def settling(run, corner="tt"):
     release = loop.release_at(table, setting.vdd, column)
     settled = loop.analyse(table, setting.vdd, release)
     offset = 1e-12 * printed["offset_ps"]
-    fitted = bench.fitted_loop(setting, 1e6 * printed["kvco_mhz_v"], vco.CONTROL_LOAD[setting.cap],
-                               1e-6 * printed["icp_ua"])
+    if "r1_ohm" in printed:
+        fitted = bench.printed_model(printed)
+    else:
+        fitted = bench.fitted_loop(setting, 1e6 * printed["kvco_mhz_v"], vco.CONTROL_LOAD[setting.cap],
+                                   1e-6 * printed["icp_ua"])
     times = settled.times - settled.times[0]
     measured = settled.errors - offset
     modelled = model.phase_step(fitted, measured[0], times)
