@@ -13,6 +13,24 @@ TARGET_HZ = 3.2e9
 WINDOW_MARGIN = 0.30          # control window is 0.30 V to vdd - 0.30 V
 CODES = 32
 
+# A trial ends just after the comparator's third clock (21.2 ns), which decides it. Near the trip the comparator's
+# output takes 20 ns or more to cross (code 14 at tt crosses 1.0 ns before that clock), so an earlier clock reads a
+# different tail code.
+CAL_STOP = 22e-9
+
+# Band table runs. Band 16 keeps the 11 ns run, because its swing and supply current are reported and the mean
+# current over a short window moves by up to 0.15 mA with the window's phase against the dividers. The other bands
+# step vctrl at 5 ns and read 1 ns windows, which give the band ends of the 11 ns run within 0.8 MHz at ff and 0.4 MHz
+# at tt. An earlier step or window reads the ff ends while they still move by about 1 MHz a ns.
+SWING_BAND   = 16
+SHORT_SWITCH = 5e-9
+SHORT_STOP   = 9e-9
+SHORT_WINDOW = 1e-9
+
+# Codes that the searches found at each corner, used only as the searches' first trials
+FIRST_TAIL = {"tt": 13, "ss": 15, "ff": 14}
+FIRST_BAND = {"tt": 15, "ss": 10, "ff": 18}
+
 # Control-input capacitance at lock, varactor and decoupling together, from 40 mV steps of vctrl in the running
 # oscillator at tt, ss and ff (keyed by the cap_cmim corner)
 CONTROL_LOAD = {"typ": 5.62e-12, "wcs": 6.10e-12, "bcs": 5.15e-12}
@@ -39,12 +57,16 @@ def levels(prefix, code, vdd):
 # Oscillator with its real loads
 # -----------------------------------------------------------------------------
 
-def _control(vctrl, vdd):
-    """vctrl as a level or a PWL text, or None for the loop filter holding its preset, as during the band search.
+def _control(vctrl, vdd, resistance=None):
+    """vctrl as a level or a PWL text, through `resistance` if given, or None for the loop filter holding its
+    preset, as during the band search.
 
     The preset divider itself holds every filter node at vdd/2, so the nodes start there."""
     if vctrl is not None:
-        return f"Vctrl  vctrl  0 {vctrl if isinstance(vctrl, str) else f'{vctrl:.6g}'}", ""
+        level = vctrl if isinstance(vctrl, str) else f"{vctrl:.6g}"
+        if resistance is None:
+            return f"Vctrl  vctrl  0 {level}", ""
+        return f"Vctrl  vsrc   0 {level}\nRsrc   vsrc   vctrl {resistance:g}", ""
     block = "\n".join([f"Vpre   pre_src 0 {vdd:g}",
                        "Rpre   pre_src pre_in 50",
                        "xbpr   pre pre_in vdd 0 sg13g2_buf_1",
@@ -52,12 +74,21 @@ def _control(vctrl, vdd):
     return block, f" v(cp_out)={vdd / 2:g} v(vctrl)={vdd / 2:g} v(xlf.nz)={vdd / 2:g}"
 
 
-def tank_deck(corner, band, amp, vctrl, stop=12e-9, record=4e-9):
+def oscillator(corner, band, amp, vctrl, resistance=None, clock=None, pump=False):
     """The vco level with ic_bias, the reference buffer for the comparator clock, div2, both c2c buffers and the
-    TSPC divider as loads. The tank starts from a small differential kick."""
+    TSPC divider as loads, and the .ic line that starts the tank from a small differential kick.
+
+    `clock` replaces the reference block. With `pump`, ib_cp is left for the deck's own charge pump instead of
+    its dummy load."""
     vdd = corner.vdd
-    control, preset = _control(vctrl, vdd)
-    return f"""
+    control, preset = _control(vctrl, vdd, resistance)
+    if clock is None:
+        clock = "\n".join(["* comparator clock from the reference buffer",
+                           f"Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)",
+                           "Rref   refsrc ref_in 50",
+                           "xref   vdd 0 ref_in ref ref_buf"])
+    load = "" if pump else "\nxcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1"
+    circuit = f"""
 .include "{ROOT}/spice/coil.spice"
 .include "{ROOT}/spice/vco.spice"
 
@@ -66,13 +97,9 @@ Vdd    vdd    0 {vdd:g}
 {levels("b", band, vdd)}
 {levels("a", amp, vdd)}
 
-* comparator clock from the reference buffer
-Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)
-Rref   refsrc ref_in 50
-xref   vdd 0 ref_in ref ref_buf
+{clock}
 
-xbias  vdd 0 vdd ib_tail ib_cp ib_cml ib_cmp ic_bias
-xcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xbias  vdd 0 vdd ib_tail ib_cp ib_cml ib_cmp ic_bias{load}
 xvco   vdd 0 vctrl outp outn b4 b3 b2 b1 b0 a4 a3 a2 a1 a0 ib_tail ib_cmp ref cmp vco
 
 * dividers and buffers as the tank's load
@@ -82,8 +109,17 @@ xc2c1  vdd 0 d2p d2n out_1g6 c2c
 xtspc  vdd 0 out_1g6 fb tap400 tap800 tspc_div16
 Cl3    out_3g2 0 100f
 Cl1    out_1g6 0 100f
+"""
+    return circuit, f".ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}{preset}"
 
-.ic v(outp)={vdd + 0.05:g} v(outn)={vdd - 0.05:g}{preset}
+
+def tank_deck(corner, band, amp, vctrl, stop=12e-9, record=4e-9, resistance=None, probes=()):
+    """The oscillator run from its kick, with vdiff, the supply current, the comparator and any `probes` written
+    over the last `record` of the run."""
+    circuit, start = oscillator(corner, band, amp, vctrl, resistance)
+    saved = " ".join(["vdiff idd v(cmp)", *probes])
+    return f"""{circuit}
+{start}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -91,9 +127,17 @@ set wr_vecnames
 tran 6.25p {stop:g} {stop - record:g} 6.25p
 let vdiff = v(outp) - v(outn)
 let idd = -i(Vdd)
-wrdata waves.txt vdiff idd v(cmp)
+wrdata waves.txt {saved}
 .endc
 """
+
+
+def lock_root(polynomial, vdd, target=TARGET_HZ):
+    """The control voltage inside the window, nearest vdd/2, at which a tuning polynomial reaches `target`, or None."""
+    roots = np.roots(np.polysub(polynomial, [target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-9 and WINDOW_MARGIN <= root.real <= vdd - WINDOW_MARGIN]
+    return min(inside, key=lambda root: abs(root - vdd / 2)) if inside else None
 
 
 def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):
@@ -115,39 +159,75 @@ def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):
 # Amplitude calibration against the transistor comparator
 # -----------------------------------------------------------------------------
 
-def calibrate(corner, band=16):
-    """Successive approximation of the tail code against amp_det, bit by bit from the top as alrix_ctrl does it:
-    each bit is set, and cleared again when the comparator says the swing is above target.
+def calibrate(corner, band=16, first=None):
+    """Tail code against amp_det at band 16: the largest code whose comparator stays clear, and whether the
+    comparator changed at all (it is monotonic in the code).
 
-    Returns the code and whether the comparator ever changed. The comparator needs two clock edges after the tank
-    settles, so each trial runs past 25 ns."""
+    With no first code the search runs bit by bit from the top as alrix_ctrl does it. With a first code it tests
+    that code and its neighbour towards the trip and widens only when the two do not bracket it."""
     vctrl = corner.vdd / 2
+    names = iter(range(CODES))
+
+    def trips(code):
+        return bool(tone(corner, f"cal{next(names)}", band, code, vctrl, stop=CAL_STOP, record=4e-9).cmp)
+
+    if first is None:
+        return successive_approximation(trips)
+    return trip_search(trips, first)
+
+
+def successive_approximation(trips, width=5):
+    """Each bit is set, and cleared again when the comparator says the swing is above target."""
     code = 0
     seen = set()
-    for bit in reversed(range(5)):
+    for bit in reversed(range(width)):
         trial = code | (1 << bit)
-        result = tone(corner, f"cal{4 - bit}", band, trial, vctrl, stop=26e-9, record=4e-9)
-        seen.add(result.cmp)
-        if not result.cmp:
+        above = trips(trial)
+        seen.add(above)
+        if not above:
             code = trial
     return code, len(seen) > 1
+
+
+def trip_search(trips, first, lowest=1, highest=CODES - 1):
+    """The same answer as successive_approximation for a monotonic comparator, from a first guess.
+
+    The guess and its neighbour towards the trip are tried first. Steps away from a one-sided result then double
+    until the trip is bracketed, and the bracket is bisected. Code 0 is never tried, as in the bit search."""
+    clear, tripped = lowest - 1, highest + 1
+    seen = {}
+    trial, step = min(max(first, lowest), highest), 1
+    while tripped - clear > 1:
+        seen[trial] = trips(trial)
+        if seen[trial]:
+            tripped = trial
+            trial -= step
+        else:
+            clear = trial
+            trial += step
+        if clear in seen and tripped in seen:
+            trial = (clear + tripped) // 2
+        else:
+            step *= 2
+        trial = min(max(trial, clear + 1), tripped - 1)
+    return clear, len(set(seen.values())) > 1
 
 
 # -----------------------------------------------------------------------------
 # Band table
 # -----------------------------------------------------------------------------
 
-def band_ends(corner, band, amp, switch=6e-9, stop=11e-9):
+def band_ends(corner, band, amp, switch=6e-9, stop=11e-9, window=2.5e-9):
     """Frequency, swing and current at both ends of the control window, in one run: vctrl steps from the low end to
-    the high end at `switch`, and each end is measured over the last 2.5 ns before its change."""
+    the high end at `switch`, and each end is measured over the last `window` before its change."""
     low_v, high_v = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
     pwl = f"pwl(0 {low_v:g} {switch:.6g} {low_v:g} {switch + 200e-12:.6g} {high_v:g})"
     name = f"band{band}"
-    _, folder = run(corner, name, tank_deck(corner, band, amp, pwl, stop, stop - switch + 2.7e-9))
+    _, folder = run(corner, name, tank_deck(corner, band, amp, pwl, stop, stop - switch + window + 0.2e-9))
     table = waves(folder)
     ends = []
     for finish in (switch, stop):
-        inside = (table["time"] >= finish - 2.5e-9) & (table["time"] <= finish)
+        inside = (table["time"] >= finish - window) & (table["time"] <= finish)
         t, vdiff = table["time"][inside], table["vdiff"][inside]
         try:
             frequency = measure.frequency(t, vdiff, 0.0)
@@ -162,7 +242,10 @@ def band_ends(corner, band, amp, switch=6e-9, stop=11e-9):
 def band_table(corner, amp, codes=range(CODES)):
     table = {}
     for code in codes:
-        ends = band_ends(corner, code, amp)
+        if code == SWING_BAND:
+            ends = band_ends(corner, code, amp)
+        else:
+            ends = band_ends(corner, code, amp, SHORT_SWITCH, SHORT_STOP, SHORT_WINDOW)
         frequencies = sorted(end.frequency for end in ends)
         table[code] = (frequencies[0], frequencies[1], ends)
     return table
@@ -170,23 +253,41 @@ def band_table(corner, amp, codes=range(CODES)):
 
 def choose_band(corner, amp, target=TARGET_HZ):
     """The band whose frequency is nearest the target as the counting search sees it: the whole chain with the
-    loop filter holding its vdd/2 preset. Bisection on the monotonic band code, then the nearer neighbour."""
-    low, high = 0, CODES - 1
+    loop filter holding its vdd/2 preset."""
+    names = iter(range(CODES))
+    first = FIRST_BAND.get(corner.name, CODES // 2)
+    return nearest_band(lambda code: tone(corner, f"pick{next(names)}", code, amp, None).frequency, first, target)
+
+
+def nearest_band(frequency, first, target, codes=CODES):
+    """Band codes run from high to low frequency. The search stops once the band on each side of the target is
+    measured, so the nearest of the two is the nearest of all.
+
+    The first band's neighbour towards the target comes next. Later steps are sized by the measured band step,
+    and a bracket wider than one band is bisected."""
     found = {}
-    for step in range(5):
-        code = (low + high + 1) // 2
-        found[code] = tone(corner, f"pick{step}", code, amp, None).frequency
-        if found[code] > target:
-            low = code
-        else:
-            high = code - 1
-        if low >= high:
+    code = min(max(first, 0), codes - 1)
+    while True:
+        found[code] = frequency(code)
+        if not np.isfinite(found[code]):
+            raise SimulationError(f"band {code} gave no frequency")
+        above = [c for c in found if found[c] > target]
+        below = [c for c in found if found[c] <= target]
+        last_above = max(above, default=-1)
+        first_below = min(below, default=codes)
+        if first_below - last_above == 1:
             break
-    nearest = min(found, key=lambda code: abs(found[code] - target))
-    neighbour = nearest + 1 if found[nearest] > target else nearest - 1
-    if 0 <= neighbour < CODES and neighbour not in found:
-        found[neighbour] = tone(corner, "pick_neighbour", neighbour, amp, None).frequency
-    return min(found, key=lambda code: abs(found[code] - target)), found
+
+        # Next band
+        if above and below:
+            code = (last_above + first_below) // 2
+            continue
+        near = sorted(found)[-2:] if above else sorted(found)[:2]
+        edge = near[-1] if above else near[0]
+        step = abs(found[near[0]] - found[near[-1]]) / (near[-1] - near[0]) if len(near) > 1 else 0.0
+        count = max(int(np.ceil(abs(found[edge] - target) / step)), 1) if step > 0 else 1
+        code = min(max(edge + count if above else edge - count, last_above + 1), first_below - 1)
+    return min(found, key=lambda c: abs(found[c] - target)), found
 
 
 @dataclass
@@ -209,11 +310,9 @@ def tuning_fit(corner, band, amp, target=TARGET_HZ):
     points = np.array([mid + offset for offset in FIT_OFFSETS])
     frequencies = np.array([tone(corner, f"fit{index}", band, amp, v).frequency for index, v in enumerate(points)])
     polynomial = np.polyfit(points, frequencies, 3)
-    roots = np.roots(np.polysub(polynomial, [0, 0, 0, target]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and WINDOW_MARGIN <= r.real <= corner.vdd - WINDOW_MARGIN]
-    if not roots:
+    lock = lock_root(polynomial, corner.vdd, target)
+    if lock is None:
         raise SimulationError(f"band {band} does not reach {target / 1e9:g} GHz inside the control window")
-    lock = min(roots, key=lambda r: abs(r - mid))
     gain = float(np.polyval(np.polyder(polynomial), lock))
     secant = float((frequencies[3] - frequencies[1]) / (points[3] - points[1]))
     return lock, gain, secant, polynomial
@@ -222,7 +321,7 @@ def tuning_fit(corner, band, amp, target=TARGET_HZ):
 def prepare(corner):
     """Tail code from the transistor comparator, the band nearest the target on the whole chain, and the tuning
     fit there."""
-    amp, tripped = calibrate(corner)
+    amp, tripped = calibrate(corner, first=FIRST_TAIL.get(corner.name, CODES // 2))
     if not tripped:
         raise SimulationError(f"the amplitude comparator never changed during calibration (code {amp})")
     band, found = choose_band(corner, amp)
