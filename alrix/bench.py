@@ -19,7 +19,7 @@ RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance agai
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # cap_cmim density against typical
 R1, C1, C2, R3, LOOP_GAIN = model.R1, model.C1, model.C2, model.R3, model.LOOP_GAIN
 
-SETTLE_AGE = 100              # reference cycles of bias age from the preset pump nodes, for ss
+SETTLE_AGE = 128              # reference cycles of bias age from the preset pump nodes, for ss
 SETTLE_LOCK_COUNT = 64        # the reset value
 SETTLE_TIME = 2.05e-6         # run after the release edge: settling and the lock count
 SETTLE_PROBE_EDGE = 8         # probe end, past the preset's release and the register writes

@@ -183,10 +183,10 @@ Vtap8 tap800 0 0
 * Preset nodes
 * The filter nodes start at the trimmed start voltage, which the logic's preset pulls towards vdd/2 until force
 * takes effect, and the phase integrator starts at zero. The pump's matching and dummy-branch loops start at the
-* operating point of the enabled pump with its output at the lock voltage, the state that a 3 us bias age from
-* cold reaches within 0.2 mV with the pump held. ic_bias starts there too, but the logic's reset holds bias_en
-* low and pulls its nodes to the rails, so the bias restarts in about 150 ns and the prebias switch pulls vp off
-* its preset meanwhile. The bias age written to BIASCFG covers both.
+* operating point of the enabled pump with its output at the lock voltage, the state that the 300-cycle bias age
+* reaches from a cold bias with the pump held. ic_bias starts there too, but the logic's reset holds bias_en low
+* and pulls its nodes to the rails, so the bias restarts at edge 2 and the prebias switch pulls vp off its preset
+* for the first quarter of the age. The age written to BIASCFG must cover that recovery as well.
 * rshunt gives the floating filter and phase nodes a DC path, without which the operating point can fail. xmu
 * damps the trapezoidal rule slightly: undamped, the run at ff stopped on a time step too small in a latch of
 * the PFD's up flip-flop.

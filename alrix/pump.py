@@ -49,9 +49,10 @@ RACE_NODES        = ("up_long_n", "dn_short_n", "dn_long_n", "up_short_n", "lead
 
 # Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both
 # loops have balanced at the output voltage, so the pump and ic_bias sit at the operating point that settled_deck
-# solves. A 3 us run at tt from a cold bias, the pump held off as through the age, ended within 0.2 mV of it on
-# every node below. ic_bias's enable pulls its own nodes to the rails while alrix_ctrl is in reset, so in the loop
-# deck those presets are lost within 10 ns and the bias restarts in about 150 ns.
+# solves. Through the logic's 300-cycle age from the bias-off operating point, the pump held, every node below came
+# within 0.2 mV of it 1.03 us after the start at tt and 1.13 us at ss. ic_bias's enable pulls its own nodes to the
+# rails while alrix_ctrl is in reset, so in the loop deck those presets are lost within 10 ns and the bias restarts
+# in about 150 ns.
 SETTLED_PUMP = ("nb",                                             # RF and CB
                 "vp", "rep", "rn", "rp", "vd1", "vf1", "vf2",     # matching loop and its amplifier
                 "vg1", "vg2", "vtn", "vtp", "vvcn", "vvcp", "vpx", "vnz",
@@ -390,6 +391,10 @@ Vup  up   0 0
 Vupb upb  0 {vdd:g}
 Vdn  dn   0 0
 Vdnb dnb  0 {vdd:g}
+
+* The decks that take these presets run with rshunt, and without it here the replica node rep sat 1.3 mV and vp
+* 0.19 mV away from the state that they reach at tt.
+.options rshunt=1e9
 
 .control
 op
