@@ -32,10 +32,14 @@ LOOP_LOCK_COUNT = 48
 LOOP_BRACKET = (-0.12, -0.06, 0.0)  # V, open-run presets against the fit's lock voltage
 LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock count
 
-TRIM_HZ = 0.2e6               # whole-chain frequency error left at the preset
+# The chain's own frequency falls by 1.6 MHz at tt and 3.4 MHz at ff across the ten cycles as the tank settles, and
+# the reference is laid on the open run's fb edges, so a trim finer than that drift gains nothing at the detector.
+TRIM_HZ = 3e6                 # whole-chain frequency error left at the preset, mean over the open run
 TRIM_RUNS = 3
 CYCLES_START = 20e-9          # tank and dividers started, fb edges used from here on
 CYCLES_STOP = CYCLES_START + 115e-9   # open-loop run: the first fb edge after the start and ten periods
+PROBE_STOP = 30e-9            # short open run at the fit's estimate, read over its last 10 ns
+PROBE_READ = 10e-9
 
 
 def report(**figures):
@@ -157,6 +161,26 @@ def open_run(corner, name, start, stop):
     return loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]), fb
 
 
+def probed(corner, start, polynomial):
+    """Moves the filter preset by the whole chain's frequency error at the start of the ten cycles, from a short open
+    run of the cycles deck. The oscillator bench drives the band bits from ideal sources, and the chain's buffers run
+    the tank 4.5 MHz faster at tt, which the fit cannot see."""
+    name = "probe"
+    run(corner, name, loop.cycles_deck(corner, start, [], PROBE_STOP, PROBE_STOP))
+    table = waves(corner.folder / name)
+    try:
+        frequency = loop.tank_frequency(table, PROBE_STOP - PROBE_READ, PROBE_STOP)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    error = frequency - vco.TARGET_HZ
+    seconds, steps = run_cost(corner.folder / name, name)
+    vlock = start.vlock - error / slope(polynomial, start.vlock)
+    print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target over "
+          f"{(PROBE_STOP - PROBE_READ) * 1e9:g} to {PROBE_STOP * 1e9:g} ns, so the preset moves to {vlock:.5f} V, "
+          f"{seconds:.0f} CPU s, {steps} steps")
+    return replace(start, vlock=vlock)
+
+
 def trimmed(corner, start, polynomial, stop):
     """Moves the filter preset by the whole chain's frequency error over the fit's slope until under TRIM_HZ. Every
     run is as long as `stop`, so the last one gives the open-loop fb edges. Returns the start, the frequency error
@@ -181,6 +205,7 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     print(f"whole chain {offset / 1e6:+.2f} MHz from the fit at the vdd/2 preset, so the preset starts at "
           f"{vlock:.5f} V")
     start = loop.Start(tuning.band, tuning.amp, code, vlock, error)
+    start = probed(corner, start, tuning.polynomial)
     start, frequency_error, open_fb = trimmed(corner, start, tuning.polynomial, CYCLES_STOP)
     level = corner.vdd / 2
 

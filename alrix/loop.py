@@ -319,6 +319,13 @@ rusage all
 """
 
 
+def tank_frequency(table, start, stop):
+    """The tank's mean frequency over whole periods between start and stop."""
+    time = np.asarray(table["time"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    return measure.frequency(time[inside], np.asarray(table["vdiff"], dtype=float)[inside], 0.0)
+
+
 def oscillator_counts(table, fb_edges):
     """Oscillator rising edges counted in each feedback period."""
     vco_edges = measure.crossings(table["time"], table["vdiff"], 0.0, "rise")

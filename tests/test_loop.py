@@ -53,3 +53,23 @@ def test_move_error_counts_a_wrong_sign_in_full():
 def test_move_error_refuses_bad_input(moves, modelled):
     with pytest.raises(MeasureError):
         loop.move_error(moves, modelled)
+
+
+# -----------------------------------------------------------------------------
+# Probe of the whole chain
+# -----------------------------------------------------------------------------
+
+def test_tank_frequency_reads_only_its_window():
+    time = np.arange(0.0, 30e-9, 5e-12)
+    frequency = np.where(time < 20e-9, 3.21e9, 3.2e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * 5e-12
+    table = {"time": time, "vdiff": np.sin(phase)}
+    assert loop.tank_frequency(table, 20.5e-9, 30e-9) == pytest.approx(3.2e9, rel=2e-5)
+    assert loop.tank_frequency(table, 2e-9, 19.5e-9) == pytest.approx(3.21e9, rel=2e-5)
+
+
+def test_tank_frequency_needs_two_periods_in_its_window():
+    time = np.arange(0.0, 10e-9, 5e-12)
+    table = {"time": time, "vdiff": np.sin(2 * np.pi * 3.2e9 * time)}
+    with pytest.raises(MeasureError):
+        loop.tank_frequency(table, 5e-9, 5.2e-9)
