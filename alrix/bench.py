@@ -34,7 +34,7 @@ LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock cou
 
 # The chain's own frequency falls by 1.6 MHz at tt and 3.3 MHz at ff across the ten cycles as the tank settles, and
 # the reference is laid on the open run's fb edges, so a trim finer than that drift gains nothing at the detector.
-# The tt moves at 0.15 and -0.67 MHz agreed within 0.4 ps.
+# The moves at a 0.2 MHz trim and at this one agreed within 0.4 ps at tt, 0.3 ps at ss and 0.7 ps at ff.
 TRIM_HZ = 3e6                 # whole-chain frequency error left at the preset, mean over the open run
 TRIM_RUNS = 3
 CYCLES_START = 20e-9          # tank and dividers started, fb edges used from here on
