@@ -615,6 +615,117 @@ what the preset leaves, but with the loop_filter's tap switches the probes left 
 The first step now takes 25 %, and the trim has five probes. Replayed on that run's probe points, the trim ends at
 the third probe at tt and ff and the fourth at ss.
 
+9.21 Preset pump nodes solved without rshunt
+--------------------------------------------
+
+The settling, ten-cycle and loop decks start the pump's matching and dummy-branch loops and ic_bias at the operating
+point of the enabled pump with its output at the lock voltage. That operating point was solved without the 1 GΩ
+rshunt that each of those decks runs with. A run of the pump and ic_bias through the logic's 300-cycle bias age from
+the bias-off operating point at tt, with the pump held, ended 1.34 mV from the preset at the replica node and
+0.19 mV at vp, and within 0.001 mV of the operating point solved with rshunt. The operating point is now solved with
+rshunt, and through the same age every preset node comes within 0.2 mV of it 1.03 µs into the run at tt and 1.13 µs
+at ss.
+
+9.22 Bias age too short for the preset pump at ss
+-------------------------------------------------
+
+The logic's reset holds bias_en low, so ic_bias restarts from the rails at reference edge 2 whatever its presets,
+and prebias then holds the pump's matching loop at its diode for the first quarter of the bias age. With the
+settling bench's age of 100 cycles the pump at ss was enabled with its replica node 44.7 mV and vp 1.4 mV away from
+the operating point. The matching loop recovers faster when prebias opens later, once the bias has settled. The
+table gives the worst of the 37 preset nodes at the pump enable and the edge from which every node stays within
+0.2 mV, from runs of the pump and ic_bias with the bench's register writes and the pump held.
+
+=====  ======  =========================  =====================
+Age    Corner  Worst node at enable (mV)  Within 0.2 mV from
+=====  ======  =========================  =====================
+100    tt      0.007                      edge 79
+100    ff      0.000                      edge 62
+100    ss      44.7                       later than edge 122
+128    tt      0.000                      edge 78
+128    ff      0.000                      edge 61
+128    ss      0.006                      edge 117
+140    ss      0.000                      edge 113
+160    ss      0.001                      edge 109
+=====  ======  =========================  =====================
+
+The settling bench now ages the bias 128 cycles (BIASCFG = 32) and releases the pump at edge 130, 13 cycles after
+ss needs it.
+
+9.23 Time step too small where the detector resets
+--------------------------------------------------
+
+With the pump's nodes preset, the settling run at tt stopped at 1.513 µs, 0.49 µs after release, on a time step too
+small at the clock inverter of the PFD's dn flip-flop (xpfd.xdn.clkneg), 0.6 ns after a reference edge. The
+trapezoidal rule left the detector's inputs ringing by 10 to 35 mV after each edge, and Gear integration, which
+rings by less than 1 mV, let that run finish (hold error 1.67 ps, agreement 5.40 %). The same settling deck at ss
+then stopped on Gear at 2.323 µs, 0.8 ns after a reference edge, as the PFD's reset ended and both latches of the
+lock window resolved, with the phase error at −24 ps, well inside the window. On the deck that had finished at ss
+with the trapezoidal rule, Gear read agreement 6.26 % against 3.15 % and hold error 0.50 ps against 0.87 ps.
+A limit of 100 Newton iterations a time point, and gmin of 0.1 nS, stopped at the same point, and the trapezoidal
+rule passed it. The deck stays on the trapezoidal rule with xmu = 0.49. The cause in the detector was not found,
+and a settling run at any corner can still stop this way.
+
+9.24 Settling bench cost
+------------------------
+
+The settling bench waited for the logic's full 300-cycle bias age from a cold pump, so its closed run lasted 5.1 µs,
+and each of its four trim probes ran 1.2 µs. With the pump's nodes preset (notes 9.21 and 9.22) the run releases the
+pump at edge 130, 1.31 µs into the run, and the probes end at edge 8, since the held pump moves no charge and the
+filter's level then stays where the probe leaves it. The table compares the bench before and after, both started
+at once at tt on the schematic cells with the extracted divider.
+
+==============================  ==========  ==========
+Figure at tt                    Before      After
+==============================  ==========  ==========
+Trim probes, CPU (s)            4, 757      2, 31
+Closed run, CPU (s)             5.1 µs, 817 3.35 µs, 548
+Bench CPU (s)                   1831        874
+Phase step at release (ps)      243.2       243.0
+Hold error (ps)                 1.07        1.33
+Agreement (%)                   5.11        4.91
+==============================  ==========  ==========
+
+At ss and ff the bench took 912 and 976 CPU s, with every settle row met.
+
+9.25 Start estimate of the ten-cycle bench
+------------------------------------------
+
+The ten-cycle bench needed two trim runs of the whole chain because the start estimate from the oscillator bench
+missed by 3.9, 6.8 and 0.7 MHz at tt, ss and ff. Two causes add up. The oscillator bench drives the band bits from
+ideal sources, while in pll_core they come through sg13g2_buf_1, whose output resistance lets the tank move the
+switch gates, and the tank then runs 4.5 MHz faster at tt. The chain's frequency also falls as the tank's swing and
+the floating vctrl settle, by 1.0 to 3.4 MHz from the 8 to 12 ns that the oscillator bench reads to the mean over
+the trim run, most at ff, and by 1.4 to 3.3 MHz across the ten error cycles. No short run predicts that mean to
+0.2 MHz, and the reference is laid on the open run's own fb edges, so the detector sees no frequency error at any
+trim. The bench now moves the estimate by a 30 ns probe of the cycles deck, read over 20 to 30 ns, and accepts the
+trim run within 3 MHz. The table compares the two benches started together at tt.
+
+=================================  ===============  ==================
+Figure at tt                       Two trims        Probe and one trim
+=================================  ===============  ==================
+Chain error at the preset (MHz)    +0.153           −0.675
+Lag move, model (ps)               −22.78, −24.09   −22.40, −24.21
+Lead move, model (ps)              +21.98, +24.05   +22.27, +24.14
+Move error (%)                     8.61             7.75
+Bench CPU (s)                      2994             2594
+=================================  ===============  ==================
+
+The correction itself, half the lead's move less the lag's, differs by 0.04 ps between the two. At ss and ff the
+bench before, trimmed to −0.190 and +0.188 MHz, moved by −23.79 and +23.73 ps and by −22.72 and +22.42 ps, with
+move errors of 0.53 and 9.02 %. The single trim left −0.82 and −1.71 MHz there, and the moves read −24.07 and
++23.96 ps and −22.28 and +23.11 ps, with move errors of 2.13 and 9.63 % at 2390 and 2752 CPU s (the runs before at
+ss and ff started later, on a lighter host, so their CPU is not compared). Every move agrees within 0.7 ps, and
+counts and signs are equal. These runs came before the preset fix of note 9.21. The band bits of the oscillator bench are still driven from ideal sources.
+
+9.26 Reference delay in the ten-cycle runs
+------------------------------------------
+
+The ten-cycle reference assumes 200 ps through ref_buf, and 30 ns runs of the cycles deck at the trimmed preset
+measured 208.8, 263.3 and 172.6 ps at tt, ss and ff. The lag's first detector error is therefore 141.2, 86.7 and
+177.5 ps instead of 150 ps, and the zero run does not start exactly in lock. The moves are judged against the
+model driven by the errors that each run saw, so cycle_move holds. This is not mended.
+
 10. Control logic
 =================
 

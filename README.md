@@ -227,10 +227,11 @@ row.
 ### 3.4 Loop model and jitter budget
 
 The model bench measures on the cells at each corner the pump current at the lock voltage, the filter by .ac on
-loop_filter, the varactor load and the whole chain's gain, fits the phase-domain loop to them, runs the logic bench
-on that corner's plant for the lock time, and takes every noise source through the loop's transfer functions for
-the jitter from 10 kHz to 50 MHz (`make model CORNER=x`). Every figure in this table is a model figure, made from
-schematic measurements; the jitter is an estimate from simulated sensitivities and device noise.
+loop_filter, the varactor load and the whole chain's gain, fits the phase-domain loop to them and runs the logic
+bench on that corner's plant for the lock time (`make model CORNER=x`). The budget bench measures the same loop
+again and every noise source on the corner's cells, and takes each through the loop's transfer functions for the
+jitter from 10 kHz to 50 MHz (`make budget`). Every figure in this table is a model figure, made from schematic
+measurements. The jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure (model bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -258,8 +259,16 @@ The settling bench (`make settle`) runs the loop with a behavioural oscillator a
 whole-chain tuning, and the PFD, lock window, pump, filter and logic as transistors, co-simulated at xtrtol=7. The
 behavioural oscillator is held at 100 MHz until the pump is enabled. The band and pump code are chosen by the
 bench's Python from whole-chain runs, as the logic's band search and gain setting would choose them, and not by the
-logic itself. The bench trims the filter's start voltage by probe runs and releases the pump 300 reference cycles
-after the force write with a phase step of about 250 ps.
+logic itself. The bench trims the filter's start voltage by short probe runs, starts the pump's matching and
+dummy-branch loops and ic_bias at their operating point at the lock voltage, and releases the pump after a bias age
+of 128 reference cycles (BIASCFG = 32) with a phase step of about 250 ps. Design note 9.22 gives the runs that show
+the preset state reached within 0.2 mV by then at tt, ss and ff.
+
+The model that the agreement row compares with takes the pump current, the filter from the .ac fit of loop_filter
+and the control-input load from the control-load run, each measured at that corner, and the behavioural
+oscillator's control input carries the same measured load, so the agreement row sees the filter and the load. The
+oscillator's gain there is the tuning fit's, in the model and in the behavioural oscillator alike, so it is seen only
+by agreement_tt on the whole transistor loop.
 
 | Figure (settle bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|
