@@ -34,7 +34,11 @@ LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock cou
 # The chain's own frequency falls by 1.6 MHz at tt and 3.3 MHz at ff across the ten cycles as the tank settles, and
 # the reference is laid on the open run's fb edges, so a trim finer than that drift gains nothing at the detector.
 # The moves at a 0.2 MHz trim and at this one agreed within 0.4 ps at tt, 0.3 ps at ss and 0.7 ps at ff.
-TRIM_HZ = 3e6                 # whole-chain frequency error left at the preset, mean over the open run
+TRIM_HZ = 3e6                 # ten-cycle runs: whole-chain frequency error left at the preset, mean over the open run
+
+# The settling run's phase step and its agreement with the model follow the frequency error at release, so its
+# start keeps the fine trim. At 3 MHz the first probe was accepted and agreement read 33 % at tt.
+SETTLE_TRIM_HZ = 0.2e6        # settling run: error that the filter's level leaves after the probe
 TRIM_RUNS = 3
 CYCLES_START = 20e-9          # tank and dividers started, fb edges used from here on
 CYCLES_STOP = CYCLES_START + 115e-9   # open-loop run: the first fb edge after the start and ten periods
@@ -156,8 +160,8 @@ def bench_settle(corner, step=250e-12):
 
 
 def settle_trim(corner, start, tuning, fitted, load, events, preset):
-    """Secant steps of the filter's start voltage until the fit puts the filter's shared-out level within TRIM_HZ.
-    The first step takes the share of the start offset that the preset leaves."""
+    """Secant steps of the filter's start voltage until the fit puts the filter's shared-out level within
+    SETTLE_TRIM_HZ. The first step takes the share of the start offset that the preset leaves."""
     stop = loop.edge_time(SETTLE_PROBE_EDGE)
     tried = []
     for attempt in range(SETTLE_PROBES):
@@ -170,7 +174,7 @@ def settle_trim(corner, start, tuning, fitted, load, events, preset):
         seconds, _ = run_cost(corner.folder / name, name)
         print(f"{name}: start {start.vlock:.5f} V, filter {level:.5f} V after the preset, {error / 1e6:+.3f} MHz, "
               f"{seconds:.1f} CPU s")
-        if abs(error) < TRIM_HZ:
+        if abs(error) < SETTLE_TRIM_HZ:
             return start, level, table
         tried.append((start.vlock, level))
         if len(tried) < 2:

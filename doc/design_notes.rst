@@ -726,6 +726,15 @@ measured 208.8, 263.3 and 172.6 ps at tt, ss and ff. The lag's first detector er
 177.5 ps instead of 150 ps, and the zero run does not start exactly in lock. The moves are judged against the
 model driven by the errors that each run saw, so cycle_move holds. This is not mended.
 
+9.27 One trim limit for two benches
+-----------------------------------
+
+The settling and ten-cycle benches read one constant for the frequency error that their start trim leaves. When
+the ten-cycle bench's limit went from 0.2 to 3 MHz (note 9.25), the settling bench accepted its first probe at
+−1.13 MHz at tt and +0.61 MHz at ff, and in a CI rehearsal agreement read 33.0 % at tt and 17.1 % at ff against
+4.9 and 7.7 % after the fine trim, because the model is a phase-step response and leaves the frequency error out
+(note 9.14). Each bench now has its own limit, and the settling run keeps 0.2 MHz.
+
 10. Control logic
 =================
 
