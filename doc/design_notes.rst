@@ -905,6 +905,32 @@ nominal run took 208.3 CPU s against 309.8, and three mismatch samples 785 again
 and ff took 216 and 230 CPU s. Every figure of the bench agreed with the bench before within its search's 2 ps
 grid and the level runs' accuracy.
 
+12.7 CI rehearsal after the bench cuts
+--------------------------------------
+
+`.ci/run` on a clean clone of 5cbba34, with an empty HOME and no other run on the host, passed in 84.4 minutes of
+wall time and 552.7 CPU minutes of user time, against 106.1 minutes and 770 CPU minutes for 7dd40b8. The table gives
+each bench's CPU in that run, as each bench counts its own simulations (ngspice's elapsed time for cp_enable).
+
+==========  =========  =========  =========  ============
+Bench       tt (s)     ss (s)     ff (s)     Plan budget
+==========  =========  =========  =========  ============
+cycles      3224       2909       3419       1500
+settle      1155       1123       1144       1500
+budget      882        825        965        900
+vco         739        719        881        600
+pn          –          612        –          600
+model       628        578        669        480
+pump        307        278        253        240
+cp_enable   590        584        565        600
+==========  =========  =========  =========  ============
+
+The pump's 30 mismatch samples took 189.8 to 273.5 CPU s each, 7484 CPU s for the bench in all. The runs cost 1.1
+to 1.25 times the same runs made while the host held fewer of them. The ten-cycle bench is twice its budget: its
+three ten-cycle runs and its one trim run of the whole chain on transistors cost 480 to 580 CPU s each, and no run
+can be dropped without dropping a row. CI stays over the plan's 65 minutes and 500 CPU minutes, and
+ci_wall_time stays on the pending list with these figures.
+
 13. Divider layout
 ==================
 
