@@ -113,8 +113,9 @@ The latest CI rehearsal, `.ci/run` on a clean clone of 5cbba34 with an empty HOM
 alrix.toml, SIGNOFF PASS for div2.toml) in 84.4 minutes of wall time and 552.7 CPU minutes of user time on 8 cores,
 as `time .ci/run` reported them. That is over the plan's budget of 65 minutes and 500 CPU minutes, and ci_wall_time
 stays on the pending list. Each bench's CPU at each corner in that run is in design note 12.7. Its figures that the
-tables below do not yet carry include cycle_move 7.75, 2.13 and 9.63 %, settle agreement 4.91, 3.26 and 7.74 % and
-jitter 0.664, 0.664 and 0.803 ps (budget bench) at tt, ss and ff, and every planted fault was caught, fault_loop_filter
+tables below do not yet carry include cycle_move 7.75, 2.13 and 9.63 % and settle agreement 4.91, 3.26 and 7.74 %
+(schematic cells with the extracted divider), and the model's jitter of 0.664, 0.664 and 0.803 ps (budget bench,
+an estimate from simulated sensitivities and device noise) at tt, ss and ff, and every planted fault was caught, fault_loop_filter
 on bandwidth. The tables below still give the earlier runs that they name.
 
 Each figure names the run that made it, and the model's figures are labelled model. Sections 3.1, 3.2 and 3.4 to
