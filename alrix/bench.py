@@ -32,18 +32,18 @@ LOOP_BRACKET = (-0.12, -0.06, 0.0)  # V, open-run presets against the fit's lock
 LOOP_TIME = 1.1e-6            # closed loop: the fast transient and the lock count
 
 # The chain's own frequency falls by 1.6 MHz at tt and 3.3 MHz at ff across the ten cycles as the tank settles, and
-# the reference is laid on the open run's fb edges, so a trim finer than that drift gains nothing at the detector.
+# the moves are taken against the run with no error, so a trim finer than that drift gains nothing at the detector.
 # The moves at a 0.2 MHz trim and at this one agreed within 0.4 ps at tt, 0.3 ps at ss and 0.7 ps at ff.
-TRIM_HZ = 3e6                 # ten-cycle runs: whole-chain frequency error left at the preset, mean over the open run
+TRIM_HZ = 3e6                 # ten-cycle runs: whole-chain frequency error left at the preset, mean over the ten cycles
 
 # The settling run's phase step and its agreement with the model follow the frequency error at release, so its
 # start keeps the fine trim. At 3 MHz the first probe was accepted and agreement read 33 % at tt.
 SETTLE_TRIM_HZ = 0.2e6        # settling run: error that the filter's level leaves after the probe
 TRIM_RUNS = 3
 CYCLES_START = 20e-9          # tank and dividers started, fb edges used from here on
-CYCLES_STOP = CYCLES_START + 115e-9   # open-loop run: the first fb edge after the start and ten periods
 PROBE_STOP = 30e-9            # short open run at the fit's estimate, read over its last 10 ns
 PROBE_READ = 10e-9
+PROBE_REF = 4e-9              # first ref_in pulse of the probe, which measures ref_buf's delay on the chain
 
 
 def report(**figures):
@@ -191,53 +191,32 @@ def slope(polynomial, vctrl):
     return float(np.polyval(np.polyder(polynomial), vctrl))
 
 
-def open_run(corner, name, start, stop):
-    """The whole transistor chain with the pump off and no reference: its frequency after the start and its fb
-    edges."""
-    run(corner, name, loop.cycles_deck(corner, start, [], stop, stop))
-    table = waves(corner.folder / name)
-    fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    late = fb[fb > CYCLES_START]
-    if late.size < 3:
-        raise SimulationError(f"{name}: {late.size} fb edges after {CYCLES_START * 1e9:g} ns")
-    return loop.DIVIDE * (late.size - 1) / (late[-1] - late[0]), fb
-
-
 def probed(corner, start, polynomial):
     """Moves the filter preset by the whole chain's frequency error at the start of the ten cycles, from a short open
     run of the cycles deck. The oscillator bench drives the band bits from ideal sources, and the chain's buffers run
-    the tank 4.5 MHz faster at tt, which the fit cannot see."""
+    the tank 4.5 MHz faster at tt, which the fit cannot see.
+
+    The probe's reference runs at 100 MHz with the pump held off, so it also gives ref_buf's delay on this chain and
+    the fb edges from which the ten-cycle reference is laid. Returns the moved start, the fb edges as the moved preset
+    will give them, and the delay."""
     name = "probe"
-    run(corner, name, loop.cycles_deck(corner, start, [], PROBE_STOP, PROBE_STOP))
+    rises = [(PROBE_REF + index * loop.PERIOD, loop.PERIOD / 2)
+             for index in range(int((PROBE_STOP - PROBE_REF) / loop.PERIOD) + 1)]
+    run(corner, name, loop.cycles_deck(corner, start, rises, PROBE_STOP, PROBE_STOP))
     table = waves(corner.folder / name)
     try:
         frequency = loop.tank_frequency(table, PROBE_STOP - PROBE_READ, PROBE_STOP)
+        delay = loop.buffer_delay(table, [rise for rise, _ in rises], corner.vdd)
     except measure.MeasureError as error:
         raise SimulationError(f"{name}: {error}") from None
+    fb = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
     error = frequency - vco.TARGET_HZ
     seconds, steps = run_cost(corner.folder / name, name)
     vlock = start.vlock - error / slope(polynomial, start.vlock)
     print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target over "
-          f"{(PROBE_STOP - PROBE_READ) * 1e9:g} to {PROBE_STOP * 1e9:g} ns, so the preset moves to {vlock:.5f} V, "
-          f"{seconds:.0f} CPU s, {steps} steps")
-    return replace(start, vlock=vlock)
-
-
-def trimmed(corner, start, polynomial, stop):
-    """Moves the filter preset by the whole chain's frequency error over the fit's slope until under TRIM_HZ. Every
-    run is as long as `stop`, so the last one gives the open-loop fb edges. Returns the start, the frequency error
-    left and those edges."""
-    for attempt in range(TRIM_RUNS):
-        name = f"trim{attempt}"
-        frequency, fb = open_run(corner, name, start, stop)
-        error = frequency - vco.TARGET_HZ
-        seconds, steps = run_cost(corner.folder / name, name)
-        print(f"{name}: preset {start.vlock:.5f} V, whole chain {error / 1e6:+.3f} MHz from the target, "
-              f"{seconds:.0f} CPU s, {steps} steps")
-        if abs(error) < TRIM_HZ:
-            return start, error, fb
-        start = replace(start, vlock=start.vlock - error / slope(polynomial, start.vlock))
-    raise SimulationError(f"the whole chain is still {error / 1e6:.3f} MHz off after {TRIM_RUNS} trim runs")
+          f"{(PROBE_STOP - PROBE_READ) * 1e9:g} to {PROBE_STOP * 1e9:g} ns, so the preset moves to {vlock:.5f} V; "
+          f"ref_buf delay {delay * 1e12:.1f} ps, {seconds:.0f} CPU s, {steps} steps")
+    return replace(start, vlock=vlock), loop.moved_edges(fb, error), delay
 
 
 def bench_cycles(corner, error=150e-12, cycles=10):
@@ -247,28 +226,55 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     print(f"whole chain {offset / 1e6:+.2f} MHz from the fit at the vdd/2 preset, so the preset starts at "
           f"{vlock:.5f} V")
     start = loop.Start(tuning.band, tuning.amp, code, vlock, error)
-    start = probed(corner, start, tuning.polynomial)
-    start, frequency_error, open_fb = trimmed(corner, start, tuning.polynomial, CYCLES_STOP)
+    start, predicted, delay = probed(corner, start, tuning.polynomial)
     level = corner.vdd / 2
 
-    # The reference follows the open-loop fb edges from the first, so the detector starts in lock, and the pump is
-    # enabled after the first pair has cleared the detector. The error starts at the first fb edge after the start.
-    first = int(np.searchsorted(open_fb, CYCLES_START))
-    if first < 1 or first + cycles >= open_fb.size:
-        raise SimulationError(f"the open-loop run gave {open_fb.size} fb edges, too few to align a reference")
-    enable_at = open_fb[0] + loop.PERIOD / 2
-    reference = open_fb[first: first + cycles + 1]
-    stop = reference[-1] + 2e-9
+    # The reference is laid on the fb edges that the probe gives for the moved preset and then runs at 100 MHz, so
+    # the detector starts in lock, and the pump is enabled after the first pair has cleared the detector. The error
+    # starts at the first fb edge after the start. The run with no error is also the trim run: its fb edges give the
+    # chain's mean frequency over the ten cycles, and a run outside TRIM_HZ moves the preset and lays the next
+    # reference on its own fb edges.
+    def laid(edges):
+        edges = loop.extended(edges, CYCLES_START, cycles)
+        first = int(np.searchsorted(edges, CYCLES_START))
+        if first < 1:
+            raise SimulationError("no fb edge before the start to enable the pump on")
+        return edges, first
 
-    # A run with no error gives the fb edges that the pump's enable step alone leaves, and each correction is
-    # judged against it. The pump must move the fb edges against the error that it saw: a lag pulls them earlier,
-    # and a lead pushes them later. The filter keeps every pulse's charge, so an early error acts for longer, and
-    # the errors are weighted by the cycles left after them.
-    shifts = {"cycles_zero": 0.0, "cycles_lag": error, "cycles_lead": -error}
+    for attempt in range(TRIM_RUNS):
+        edges, first = laid(predicted)
+        enable_at = edges[0] + loop.PERIOD / 2
+        reference = edges[first: first + cycles + 1]
+        stop = reference[-1] + 2e-9
+        zero = f"cycles_zero{attempt}"
+        run(corner, zero, loop.cycles_deck(corner, start, loop.cycles_reference(edges, 0.0, first, cycles, delay),
+                                           enable_at, stop))
+        table = waves(corner.folder / zero)
+        fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
+        inside = fb[fb > reference[0] - loop.PERIOD / 2][: cycles + 1]
+        if inside.size < cycles + 1:
+            raise SimulationError(f"{zero}: {inside.size} fb edges in the error cycles, not {cycles + 1}")
+        frequency_error = loop.DIVIDE * cycles / (inside[-1] - inside[0]) - vco.TARGET_HZ
+        seconds, steps = run_cost(corner.folder / zero, zero)
+        print(f"{zero}: preset {start.vlock:.5f} V, whole chain {frequency_error / 1e6:+.3f} MHz from the target "
+              f"over the ten cycles, {seconds:.0f} CPU s, {steps} steps")
+        if abs(frequency_error) < TRIM_HZ:
+            break
+        start = replace(start, vlock=start.vlock - frequency_error / slope(tuning.polynomial, start.vlock))
+        predicted = loop.moved_edges(fb, frequency_error)
+    else:
+        raise SimulationError(f"the whole chain is still {frequency_error / 1e6:.3f} MHz off after {TRIM_RUNS} "
+                              f"runs with no error")
+
+    # The pump must move the fb edges against the error that it saw: a lag pulls them earlier, and a lead pushes
+    # them later. The filter keeps every pulse's charge, so an early error acts for longer, and the errors are
+    # weighted by the cycles left after them.
+    shifts = {zero: 0.0, "cycles_lag": error, "cycles_lead": -error}
     counts, right, last, detector = [], [], {}, {}
     for name, shift in shifts.items():
-        rises = loop.cycles_reference(open_fb, shift, first, cycles)
-        run(corner, name, loop.cycles_deck(corner, start, rises, enable_at, stop))
+        if shift:
+            run(corner, name, loop.cycles_deck(corner, start, loop.cycles_reference(edges, shift, first, cycles, delay),
+                                               enable_at, stop))
         seconds, steps = run_cost(corner.folder / name, name)
         table = waves(corner.folder / name)
         fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
@@ -280,12 +286,13 @@ def bench_cycles(corner, error=150e-12, cycles=10):
         last[name] = float(inside[-1])
         detector[name] = loop.cycle_errors(ref, inside[:-1])
         if not shift:
-            print(f"{name}: fb edge moved {(last[name] - reference[-1]) * 1e12:.2f} ps from the open loop "
-                  f"after {cycles} cycles, {seconds:.0f} CPU s, {steps} steps")
+            errors = detector[name][0]
+            print(f"{name}: detector error {errors[0] * 1e12:+.1f} to {errors[-1] * 1e12:+.1f} ps over the ten "
+                  f"cycles with no error laid")
             continue
         seen = [float(edge - ref[np.argmin(np.abs(ref - edge))]) for edge in reference[:-1]]
         weighted = float(np.dot(np.arange(cycles, 0, -1), seen))
-        move = last[name] - last["cycles_zero"]
+        move = last[name] - last[zero]
         right.append((np.sign(weighted), np.sign(move) == -np.sign(weighted) and abs(move) > 0.1e-12))
         print(f"{name}: phase error {seen[0] * 1e12:.1f} to {seen[-1] * 1e12:.1f} ps at the detector, "
               f"fb edge moved {move * 1e12:.2f} ps from the run with no error after {cycles} cycles, "
@@ -303,9 +310,9 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     moves, modelled = {}, {}
     for name in ("cycles_lag", "cycles_lead"):
         errors, centres = detector[name]
-        difference = errors - detector["cycles_zero"][0]
-        moves[name] = last[name] - last["cycles_zero"]
-        modelled[name] = model.charge_move(measured, difference, centres, last["cycles_zero"])
+        difference = errors - detector[zero][0]
+        moves[name] = last[name] - last[zero]
+        modelled[name] = model.charge_move(measured, difference, centres, last[zero])
         print(f"{name}: detector error {difference[0] * 1e12:+.1f} to {difference[-1] * 1e12:+.1f} ps against the "
               f"run with no error, fb edge moved {moves[name] * 1e12:+.2f} ps, model {modelled[name] * 1e12:+.2f} ps")
     worst = loop.move_error(list(moves.values()), list(modelled.values()))
@@ -313,8 +320,8 @@ def bench_cycles(corner, error=150e-12, cycles=10):
     report(count_error=count_error, correct_sign=correct, lag_move_ps=1e12 * moves["cycles_lag"],
            lead_move_ps=1e12 * moves["cycles_lead"], lag_model_ps=1e12 * modelled["cycles_lag"],
            lead_model_ps=1e12 * modelled["cycles_lead"], move_error_pct=worst,
-           start_error_mhz=frequency_error / 1e6, vlock_v=start.vlock, band_code=start.band, tail_code=start.amp,
-           pump_code=code, bench_cpu_s=pump.cpu_seconds())
+           start_error_mhz=frequency_error / 1e6, ref_delay_ps=1e12 * delay, vlock_v=start.vlock,
+           band_code=start.band, tail_code=start.amp, pump_code=code, bench_cpu_s=pump.cpu_seconds())
 
 
 def detector_error(table, vdd, when):

@@ -344,6 +344,35 @@ def tank_frequency(table, start, stop):
     return measure.frequency(time[inside], np.asarray(table["vdiff"], dtype=float)[inside], 0.0)
 
 
+def buffer_delay(table, starts, vdd):
+    """Mean delay from each ref_in pulse's start to the rise of ref after it, through ref_buf and its 50 ohm source."""
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    delays = []
+    for start in starts:
+        after = ref[(ref > start) & (ref < start + PERIOD / 2)]
+        if after.size == 0:
+            raise measure.MeasureError(f"no ref rise within half a period of the ref_in pulse at {start * 1e9:g} ns")
+        delays.append(float(after[0] - start))
+    if not delays:
+        raise measure.MeasureError("no ref_in pulse to measure the reference buffer's delay on")
+    return float(np.mean(delays))
+
+
+def moved_edges(fb_edges, error):
+    """fb edges of a run whose chain ran `error` (Hz) above the target, as they come once the preset has taken the
+    error out: the chain's phase gathers from its start, so every edge comes later by its time in proportion."""
+    return np.asarray(fb_edges, dtype=float) * (1 + error / TARGET_HZ)
+
+
+def extended(fb_edges, start, cycles):
+    """The fb edges up to the first after `start`, then a 100 MHz train from it for `cycles` + 1 edges more."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    first = int(np.searchsorted(fb_edges, start))
+    if first >= fb_edges.size:
+        raise measure.MeasureError(f"no fb edge after {start * 1e9:g} ns")
+    return np.concatenate([fb_edges[:first + 1], fb_edges[first] + PERIOD * np.arange(1, cycles + 2)])
+
+
 def oscillator_counts(table, fb_edges):
     """Oscillator rising edges counted in each feedback period."""
     vco_edges = measure.crossings(table["time"], table["vdiff"], 0.0, "rise")
@@ -351,10 +380,11 @@ def oscillator_counts(table, fb_edges):
             for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
 
 
-def cycles_reference(fb_edges, error, first, cycles, delay=200e-12):
-    """ref_in pulses on the open-loop fb edges, leading them by `error` from edge `first` on for cycles + 1 edges.
+def cycles_reference(fb_edges, error, first, cycles, delay):
+    """ref_in pulses on the given fb edges, leading them by `error` from edge `first` on for cycles + 1 edges.
 
-    delay is about that of ref_buf with its 50 ohm source; the error actually reached is measured."""
+    delay is that of ref_buf with its 50 ohm source, as the probe measured it; the error actually reached is
+    measured."""
     rises = []
     for index, edge in enumerate(fb_edges[: first + cycles + 2]):
         rises.append((edge - (error if index >= first else 0.0) - delay, PERIOD / 2))

@@ -73,3 +73,36 @@ def test_tank_frequency_needs_two_periods_in_its_window():
     table = {"time": time, "vdiff": np.sin(2 * np.pi * 3.2e9 * time)}
     with pytest.raises(MeasureError):
         loop.tank_frequency(table, 5e-9, 5.2e-9)
+
+
+def test_buffer_delay_pairs_each_pulse_with_the_next_ref_rise():
+    time = np.arange(0.0, 30e-9, 10e-12)
+    rises = np.array([4.2e-9, 14.21e-9, 24.19e-9])
+    ref = np.zeros_like(time)
+    for rise in rises:
+        ref[(time >= rise) & (time < rise + 5e-9)] = 1.2
+    table = {"time": time, "v(ref)": ref}
+    delay = loop.buffer_delay(table, [14e-9, 24e-9], 1.2)
+    assert delay == pytest.approx(0.2e-9, abs=15e-12)
+
+
+def test_buffer_delay_needs_a_ref_rise_after_each_pulse():
+    time = np.arange(0.0, 30e-9, 10e-12)
+    table = {"time": time, "v(ref)": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        loop.buffer_delay(table, [14e-9], 1.2)
+    with pytest.raises(MeasureError):
+        loop.buffer_delay(table, [], 1.2)
+
+
+def test_moved_edges_come_later_in_proportion_for_a_fast_chain():
+    edges = loop.moved_edges([10e-9, 20e-9], 3.2e6)
+    assert edges == pytest.approx([10.01e-9, 20.02e-9], rel=1e-9)
+
+
+def test_extended_keeps_edges_to_the_start_then_runs_at_100_mhz():
+    edges = loop.extended([3e-9, 13e-9, 23.1e-9, 33.5e-9], 20e-9, 10)
+    assert edges[:3] == pytest.approx([3e-9, 13e-9, 23.1e-9])
+    assert np.diff(edges[2:]) == pytest.approx([10e-9] * 11)
+    with pytest.raises(MeasureError):
+        loop.extended([3e-9, 13e-9], 20e-9, 10)
