@@ -31,11 +31,12 @@ STEP_READ         = 1.5e-9
 # detector and pump
 ALIGN_STOP        = 3e-9        # past the first ref and fb edges at the detector
 ALIGN_TOLERANCE   = 1e-12
-RUN_STOP          = 42e-9
-RUN_CYCLES        = 3
+RUN_START         = loop.FIRST_EDGE + 0.5 * loop.PERIOD   # between ref edges, past the first pulse pair
+RUN_CYCLES        = 2           # three read the offsets within 0.08 ps and the ripple within 0.4 % (design notes, 12.8)
+RUN_STOP          = RUN_START + (RUN_CYCLES + 0.5) * loop.PERIOD  # half a period past the window, for the ripple
 RUN_STEP          = "100p"
 RUN_OPTIONS       = "reltol=1e-4 chgtol=1e-16"
-RUN_WINDOW        = (RUN_STOP - (RUN_CYCLES + 0.5) * loop.PERIOD, RUN_STOP - 0.5 * loop.PERIOD)
+RUN_WINDOW        = (RUN_START, RUN_STOP - 0.5 * loop.PERIOD)
 
 # lock window
 # Trials sit on a grid of WINDOW_RESOLUTION from zero, so the pair of trials that ends a search, and the window read
@@ -487,11 +488,12 @@ def pump_current(corner, code, vout):
     return pump_currents(corner, code, [vout])[0]
 
 
-def skew(table, vdd, after):
-    """Mean of fb less ref rising edges at the detector inputs, over the edges after `after`."""
+def skew(table, vdd, after, least=3):
+    """Mean of fb less ref rising edges at the detector inputs, over the edges after `after`, at least `least` of
+    them."""
     times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
     errors = errors[times > after]
-    if errors.size < 3:
+    if errors.size < least:
         raise SimulationError(f"only {errors.size} edge pairs after {after:.3g} s")
     return float(np.mean(errors))
 
@@ -532,7 +534,7 @@ def level_run(corner, name, code, fb_delay, level):
     seconds = cpu_seconds() - start
     table = waves(corner.folder / name)
     window, stop = RUN_WINDOW
-    lag = skew(table, corner.vdd, window)
+    lag = skew(table, corner.vdd, window, RUN_CYCLES)
     print(f"{name}: {seconds:.1f} CPU s, fb {lag * 1e12:+.3f} ps from ref")
     if abs(lag) > ALIGN_TOLERANCE:
         raise SimulationError(f"{name}: fb is {lag * 1e12:.2f} ps from ref")

@@ -931,6 +931,36 @@ three ten-cycle runs and its one trim run of the whole chain on transistors cost
 can be dropped without dropping a row. CI stays over the plan's 65 minutes and 500 CPU minutes, and
 ci_wall_time stays on the pending list with these figures.
 
+12.8 Level runs read two cycles
+-------------------------------
+
+The pump bench's three level runs (pump_low, pump_mid and pump_high, and the static-offset run of the model,
+settle and loop benches) lasted 42 ns and read the net charge, fb's skew and the vctrl ripple over three cycles
+from 7 ns. They now read two cycles from the same start and end one period earlier, at 32 ns, at the tolerances
+and step limit of before. The bench before and after the change ran side by side, nominal, at tt and then at ss
+on 24 December 2026, on the schematic, with five other bench runs on the host. signoff sim takes no single
+mismatch sample, so no sample was run. The columns give the corner and the cycles read.
+
+==================  ========  ========  ========  ========
+Figure              tt, 3     tt, 2     ss, 3     ss, 2
+==================  ========  ========  ========  ========
+spur_dbc            -101.868  -101.897  -102.318  -102.286
+offset_ps           12.298    12.264    8.900     8.933
+offset_low_ps       -1.952    -1.943    8.900     8.933
+offset_mid_ps       -12.298   -12.264   -4.968    -4.962
+offset_high_ps      -4.885    -4.908    -6.124    -6.198
+window_margin_ps    44.825    44.859    54.074    54.040
+ripple_uv           10.521    10.487    9.805     9.842
+level runs (CPU s)  213.5     176.3     200.9     145.5
+cpu_s               412.0     375.5     349.3     291.4
+==================  ========  ========  ========  ========
+
+The offsets moved by 0.074 ps at most (ss, high level), the ripple by 0.4 % and the spur by 0.03 dB; the lock
+window and the gain read the same. The charge still drifts by up to 0.015 fC a cycle (0.14 ps, ss, high level), so
+neither count reads a settled value, and the shorter run's first two cycles read up to 0.009 fC apart from the
+longer run's, from its own time steps. The runs that both benches share differed by up to 30 % in CPU with the
+host's load. The static-offset runs of the model, settle and loop benches were not run again.
+
 13. Divider layout
 ==================
 

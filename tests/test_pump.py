@@ -265,6 +265,20 @@ def test_skew_needs_edges():
         pump.skew(flat, 1.2, 0.0)
 
 
+def test_skew_reads_as_many_edges_as_the_level_runs_cycles():
+    t = np.arange(0, pump.RUN_STOP, 5e-12)
+    table = {"time": t, "v(ref)": clock(t, 2.2e-9), "v(fb)": clock(t, 2.23e-9)}
+    assert pump.skew(table, 1.2, pump.RUN_WINDOW[0], pump.RUN_CYCLES) == pytest.approx(30e-12, abs=0.5e-12)
+    with pytest.raises(SimulationError):
+        pump.skew(table, 1.2, pump.RUN_WINDOW[0], pump.RUN_CYCLES + 1)
+
+
+def test_level_run_window_keeps_its_start():
+    assert pump.RUN_WINDOW[0] == pytest.approx(7e-9, abs=1e-15)
+    assert pump.RUN_WINDOW[1] - pump.RUN_WINDOW[0] == pytest.approx(pump.RUN_CYCLES * 10e-9, abs=1e-15)
+    assert pump.RUN_STOP - pump.RUN_WINDOW[1] == pytest.approx(5e-9, abs=1e-15)
+
+
 def test_first_skew_sign():
     t = np.arange(0, 3e-9, 2e-12)
     lag = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 2.03e-9)}
