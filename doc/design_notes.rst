@@ -961,6 +961,21 @@ neither count reads a settled value, and the shorter run's first two cycles read
 longer run's, from its own time steps. The runs that both benches share differed by up to 30 % in CPU with the
 host's load. The static-offset runs of the model, settle and loop benches were not run again.
 
+12.9 Tuning fit in one staircase run
+------------------------------------
+
+The shared calibration fits the tuning curve from five 12 ns tone runs, one per control level from vdd/2 − 0.2 V to
+vdd/2 + 0.2 V, each read over its last 4 ns. One run that held the first level for 12 ns and each later level for
+3 ns after a 0.1 V step, read over the last 2 ns of each hold, was tried in its place. The model bench ran with each
+fit side by side at tt on 24 December 2026, on the schematic cells with the extracted divider, with two other
+bench runs on the host. The staircase read 3.16223, 3.17547, 3.18943, 3.20386 and 3.21862 GHz against 3.16223,
+3.17621, 3.19097, 3.20609 and 3.22116 GHz from the tone runs, so each later level read 0.7 to 2.5 MHz low, more the
+later it came. The tank's frequency still falls in the first tens of nanoseconds after its start (note 9.25), and
+tone runs read every level at the same age. The lock voltage moved from 0.6598 to
+0.6735 V and the gain at lock from 151.5 to 145.4 MHz/V, against aims of 1 mV and 1 %, set so that the pump code,
+which follows the secant gain, and the benches' start estimates would not move. The bench cost 349.0 CPU s against
+407.7, but the change was not taken, and the five tone runs stay.
+
 13. Divider layout
 ==================
 
