@@ -724,7 +724,7 @@ counts and signs are equal. These runs came before the preset fix of note 9.21. 
 The ten-cycle reference assumes 200 ps through ref_buf, and 30 ns runs of the cycles deck at the trimmed preset
 measured 208.8, 263.3 and 172.6 ps at tt, ss and ff. The lag's first detector error is therefore 141.2, 86.7 and
 177.5 ps instead of 150 ps, and the zero run does not start exactly in lock. The moves are judged against the
-model driven by the errors that each run saw, so cycle_move holds. This is not mended.
+model driven by the errors that each run saw, so cycle_move holds. Note 9.28 mends it.
 
 9.27 One trim limit for two benches
 -----------------------------------
@@ -734,6 +734,38 @@ the ten-cycle bench's limit went from 0.2 to 3 MHz (note 9.25), the settling ben
 −1.13 MHz at tt and +0.61 MHz at ff, and in a CI rehearsal agreement read 33.0 % at tt and 17.1 % at ff against
 4.9 and 7.7 % after the fine trim, because the model is a phase-step response and leaves the frequency error out
 (note 9.14). Each bench now has its own limit, and the settling run keeps 0.2 MHz.
+
+9.28 Trim run folded into the run with no error
+-----------------------------------------------
+
+After its 30 ns probe, the ten-cycle bench checked the moved preset with an open trim run of the whole chain, as long
+as the ten-cycle runs and with the pump held off, before the run with no error, the lag and the lead. The run with no error already holds the
+chain at that preset for the same ten cycles, and the detector sees at most 15 ps there with no error laid, so it now gives
+the chain's mean frequency over the ten cycles and the trim check with it, and the trim run is gone. A second run
+with no error follows only where the first finds the chain more than 3 MHz off. The probe also measures ref_buf's
+delay from its first ref_in pulse, and the reference is laid with that delay instead of the 200 ps assumed, which
+mends note 9.26. The bench before and after ran side by side at tt, started together on 24 December 2026 on the
+schematic cells with the extracted divider, with up to six other bench runs on the host in the first 20 minutes
+and none in the last 20. The table compares them.
+
+========================================  ================  ================
+Figure at tt                              Trim run          Folded
+========================================  ================  ================
+Chain error at the preset (MHz)           −0.675            −0.696
+ref_buf delay (ps)                        200, assumed      208.8, measured
+First detector error, lag and lead (ps)   +141.2, −158.8    +150.0, −150.0
+Lag move, model (ps)                      −22.40, −24.21    −22.24, −24.17
+Lead move, model (ps)                     +22.27, +24.14    +22.12, +24.11
+move_error_pct                            7.75              8.24
+count_error, correct_sign                 0, 1              0, 1
+Probe, trim, zero, lag, lead (CPU s)      139, 624, 553,    142, –, 553,
+                                          542, 531          524, 548
+Bench CPU (s)                             2723.9            2100.8
+========================================  ================  ================
+
+The chain error of the folded bench is the mean over the ten cycles of the run with no error, and the trim run's is
+its own mean. Against the run with no error both benches saw the same errors, +150.0 falling to +131.4 ps for the
+lag, and the moves agree within 0.16 ps. The benches were not run at ss and ff side by side.
 
 10. Control logic
 =================
