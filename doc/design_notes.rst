@@ -1008,6 +1008,37 @@ tone runs read every level at the same age. The lock voltage moved from 0.6598 t
 which follows the secant gain, and the benches' start estimates would not move. The bench cost 349.0 CPU s against
 407.7, but the change was not taken, and the five tone runs stay.
 
+12.10 CI rehearsal after the ten-cycle fold
+-------------------------------------------
+
+`.ci/run` on a clean clone of fac29be, with an empty HOME and no other run on the host, passed (SIGNOFF OPEN for
+alrix.toml, SIGNOFF PASS for div2.toml) in 78.1 minutes of wall time and 500.4 CPU minutes of user time, against
+84.4 minutes and 552.7 CPU minutes for 5cbba34 (note 12.7). The table gives each bench's CPU in that run, as each
+bench counts its own simulations (ngspice's elapsed time for cp_enable).
+
+==========  =========  =========  =========  ============
+Bench       tt (s)     ss (s)     ff (s)     Plan budget
+==========  =========  =========  =========  ============
+cycles      2309       2100       2484       1500
+settle      1072       1046       1109       1500
+budget      827        794        920        900
+vco         751        684        849        600
+pn          –          588        –          600
+model       512        526        613        480
+pump        210        196        227        240
+cp_enable   599        609        600        600
+==========  =========  =========  =========  ============
+
+The pump's 30 mismatch samples took 169.9 to 277.4 CPU s each, 6668 CPU s in all against 7484. The ten-cycle bench
+fell by 915, 809 and 935 CPU s at tt, ss and ff and the pump's nominal runs by 26 to 97 CPU s. The benches that
+were not changed took from 18 % less to 6 % more than in note 12.7, the model bench at tt least and cp_enable at ff
+most. The wall time splits as follows: 0.8 minutes of build and tests, 59.8 minutes for the rows, 15.9 minutes for
+the planted faults and 1.7 minutes for div2.toml. The fault on the bandwidth row simulates that row alone, at tt,
+ss and ff, with the model bench, and signoff ran those three runs two at a time, so the run at ff started only when
+ss had ended, 7 minutes in, and ended 15.9 minutes after the rows. No row's run was left by then, so the tail is
+the model bench at ss and at ff one after the other, with six or seven cores idle. CI stays over the plan's 65
+minutes, the CPU stands 0.4 minutes over its 500, and ci_wall_time stays on the pending list with these figures.
+
 13. Divider layout
 ==================
 

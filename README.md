@@ -109,14 +109,30 @@ requirements.txt itself before `make check`, in another new virtual environment.
 
 ## 3. Results
 
-The latest CI rehearsal, `.ci/run` on a clean clone of 5cbba34 with an empty HOME, passed (SIGNOFF OPEN for
-alrix.toml, SIGNOFF PASS for div2.toml) in 84.4 minutes of wall time and 552.7 CPU minutes of user time on 8 cores,
-as `time .ci/run` reported them. That is over the plan's budget of 65 minutes and 500 CPU minutes, and ci_wall_time
-stays on the pending list. Each bench's CPU at each corner in that run is in design note 12.7. Its figures that the
-tables below do not yet carry include cycle_move 7.75, 2.13 and 9.63 % and settle agreement 4.91, 3.26 and 7.74 %
-(schematic cells with the extracted divider), and the model's jitter of 0.664, 0.664 and 0.803 ps (budget bench,
-an estimate from simulated sensitivities and device noise) at tt, ss and ff, and every planted fault was caught, fault_loop_filter
-on bandwidth. The tables below still give the earlier runs that they name.
+The latest CI rehearsal, `.ci/run` on a clean clone of fac29be with an empty HOME, passed (SIGNOFF OPEN for
+alrix.toml, SIGNOFF PASS for div2.toml) in 78.1 minutes of wall time and 500.4 CPU minutes of user time on 8 cores,
+as `time .ci/run` reported them, against 84.4 minutes and 552.7 CPU minutes for 5cbba34. That is still over the
+plan's budget of 65 minutes and 500 CPU minutes, and ci_wall_time stays on the pending list. The table gives each
+bench's CPU at each corner in that run, as each bench counts its own simulations (ngspice's elapsed time for
+cp_enable), and design note 12.10 gives the split of the wall time.
+
+| Bench (CI run of fac29be) | tt (CPU s) | ss (CPU s) | ff (CPU s) | Plan budget (CPU s) |
+|---|---|---|---|---|
+| cycles | 2309 | 2100 | 2484 | 1500 |
+| settle | 1072 | 1046 | 1109 | 1500 |
+| budget | 827 | 794 | 920 | 900 |
+| vco | 751 | 684 | 849 | 600 |
+| pn | | 588 | | 600 |
+| model | 512 | 526 | 613 | 480 |
+| pump, nominal | 210 | 196 | 227 | 240 |
+| pump, 10 mismatch samples | 2305 | 2081 | 2282 | |
+| cp_enable | 599 | 609 | 600 | 600 |
+
+Its figures that the tables below do not yet carry include cycle_move 8.24, 0.88 and 8.49 % and settle agreement
+4.89, 3.26 and 7.74 % (schematic cells with the extracted divider), and the model's jitter of 0.664, 0.664 and
+0.803 ps (budget bench, an estimate from simulated sensitivities and device noise) at tt, ss and ff, and every
+planted fault was caught, fault_loop_filter on bandwidth. The tables below still give the earlier runs that they
+name.
 
 Each figure names the run that made it, and the model's figures are labelled model. Sections 3.1, 3.2 and 3.4 to
 3.6 come from one CI run of `.ci/run` on a clean clone of 234adaa, before the divider was drawn, so every figure
@@ -302,12 +318,19 @@ is enabled, and a 150 ps lag or lead is applied for ten reference cycles, each j
 which also checks the preset (the chain's mean frequency over the ten cycles within 3 MHz). The own row cycle_move holds the lag's and the lead's fb edge moves within 30 % of the model's
 move for the detector errors that each run saw, on the loop measured at that corner and preset.
 
-| Figure (cycles bench) | tt | ss | ff | Limit |
+The table gives the ten-cycle bench's figures from the CI rehearsal of fac29be, on the schematic cells with the
+extracted divider.
+
+| Figure (cycles bench, CI run of fac29be) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Frequency error at the start (MHz) | +0.071 | +0.051 | -0.008 | trim target under 0.2 |
+| Chain error over the run with no error (MHz) | -0.696 | -0.794 | -1.591 | within 3 |
+| ref_buf delay from the probe (ps) | 208.8 | 263.3 | 172.6 | |
+| Lag move, model (ps) | -22.24, -24.17 | -23.61, -23.55 | -23.15, -24.55 | |
+| Lead move, model (ps) | +22.12, +24.11 | +23.68, +23.47 | +22.45, +24.53 | |
+| cycle_move (%) | 8.24 | 0.88 | 8.49 | at most 30 |
 | Count error over the feedback periods | 0 | 0 | 0 | 0 |
 | Correction of the right sign | 1 | 1 | 1 | 1 |
-| Bench CPU (s) | 4073 | 2830 | 4250 |  |
+| Bench CPU (s) | 2309 | 2100 | 2484 |  |
 
 ### 3.6 Logic
 
