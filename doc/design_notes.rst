@@ -716,7 +716,8 @@ bench before, trimmed to −0.190 and +0.188 MHz, moved by −23.79 and +23.73 p
 move errors of 0.53 and 9.02 %. The single trim left −0.82 and −1.71 MHz there, and the moves read −24.07 and
 +23.96 ps and −22.28 and +23.11 ps, with move errors of 2.13 and 9.63 % at 2390 and 2752 CPU s (the runs before at
 ss and ff started later, on a lighter host, so their CPU is not compared). Every move agrees within 0.7 ps, and
-counts and signs are equal. These runs came before the preset fix of note 9.21. The band bits of the oscillator bench are still driven from ideal sources.
+counts and signs are equal. These runs came before the preset fix of note 9.21. The band bits of the oscillator
+bench are still driven from ideal sources.
 
 9.26 Reference delay in the ten-cycle runs
 ------------------------------------------
@@ -738,15 +739,15 @@ the ten-cycle bench's limit went from 0.2 to 3 MHz (note 9.25), the settling ben
 9.28 Trim run folded into the run with no error
 -----------------------------------------------
 
-After its 30 ns probe, the ten-cycle bench checked the moved preset with an open trim run of the whole chain, as long
-as the ten-cycle runs and with the pump held off, before the run with no error, the lag and the lead. The run with no error already holds the
-chain at that preset for the same ten cycles, and the detector sees at most 15 ps there with no error laid, so it now gives
-the chain's mean frequency over the ten cycles and the trim check with it, and the trim run is gone. A second run
-with no error follows only where the first finds the chain more than 3 MHz off. The probe also measures ref_buf's
-delay from its first ref_in pulse, and the reference is laid with that delay instead of the 200 ps assumed, which
-mends note 9.26. The bench before and after ran side by side at tt, started together on 24 December 2026 on the
-schematic cells with the extracted divider, with up to six other bench runs on the host in the first 20 minutes
-and none in the last 20. The table compares them.
+After its 30 ns probe, the ten-cycle bench checked the moved preset with an open trim run of the whole chain, as
+long as the ten-cycle runs and with the pump held off, before the run with no error, the lag and the lead. The run
+with no error already holds the chain at that preset for the same ten cycles, and the detector sees at most 15 ps
+there with no error laid, so it now gives the chain's mean frequency over the ten cycles and the trim check with
+it, and the trim run is gone. A second run with no error follows only where the first finds the chain more than 3
+MHz off. The probe also measures ref_buf's delay as the mean over its ref_in pulses, and the reference is laid with
+that delay instead of the 200 ps assumed, which mends note 9.26. The bench before and after ran side by side at tt,
+started together on 24 December 2026 on the schematic cells with the extracted divider, with up to six other bench
+runs on the host in the first 20 minutes and none in the last 20. The table compares them.
 
 ========================================  ================  ================
 Figure at tt                              Trim run          Folded

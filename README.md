@@ -313,10 +313,11 @@ In the CI run of bc29b8a, at trtol=1, the settle bench took 2254, 2328 and 2517 
 
 The ten-cycle bench (`make cycles`) runs every analog block as transistors with fixed codes. A 30 ns probe of the
 whole chain, its pump held off, sets the filter preset and measures ref_buf's delay. The reference is laid on the
-fb edges that the probe gives for the moved preset and runs at 100 MHz from the first edge after the start, the pump
-is enabled, and a 150 ps lag or lead is applied for ten reference cycles, each judged against a run with no error,
-which also checks the preset (the chain's mean frequency over the ten cycles within 3 MHz). The own row cycle_move holds the lag's and the lead's fb edge moves within 30 % of the model's
-move for the detector errors that each run saw, on the loop measured at that corner and preset.
+fb edges that the probe gives for the moved preset and runs at 100 MHz from the first edge after the start, the
+pump is enabled, and a 150 ps lag or lead is applied for ten reference cycles, each judged against a run with no
+error, which also checks the preset (the chain's mean frequency over the ten cycles within 3 MHz). The own row
+cycle_move holds the lag's and the lead's fb edge moves within 30 % of the model's move for the detector errors
+that each run saw, on the loop measured at that corner and preset.
 
 The table gives the ten-cycle bench's figures from the CI rehearsal of fac29be, on the schematic cells with the
 extracted divider.
