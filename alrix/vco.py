@@ -301,7 +301,10 @@ class Tuning:
     preset_hz: float          # whole chain at the vdd/2 preset
 
 
-FIT_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+# A cubic through these four levels put the lock voltage within 0.6 mV and the gain there within 0.2 % of the
+# least-squares cubic through them and vdd/2, at tt, ss and ff (design notes, 12.11).
+FIT_OFFSETS = (-0.2, -0.1, 0.1, 0.2)
+SECANT_OFFSETS = (-0.1, 0.1)
 
 
 def tuning_fit(corner, band, amp, target=TARGET_HZ):
@@ -314,7 +317,8 @@ def tuning_fit(corner, band, amp, target=TARGET_HZ):
     if lock is None:
         raise SimulationError(f"band {band} does not reach {target / 1e9:g} GHz inside the control window")
     gain = float(np.polyval(np.polyder(polynomial), lock))
-    secant = float((frequencies[3] - frequencies[1]) / (points[3] - points[1]))
+    low, high = (FIT_OFFSETS.index(offset) for offset in SECANT_OFFSETS)
+    secant = float((frequencies[high] - frequencies[low]) / (points[high] - points[low]))
     return lock, gain, secant, polynomial
 
 

@@ -2,11 +2,13 @@
 # test_vco.py              Tail code and band searches
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from alrix import vco
-from alrix.spice import SimulationError
+from alrix.spice import Corner, SimulationError
 
 
 class Comparator:
@@ -160,3 +162,24 @@ def test_band_table_reads_swing_band_in_the_long_run(monkeypatch):
     assert {runs[band] for band in range(vco.CODES) if band != vco.SWING_BAND} == {(5e-9, 9e-9, 1e-9)}
     assert table[3][:2] == pytest.approx((3.34e9, 3.44e9))
     assert table[4][:2] == pytest.approx((3.32e9, 3.42e9))
+
+
+# -----------------------------------------------------------------------------
+# Tuning fit
+# -----------------------------------------------------------------------------
+
+def test_tuning_fit_recovers_a_cubic_law(monkeypatch):
+    corner = Corner("tt", 1.2, 27.0, Path("h"), Path("n"), Path("f"))
+    law = np.array([4e7, -3e7, 1.5e8, 3.1e9])
+    levels = []
+
+    def tone(corner, name, band, amp, vctrl, stop=12e-9, record=4e-9):
+        levels.append(vctrl)
+        return vco.Tone(float(np.polyval(law, vctrl)), 0.8, 9e-3, 0)
+
+    monkeypatch.setattr(vco, "tone", tone)
+    lock, gain, secant, polynomial = vco.tuning_fit(corner, 15, 13)
+    assert len(levels) == len(vco.FIT_OFFSETS)
+    assert np.polyval(law, lock) == pytest.approx(vco.TARGET_HZ, abs=1.0)
+    assert gain == pytest.approx(np.polyval(np.polyder(law), lock), rel=1e-9)
+    assert secant == pytest.approx((np.polyval(law, 0.7) - np.polyval(law, 0.5)) / 0.2, rel=1e-9)
