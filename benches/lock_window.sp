@@ -50,32 +50,24 @@ xload  late_in late vdd 0 sg13g2_buf_1
 * Sweep and window search
 * ----------------------------------------------------------------------------
 * Each run covers two reference cycles, and late is read after the second
-* falling edge of ref, so it reflects the pulses at 11 ns. The fixed list is
-* followed by a bisection of five steps on each sign.
+* falling edge of ref, so it reflects the pulses at 11 ns. One run with no
+* error, which prints late and the width difference there, is followed by a
+* bisection of five steps on each sign.
 .control
-foreach sign 1 -1
-  set side = lead
-  if $sign lt 0
-    set side = lag
-  end
-  foreach magnitude 0 30 60 100
-    let error = $sign*$magnitude*1e-12
-    alterparam perr = $&error
-    reset
-    run
-    meas tran supply avg v(vdd) from=0.2n to=0.8n
-    meas tran level avg v(late) from=16.6n to=17n
-    meas tran up_rise when v(up)=supply/2 rise=1 from=10.5n to=16n
-    meas tran up_fall when v(up)=supply/2 fall=1 from=10.5n to=16n
-    meas tran dn_rise when v(dn)=supply/2 rise=1 from=10.5n to=16n
-    meas tran dn_fall when v(dn)=supply/2 fall=1 from=10.5n to=16n
-    let flag = level gt supply/2
-    let difference = $sign*((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
-    echo late_{$side}_{$magnitude}ps = $&flag
-    echo difference_{$side}_{$magnitude}ps = $&difference
-    setplot const
-  end
-end
+alterparam perr = 0
+reset
+run
+meas tran supply avg v(vdd) from=0.2n to=0.8n
+meas tran level avg v(late) from=16.6n to=17n
+meas tran up_rise when v(up)=supply/2 rise=1 from=10.5n to=16n
+meas tran up_fall when v(up)=supply/2 fall=1 from=10.5n to=16n
+meas tran dn_rise when v(dn)=supply/2 rise=1 from=10.5n to=16n
+meas tran dn_fall when v(dn)=supply/2 fall=1 from=10.5n to=16n
+let flag = level gt supply/2
+let difference = ((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
+echo late_zero = $&flag
+echo difference_zero_ps = $&difference
+setplot const
 
 * bisection state lives in the const plot, so every run can see it
 setplot const

@@ -236,14 +236,15 @@ CPU (s)                                    60.9     52.1     63.6     65.4
 Verdict                                    met      met      met      met
 =========================================  =======  =======  =======  =======
 
-The lock_window bench runs the detector and the window together, and by a fixed list of errors and a bisection it
-finds the difference of the up and dn widths at which late is set, with ref leading and lagging. The rows
-window_lead and window_lag hold it between 25 and 85 ps, and the bench resolves about 5 ps. The first cell, whose
-window was one RC delay less the sampling flip-flop's setup time, missed both rows at ss_bcs. The present cell
-races a long RC branch of one pulse against a short branch of the other in a symmetric NOR pair (Alrix design notes,
-sections 8.6 to 8.8). The table gives both cells at the crossings, the first cell's runs crossings-lock_window-CROSSING
-and the present cell's runs win-CROSSING (and win-tt, win-ss and win-ff at the three corners, where the present cell
-gives 58.1 and 55.1 ps, 64.2 and 64.4 ps, and 51.9 and 50.8 ps).
+The lock_window bench runs the detector and the window together, and by a bisection of the error it finds the difference
+of the up and dn widths at which late is set, with ref leading and lagging. The rows window_lead and window_lag hold it
+between 25 and 85 ps, and the bench resolves about 5 ps. The first cell, whose window was one RC delay less the sampling
+flip-flop's setup time, missed both rows at ss_bcs. The present cell races a long RC branch of one pulse against a short
+branch of the other in a symmetric NOR pair (Alrix design notes, sections 8.6 to 8.8). The table gives both cells at the
+crossings, the first cell's runs crossings-lock_window-CROSSING and the present cell's runs win-CROSSING (and win-tt,
+win-ss and win-ff at the three corners, where the present cell gives 58.1 and 55.1 ps, 64.2 and 64.4 ps, and 51.9 and
+50.8 ps). Those runs also ran a fixed list of four errors on each side before the bisection, which the bench no longer
+runs, so their CPU is that of the longer deck.
 
 ===============================  =======  =======  =======  =======
 Figure                           ss_cold  ff_hot   ss_bcs   ff_wcs
