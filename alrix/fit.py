@@ -29,10 +29,15 @@ LOAD_SWITCH       = 20e-9     # the tank has settled from its start by then
 LOAD_HOLD         = 9e-9      # eight time constants of the source resistance and the load
 LOAD_READ         = 2.5e-9
 
-# lock window, bisected between the ends of its own rows
+# lock window, searched on the grid of a bisection between the ends of its own rows
 WINDOW_LOW        = 25e-12
 WINDOW_HIGH       = 85e-12
 WINDOW_STEPS      = 4
+
+# Last errors inside the window that the bisection found at each corner, used only as the search's first trials
+FIRST_WINDOW = {"tt": {"lead": 58.75e-12, "lag": 51.25e-12},
+                "ss": {"lead": 66.25e-12, "lag": 58.75e-12},
+                "ff": {"lead": 51.25e-12, "lag": 43.75e-12}}
 
 # area
 LAYOUT_FACTOR     = 2.0       # drawn devices to layout: spacing, guard rings and wiring
@@ -439,36 +444,58 @@ tran 5p {(len(errors) - 1) * loop.PERIOD * 1e9 + 7:g}n
 """
 
 
-def bisect_window(probe, low=WINDOW_LOW, high=WINDOW_HIGH, steps=WINDOW_STEPS, sides=("lead", "lag")):
-    """The width difference at which late sets on each side, by bisection of the error between `low` and `high`.
+def bisect_window(probe, low=WINDOW_LOW, high=WINDOW_HIGH, steps=WINDOW_STEPS, sides=("lead", "lag"), first=None):
+    """The width difference at which late sets on each side, on the grid that `steps` halvings of the error between
+    `low` and `high` leave. The ends of the grid are never tried.
 
     probe(errors) takes an error magnitude for every side and gives (late, width difference) for each. A side's
-    result is the mean of the width differences of its last error inside and its last outside, so both must have
-    been seen."""
-    bounds = {side: [low, high] for side in sides}
-    inside = dict.fromkeys(sides)
-    outside = dict.fromkeys(sides)
-    for _ in range(steps):
-        errors = {side: 0.5 * sum(bounds[side]) for side in sides}
-        seen = probe(errors)
-        for side in sides:
+    result is the mean of the width differences of its last error inside and the next grid error, outside, so both
+    must have been seen. Without `first` the search bisects. With a first error for every side, each side tries it
+    and its neighbour towards the edge, and widens as vco.trip_search does only when the two do not bracket it. A
+    side that is done repeats its last error until the other is done."""
+    count = 2 ** steps
+    spacing = (high - low) / count
+    clear = dict.fromkeys(sides, 0)
+    tripped = dict.fromkeys(sides, count)
+    widths = {side: {} for side in sides}
+    step = dict.fromkeys(sides, 1)
+    if first is None:
+        trial = dict.fromkeys(sides, count // 2)
+    else:
+        trial = {side: min(max(round((first[side] - low) / spacing), 1), count - 1) for side in sides}
+    errors = {}
+    while True:
+        active = [side for side in sides if tripped[side] - clear[side] > 1]
+        if not active:
+            break
+        errors.update({side: low + trial[side] * spacing for side in active})
+        seen = probe(dict(errors))
+        for side in active:
             late, width = seen[side]
             if not np.isfinite(width):
                 raise measure.MeasureError(f"no width difference at {errors[side] * 1e12:.1f} ps on the {side} side")
+            widths[side][trial[side]] = abs(width)
             if late:
-                bounds[side][1], outside[side] = errors[side], abs(width)
+                tripped[side] = trial[side]
+                trial[side] -= step[side]
             else:
-                bounds[side][0], inside[side] = errors[side], abs(width)
-    missing = [side for side in sides if inside[side] is None or outside[side] is None]
+                clear[side] = trial[side]
+                trial[side] += step[side]
+            if first is None or (clear[side] in widths[side] and tripped[side] in widths[side]):
+                trial[side] = (clear[side] + tripped[side]) // 2
+            else:
+                step[side] *= 2
+            trial[side] = min(max(trial[side], clear[side] + 1), tripped[side] - 1)
+    missing = [side for side in sides if clear[side] not in widths[side] or tripped[side] not in widths[side]]
     if missing:
         raise measure.MeasureError(f"the lock window on the {' and '.join(missing)} side lies outside "
                                    f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
-    return {side: 0.5 * (inside[side] + outside[side]) for side in sides}
+    return {side: 0.5 * (widths[side][clear[side]] + widths[side][tripped[side]]) for side in sides}
 
 
 def lock_window(corner):
     """Both sides of the lock window (s), fb leading and lagging. Each run holds a lagging cycle and then a leading
-    one, so both sides are bisected together."""
+    one, so both sides are searched together, from the corner's first errors where there are any."""
     runs = []
 
     def probe(errors):
@@ -482,22 +509,45 @@ def lock_window(corner):
                 "lead": (printed["late_level1"] > 0.5, 1e-12 * printed["width_ps1"])}
 
     try:
-        found = bisect_window(probe)
+        found = bisect_window(probe, first=FIRST_WINDOW.get(corner.name))
     except measure.MeasureError as error:
         raise SimulationError(f"lock window: {error}") from None
     return found["lead"], found["lag"]
 
 
-def pump_codes(corner, level):
-    """(up, dn) of every pump code into a node at `level`, one operating point each."""
-    currents = []
+def codes_deck(vdd, level):
+    """pump.current_deck at every pump code in turn, in one session, with the code bits altered between codes."""
+    lines = [f"alter Vout dc={level:.6g}"]
     for code in range(model.PUMP_CODES):
-        name = f"icp_code{code}"
-        printed, _ = run(corner, name, pump.current_deck(corner.vdd, code, [level]))
-        if "iup0" not in printed or "idn0" not in printed:
-            raise SimulationError(f"{name} printed no pump current")
-        currents.append((printed["iup0"], printed["idn0"]))
-    return currents
+        lines += [f"alter Vp{bit} dc={vdd * value:g}" for bit, value in zip((2, 1, 0), vco.bits(code, 3))]
+        lines += [f"alter Vup dc={vdd:g}", "alter Vupb dc=0", "alter Vdn dc=0", f"alter Vdnb dc={vdd:g}",
+                  "op", f"let iup{code} = i(Vout)", f"print iup{code}",
+                  "alter Vup dc=0", f"alter Vupb dc={vdd:g}", f"alter Vdn dc={vdd:g}", "alter Vdnb dc=0",
+                  "op", f"let idn{code} = -i(Vout)", f"print idn{code}"]
+    control = "\n".join(lines)
+    return f"""
+{pump._pump(vdd, 0)}
+Vout pump_out 0 {vdd / 2:g}
+Vup  up   0 0
+Vupb upb  0 {vdd:g}
+Vdn  dn   0 0
+Vdnb dnb  0 {vdd:g}
+
+.control
+{control}
+.endc
+"""
+
+
+def pump_codes(corner, level):
+    """(up, dn) of every pump code into a node at `level`, from one run."""
+    name = "icp_codes"
+    printed, _ = run(corner, name, codes_deck(corner.vdd, level))
+    names = [f"{side}{code}" for code in range(model.PUMP_CODES) for side in ("iup", "idn")]
+    missing = [key for key in names if key not in printed]
+    if missing:
+        raise SimulationError(f"{name} printed no {', '.join(missing)}")
+    return [(printed[f"iup{code}"], printed[f"idn{code}"]) for code in range(model.PUMP_CODES)]
 
 
 # -----------------------------------------------------------------------------
@@ -514,17 +564,19 @@ def chain_lock(tuning, vdd):
     return level, offset
 
 
-def measured_loop(corner, tuning, code, level):
+def measured_loop(corner, tuning, code, level, current=None):
     """The phase-domain loop measured on this corner's cells at `level`: the pump current at `code`, the filter by
     .ac on loop_filter, and the control-input load and the whole chain's gain from one step in the running
-    oscillator. Returns the loop, the control-load run and the filter fit."""
+    oscillator. Returns the loop, the control-load run and the filter fit.
+
+    `current` gives (up, dn) at `code` from an earlier run, in place of a run of its own."""
     load = control_load(corner, tuning.band, tuning.amp, level)
     fitted = filter_fit(corner, level, load.capacitance, (model.R1, model.C1, model.C2, model.R3, load.capacitance))
     print(f"filter fit: worst magnitude error {100 * fitted.error:.2f} % from {FILTER_START / 1e3:g} kHz to "
           f"{FILTER_STOP / 1e6:g} MHz")
     if fitted.error > FILTER_LIMIT:
         raise SimulationError(f"the filter fit is {100 * fitted.error:.2f} % off, over {100 * FILTER_LIMIT:g} %")
-    up, down = pump.pump_current(corner, code, level)
+    up, down = pump.pump_current(corner, code, level) if current is None else current
     measured = model.Loop(icp=0.5 * (up + down), kvco=load.gain, r1=fitted.r1, c1=fitted.c1, c2=fitted.c2,
                           r3=fitted.r3, c3=fitted.c3)
     return measured, load, fitted
@@ -539,17 +591,23 @@ def bench_model(corner):
     code = model.pump_code(tuning.secant, model.LOOP_GAIN)
 
     # Loop on the cells
-    loop_model, load, fitted = measured_loop(corner, tuning, code, level)
+    currents = pump_codes(corner, level)
+    loop_model, load, fitted = measured_loop(corner, tuning, code, level, currents[code])
     bandwidth, peaking = model.bandwidth_peaking(loop_model)
     crossover, margin = model.crossover_margin(loop_model)
 
     # Plant of the start-up
-    currents = pump_codes(corner, level)
-    static = -pump.static_offset(corner, code, level)
+    fb_delay = pump.align(corner, code)
+    charge, skew, _ = pump.level_run(corner, "pump_offset", code, fb_delay, level)
+    static = -pump.offset_time(charge, loop_model.icp, skew)
     lead, lag = lock_window(corner)
     window = min(lead, lag)
+
+    # Only the band ends' frequencies are used, so every band takes the oscillator bench's short run.
     codes = measured_bands(tuning.band)
-    ends = {band: [tone.frequency for tone in vco.band_ends(corner, band, tuning.amp)] for band in codes}
+    ends = {band: [tone.frequency for tone in vco.band_ends(corner, band, tuning.amp, vco.SHORT_SWITCH,
+                                                            vco.SHORT_STOP, vco.SHORT_WINDOW)]
+            for band in codes}
 
     # Band table and shape
     band_low, band_high, band_error = band_table(ends, offset)

@@ -216,6 +216,45 @@ def test_bisect_window_fails_outside_its_rows():
         fit.bisect_window(sides(inside, lambda error: (error > 55e-12, float("nan"))))
 
 
+def test_bisect_window_from_first_errors_matches_the_bisection():
+    def probe(errors):
+        seen.append(dict(errors))
+        return {"lead": (errors["lead"] > 60e-12, errors["lead"] + 2e-12),
+                "lag": (errors["lag"] > 52e-12, errors["lag"] - 1e-12)}
+
+    seen = []
+    bisected = fit.bisect_window(probe)
+    seen = []
+    searched = fit.bisect_window(probe, first={"lead": 58.75e-12, "lag": 51.25e-12})
+    assert searched == pytest.approx(bisected, rel=1e-12)
+    assert len(seen) == 2
+    assert seen[1] == {"lead": pytest.approx(62.5e-12), "lag": pytest.approx(55e-12)}
+
+
+def test_bisect_window_widens_from_a_wrong_first_error():
+    def probe(errors):
+        seen.append(dict(errors))
+        return {"lead": (errors["lead"] > 36e-12, errors["lead"]), "lag": (errors["lag"] > 80e-12, errors["lag"])}
+
+    seen = []
+    window = fit.bisect_window(probe, first={"lead": 58.75e-12, "lag": 55e-12})
+    assert window["lead"] == pytest.approx(0.5 * (32.5e-12 + 36.25e-12))
+    assert window["lag"] == pytest.approx(0.5 * (77.5e-12 + 81.25e-12))
+    assert [trial["lead"] for trial in seen] == pytest.approx([58.75e-12, 55e-12, 47.5e-12, 32.5e-12, 40e-12,
+                                                              36.25e-12])
+    with pytest.raises(MeasureError):
+        fit.bisect_window(lambda errors: {side: (False, error) for side, error in errors.items()},
+                          first={"lead": 80e-12, "lag": 30e-12})
+
+
+def test_codes_deck_steps_every_code():
+    deck = fit.codes_deck(1.2, 0.655089)
+    assert deck.count("\nop\n") == 2 * model.PUMP_CODES
+    assert "alter Vout dc=0.655089" in deck
+    assert "alter Vp2 dc=1.2\nalter Vp1 dc=1.2\nalter Vp0 dc=0\n" in deck
+    assert "print iup7" in deck and "print idn7" in deck
+
+
 def test_window_deck_cycles_and_signs():
     deck = fit.window_deck(1.2, [50e-12, -30e-12])
     assert "Vfb    fbsrc  0 pwl(0 0 1.05e-09 0 1.15e-09 1.2 6.05e-09 1.2 6.15e-09 0 1.097e-08 0 " in deck
