@@ -596,7 +596,8 @@ def bench_model(corner):
     bandwidth, peaking = model.bandwidth_peaking(loop_model)
     crossover, margin = model.crossover_margin(loop_model)
 
-    # Plant of the start-up
+    # Plant of the start-up. The static offset is pump.static_offset's, with the current from the code run in
+    # place of a run of its own.
     fb_delay = pump.align(corner, code)
     charge, skew, _ = pump.level_run(corner, "pump_offset", code, fb_delay, level)
     static = -pump.offset_time(charge, loop_model.icp, skew)
