@@ -1040,6 +1040,92 @@ ss had ended, 7 minutes in, and ended 15.9 minutes after the rows. No row's run 
 the model bench at ss and at ff one after the other, with six or seven cores idle. CI stays over the plan's 65
 minutes, the CPU stands 0.4 minutes over its 500, and ci_wall_time stays on the pending list with these figures.
 
+12.11 Tuning fit from four tone runs
+------------------------------------
+
+The shared calibration fitted a cubic by least squares to five tone runs, from vdd/2 − 0.2 V to vdd/2 + 0.2 V in
+0.1 V steps. The cubic now passes through the four runs at ±0.1 V and ±0.2 V, and the run at vdd/2 is no longer
+made. The secant gain, which sets the pump code, reads the same two runs as before. The tone runs are the same decks
+in both fits, so the fit was first recomputed on the tone runs of the CI rehearsal of fac29be (note 12.10). The
+table gives the lock voltage and the gain at lock of both fits there, and how far the cubic through four runs reads
+from the run that it leaves out.
+
+======  ================  =================  ==================  ==================  ===============
+Corner  Lock, five (V)    Lock, four (V)     Gain, five (MHz/V)  Gain, four (MHz/V)  vdd/2 run (MHz)
+======  ================  =================  ==================  ==================  ===============
+tt      0.65985           0.65984            151.48              151.48              +0.004
+ss      0.51979           0.51933            149.71              149.89              +0.152
+ff      0.65247           0.65311            151.41              151.57              −0.202
+======  ================  =================  ==================  ==================  ===============
+
+The lock voltage moved by 0.64 mV at most and the gain by 0.12 %, inside the aims of note 12.9. The model bench
+before and after ran side by side at tt on 24 December 2026, on the schematic cells with the extracted divider, with
+up to four other bench runs on the host. It read vlock_bench_v 0.659848 and 0.659836 V, kvco_bench_mhz_v 151.482 and
+151.475, pump_code 3 in both, bandwidth_mhz 1.00212 and 1.00298, peaking_db 0.9772 and 0.9766 and lock_time_us 17.465
+and 17.445, and took 458.5 and 445.9 CPU s. The bandwidth moved with kvco_mhz_v of the control-load run (148.62 and
+148.75 MHz/V), which ran 1 µV apart in level. Each tone run takes 20 to 29 CPU s, and the calibration runs 13 times
+in CI.
+
+12.12 Model bench plant runs
+----------------------------
+
+The model bench bisected each side of the lock window in four runs between 25 and 85 ps, measured each of the
+eight pump codes in an operating-point run of its own and the chosen code twice more, for the loop's pump current
+and for the static offset, and read the ends of its three measured bands in 11 ns runs. The window search now starts
+from the last errors inside the window that the bisection found at each corner, on the bisection's own 3.75 ps
+grid. Each side tries its first error and the next grid error above it, and widens as the tail-code search does
+only when the two do not bracket the edge, so two runs end the search when the first errors hold. A first error one
+or two grid steps off takes four runs, as the bisection did, and one further off takes up to six. The eight codes
+run in one session with the code bits altered between operating points, and the loop and the static offset take
+the chosen code's current from it. Those currents agree with the separate runs' within 4e-9 of their value at tt
+and exactly at ff. The band ends take the vco bench's short runs (note 12.5), because the model uses only their
+frequencies.
+
+The first errors of the window search are given in the following table.
+
+======  =========  ========
+Corner  Lead (ps)  Lag (ps)
+======  =========  ========
+tt      58.75      51.25
+ss      66.25      58.75
+ff      51.25      43.75
+======  =========  ========
+
+The bench before and after the change ran side by side at tt and then at ff on 24 December 2026, on the schematic
+cells with the extracted divider. Both runs of a pair were started together, and the host's load average was 1.4 to
+2.4 at tt and 0.9 to 2.1 at ff with both runs on it. The changed runs were also run again from their decks, two at a
+time, for their own CPU. The table gives the rows' figures, every figure that moved and the CPU.
+
+====================  =========  =========  =========  =========
+Figure                tt before  tt after   ff before  ff after
+====================  =========  =========  =========  =========
+bandwidth_mhz         1.00212    1.00212    0.858393   0.858393
+peaking_db            0.977156   0.977156   1.22725    1.22725
+lock_time_us          17.465     17.465     16.255     16.255
+window_lead_ps        58.325     58.325     51.39      51.39
+window_lag_ps         58.793     58.793     49.97      49.97
+plant_error_mhz       0.313084   0.313452   0.219191   0.215822
+band_fit_error_mhz    0.166859   0.1541     0.293227   0.271088
+changed runs (CPU s)  129.5      90.2       158.9      106.5
+bench CPU (s)         457.8      430.6      500.8      451.2
+====================  =========  =========  =========  =========
+
+Every other printed figure read the same. The band ends moved by 0.04 MHz at most at tt and 0.09 MHz at ff (band
+19, high end), and these moves account for the plant's error and the tank law's fit error above. The window search
+on the cells of the CI run at ss read 64.995 and 67.54 ps in two runs, as the bisection did in four. The runs that
+both benches share (calibration, band picks, tone runs and control_load) took about 8 % more wall time in the run
+after than in the run before at tt, so the bench CPU at tt fell by less than its changed runs.
+
+12.14 Lock window deck
+----------------------
+
+The lock_window deck ran a fixed list of four errors (0, 30, 60 and 100 ps) on each side before its bisection of five
+steps from 0 to 160 ps. The bisection never used them, and no row reads them. One run with no error now prints late
+and the width difference there, and the bisection follows as before. The deck before and after ran side by side at tt
+on 24 December 2026, with up to four other bench runs on the host. Both read window_lead_ps 58.125 and window_lag_ps
+55.14, with late clear and a width difference of 3.58 ps at zero error, and they took 215.7 and 131.6 CPU s of user
+time.
+
 13. Divider layout
 ==================
 
