@@ -33,10 +33,11 @@ ALIGN_STOP        = 3e-9        # past the first ref and fb edges at the detecto
 ALIGN_TOLERANCE   = 1e-12
 RUN_START         = loop.FIRST_EDGE + 0.5 * loop.PERIOD   # between ref edges, past the first pulse pair
 RUN_CYCLES        = 2           # three read the offsets within 0.08 ps and the ripple within 0.4 % (design notes, 12.8)
-RUN_STOP          = RUN_START + (RUN_CYCLES + 0.5) * loop.PERIOD  # half a period past the window, for the ripple
+RUN_STOP          = RUN_START + RUN_CYCLES * loop.PERIOD
 RUN_STEP          = "100p"
 RUN_OPTIONS       = "reltol=1e-4 chgtol=1e-16"
-RUN_WINDOW        = (RUN_START, RUN_STOP - 0.5 * loop.PERIOD)
+RUN_WINDOW        = (RUN_START, RUN_STOP)
+RIPPLE_WINDOW     = (RUN_START, RUN_START + loop.PERIOD)   # first cycle, so the drift's centred mean ends inside the run
 
 # lock window
 # Trials sit on a grid of WINDOW_RESOLUTION from zero, so the pair of trials that ends a search, and the window read
@@ -526,9 +527,11 @@ def align(corner, code):
 
 
 def level_run(corner, name, code, fb_delay, level):
-    """Net charge into the filter a cycle, fb's skew behind ref, and the vctrl ripple at the reference, over the
-    last whole cycles of a run from every filter node at `level`. The window ends half a period before the run, as
-    the ripple needs."""
+    """Net charge into the filter a cycle and fb's skew behind ref over the last whole cycles of a run from every
+    filter node at `level`, and the vctrl ripple at the reference over the first of them.
+
+    The ripple's drift is a mean centred on each point, so its window must end half a period before the run. Read
+    over the first cycle, it lets the run end with the charge window."""
     start = cpu_seconds()
     run(corner, name, filter_deck(corner.vdd, code, fb_delay, level, RUN_STOP, vco.CONTROL_LOAD[corner.cap]))
     seconds = cpu_seconds() - start
@@ -539,7 +542,7 @@ def level_run(corner, name, code, fb_delay, level):
     if abs(lag) > ALIGN_TOLERANCE:
         raise SimulationError(f"{name}: fb is {lag * 1e12:.2f} ps from ref")
     current = measure.supply_power(table["time"], table["i(Vsense)"], 1.0, window, stop)
-    amplitude = ripple(table["time"], table["v(vctrl)"], FREF, window, stop)
+    amplitude = ripple(table["time"], table["v(vctrl)"], FREF, *RIPPLE_WINDOW)
     charges = cycle_charges(table["time"], table["i(Vsense)"], window, RUN_CYCLES)
     print(f"{name}: {', '.join(f'{charge * 1e15:.4f}' for charge in charges)} fC in each cycle")
     return current * loop.PERIOD, lag, amplitude

@@ -276,7 +276,19 @@ def test_skew_reads_as_many_edges_as_the_level_runs_cycles():
 def test_level_run_window_keeps_its_start():
     assert pump.RUN_WINDOW[0] == pytest.approx(7e-9, abs=1e-15)
     assert pump.RUN_WINDOW[1] - pump.RUN_WINDOW[0] == pytest.approx(pump.RUN_CYCLES * 10e-9, abs=1e-15)
-    assert pump.RUN_STOP - pump.RUN_WINDOW[1] == pytest.approx(5e-9, abs=1e-15)
+    assert pump.RUN_STOP == pump.RUN_WINDOW[1]
+
+
+def test_level_run_ripple_window_fits_the_run():
+    start, stop = pump.RIPPLE_WINDOW
+    assert start == pump.RUN_WINDOW[0]
+    assert stop - start == pytest.approx(10e-9, abs=1e-15)
+    assert start - 5e-9 >= 0.0 and stop + 5e-9 <= pump.RUN_STOP + 1e-15
+    t = np.linspace(0, pump.RUN_STOP, 5401)
+    v = 0.6 + 1e5 * t + 2e-6 * np.sin(2 * np.pi * pump.FREF * t + 0.4)
+    assert pump.ripple(t, v, pump.FREF, start, stop) == pytest.approx(2e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        pump.ripple(t, v, pump.FREF, *pump.RUN_WINDOW)
 
 
 def test_first_skew_sign():
