@@ -37,7 +37,7 @@ RUN_STOP          = RUN_START + RUN_CYCLES * loop.PERIOD
 RUN_STEP          = "100p"
 RUN_OPTIONS       = "reltol=1e-4 chgtol=1e-16"
 RUN_WINDOW        = (RUN_START, RUN_STOP)
-RIPPLE_WINDOW     = (RUN_START, RUN_START + loop.PERIOD)   # first cycle, so the drift's centred mean ends inside the run
+RIPPLE_WINDOW     = (RUN_START, RUN_START + loop.PERIOD)   # first cycle, its centred drift mean inside the run
 
 # lock window
 # Trials sit on a grid of WINDOW_RESOLUTION from zero, so the pair of trials that ends a search, and the window read

@@ -279,6 +279,18 @@ def test_level_run_window_keeps_its_start():
     assert pump.RUN_STOP == pump.RUN_WINDOW[1]
 
 
+def test_level_run_window_ends_on_the_last_cycle_edge():
+    # cycle_charges ends its last cycle at start + cycles * period, and the mean charge must cover the same span
+    # to the last time step
+    start, stop = pump.RUN_WINDOW
+    assert stop == start + pump.RUN_CYCLES * pump.loop.PERIOD
+    t = np.linspace(0, pump.RUN_STOP, 2701)
+    current = np.where((t % 10e-9) < 1e-9, 1e-6, 0.0)
+    charges = pump.cycle_charges(t, current, start, pump.RUN_CYCLES)
+    mean = pump.measure.supply_power(t, current, 1.0, start, stop) * pump.loop.PERIOD
+    assert mean == pytest.approx(np.mean(charges), rel=1e-9)
+
+
 def test_level_run_ripple_window_fits_the_run():
     start, stop = pump.RIPPLE_WINDOW
     assert start == pump.RUN_WINDOW[0]
