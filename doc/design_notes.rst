@@ -1116,6 +1116,51 @@ on the cells of the CI run at ss read 64.995 and 67.54 ps in two runs, as the bi
 both benches share (calibration, band picks, tone runs and control_load) took about 8 % more wall time in the run
 after than in the run before at tt, so the bench CPU at tt fell by less than its changed runs.
 
+12.13 Pump bench runs
+---------------------
+
+The pump bench's level runs lasted half a period past their two-cycle window, because the ripple's drift is the mean
+over one period centred on each point. The ripple is now read over the first cycle of the window, and the runs end
+with the window at 27 ns, at the tolerances and step limit of before. Up to 27 ns a run matches the previous one
+point for point. The last 5 ns held a ref fall and about 320 of the run's 2215 time steps (tt, mid level). The two-
+cycle window of note 12.8 also ended one rounding step short of 27 ns, so its mean charge left out the last time step
+(95 ps at ss on mismatch sample 3, high level). The window now ends on that step, and the offsets agree with the
+charges printed for each cycle. The two changes were checked again on the waveforms of the CI rehearsal of fac29be,
+all 33 runs. Together they moved the ripple of each run by 0.95 % at most and an offset by 0.13 ps at most (ss,
+sample 3, high level), with a median move of 0.011 ps. The bench before and after the change ran side by side,
+nominal, at tt and then at ss on 24 December 2026. The runs used the schematic cells with the extracted divider, and
+the host's load average was 1.0 to 2.1. signoff sim takes no single mismatch sample, so no sample was run. The
+columns of the following table give the corner and the bench.
+
+===================  ========  ========  ========  ========
+Figure               tt, old   tt, new   ss, old   ss, new
+===================  ========  ========  ========  ========
+spur_dbc             -101.897  -101.925  -102.286  -102.232
+offset_ps            12.264    12.243    8.933     8.933
+offset_low_ps        -1.943    -1.943    8.933     8.933
+offset_mid_ps        -12.264   -12.243   -4.962    -4.946
+offset_high_ps       -4.908    -4.889    -6.198    -6.181
+window_up_ps         57.123    57.123    63.109    63.109
+window_dn_ps         55.068    55.068    62.973    62.973
+window_margin_ps     44.859    44.880    54.040    54.041
+ripple_uv            10.487    10.452    9.842     9.903
+kvco_max_mhz_v       153.305   153.305   156.194   156.194
+level runs (CPU s)   95.8      86.2      94.8      82.4
+pump_window (CPU s)  39.4      38.9      43.6      42.3
+bench CPU (s)        190.7     180.8     189.0     180.1
+===================  ========  ========  ========  ========
+
+The lock window, the gain and the pump currents read the same. Runs that did not change differed by up to 2.8 CPU s
+between the two benches. A single cycle for the charge was tried on the CI waveforms and not taken. The charge moves
+by up to 0.047 fC from one cycle to the next (ss, sample 3, high level), and one cycle would move that offset by 0.2
+ps. A run that started its window at 5 ns moved the offsets by up to 0.16 ps and the ripple by 3.4 %. Ending the runs
+with the window and extending the drift past it as a line or a parabola moved the ripple by 2 to 6 %. Other trial
+layouts for the lock window were compared on the 66 guesses of that CI run, at about 10 CPU s a run and 7.5 CPU s a
+trial. Two trials a run for a side still searching cost 66 CPU s on average and three first trials a side cost 67 CPU
+s, against 61 CPU s for the present search, which is kept. The gain runs were not changed, because the tank still
+drifts early in a run and shorter picks moved the gain by more than 0.5 % or changed the band. The static-offset runs
+of the model, settle and loop benches use the same level run and were not run again.
+
 12.14 Lock window deck
 ----------------------
 
