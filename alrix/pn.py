@@ -12,7 +12,9 @@ from .measure import MeasureError
 from .spice import SimulationError, element, run, run_cost, subcircuit, waves
 
 # kick runs: two cycles leave about 2 % of a kick's phase to the next kick, which only smooths the ISF
-STEPS_PER_CYCLE = 200
+# At 100 steps a cycle the step control cuts steps after some kicks, and the kicked runs leave the reference
+# run's time grid. 150 steps keep the grids equal at tt, ss and ff.
+STEPS_PER_CYCLE = 150
 KICK_PHASES     = 20          # kicks a node, spread evenly over the cycle
 KICK_CYCLES     = 2           # whole cycles from one kick to the next, plus 1/KICK_PHASES
 KICK_CHARGE     = 2e-15       # C, under 0.1 % of a tank node's charge swing

@@ -60,7 +60,7 @@ def test_kick_phase_from_rising_crossing():
 
 def test_kick_time_grid():
     step, spacing, kicks = pn.kick_times(F0)
-    assert step == pytest.approx(1 / (200 * F0))
+    assert step == pytest.approx(1 / (150 * F0))
     assert spacing == pytest.approx((2 + 1 / 20) / F0)
     assert len(kicks) == 20
     assert np.allclose(np.array(kicks) / step, np.round(np.array(kicks) / step), atol=1e-6)
