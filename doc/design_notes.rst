@@ -1171,6 +1171,55 @@ on 24 December 2026, with up to four other bench runs on the host. Both read win
 55.14, with late clear and a width difference of 3.58 ps at zero error, and they took 215.7 and 131.6 CPU s of user
 time.
 
+12.15 Oscillator sensitivity runs
+---------------------------------
+
+The phase-noise estimate reads the oscillator's ISF from four kick runs, budget_pn_isf with no charge and
+budget_pn_isf_outp, budget_pn_isf_outn and budget_pn_isf_tail with 2 fC kicks at 20 phases, and these held about
+three quarters of the oscillator's noise CPU. The kick runs now take 150 time steps a cycle in place of 200, with
+the same phases, spacing of two cycles, 3 ns start and kick of four steps. The budget bench ran before and after the
+change side by side at tt on 24 December 2026, on the schematic cells with the extracted divider, with a load
+average of up to 1.9 on the host's 8 cores. The figures are estimates from simulated sensitivities and .noise device
+densities, since ngspice's devices are silent in transient. The budget bench prints only the total at 1 MHz, so the
+sources were read from the same runs by the phase-noise bench's code.
+
+The table gives the figures of both runs at tt.
+
+==========================  ==========  ==========
+Figure                      200 steps   150 steps
+==========================  ==========  ==========
+pn_1mhz_dbc                 -110.970    -110.970
+pn_1mhz_tail_dac_dbc        -113.253    -113.254
+pn_1mhz_ic_bias_dbc         -116.882    -116.882
+pn_1mhz_varactor_bias_dbc   -121.410    -121.410
+pn_1mhz_coil_dbc            -125.793    -125.793
+pn_1mhz_core_pair_dbc       -127.183    -127.161
+pn_1mhz_band_bank_dbc       -135.039    -135.040
+pn_1mhz_loads_dbc           -141.635    -141.636
+pn_1mhz_varactors_dbc       -143.973    -143.975
+ISF symmetry (%)            1.129       1.154
+kick frequency (GHz)        3.20215     3.20194
+jitter_ps                   0.667775    0.667764
+jitter_oscillator_ps        0.575366    0.575353
+kick runs (CPU s)           305.1       215.7
+budget_cpu_s                571.3       486.1
+bench CPU (s)               869.3       772.4
+==========================  ==========  ==========
+
+The core pair moved by 0.022 dB and every other source by 0.002 dB at most. The kick runs oscillate 0.21 MHz
+slower, which is the trapezoidal rule's slowing of (ωh)²/12 at the longer step, and the kick spacing follows it.
+The kick runs took 7961 time points in place of 10543. At ss and ff the kick, cycle noise and bias runs were
+repeated at 150 steps on the cells and tone runs of the CI rehearsal of fac29be, and every source read within
+0.1 dB of that rehearsal (pn_1mhz_dbc -111.919 against -111.922 at ss and -109.414 against -109.415 at ff). The
+kicked runs kept the reference run's time steps at all three corners.
+
+Three other leads were tried and not taken. Ten kick phases, read from every other kick of the rehearsal's runs,
+moved the total by 0.03 dB at most but the core pair by 0.96 dB at tt and the tank sources by 0.35 dB at ff, because
+ten samples resolve neither the core pair's conduction window nor the ISF's fundamental well enough. At 100 steps a
+cycle the step control cut steps after some kicks, so the kicked runs left the reference run's time grid and the
+bench stopped. A 2 ns start saved 6 % of the time points, but the amplitude was still about 1 % above its settled
+value and the tank sources read 0.25 dB lower at tt.
+
 13. Divider layout
 ==================
 
