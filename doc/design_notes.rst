@@ -1220,6 +1220,42 @@ cycle the step control cut steps after some kicks, so the kicked runs left the r
 bench stopped. A 2 ns start saved 6 % of the time points, but the amplitude was still about 1 % above its settled
 value and the tank sources read 0.25 dB lower at tt.
 
+12.16 CI rehearsal after attempt 3
+----------------------------------
+
+`.ci/run` ran on a clean clone of 5c4120c with an empty HOME and nothing else on the host, from 22:12 on 24 December
+2026, after the changes of notes 12.11 to 12.15. It passed (SIGNOFF OPEN for alrix.toml) in 73.96 minutes of wall
+time and 481.9 CPU minutes of user time on 8 cores, as `time .ci/run` reported them (2.2 minutes of system time),
+against 78.1 and 500.4 for fac29be (note 12.10). The wall time splits into 1.1 minutes of build and tests, 58.4
+minutes for the rows, about 12 minutes for the planted faults and 2.4 minutes for div2.toml. The table gives the
+bench CPU that was read from that run's command logs. The machine restarted before the rest was read, and the run's
+folder went with it, so the pump's, pn's and cp_enable's figures and the budget bench's at ff of that run are not
+known.
+
+==========  =========  =========  =========
+Bench       tt (s)     ss (s)     ff (s)
+==========  =========  =========  =========
+cycles      2631       2364       2470
+settle      1213       1221       1256
+vco         931        793        870
+budget      848        824        –
+model       468        389        444
+==========  =========  =========  =========
+
+The host ran slower than in the rehearsal of fac29be. The benches whose only change in this attempt was the shared
+calibration, 20 to 29 CPU s shorter, took from 1 % less to 24 % more CPU: the vco bench 931, 793 and 870 CPU s
+against 751, 684 and 849, the settle bench 1213 to 1256 against 1046 to 1109 (its closed run 847 CPU s at tt against
+about 590) and the ten-cycle bench 2631, 2364 and 2470 against 2309, 2100 and 2484. The model bench, cut in note
+12.12, took 468, 389 and 444 against 512, 526 and 613. The total CPU fell by 18.5 minutes and the wall time by 4.1.
+
+The rows alone keep the 8 cores busy for 58.4 minutes, and the fault on the bandwidth row adds the model bench at
+ss and ff one after the other, about 12 minutes with six or seven cores idle. To keep to 65 minutes the rows' CPU
+would have to fall by a further 9 minutes of wall time, about 70 CPU minutes or 15 % of it, on a host that runs
+the same benches 10 to 25 % apart from one rehearsal to the next. The ten-cycle bench and the pump's samples hold
+nearly half the CPU and run at the tolerances that their rows' accuracy needs. The three attempts (ci_wall_time,
+attempts 1 to 3) took CI from 106.1 to 73.96 minutes and from 770 to 481.9 CPU minutes; the CPU is within the plan's
+500 minutes, the wall time is not within its 65, and ci_wall_time stays on the pending list with this figure.
+
 13. Divider layout
 ==================
 

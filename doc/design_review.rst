@@ -288,9 +288,9 @@ The table gives each finding, the fix and the run or row that covers it.
        benches that ran several ngspice at once took 1.15 to 1.45 times their CPU.
      - The locked rows are listed by their bench's cost, longest first. Every bench runs one ngspice at a time,
        and div2.toml runs after alrix.toml. Each bench's runs were cut to what its rows need and run side by side
-       with the bench before (design notes 9.24, 9.25, 9.28 and 12.3 to 12.10).
+       with the bench before (design notes 9.24, 9.25, 9.28 and 12.3 to 12.16).
      - Each bench's CPU at each corner and the CI rehearsal's wall time and total CPU, in the README's results.
-       ci_wall_time stays on the pending list until CI keeps to 65 minutes.
+       ci_wall_time stays on the pending list with its best figure, 73.96 minutes, after three attempts.
    * - DR-24
      - high
      - The loop bench restarts ic_bias and the tank from cold in each of its runs, about 57 % of its

@@ -109,12 +109,16 @@ requirements.txt itself before `make check`, in another new virtual environment.
 
 ## 3. Results
 
-The latest CI rehearsal, `.ci/run` on a clean clone of fac29be with an empty HOME, passed (SIGNOFF OPEN for
-alrix.toml, SIGNOFF PASS for div2.toml) in 78.1 minutes of wall time and 500.4 CPU minutes of user time on 8 cores,
-as `time .ci/run` reported them, against 84.4 minutes and 552.7 CPU minutes for 5cbba34. That is still over the
-plan's budget of 65 minutes and 500 CPU minutes, and ci_wall_time stays on the pending list. The table gives each
-bench's CPU at each corner in that run, as each bench counts its own simulations (ngspice's elapsed time for
-cp_enable), and design note 12.10 gives the split of the wall time.
+The latest CI rehearsal, `.ci/run` on a clean clone of 5c4120c with an empty HOME, passed (SIGNOFF OPEN for
+alrix.toml) in 73.96 minutes of wall time and 481.9 CPU minutes of user time on 8 cores, as `time .ci/run` reported
+them, against 78.1 minutes and 500.4 CPU minutes for fac29be and 106.1 and 770 for 7dd40b8. The CPU is within the
+plan's budget of 500 minutes; the wall time is not within its 65 minutes, and after three recorded attempts
+ci_wall_time stays on the pending list with 73.96 minutes as its best figure. Design note 12.16 gives the split of
+that run's wall time and the bench CPU that was read from it (cycles 2631, 2364 and 2470 CPU s, settle 1213, 1221
+and 1256, vco 931, 793 and 870, model 468, 389 and 444 at tt, ss and ff, and budget 848 and 824 at tt and ss); the
+machine restarted before the rest was read. The table gives each bench's CPU at each corner in the run of fac29be,
+as each bench counts its own simulations (ngspice's elapsed time for cp_enable), and design note 12.10 gives the
+split of its wall time.
 
 | Bench (CI run of fac29be) | tt (CPU s) | ss (CPU s) | ff (CPU s) | Plan budget (CPU s) |
 |---|---|---|---|---|
