@@ -7,7 +7,7 @@ Alrix design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan.
 Each finding below came with a failing case worked by arithmetic or a linear loop model. The table gives the
-fix and the test or run that covers it now, or the part of the work that will bring that test.
+fix and the test or run that covers it. Where that is a row still on the pending list, the row is named.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,8 @@ fix and the test or run that covers it now, or the part of the work that will br
        that looks at each pulse sees the overlap, not the error.
      - Up/down matching loop in the pump, least reset delay, lock rows on the settled deviation, and a lock
        window that times the difference of up and dn (block lock_window).
-     - Lock rows (settle and loop benches). static_offset comes with the pump bench.
+     - Lock rows (settle bench at tt, ss and ff; the loop bench's lock_tt rows, pending). Row static_offset (pump
+       bench) at tt, ss and ff.
    * - DR-05
      - high
      - The whole transistor loop takes about 45 minutes, past the 30 minutes a corner.
@@ -148,7 +149,7 @@ match. The table gives each finding, the fix made in the design and the bench or
        AC-coupled in two bias groups for 141 to 162 MHz/V over vdd/2 ± 0.15 V, a 5 pF capacitor shunts the ripple
        on vctrl, and the filter is resized (design notes 1.2, 4.6 and 4.7).
      - The settle bench prints the gain at lock, the pump code and current, and the model bandwidth and peaking
-       at each corner. The bandwidth and peaking rows come with the model bench.
+       at each corner. Rows bandwidth and peaking (model bench, from the cells' measurements) at tt, ss and ff.
    * - DR-12
      - high
      - The pump's matching loop needs 1.7 to 2.7 µs after a cold bias, and a force start enabled the pump
@@ -165,7 +166,8 @@ match. The table gives each finding, the fix made in the design and the bench or
      - The pump's units stay biased while it is off, and the PFD is held in reset by cp_en, which changes on the
        falling reference edge (design notes 7.10 and 10.3). The cycles bench still judges each correction
        against a run with no error.
-     - cycle_sign at every corner. Row cp_enable_step at every corner (bench cp_enable), still missed at ff.
+     - cycle_sign at every corner. Row cp_enable_step at every corner (bench cp_enable), met in the CI rehearsal
+       of 5c4120c.
    * - DR-14
      - high
      - The loop bench simulated about 8.7 µs of the whole deck, near 10 CPU hours.
@@ -231,7 +233,7 @@ that covers it.
        output of ic_bias, and that output's gate is filtered by 1 MΩ rppd and 40 pF cap_cmim, bypassed for the
        first 0.5 to 0.8 µs so that the bias starts inside its age (design notes 2.5 to 2.7).
      - Row phase_noise (pn bench at ss), printed by source with the bias and tail devices among them. Row jitter
-       (model bench) at tt, ss and ff, whose oscillator share comes from the same estimate.
+       (budget bench) at tt, ss and ff, whose oscillator share comes from the same estimate.
    * - DR-20
      - high
      - Static offsets of 10 to 42 ps over ten tt mismatch samples, against a lock window of 46 to 58 ps, so a
