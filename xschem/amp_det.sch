@@ -175,35 +175,59 @@ C {devices/lab_pin.sym} 1110 1220 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1290 1180 0 0 {name=l88 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 1290 1200 0 0 {name=l89 sig_type=std_logic lab=cmp_n}
 T {samples on clk rise} 1140 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1200 0 0 {name=CW1 value=2f m=1}
-C {devices/lab_pin.sym} 1500 1170 0 0 {name=l90 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1500 1230 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {wire load estimate} 1440 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1500 0 0 {name=CW2 value=2f m=1}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l92 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1500 0 0 {name=CW3 value=1f m=1}
-C {devices/lab_pin.sym} 300 1470 0 0 {name=l94 sig_type=std_logic lab=pk}
-C {devices/lab_pin.sym} 300 1530 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {wire load estimate} 240 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1500 0 0 {name=CW4 value=1f m=1}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l96 sig_type=std_logic lab=rf}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {wire load estimate} 540 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1500 0 0 {name=CW5 value=1f m=1}
-C {devices/lab_pin.sym} 900 1470 0 0 {name=l98 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {wire load estimate} 840 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1500 0 0 {name=CW6 value=1f m=1}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l100 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {wire load estimate} 1140 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1500 0 0 {name=CW7 value=2f m=1}
-C {devices/lab_pin.sym} 1500 1470 0 0 {name=l102 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 1500 1530 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {wire load estimate} 1440 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1800 0 0 {name=CW8 value=2f m=1}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l104 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 1850 0 0 0.2 0.2 {}
+T {Wire loads} 2120 -350 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 2120 -300 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 -90 0 0 {name=CW1 m=1 value=7f device="wire load"}
+C {devices/lab_pin.sym} 2120 -120 0 0 {name=lw1 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2120 -60 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {7 fF: 40 um branch from the tank, CCP's top plate at 0.15 fF/um, x3.5 on 2 fF} 2150 -100 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 20 0 0 {name=CW2 m=1 value=7f device="wire load"}
+C {devices/lab_pin.sym} 2120 -10 0 0 {name=lw3 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2120 50 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {7 fF: as outp at 0.15 fF/um, x3.5 on 2 fF} 2150 10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 130 0 0 {name=CW9 m=1 value=7f device="wire load"}
+C {devices/lab_pin.sym} 2120 100 0 0 {name=lw5 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 2120 160 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {7 fF: CCP to CDP, RBP and the follower gate 14.5 um, two plates at 0.21 fF/um, new} 2150 120 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 240 0 0 {name=CW10 m=1 value=7f device="wire load"}
+C {devices/lab_pin.sym} 2120 210 0 0 {name=lw7 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 2120 270 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {7 fF: as xp at 0.21 fF/um, new} 2150 230 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 350 0 0 {name=CW3 m=1 value=8f device="wire load"}
+C {devices/lab_pin.sym} 2120 320 0 0 {name=lw9 sig_type=std_logic lab=pk}
+C {devices/lab_pin.sym} 2120 380 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {8 fF: followers, bleed and input gates 31.5 um, CH1's top plate at 0.21 fF/um, x8.0 on 1 fF} 2150 340 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 460 0 0 {name=CW4 m=1 value=9f device="wire load"}
+C {devices/lab_pin.sym} 2120 430 0 0 {name=lw11 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} 2120 490 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {9 fF: followers, bleed and input gates 36 um, CH2's top plate at 0.21 fF/um, x9.0 on 1 fF} 2150 450 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 570 0 0 {name=CW11 m=1 value=7f device="wire load"}
+C {devices/lab_pin.sym} 2120 540 0 0 {name=lw13 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {7 fF: tail drains and pair sources 35.5 um at 0.21 fF/um, new} 2150 560 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 680 0 0 {name=CW5 m=1 value=5f device="wire load"}
+C {devices/lab_pin.sym} 2120 650 0 0 {name=lw15 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 2120 710 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {5 fF: pair and load drains, second-stage gate 22 um at 0.21 fF/um, x5.0 on 1 fF} 2150 670 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 790 0 0 {name=CW12 m=1 value=5f device="wire load"}
+C {devices/lab_pin.sym} 2120 760 0 0 {name=lw17 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 2120 820 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {5 fF: pair and diode drains, load gates 25 um at 0.21 fF/um, new} 2150 780 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 900 0 0 {name=CW6 m=1 value=5f device="wire load"}
+C {devices/lab_pin.sym} 2120 870 0 0 {name=lw19 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 2120 930 0 0 {name=lw20 sig_type=std_logic lab=vss}
+T {5 fF: second-stage drains and buffer input 26 um at 0.21 fF/um, x5.0 on 1 fF} 2150 890 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 1010 0 0 {name=CW13 m=1 value=2f device="wire load"}
+C {devices/lab_pin.sym} 2120 980 0 0 {name=lw21 sig_type=std_logic lab=dq}
+C {devices/lab_pin.sym} 2120 1040 0 0 {name=lw22 sig_type=std_logic lab=vss}
+T {2 fF: buffer to flip-flop 10 um at 0.21 fF/um, new} 2150 1000 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 1120 0 0 {name=CW7 m=1 value=45f device="wire load"}
+C {devices/lab_pin.sym} 2120 1090 0 0 {name=lw23 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 2120 1150 0 0 {name=lw24 sig_type=std_logic lab=vss}
+T {45 fF: 300 um to the logic at 0.15 fF/um, x22 on 2 fF} 2150 1110 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2120 1230 0 0 {name=CW8 m=1 value=45f device="wire load"}
+C {devices/lab_pin.sym} 2120 1200 0 0 {name=lw25 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2120 1260 0 0 {name=lw26 sig_type=std_logic lab=vss}
+T {45 fF: 300 um branch of the reference from ref_buf at 0.15 fF/um, x22 on 2 fF} 2150 1220 0 0 0.15 0.15 {}

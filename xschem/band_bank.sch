@@ -171,3 +171,47 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF model=cap_cmim w=21e-6 l=21e-6 spi
 C {lab_pin.sym} 0 170 0 0 {name=l147 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l148 sig_type=std_logic lab=outn}
 T {21 um square, 662 fF differential: puts the top band end at 3.59 GHz (tt)} 40 190 0 0 0.2 0.2 {}
+T {Wire loads} 4520 -630 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 4520 -580 0 0 0.15 0.15 {}
+C {capa.sym} 4520 -370 0 0 {name=Cw_plate0p m=1 value=6f device="wire load"}
+C {lab_pin.sym} 4520 -400 0 0 {name=lw1 sig_type=std_logic lab=plate0p}
+C {lab_pin.sym} 4520 -340 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {6 fF: switch and dummy strips and the route to CP0, 16.5 um, CP0's bottom plate at 0.21 fF/um, new} 4550 -380 0 0 0.15 0.15 {}
+C {capa.sym} 4520 -260 0 0 {name=Cw_plate0n m=1 value=6f device="wire load"}
+C {lab_pin.sym} 4520 -290 0 0 {name=lw3 sig_type=std_logic lab=plate0n}
+C {lab_pin.sym} 4520 -230 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {6 fF: as plate0p at 0.21 fF/um, new} 4550 -270 0 0 0.15 0.15 {}
+C {capa.sym} 4520 -150 0 0 {name=Cw_plate1p m=1 value=7f device="wire load"}
+C {lab_pin.sym} 4520 -180 0 0 {name=lw5 sig_type=std_logic lab=plate1p}
+C {lab_pin.sym} 4520 -120 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {7 fF: strips and route 24 um, CP1's bottom plate at 0.21 fF/um, new} 4550 -160 0 0 0.15 0.15 {}
+C {capa.sym} 4520 -40 0 0 {name=Cw_plate1n m=1 value=7f device="wire load"}
+C {lab_pin.sym} 4520 -70 0 0 {name=lw7 sig_type=std_logic lab=plate1n}
+C {lab_pin.sym} 4520 -10 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {7 fF: as plate1p at 0.21 fF/um, new} 4550 -50 0 0 0.15 0.15 {}
+C {capa.sym} 4520 70 0 0 {name=Cw_plate2p m=1 value=10f device="wire load"}
+C {lab_pin.sym} 4520 40 0 0 {name=lw9 sig_type=std_logic lab=plate2p}
+C {lab_pin.sym} 4520 100 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {10 fF: strips and route 39.5 um, CP2's bottom plate at 0.21 fF/um, new} 4550 60 0 0 0.15 0.15 {}
+C {capa.sym} 4520 180 0 0 {name=Cw_plate2n m=1 value=10f device="wire load"}
+C {lab_pin.sym} 4520 150 0 0 {name=lw11 sig_type=std_logic lab=plate2n}
+C {lab_pin.sym} 4520 210 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {10 fF: as plate2p at 0.21 fF/um, new} 4550 170 0 0 0.15 0.15 {}
+C {capa.sym} 4520 290 0 0 {name=Cw_plate3p m=1 value=17f device="wire load"}
+C {lab_pin.sym} 4520 260 0 0 {name=lw13 sig_type=std_logic lab=plate3p}
+C {lab_pin.sym} 4520 320 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {17 fF: strips and route 68.5 um, CP3's bottom plate at 0.21 fF/um, new} 4550 280 0 0 0.15 0.15 {}
+C {capa.sym} 4520 400 0 0 {name=Cw_plate3n m=1 value=17f device="wire load"}
+C {lab_pin.sym} 4520 370 0 0 {name=lw15 sig_type=std_logic lab=plate3n}
+C {lab_pin.sym} 4520 430 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {17 fF: as plate3p at 0.21 fF/um, new} 4550 390 0 0 0.15 0.15 {}
+C {capa.sym} 4520 510 0 0 {name=Cw_plate4p m=1 value=30f device="wire load"}
+C {lab_pin.sym} 4520 480 0 0 {name=lw17 sig_type=std_logic lab=plate4p}
+C {lab_pin.sym} 4520 540 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {30 fF: strips and route 125.5 um, CP4's bottom plate at 0.21 fF/um, new} 4550 500 0 0 0.15 0.15 {}
+C {capa.sym} 4520 620 0 0 {name=Cw_plate4n m=1 value=30f device="wire load"}
+C {lab_pin.sym} 4520 590 0 0 {name=lw19 sig_type=std_logic lab=plate4n}
+C {lab_pin.sym} 4520 650 0 0 {name=lw20 sig_type=std_logic lab=vss}
+T {30 fF: as plate4p at 0.21 fF/um, new} 4550 610 0 0 0.15 0.15 {}

@@ -309,40 +309,43 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 1000 0 0 {name=x5 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 2560 1000 0 0 {name=l173 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 2640 1000 0 0 {name=l174 sig_type=std_logic lab=hold}
 T {minimum cell, static} 2660 1040 0 0 0.15 0.15 {}
-T {WIRE LOADS} 1800 -120 0 0 0.3 0.3 {}
-C {capa.sym} 1800 0 0 0 {name=C1 m=1 value=10f}
-C {lab_pin.sym} 1800 -30 0 0 {name=l122 sig_type=std_logic lab=tail_mirror}
-C {lab_pin.sym} 1800 30 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {10f: wire load estimate} 1860 40 0 0 0.15 0.15 {}
-C {capa.sym} 2050 0 0 0 {name=C2 m=1 value=15f}
-C {lab_pin.sym} 2050 -30 0 0 {name=l124 sig_type=std_logic lab=res_mirror}
-C {lab_pin.sym} 2050 30 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {15f: wire load estimate} 2110 40 0 0 0.15 0.15 {}
-C {capa.sym} 2300 0 0 0 {name=C3 m=1 value=40f}
-C {lab_pin.sym} 2300 -30 0 0 {name=l126 sig_type=std_logic lab=ib_tail}
-C {lab_pin.sym} 2300 30 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {40f: wire load estimate} 2360 40 0 0 0.15 0.15 {}
-C {capa.sym} 1800 200 0 0 {name=C4 m=1 value=40f}
-C {lab_pin.sym} 1800 170 0 0 {name=l128 sig_type=std_logic lab=ib_cp}
-C {lab_pin.sym} 1800 230 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {40f: wire load estimate} 1860 240 0 0 0.15 0.15 {}
-C {capa.sym} 2050 200 0 0 {name=C5 m=1 value=40f}
-C {lab_pin.sym} 2050 170 0 0 {name=l130 sig_type=std_logic lab=ib_cml}
-C {lab_pin.sym} 2050 230 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {40f: wire load estimate} 2110 240 0 0 0.15 0.15 {}
-C {capa.sym} 2300 200 0 0 {name=C6 m=1 value=40f}
-C {lab_pin.sym} 2300 170 0 0 {name=l132 sig_type=std_logic lab=ib_cmp}
-C {lab_pin.sym} 2300 230 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {40f: wire load estimate} 2360 240 0 0 0.15 0.15 {}
-C {capa.sym} 2550 0 0 0 {name=C7 m=1 value=15f}
-C {lab_pin.sym} 2550 -30 0 0 {name=l175 sig_type=std_logic lab=tail_gate}
-C {lab_pin.sym} 2550 30 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {15f: wire load estimate} 2610 40 0 0 0.15 0.15 {}
-C {capa.sym} 2550 200 0 0 {name=C8 m=1 value=15f}
-C {lab_pin.sym} 2550 170 0 0 {name=l177 sig_type=std_logic lab=tail_copy}
-C {lab_pin.sym} 2550 230 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {15f: wire load estimate} 2610 240 0 0 0.15 0.15 {}
-C {capa.sym} 2800 0 0 0 {name=C9 m=1 value=10f}
-C {lab_pin.sym} 2800 -30 0 0 {name=l179 sig_type=std_logic lab=copy_gate}
-C {lab_pin.sym} 2800 30 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {10f: wire load estimate} 2860 40 0 0 0.15 0.15 {}
+T {Wire loads} 3420 -30 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 3420 20 0 0 0.15 0.15 {}
+C {capa.sym} 3420 230 0 0 {name=C1 m=1 value=80f device="wire load"}
+C {lab_pin.sym} 3420 200 0 0 {name=lw1 sig_type=std_logic lab=tail_mirror}
+C {lab_pin.sym} 3420 260 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {80 fF: M7 drains and five mirror gates 391 um at 0.21 fF/um, x8.0 on 10 fF} 3450 220 0 0 0.15 0.15 {}
+C {capa.sym} 3420 340 0 0 {name=C2 m=1 value=70f device="wire load"}
+C {lab_pin.sym} 3420 310 0 0 {name=lw3 sig_type=std_logic lab=res_mirror}
+C {lab_pin.sym} 3420 370 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {70 fF: M22 drains and six mirror gates 337 um at 0.21 fF/um, x4.7 on 15 fF} 3450 330 0 0 0.15 0.15 {}
+C {capa.sym} 3420 450 0 0 {name=C3 m=1 value=120f device="wire load"}
+C {lab_pin.sym} 3420 420 0 0 {name=lw5 sig_type=std_logic lab=ib_tail}
+C {lab_pin.sym} 3420 480 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {120 fF: M5 drains 402.5 um, 150 um across the oscillator to tail_dac at 0.21 and 0.23 fF/um, x3.0 on 40 fF} 3450 440 0 0 0.15 0.15 {}
+C {capa.sym} 3420 560 0 0 {name=C4 m=1 value=45f device="wire load"}
+C {lab_pin.sym} 3420 530 0 0 {name=lw7 sig_type=std_logic lab=ib_cp}
+C {lab_pin.sym} 3420 590 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {45 fF: M18 drains 35.5 um, 250 um to the pump at 0.21 and 0.15 fF/um, x1.1 on 40 fF} 3450 550 0 0 0.15 0.15 {}
+C {capa.sym} 3420 670 0 0 {name=C5 m=1 value=70f device="wire load"}
+C {lab_pin.sym} 3420 640 0 0 {name=lw9 sig_type=std_logic lab=ib_cml}
+C {lab_pin.sym} 3420 700 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {70 fF: M19 drains 52.5 um, 250 um across the oscillator to div2 at 0.21 and 0.23 fF/um, x1.8 on 40 fF} 3450 660 0 0 0.15 0.15 {}
+C {capa.sym} 3420 780 0 0 {name=C6 m=1 value=65f device="wire load"}
+C {lab_pin.sym} 3420 750 0 0 {name=lw11 sig_type=std_logic lab=ib_cmp}
+C {lab_pin.sym} 3420 810 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {65 fF: M20 drains 27 um, 250 um across the oscillator to amp_det at 0.21 and 0.23 fF/um, x1.6 on 40 fF} 3450 770 0 0 0.15 0.15 {}
+C {capa.sym} 3420 890 0 0 {name=C7 m=1 value=75f device="wire load"}
+C {lab_pin.sym} 3420 860 0 0 {name=lw13 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 3420 920 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {75 fF: 90 gate contacts of M5 and the switches 345 um, CF's top plate at 0.21 fF/um, x5.0 on 15 fF; negligible beside CF's 40 pF} 3450 880 0 0 0.15 0.15 {}
+C {capa.sym} 3420 1000 0 0 {name=C8 m=1 value=85f device="wire load"}
+C {lab_pin.sym} 3420 970 0 0 {name=lw15 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 3420 1030 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {85 fF: M29 diode, M32 drains and the switches 403 um at 0.21 fF/um, x5.7 on 15 fF} 3450 990 0 0 0.15 0.15 {}
+C {capa.sym} 3420 1110 0 0 {name=C9 m=1 value=35f device="wire load"}
+C {lab_pin.sym} 3420 1080 0 0 {name=lw17 sig_type=std_logic lab=copy_gate}
+C {lab_pin.sym} 3420 1140 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {35 fF: M30 drains, M31 and M32 gates 168 um at 0.21 fF/um, x3.5 on 10 fF} 3450 1100 0 0 0.15 0.15 {}

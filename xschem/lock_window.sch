@@ -162,68 +162,115 @@ C {lab_pin.sym} 840 1480 0 0 {name=l_840_1480 sig_type=std_logic lab=clear_start
 C {lab_pin.sym} 840 1520 0 0 {name=l_840_1520 sig_type=std_logic lab=clear_stop}
 C {lab_pin.sym} 960 1500 0 1 {name=l_960_1500 sig_type=std_logic lab=clear_n}
 T {unit NAND, clear pulse} 840 1550 0 0 0.2 0.2 {}
-T {Wire load estimates} 1200 1220 0 0 0.3 0.3 {}
-C {capa.sym} 1200 1350 0 0 {name=cw_up_long_edge m=1 value=1f}
-C {lab_pin.sym} 1200 1320 0 0 {name=l_1200_1320 sig_type=std_logic lab=up_long_edge}
-C {lab_pin.sym} 1200 1380 0 0 {name=l_1200_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1160 1400 0 0 0.15 0.15 {}
-C {capa.sym} 1320 1350 0 0 {name=cw_up_short_edge m=1 value=1f}
-C {lab_pin.sym} 1320 1320 0 0 {name=l_1320_1320 sig_type=std_logic lab=up_short_edge}
-C {lab_pin.sym} 1320 1380 0 0 {name=l_1320_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1280 1400 0 0 0.15 0.15 {}
-C {capa.sym} 1440 1350 0 0 {name=cw_dn_long_edge m=1 value=1f}
-C {lab_pin.sym} 1440 1320 0 0 {name=l_1440_1320 sig_type=std_logic lab=dn_long_edge}
-C {lab_pin.sym} 1440 1380 0 0 {name=l_1440_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1400 1400 0 0 0.15 0.15 {}
-C {capa.sym} 1560 1350 0 0 {name=cw_dn_short_edge m=1 value=1f}
-C {lab_pin.sym} 1560 1320 0 0 {name=l_1560_1320 sig_type=std_logic lab=dn_short_edge}
-C {lab_pin.sym} 1560 1380 0 0 {name=l_1560_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1520 1400 0 0 0.15 0.15 {}
-C {capa.sym} 1680 1350 0 0 {name=cw_up_long_n m=1 value=1f}
-C {lab_pin.sym} 1680 1320 0 0 {name=l_1680_1320 sig_type=std_logic lab=up_long_n}
-C {lab_pin.sym} 1680 1380 0 0 {name=l_1680_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1640 1400 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1350 0 0 {name=cw_up_short_n m=1 value=1f}
-C {lab_pin.sym} 1800 1320 0 0 {name=l_1800_1320 sig_type=std_logic lab=up_short_n}
-C {lab_pin.sym} 1800 1380 0 0 {name=l_1800_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1760 1400 0 0 0.15 0.15 {}
-C {capa.sym} 1920 1350 0 0 {name=cw_dn_long_n m=1 value=1f}
-C {lab_pin.sym} 1920 1320 0 0 {name=l_1920_1320 sig_type=std_logic lab=dn_long_n}
-C {lab_pin.sym} 1920 1380 0 0 {name=l_1920_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 1880 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2040 1350 0 0 {name=cw_dn_short_n m=1 value=1f}
-C {lab_pin.sym} 2040 1320 0 0 {name=l_2040_1320 sig_type=std_logic lab=dn_short_n}
-C {lab_pin.sym} 2040 1380 0 0 {name=l_2040_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2000 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2160 1350 0 0 {name=cw_lead_up m=1 value=1f}
-C {lab_pin.sym} 2160 1320 0 0 {name=l_2160_1320 sig_type=std_logic lab=lead_up}
-C {lab_pin.sym} 2160 1380 0 0 {name=l_2160_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2120 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2280 1350 0 0 {name=cw_lead_dn m=1 value=1f}
-C {lab_pin.sym} 2280 1320 0 0 {name=l_2280_1320 sig_type=std_logic lab=lead_dn}
-C {lab_pin.sym} 2280 1380 0 0 {name=l_2280_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2240 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2400 1350 0 0 {name=cw_lag_up m=1 value=1f}
-C {lab_pin.sym} 2400 1320 0 0 {name=l_2400_1320 sig_type=std_logic lab=lag_up}
-C {lab_pin.sym} 2400 1380 0 0 {name=l_2400_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2360 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2520 1350 0 0 {name=cw_lag_dn m=1 value=1f}
-C {lab_pin.sym} 2520 1320 0 0 {name=l_2520_1320 sig_type=std_logic lab=lag_dn}
-C {lab_pin.sym} 2520 1380 0 0 {name=l_2520_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2480 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2640 1350 0 0 {name=cw_up_seen m=1 value=1f}
-C {lab_pin.sym} 2640 1320 0 0 {name=l_2640_1320 sig_type=std_logic lab=up_seen}
-C {lab_pin.sym} 2640 1380 0 0 {name=l_2640_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2600 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2760 1350 0 0 {name=cw_dn_seen m=1 value=1f}
-C {lab_pin.sym} 2760 1320 0 0 {name=l_2760_1320 sig_type=std_logic lab=dn_seen}
-C {lab_pin.sym} 2760 1380 0 0 {name=l_2760_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2720 1400 0 0 0.15 0.15 {}
-C {capa.sym} 2880 1350 0 0 {name=cw_ref_n m=1 value=2f}
-C {lab_pin.sym} 2880 1320 0 0 {name=l_2880_1320 sig_type=std_logic lab=ref_n}
-C {lab_pin.sym} 2880 1380 0 0 {name=l_2880_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2840 1400 0 0 0.15 0.15 {}
-C {capa.sym} 3000 1350 0 0 {name=cw_clear_n m=1 value=2f}
-C {lab_pin.sym} 3000 1320 0 0 {name=l_3000_1320 sig_type=std_logic lab=clear_n}
-C {lab_pin.sym} 3000 1380 0 0 {name=l_3000_1380 sig_type=std_logic lab=vss}
-T {wire load estimate} 2960 1400 0 0 0.15 0.15 {}
+T {Wire loads} 2560 -160 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 2560 -110 0 0 0.15 0.15 {}
+C {capa.sym} 2560 100 0 0 {name=cw_up_drive m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 70 0 0 {name=lw1 sig_type=std_logic lab=up_drive}
+C {lab_pin.sym} 2560 130 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {4 fF: driver to both resistors 20 um at 0.21 fF/um, new} 2590 90 0 0 0.15 0.15 {}
+C {capa.sym} 2560 210 0 0 {name=cw_dn_drive m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 180 0 0 {name=lw3 sig_type=std_logic lab=dn_drive}
+C {lab_pin.sym} 2560 240 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {4 fF: as up_drive at 0.21 fF/um, new} 2590 200 0 0 0.15 0.15 {}
+C {capa.sym} 2560 320 0 0 {name=cw_up_long_rc m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 290 0 0 {name=lw5 sig_type=std_logic lab=up_long_rc}
+C {lab_pin.sym} 2560 350 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {4 fF: resistor, capacitor and threshold gate 12.5 um, top plate at 0.21 fF/um, new} 2590 310 0 0 0.15 0.15 {}
+C {capa.sym} 2560 430 0 0 {name=cw_up_short_rc m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 400 0 0 {name=lw7 sig_type=std_logic lab=up_short_rc}
+C {lab_pin.sym} 2560 460 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {4 fF: as up_long_rc at 0.21 fF/um, new} 2590 420 0 0 0.15 0.15 {}
+C {capa.sym} 2560 540 0 0 {name=cw_dn_long_rc m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 510 0 0 {name=lw9 sig_type=std_logic lab=dn_long_rc}
+C {lab_pin.sym} 2560 570 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {4 fF: as up_long_rc at 0.21 fF/um, new} 2590 530 0 0 0.15 0.15 {}
+C {capa.sym} 2560 650 0 0 {name=cw_dn_short_rc m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 620 0 0 {name=lw11 sig_type=std_logic lab=dn_short_rc}
+C {lab_pin.sym} 2560 680 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {4 fF: as up_long_rc at 0.21 fF/um, new} 2590 640 0 0 0.15 0.15 {}
+C {capa.sym} 2560 760 0 0 {name=cw_up_long_edge m=1 value=2f device="wire load"}
+C {lab_pin.sym} 2560 730 0 0 {name=lw13 sig_type=std_logic lab=up_long_edge}
+C {lab_pin.sym} 2560 790 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {2 fF: threshold to request inverter 11 um at 0.21 fF/um, x2.0 on 1 fF} 2590 750 0 0 0.15 0.15 {}
+C {capa.sym} 2560 870 0 0 {name=cw_up_short_edge m=1 value=2f device="wire load"}
+C {lab_pin.sym} 2560 840 0 0 {name=lw15 sig_type=std_logic lab=up_short_edge}
+C {lab_pin.sym} 2560 900 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {2 fF: as up_long_edge at 0.21 fF/um, x2.0 on 1 fF} 2590 860 0 0 0.15 0.15 {}
+C {capa.sym} 2560 980 0 0 {name=cw_dn_long_edge m=1 value=2f device="wire load"}
+C {lab_pin.sym} 2560 950 0 0 {name=lw17 sig_type=std_logic lab=dn_long_edge}
+C {lab_pin.sym} 2560 1010 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {2 fF: as up_long_edge at 0.21 fF/um, x2.0 on 1 fF} 2590 970 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1090 0 0 {name=cw_dn_short_edge m=1 value=2f device="wire load"}
+C {lab_pin.sym} 2560 1060 0 0 {name=lw19 sig_type=std_logic lab=dn_short_edge}
+C {lab_pin.sym} 2560 1120 0 0 {name=lw20 sig_type=std_logic lab=vss}
+T {2 fF: as up_long_edge at 0.21 fF/um, x2.0 on 1 fF} 2590 1080 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1200 0 0 {name=cw_up_long_n m=1 value=3f device="wire load"}
+C {lab_pin.sym} 2560 1170 0 0 {name=lw21 sig_type=std_logic lab=up_long_n}
+C {lab_pin.sym} 2560 1230 0 0 {name=lw22 sig_type=std_logic lab=vss}
+T {3 fF: request to race latch 16 um at 0.21 fF/um, x3.0 on 1 fF} 2590 1190 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1310 0 0 {name=cw_up_short_n m=1 value=3f device="wire load"}
+C {lab_pin.sym} 2560 1280 0 0 {name=lw23 sig_type=std_logic lab=up_short_n}
+C {lab_pin.sym} 2560 1340 0 0 {name=lw24 sig_type=std_logic lab=vss}
+T {3 fF: as up_long_n at 0.21 fF/um, x3.0 on 1 fF} 2590 1300 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1420 0 0 {name=cw_dn_long_n m=1 value=3f device="wire load"}
+C {lab_pin.sym} 2560 1390 0 0 {name=lw25 sig_type=std_logic lab=dn_long_n}
+C {lab_pin.sym} 2560 1450 0 0 {name=lw26 sig_type=std_logic lab=vss}
+T {3 fF: as up_long_n at 0.21 fF/um, x3.0 on 1 fF} 2590 1410 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1530 0 0 {name=cw_dn_short_n m=1 value=3f device="wire load"}
+C {lab_pin.sym} 2560 1500 0 0 {name=lw27 sig_type=std_logic lab=dn_short_n}
+C {lab_pin.sym} 2560 1560 0 0 {name=lw28 sig_type=std_logic lab=vss}
+T {3 fF: as up_long_n at 0.21 fF/um, x3.0 on 1 fF} 2590 1520 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1640 0 0 {name=cw_lead_up m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 1610 0 0 {name=lw29 sig_type=std_logic lab=lead_up}
+C {lab_pin.sym} 2560 1670 0 0 {name=lw30 sig_type=std_logic lab=vss}
+T {4 fF: latch cross and flip-flop clock 18 um, each side alike at 0.21 fF/um, x4.0 on 1 fF} 2590 1630 0 0 0.15 0.15 {}
+C {capa.sym} 2560 1750 0 0 {name=cw_lead_dn m=1 value=4f device="wire load"}
+C {lab_pin.sym} 2560 1720 0 0 {name=lw31 sig_type=std_logic lab=lead_dn}
+C {lab_pin.sym} 2560 1780 0 0 {name=lw32 sig_type=std_logic lab=vss}
+T {4 fF: as lead_up at 0.21 fF/um, x4.0 on 1 fF} 2590 1740 0 0 0.15 0.15 {}
+C {capa.sym} 4060 100 0 0 {name=cw_lag_up m=1 value=4f device="wire load"}
+C {lab_pin.sym} 4060 70 0 0 {name=lw33 sig_type=std_logic lab=lag_up}
+C {lab_pin.sym} 4060 130 0 0 {name=lw34 sig_type=std_logic lab=vss}
+T {4 fF: as lead_up at 0.21 fF/um, x4.0 on 1 fF} 4090 90 0 0 0.15 0.15 {}
+C {capa.sym} 4060 210 0 0 {name=cw_lag_dn m=1 value=4f device="wire load"}
+C {lab_pin.sym} 4060 180 0 0 {name=lw35 sig_type=std_logic lab=lag_dn}
+C {lab_pin.sym} 4060 240 0 0 {name=lw36 sig_type=std_logic lab=vss}
+T {4 fF: as lead_up at 0.21 fF/um, x4.0 on 1 fF} 4090 200 0 0 0.15 0.15 {}
+C {capa.sym} 4060 320 0 0 {name=cw_up_seen m=1 value=3f device="wire load"}
+C {lab_pin.sym} 4060 290 0 0 {name=lw37 sig_type=std_logic lab=up_seen}
+C {lab_pin.sym} 4060 350 0 0 {name=lw38 sig_type=std_logic lab=vss}
+T {3 fF: flip-flop to gate 16 um at 0.21 fF/um, x3.0 on 1 fF} 4090 310 0 0 0.15 0.15 {}
+C {capa.sym} 4060 430 0 0 {name=cw_dn_seen m=1 value=3f device="wire load"}
+C {lab_pin.sym} 4060 400 0 0 {name=lw39 sig_type=std_logic lab=dn_seen}
+C {lab_pin.sym} 4060 460 0 0 {name=lw40 sig_type=std_logic lab=vss}
+T {3 fF: as up_seen at 0.21 fF/um, x3.0 on 1 fF} 4090 420 0 0 0.15 0.15 {}
+C {capa.sym} 4060 540 0 0 {name=cw_miss m=1 value=3f device="wire load"}
+C {lab_pin.sym} 4060 510 0 0 {name=lw41 sig_type=std_logic lab=miss}
+C {lab_pin.sym} 4060 570 0 0 {name=lw42 sig_type=std_logic lab=vss}
+T {3 fF: gate to sampling flip-flop 14 um at 0.21 fF/um, new} 4090 530 0 0 0.15 0.15 {}
+C {capa.sym} 4060 650 0 0 {name=cw_ref_n m=1 value=4f device="wire load"}
+C {lab_pin.sym} 4060 620 0 0 {name=lw43 sig_type=std_logic lab=ref_n}
+C {lab_pin.sym} 4060 680 0 0 {name=lw44 sig_type=std_logic lab=vss}
+T {4 fF: inverter to sampling clock and delay 21 um at 0.21 fF/um, x2.0 on 2 fF} 4090 640 0 0 0.15 0.15 {}
+C {capa.sym} 4060 760 0 0 {name=cw_clear_start m=1 value=4f device="wire load"}
+C {lab_pin.sym} 4060 730 0 0 {name=lw45 sig_type=std_logic lab=clear_start}
+C {lab_pin.sym} 4060 790 0 0 {name=lw46 sig_type=std_logic lab=vss}
+T {4 fF: delay to delay and gate 19 um at 0.21 fF/um, new} 4090 750 0 0 0.15 0.15 {}
+C {capa.sym} 4060 870 0 0 {name=cw_clear_late m=1 value=2f device="wire load"}
+C {lab_pin.sym} 4060 840 0 0 {name=lw47 sig_type=std_logic lab=clear_late}
+C {lab_pin.sym} 4060 900 0 0 {name=lw48 sig_type=std_logic lab=vss}
+T {2 fF: delay to inverter 11 um at 0.21 fF/um, new} 4090 860 0 0 0.15 0.15 {}
+C {capa.sym} 4060 980 0 0 {name=cw_clear_stop m=1 value=2f device="wire load"}
+C {lab_pin.sym} 4060 950 0 0 {name=lw49 sig_type=std_logic lab=clear_stop}
+C {lab_pin.sym} 4060 1010 0 0 {name=lw50 sig_type=std_logic lab=vss}
+T {2 fF: inverter to gate 11 um at 0.21 fF/um, new} 4090 970 0 0 0.15 0.15 {}
+C {capa.sym} 4060 1090 0 0 {name=cw_clear_n m=1 value=7f device="wire load"}
+C {lab_pin.sym} 4060 1060 0 0 {name=lw51 sig_type=std_logic lab=clear_n}
+C {lab_pin.sym} 4060 1120 0 0 {name=lw52 sig_type=std_logic lab=vss}
+T {7 fF: gate to both flip-flop resets 34 um at 0.21 fF/um, x3.5 on 2 fF} 4090 1080 0 0 0.15 0.15 {}
+C {capa.sym} 4060 1200 0 0 {name=cw_late m=1 value=25f device="wire load"}
+C {lab_pin.sym} 4060 1170 0 0 {name=lw53 sig_type=std_logic lab=late}
+C {lab_pin.sym} 4060 1230 0 0 {name=lw54 sig_type=std_logic lab=vss}
+T {25 fF: 150 um to the logic at 0.15 fF/um, new} 4090 1190 0 0 0.15 0.15 {}

@@ -55,15 +55,6 @@ C {sg13g2_pr/rppd.sym} 780 -440 0 0 {name=R3 w=1e-6 l=11.4e-6 model=rppd body=vs
 C {lab_pin.sym} 780 -470 0 0 {name=l25 lab=cp_out}
 C {lab_pin.sym} 780 -410 0 0 {name=l26 lab=vctrl}
 T {3 kohm: with the oscillator's 5.6 pF control input, a pole at 9.4 MHz} 800 -450 0 0 0.2 0.2 {}
-T {Wire loads} 760 -360 0 0 0.3 0.3 {}
-C {capa.sym} 780 -280 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} 780 -310 0 0 {name=l27 lab=cp_out}
-C {lab_pin.sym} 780 -250 0 0 {name=l28 lab=vss}
-T {wire load estimate, pump to filter} 800 -290 0 0 0.2 0.2 {}
-C {capa.sym} 940 -280 0 0 {name=Cw2 m=1 value=30f}
-C {lab_pin.sym} 940 -310 0 0 {name=l29 lab=vctrl}
-C {lab_pin.sym} 940 -250 0 0 {name=l30 lab=vss}
-T {wire load estimate, filter to varactor} 960 -290 0 0 0.2 0.2 {}
 T {Preset string, gated so it draws nothing in lock} 1200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -620 0 0 {name=M1 l=0.13u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X ad=163.2p as=166.6p pd=992.6u ps=1013u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -227,3 +218,15 @@ C {lab_pin.sym} 3720 80 0 0 {name=l115 lab=preset_low}
 C {lab_pin.sym} 3720 120 0 0 {name=l116 lab=preset_high}
 C {lab_pin.sym} 3840 80 0 0 {name=l117 lab=sel_mid}
 T {as x2} 3720 130 0 0 0.2 0.2 {}
+T {Wire loads} 4440 -650 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 4440 -600 0 0 0.15 0.15 {}
+C {capa.sym} 4440 -390 0 0 {name=Cw1 m=1 value=45f device="wire load"}
+C {lab_pin.sym} 4440 -420 0 0 {name=lw1 sig_type=std_logic lab=cp_out}
+C {lab_pin.sym} 4440 -360 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {45 fF: preset switches 20 um, 150 um from the pump and 100 um to R1, C2 and R3 at 0.21 and 0.15 fF/um, x2.2 on 20 fF; small beside C2's 3 pF} 4470 -400 0 0 0.15 0.15 {}
+C {capa.sym} 4440 -280 0 0 {name=Cw2 m=1 value=40f device="wire load"}
+C {lab_pin.sym} 4440 -310 0 0 {name=lw3 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 4440 -250 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {40 fF: preset switches 20 um, 250 um to the oscillator at 0.21 and 0.15 fF/um, x1.3 on 30 fF; small beside the oscillator's 5 pF CCTL} 4470 -290 0 0 0.15 0.15 {}

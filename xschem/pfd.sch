@@ -114,32 +114,59 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 650 1050 0 0 {name=xdrv_dnb VDD=vdd VSS=vss
 C {lab_pin.sym} 610 1050 0 0 {name=l_610_1050 sig_type=std_logic lab=dn_pass}
 C {lab_pin.sym} 690 1050 0 1 {name=l_690_1050 sig_type=std_logic lab=dnb}
 T {x2 drive for 10 fF of switch gates} 590 1100 0 0 0.2 0.2 {}
-T {Wire load estimates} 1000 500 0 0 0.3 0.3 {}
-C {capa.sym} 1000 650 0 0 {name=cw_q_up m=1 value=2f}
-C {lab_pin.sym} 1000 620 0 0 {name=l_1000_620 sig_type=std_logic lab=q_up}
-C {lab_pin.sym} 1000 680 0 0 {name=l_1000_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 960 700 0 0 0.15 0.15 {}
-C {capa.sym} 1120 650 0 0 {name=cw_q_dn m=1 value=2f}
-C {lab_pin.sym} 1120 620 0 0 {name=l_1120_620 sig_type=std_logic lab=q_dn}
-C {lab_pin.sym} 1120 680 0 0 {name=l_1120_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 1080 700 0 0 0.15 0.15 {}
-C {capa.sym} 1240 650 0 0 {name=cw_reset_n m=1 value=3f}
-C {lab_pin.sym} 1240 620 0 0 {name=l_1240_620 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 1240 680 0 0 {name=l_1240_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 1200 700 0 0 0.15 0.15 {}
-C {capa.sym} 1360 650 0 0 {name=cw_up m=1 value=3f}
-C {lab_pin.sym} 1360 620 0 0 {name=l_1360_620 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1360 680 0 0 {name=l_1360_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 1320 700 0 0 0.15 0.15 {}
-C {capa.sym} 1480 650 0 0 {name=cw_upb m=1 value=3f}
-C {lab_pin.sym} 1480 620 0 0 {name=l_1480_620 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1480 680 0 0 {name=l_1480_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 1440 700 0 0 0.15 0.15 {}
-C {capa.sym} 1600 650 0 0 {name=cw_dn m=1 value=3f}
-C {lab_pin.sym} 1600 620 0 0 {name=l_1600_620 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1600 680 0 0 {name=l_1600_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 1560 700 0 0 0.15 0.15 {}
-C {capa.sym} 1720 650 0 0 {name=cw_dnb m=1 value=3f}
-C {lab_pin.sym} 1720 620 0 0 {name=l_1720_620 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1720 680 0 0 {name=l_1720_680 sig_type=std_logic lab=vss}
-T {wire load estimate} 1680 700 0 0 0.15 0.15 {}
+T {Wire loads} 1740 -160 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 1740 -110 0 0 0.15 0.15 {}
+C {capa.sym} 1740 100 0 0 {name=cw_q_up m=1 value=7f device="wire load"}
+C {lab_pin.sym} 1740 70 0 0 {name=lw1 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 1740 130 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {7 fF: flip-flop to buffer, pass gate and reset gate 32.7 um at 0.21 fF/um, x3.5 on 2 fF} 1770 90 0 0 0.15 0.15 {}
+C {capa.sym} 1740 210 0 0 {name=cw_q_dn m=1 value=7f device="wire load"}
+C {lab_pin.sym} 1740 180 0 0 {name=lw3 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1740 240 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {7 fF: as q_up at 0.21 fF/um, x3.5 on 2 fF} 1770 200 0 0 0.15 0.15 {}
+C {capa.sym} 1740 320 0 0 {name=cw_reset_n m=1 value=8f device="wire load"}
+C {lab_pin.sym} 1740 290 0 0 {name=lw5 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} 1740 350 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {8 fF: delay to both flip-flops 39 um at 0.21 fF/um, x2.7 on 3 fF} 1770 310 0 0 0.15 0.15 {}
+C {capa.sym} 1740 430 0 0 {name=cw_reset_a m=1 value=2f device="wire load"}
+C {lab_pin.sym} 1740 400 0 0 {name=lw7 sig_type=std_logic lab=reset_a}
+C {lab_pin.sym} 1740 460 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {2 fF: reset gate to first delay 11 um at 0.21 fF/um, new} 1770 420 0 0 0.15 0.15 {}
+C {capa.sym} 1740 540 0 0 {name=cw_reset_b m=1 value=2f device="wire load"}
+C {lab_pin.sym} 1740 510 0 0 {name=lw9 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 1740 570 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {2 fF: first to second delay 11 um at 0.21 fF/um, new} 1770 530 0 0 0.15 0.15 {}
+C {capa.sym} 1740 650 0 0 {name=cw_up_int m=1 value=2f device="wire load"}
+C {lab_pin.sym} 1740 620 0 0 {name=lw11 sig_type=std_logic lab=up_int}
+C {lab_pin.sym} 1740 680 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {2 fF: buffer to driver 11 um at 0.21 fF/um, new} 1770 640 0 0 0.15 0.15 {}
+C {capa.sym} 1740 760 0 0 {name=cw_dn_int m=1 value=2f device="wire load"}
+C {lab_pin.sym} 1740 730 0 0 {name=lw13 sig_type=std_logic lab=dn_int}
+C {lab_pin.sym} 1740 790 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {2 fF: as up_int at 0.21 fF/um, new} 1770 750 0 0 0.15 0.15 {}
+C {capa.sym} 1740 870 0 0 {name=cw_up_pass m=1 value=4f device="wire load"}
+C {lab_pin.sym} 1740 840 0 0 {name=lw15 sig_type=std_logic lab=up_pass}
+C {lab_pin.sym} 1740 900 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {4 fF: pass gate strips to driver 16.7 um at 0.21 fF/um, new} 1770 860 0 0 0.15 0.15 {}
+C {capa.sym} 1740 980 0 0 {name=cw_dn_pass m=1 value=4f device="wire load"}
+C {lab_pin.sym} 1740 950 0 0 {name=lw17 sig_type=std_logic lab=dn_pass}
+C {lab_pin.sym} 1740 1010 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {4 fF: as up_pass at 0.21 fF/um, new} 1770 970 0 0 0.15 0.15 {}
+C {capa.sym} 1740 1090 0 0 {name=cw_up m=1 value=30f device="wire load"}
+C {lab_pin.sym} 1740 1060 0 0 {name=lw19 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1740 1120 0 0 {name=lw20 sig_type=std_logic lab=vss}
+T {30 fF: across the four pump units 84 um, 50 um to the pump and 40 um to the lock window at 0.21 and 0.15 fF/um, x10 on 3 fF} 1770 1080 0 0 0.15 0.15 {}
+C {capa.sym} 1740 1200 0 0 {name=cw_dn m=1 value=30f device="wire load"}
+C {lab_pin.sym} 1740 1170 0 0 {name=lw21 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1740 1230 0 0 {name=lw22 sig_type=std_logic lab=vss}
+T {30 fF: as up at 0.21 and 0.15 fF/um, x10 on 3 fF} 1770 1190 0 0 0.15 0.15 {}
+C {capa.sym} 1740 1310 0 0 {name=cw_upb m=1 value=25f device="wire load"}
+C {lab_pin.sym} 1740 1280 0 0 {name=lw23 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1740 1340 0 0 {name=lw24 sig_type=std_logic lab=vss}
+T {25 fF: across the four pump units 84 um, 50 um to the pump at 0.21 and 0.15 fF/um, x8.3 on 3 fF} 1770 1300 0 0 0.15 0.15 {}
+C {capa.sym} 1740 1420 0 0 {name=cw_dnb m=1 value=25f device="wire load"}
+C {lab_pin.sym} 1740 1390 0 0 {name=lw25 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 1740 1450 0 0 {name=lw26 sig_type=std_logic lab=vss}
+T {25 fF: as upb at 0.21 and 0.15 fF/um, x8.3 on 3 fF} 1770 1410 0 0 0.15 0.15 {}

@@ -19,7 +19,15 @@ C {sg13g2_stdcells/sg13g2_buf_4.sym} 540 -200 0 0 {name=x2 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 500 -200 0 0 {name=l3 lab=mid}
 C {lab_pin.sym} 580 -200 0 0 {name=l4 lab=out}
 T {buf_4: PFD, lock window and logic clock, about 30 fF} 500 -160 0 0 0.2 0.2 {}
-C {capa.sym} 420 -120 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 420 -150 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} 420 -90 0 0 {name=l6 lab=vss}
-T {wire load estimate} 440 -130 0 0 0.2 0.2 {}
+T {Wire loads} 1180 -240 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 1180 -190 0 0 0.15 0.15 {}
+C {capa.sym} 1180 20 0 0 {name=Cw1 m=1 value=5f device="wire load"}
+C {lab_pin.sym} 1180 -10 0 0 {name=lw1 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1180 50 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {5 fF kept: buf_2 to buf_4 in adjacent cells, where 11 um at 0.21 fF/um gives 2 fF} 1210 10 0 0 0.15 0.15 {}
+C {capa.sym} 1180 130 0 0 {name=Cw2 m=1 value=30f device="wire load"}
+C {lab_pin.sym} 1180 100 0 0 {name=lw3 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1180 160 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {30 fF: 60 um to the detector and lock window, 150 um to the logic clock at 0.15 fF/um, new} 1210 120 0 0 0.15 0.15 {}

@@ -162,12 +162,15 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 840 0 0 {name=x4 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 1160 840 0 0 {name=l86 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1240 840 0 0 {name=l87 sig_type=std_logic lab=a4_n}
 T {minimum cell, static code} 1260 880 0 0 0.15 0.15 {}
-T {WIRE LOADS} 1600 -120 0 0 0.3 0.3 {}
-C {capa.sym} 1600 0 0 0 {name=C1 m=1 value=20f}
-C {lab_pin.sym} 1600 -30 0 0 {name=l88 sig_type=std_logic lab=ib_tail}
-C {lab_pin.sym} 1600 30 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {20f: wire load estimate} 1660 40 0 0 0.15 0.15 {}
-C {capa.sym} 1850 0 0 0 {name=C2 m=1 value=30f}
-C {lab_pin.sym} 1850 -30 0 0 {name=l90 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1850 30 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {30f: wire load estimate} 1910 40 0 0 0.15 0.15 {}
+T {Wire loads} 1840 -30 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 1840 20 0 0 0.15 0.15 {}
+C {capa.sym} 1840 230 0 0 {name=C1 m=1 value=75f device="wire load"}
+C {lab_pin.sym} 1840 200 0 0 {name=lw1 sig_type=std_logic lab=ib_tail}
+C {lab_pin.sym} 1840 260 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {75 fF: diode and mirror gates, drains and switches 364 um at 0.21 fF/um, x3.8 on 20 fF} 1870 220 0 0 0.15 0.15 {}
+C {capa.sym} 1840 340 0 0 {name=C2 m=1 value=370f device="wire load"}
+C {lab_pin.sym} 1840 310 0 0 {name=lw3 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1840 370 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {370 fF: drains of the 611 unit fingers 1683 um, 100 um joining the rows at 0.21 fF/um, x12 on 30 fF} 1870 330 0 0 0.15 0.15 {}

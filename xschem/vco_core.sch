@@ -224,23 +224,6 @@ C {lab_pin.sym} 1620 540 2 0 {name=l180 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1580 570 0 0 {name=l181 sig_type=std_logic lab=gate_mid_n}
 C {lab_pin.sym} 1620 600 2 0 {name=l182 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1620 570 2 0 {name=l183 sig_type=std_logic lab=vss}
-T {wire load estimates} 0 -250 0 0 0.3 0.3 {}
-C {capa.sym} 0 -150 0 0 {name=CW1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 -180 0 0 {name=l186 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 0 -120 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {wire load estimate: vctrl route over 32 units and the decoupling cap} 30 -160 0 0 0.2 0.2 {}
-C {capa.sym} 0 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 -30 0 0 {name=l190 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 30 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {wire load estimate: tank route to coil} 30 -10 0 0 0.2 0.2 {}
-C {capa.sym} 0 150 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 120 0 0 {name=l194 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 0 180 0 0 {name=l195 sig_type=std_logic lab=vss}
-T {wire load estimate: tank route to coil} 30 140 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 270 0 0 {name=l198 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 330 0 0 {name=l199 sig_type=std_logic lab=vss}
-T {wire load estimate: tail route to tail_dac} 30 290 0 0 0.2 0.2 {}
 T {varactor gate coupling and bias} 2000 -700 0 0 0.3 0.3 {}
 T {The gates are AC-coupled and biased below vdd, so the two C-V steps sit 0.4 V apart across mid-window. The gain then stays within 13 % over vdd/2 +- 0.15 V at every corner, where it ran from 76 to 193 MHz/V at tt with the gates on the tank.} 2000 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -560 0 0 {name=CCHP model=cap_cmim w=51.6e-6 l=51.6e-6 spiceprefix=X m=1}
@@ -308,27 +291,47 @@ C {sg13g2_pr/cap_cmim.sym} 3700 -600 0 0 {name=CCTL model=cap_cmim w=57.7e-6 l=5
 C {lab_pin.sym} 3700 -630 0 0 {name=l332 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 3700 -570 0 0 {name=l333 sig_type=std_logic lab=vss}
 T {5 pF: the tank's common-mode ripple at twice the oscillation frequency reaches vctrl through the varactors and detunes them. Behind R3 the tank ran 17 MHz fast with no cap here, and 1.7 MHz at most (ss) with 5 pF.} 3730 -610 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -450 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 -480 0 0 {name=l334 sig_type=std_logic lab=gate_high_p}
-C {lab_pin.sym} 3700 -420 0 0 {name=l335 sig_type=std_logic lab=vss}
-T {wire load estimate: gate route over 11 units} 3730 -460 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -340 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 -370 0 0 {name=l336 sig_type=std_logic lab=gate_high_n}
-C {lab_pin.sym} 3700 -310 0 0 {name=l337 sig_type=std_logic lab=vss}
-T {wire load estimate: gate route over 11 units} 3730 -350 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -230 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 -260 0 0 {name=l338 sig_type=std_logic lab=gate_mid_p}
-C {lab_pin.sym} 3700 -200 0 0 {name=l339 sig_type=std_logic lab=vss}
-T {wire load estimate: gate route over 5 units} 3730 -240 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -120 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 -150 0 0 {name=l340 sig_type=std_logic lab=gate_mid_n}
-C {lab_pin.sym} 3700 -90 0 0 {name=l341 sig_type=std_logic lab=vss}
-T {wire load estimate: gate route over 5 units} 3730 -130 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -10 0 0 {name=CW9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 -40 0 0 {name=l342 sig_type=std_logic lab=bias_high}
-C {lab_pin.sym} 3700 20 0 0 {name=l343 sig_type=std_logic lab=vss}
-T {wire load estimate: bias route} 3730 -20 0 0 0.2 0.2 {}
-C {capa.sym} 3700 100 0 0 {name=CW10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 70 0 0 {name=l344 sig_type=std_logic lab=bias_mid}
-C {lab_pin.sym} 3700 130 0 0 {name=l345 sig_type=std_logic lab=vss}
-T {wire load estimate: bias route} 3730 90 0 0 0.2 0.2 {}
+T {Wire loads} 4300 -630 0 0 0.3 0.3 {}
+T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
+0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
+2.2 fF a bottom plate and 1.3 fF a top plate of cap_cmim (div2 inp and ckp). A strip counts its finger and 3.5 um, a gate contact 3 um.} 4300 -580 0 0 0.15 0.15 {}
+C {capa.sym} 4300 -370 0 0 {name=CW2 m=1 value=150f device="wire load"}
+C {lab_pin.sym} 4300 -400 0 0 {name=lw1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4300 -340 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {150 fF: pair drains and gates 504 um, coil, coupling caps, bank and buffer inputs 300 um at 0.21 and 0.15 fF/um, x15 on 10 fF} 4330 -380 0 0 0.15 0.15 {}
+C {capa.sym} 4300 -260 0 0 {name=CW3 m=1 value=150f device="wire load"}
+C {lab_pin.sym} 4300 -290 0 0 {name=lw3 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4300 -230 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {150 fF: as outp at 0.21 and 0.15 fF/um, x15 on 10 fF} 4330 -270 0 0 0.15 0.15 {}
+C {capa.sym} 4300 -150 0 0 {name=CW4 m=1 value=130f device="wire load"}
+C {lab_pin.sym} 4300 -180 0 0 {name=lw5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 4300 -120 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {130 fF: 66 source strips of the pair 591 um, 50 um to tail_dac at 0.21 and 0.15 fF/um, x13 on 10 fF} 4330 -160 0 0 0.15 0.15 {}
+C {capa.sym} 4300 -40 0 0 {name=CW1 m=1 value=200f device="wire load"}
+C {lab_pin.sym} 4300 -70 0 0 {name=lw7 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 4300 -10 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {200 fF: 160 strips of the 32 varactor units 940 um at 0.21 fF/um, x4.0 on 50 fF; 3.6 % of CCTL's 5 pF} 4330 -50 0 0 0.15 0.15 {}
+C {capa.sym} 4300 70 0 0 {name=CW5 m=1 value=40f device="wire load"}
+C {lab_pin.sym} 4300 40 0 0 {name=lw9 sig_type=std_logic lab=gate_high_p}
+C {lab_pin.sym} 4300 100 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {40 fF: 44 gate contacts 152 um, 40 um to CCHP and RBHP, CCHP's bottom plate at 0.21 and 0.15 fF/um, x2.0 on 20 fF} 4330 60 0 0 0.15 0.15 {}
+C {capa.sym} 4300 180 0 0 {name=CW6 m=1 value=40f device="wire load"}
+C {lab_pin.sym} 4300 150 0 0 {name=lw11 sig_type=std_logic lab=gate_high_n}
+C {lab_pin.sym} 4300 210 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {40 fF: as gate_high_p at 0.21 and 0.15 fF/um, x2.0 on 20 fF} 4330 170 0 0 0.15 0.15 {}
+C {capa.sym} 4300 290 0 0 {name=CW7 m=1 value=25f device="wire load"}
+C {lab_pin.sym} 4300 260 0 0 {name=lw13 sig_type=std_logic lab=gate_mid_p}
+C {lab_pin.sym} 4300 320 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {25 fF: 20 gate contacts 75 um, 40 um to CCMP and RBMP, CCMP's bottom plate at 0.21 and 0.15 fF/um, x2.5 on 10 fF} 4330 280 0 0 0.15 0.15 {}
+C {capa.sym} 4300 400 0 0 {name=CW8 m=1 value=25f device="wire load"}
+C {lab_pin.sym} 4300 370 0 0 {name=lw15 sig_type=std_logic lab=gate_mid_n}
+C {lab_pin.sym} 4300 430 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {25 fF: as gate_mid_p at 0.21 and 0.15 fF/um, x2.5 on 10 fF} 4330 390 0 0 0.15 0.15 {}
+C {capa.sym} 4300 510 0 0 {name=CW9 m=1 value=16f device="wire load"}
+C {lab_pin.sym} 4300 480 0 0 {name=lw17 sig_type=std_logic lab=bias_high}
+C {lab_pin.sym} 4300 540 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {16 fF: 100 um from the divider to four gate resistors at 0.15 fF/um, x3.2 on 5 fF; negligible beside CDH's 4 pF} 4330 500 0 0 0.15 0.15 {}
+C {capa.sym} 4300 620 0 0 {name=CW10 m=1 value=16f device="wire load"}
+C {lab_pin.sym} 4300 590 0 0 {name=lw19 sig_type=std_logic lab=bias_mid}
+C {lab_pin.sym} 4300 650 0 0 {name=lw20 sig_type=std_logic lab=vss}
+T {16 fF: as bias_high at 0.15 fF/um, x3.2 on 5 fF; negligible beside CDM's 4 pF} 4330 610 0 0 0.15 0.15 {}
