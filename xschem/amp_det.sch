@@ -41,10 +41,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CV2 model=cap_cmim w=10u l=10u m=1 s
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l13 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {150 fF, sinks 2nd harmonic} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CCP model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CCP model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l16 sig_type=std_logic lab=xp}
-T {13.5 fF, tank load under 10 fF} -60 350 0 0 0.2 0.2 {}
+T {19.4 fF: with the 7 fF wire on xp the attenuation stays 0.45, tank load near 11 fF} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CDP model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l17 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -53,10 +53,10 @@ C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RBP w=0.5u l=30u model=rppd body=vss sp
 C {devices/lab_pin.sym} 600 270 0 0 {name=l19 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l20 sig_type=std_logic lab=vb}
 T {15.6 kohm, corner near 350 MHz} 540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CCN model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CCN model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l22 sig_type=std_logic lab=xn}
-T {13.5 fF, tank load under 10 fF} 840 350 0 0 0.2 0.2 {}
+T {matches CCP} 840 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CDN model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l23 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l24 sig_type=std_logic lab=vss}
