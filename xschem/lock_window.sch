@@ -28,10 +28,10 @@ C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=rup_long model=rppd body=vss spiceprefix=
 C {lab_pin.sym} 450 -30 0 0 {name=l_450_-30 sig_type=std_logic lab=up_drive}
 C {lab_pin.sym} 450 30 0 0 {name=l_450_30 sig_type=std_logic lab=up_long_rc}
 T {7.5 kohm, long branch, sets the window} 390 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=cup_long model=cap_cmim spiceprefix=X m=1 w=2.6u l=2.6u}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=cup_long model=cap_cmim spiceprefix=X m=1 w=2.02u l=2.02u}
 C {lab_pin.sym} 600 -30 0 0 {name=l_600_-30 sig_type=std_logic lab=up_long_rc}
 C {lab_pin.sym} 600 30 0 0 {name=l_600_30 sig_type=std_logic lab=vss}
-T {10 fF, equal in both branches} 540 50 0 0 0.2 0.2 {}
+T {6.1 fF, equal in both branches: with the node's 4 fF of wire the RC is that of 10 fF} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 750 0 0 0 {name=xup_long_threshold VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 710 0 0 0 {name=l_710_0 sig_type=std_logic lab=up_long_rc}
 C {lab_pin.sym} 790 0 0 1 {name=l_790_0 sig_type=std_logic lab=up_long_edge}
@@ -44,10 +44,10 @@ C {sg13g2_pr/rppd.sym} 450 300 0 0 {name=rup_short model=rppd body=vss spicepref
 C {lab_pin.sym} 450 270 0 0 {name=l_450_270 sig_type=std_logic lab=up_drive}
 C {lab_pin.sym} 450 330 0 0 {name=l_450_330 sig_type=std_logic lab=up_short_rc}
 T {4.2 kohm, keeps this ramp slow as well} 390 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=cup_short model=cap_cmim spiceprefix=X m=1 w=2.6u l=2.6u}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=cup_short model=cap_cmim spiceprefix=X m=1 w=2.02u l=2.02u}
 C {lab_pin.sym} 600 270 0 0 {name=l_600_270 sig_type=std_logic lab=up_short_rc}
 C {lab_pin.sym} 600 330 0 0 {name=l_600_330 sig_type=std_logic lab=vss}
-T {10 fF, equal in both branches} 540 350 0 0 0.2 0.2 {}
+T {6.1 fF, equal in both branches: with the node's 4 fF of wire the RC is that of 10 fF} 540 350 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 750 300 0 0 {name=xup_short_threshold VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 710 300 0 0 {name=l_710_300 sig_type=std_logic lab=up_short_rc}
 C {lab_pin.sym} 790 300 0 1 {name=l_790_300 sig_type=std_logic lab=up_short_edge}
@@ -65,10 +65,10 @@ C {sg13g2_pr/rppd.sym} 450 600 0 0 {name=rdn_long model=rppd body=vss spiceprefi
 C {lab_pin.sym} 450 570 0 0 {name=l_450_570 sig_type=std_logic lab=dn_drive}
 C {lab_pin.sym} 450 630 0 0 {name=l_450_630 sig_type=std_logic lab=dn_long_rc}
 T {7.5 kohm, long branch, sets the window} 390 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=cdn_long model=cap_cmim spiceprefix=X m=1 w=2.6u l=2.6u}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=cdn_long model=cap_cmim spiceprefix=X m=1 w=2.02u l=2.02u}
 C {lab_pin.sym} 600 570 0 0 {name=l_600_570 sig_type=std_logic lab=dn_long_rc}
 C {lab_pin.sym} 600 630 0 0 {name=l_600_630 sig_type=std_logic lab=vss}
-T {10 fF, equal in both branches} 540 650 0 0 0.2 0.2 {}
+T {6.1 fF, equal in both branches: with the node's 4 fF of wire the RC is that of 10 fF} 540 650 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 750 600 0 0 {name=xdn_long_threshold VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 710 600 0 0 {name=l_710_600 sig_type=std_logic lab=dn_long_rc}
 C {lab_pin.sym} 790 600 0 1 {name=l_790_600 sig_type=std_logic lab=dn_long_edge}
@@ -81,10 +81,10 @@ C {sg13g2_pr/rppd.sym} 450 900 0 0 {name=rdn_short model=rppd body=vss spicepref
 C {lab_pin.sym} 450 870 0 0 {name=l_450_870 sig_type=std_logic lab=dn_drive}
 C {lab_pin.sym} 450 930 0 0 {name=l_450_930 sig_type=std_logic lab=dn_short_rc}
 T {4.2 kohm, keeps this ramp slow as well} 390 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=cdn_short model=cap_cmim spiceprefix=X m=1 w=2.6u l=2.6u}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=cdn_short model=cap_cmim spiceprefix=X m=1 w=2.02u l=2.02u}
 C {lab_pin.sym} 600 870 0 0 {name=l_600_870 sig_type=std_logic lab=dn_short_rc}
 C {lab_pin.sym} 600 930 0 0 {name=l_600_930 sig_type=std_logic lab=vss}
-T {10 fF, equal in both branches} 540 950 0 0 0.2 0.2 {}
+T {6.1 fF, equal in both branches: with the node's 4 fF of wire the RC is that of 10 fF} 540 950 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 750 900 0 0 {name=xdn_short_threshold VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 710 900 0 0 {name=l_710_900 sig_type=std_logic lab=dn_short_rc}
 C {lab_pin.sym} 790 900 0 1 {name=l_790_900 sig_type=std_logic lab=dn_short_edge}
