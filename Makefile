@@ -204,3 +204,17 @@ budget: netlist layout $(PACKAGES)
 	done
 	$(PYTHON) -m alrix.budget $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)
 	$(PYTHON) -m alrix.plots phase_noise doc/plots/phase_noise.png $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+SIGNOFF_RUN ?= build/signoff
+
+.PHONY: datasheet
+
+# Writes doc/datasheet.rst and the README's results table from the run files that the last make check left in
+# SIGNOFF_RUN, and fails where they are missing. It reruns no bench and is no part of make check, so CI never
+# rewrites either file. No PDF is made, because this machine has docutils but neither rst2pdf nor LaTeX.
+datasheet: $(PACKAGES)
+	$(PYTHON) -m alrix.datasheet --run $(SIGNOFF_RUN) --datasheet doc/datasheet.rst --readme README.md
