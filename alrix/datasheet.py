@@ -35,7 +35,7 @@ class DatasheetError(RuntimeError):
 
 CONFIGS   = ("signoff/alrix.toml", "signoff/div2.toml")
 MAIN      = "alrix"                 # configuration whose run holds the model, budget and logic benches
-PENDING   = "signoff/pending"
+PENDING_LIST = "signoff/pending"
 TEMPLATE  = "doc/datasheet.in.rst"
 REGISTERS = "rtl/alrix_regs.sv"
 COLUMNS   = ["row", "where", "value", "unit", "netlist"]
@@ -79,7 +79,7 @@ SOURCES = {"model":       MODEL,
 # Status of a row
 MET      = "met"
 NOT_MET  = "not met"
-PENDING_ = "pending"
+PENDING  = "pending"
 REPORTED = "reported"
 MISSING  = "missing"
 
@@ -192,12 +192,12 @@ def read_pending(path):
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     entries = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for index, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split(None, 1)
         if len(fields) < 2:
-            raise DatasheetError(f"{path}:{number}: {fields[0]} has no reason")
+            raise DatasheetError(f"{path}:{index}: {fields[0]} has no reason")
         entries[fields[0]] = fields[1].strip()
     return entries
 
@@ -354,7 +354,7 @@ def judge(row, figures, pending):
     complete = (bool(figures) and all(figure.value is not None for figure in figures)
                 and set(row.corners) <= {figure.corner for figure in figures})
     if reason is not None:
-        status = PENDING_
+        status = PENDING
     elif not complete:
         status = MISSING
     elif margin(row, found.value) is None:
@@ -532,7 +532,10 @@ class Datasheet:
 
     def start_up(self, content):
         steps = pairs(content, "start-up")
-        path = command_log(self.main.folder, "logic", "tt")
+        found = sorted(self.main.folder.glob("spec/logic/*/command.log"))
+        if len(found) != 1:
+            raise DatasheetError(f"{self.main.folder / 'spec' / 'logic'}: {len(found)} logic bench logs, not one")
+        path = found[0]
         match = COLD_START.search(path.read_text())
         if not match:
             raise DatasheetError(f"{path}: no cold start scenario with its entry times")
@@ -558,7 +561,7 @@ class Datasheet:
                 + paragraph(f"These are model figures from the model bench of run {self.main.label} on "
                             f"{self.main.date}."))
 
-    def budget(self, content):
+    def jitter(self, content):
         names = pairs(content, "budget")
         corners = self.configs[MAIN].corners
         about = {}
@@ -580,7 +583,7 @@ class Datasheet:
         for line in content:
             result = self.find(line.strip())
             cells = figure_cells(result, self.runs)
-            state = f"pending: {result.reason}" if result.status == PENDING_ else status_text(result)
+            state = f"pending: {result.reason}" if result.status == PENDING else status_text(result)
             table.append([escape(result.row.name), limit(result.row), cells[0], escape(result.row.unit) or "–",
                           escape(cells[1]), result.row.source, cells[2], escape(state)])
         if not table:
@@ -600,7 +603,7 @@ class Datasheet:
 
     def fill(self, template):
         inserts = {"runs": self.runs_table, "specification": self.specification, "start-up": self.start_up,
-                   "model": self.model, "budget": self.budget, "rows": self.rows, "pending": self.pending_table,
+                   "model": self.model, "budget": self.jitter, "rows": self.rows, "pending": self.pending_table,
                    "text": self.text}
         lines = template.splitlines()
         if lines and lines[0].startswith(".. Template"):
@@ -697,7 +700,7 @@ def generate(run_root, datasheet_path, readme_path):
 
     # Run files
     configs = [read_config(tree, path) for path in CONFIGS]
-    pending = read_pending(tree / PENDING)
+    pending = read_pending(tree / PENDING_LIST)
     runs, values = {}, {}
     for config in configs:
         folder = run_root / config.name

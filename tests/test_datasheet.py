@@ -129,14 +129,14 @@ def test_row_with_no_figure_is_missing_never_met():
 def test_pending_row_is_pending_with_its_reason():
     pending = {"alrix:spec:sample": "not built yet"}
     found = datasheet.judge(row(maximum=10), [], pending)
-    assert (found.status, found.reason, found.worst) == (datasheet.PENDING_, "not built yet", None)
+    assert (found.status, found.reason, found.worst) == (datasheet.PENDING, "not built yet", None)
     assert datasheet.judge(row(maximum=10), [], {"div2:spec:sample": "other"}).status == datasheet.MISSING
     assert datasheet.judge(row(maximum=10), [], {"alrix:spec:sam*": "wild"}).reason == "wild"
 
 
 def test_own_key_covers_only_a_stretch_row_that_has_no_figure():
     pending = {"stretch_sample": "stretch row sample needs the loop bench"}
-    assert datasheet.judge(row(maximum=10, stretch=True), [], pending).status == datasheet.PENDING_
+    assert datasheet.judge(row(maximum=10, stretch=True), [], pending).status == datasheet.PENDING
     assert datasheet.judge(row(maximum=10), [], pending).status == datasheet.MISSING
     measured = datasheet.judge(row(maximum=10, corners=["tt"], stretch=True), figures(("tt", 11.0)), pending)
     assert measured.status == datasheet.NOT_MET
@@ -220,12 +220,15 @@ def test_garbled_values_fail(tree, capsys, text, says):
     assert not (tree / "doc" / "datasheet.rst").exists()
 
 
-@pytest.mark.parametrize("missing", ["alrix/spec/values.csv", "div2/report.json", "alrix/spec/logic/tt/command.log",
-                                     "alrix/spec/model/ss/command.log", "alrix/spec/budget/tt/budget.csv"])
-def test_missing_run_file_fails(tree, capsys, missing):
+@pytest.mark.parametrize("missing, says", [("alrix/spec/values.csv", "alrix/spec/values.csv is missing"),
+                                           ("div2/report.json", "div2/report.json is missing"),
+                                           ("alrix/spec/logic/tt/command.log", "0 logic bench logs"),
+                                           ("alrix/spec/model/ss/command.log", "model/ss/command.log is missing"),
+                                           ("alrix/spec/budget/tt/budget.csv", "budget/tt/budget.csv")])
+def test_missing_run_file_fails(tree, capsys, missing, says):
     (tree / "build" / "signoff" / missing).unlink()
     assert generate(tree) == 1
-    assert missing in capsys.readouterr().err
+    assert says in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, says", [("", "not a JSON object"), ("{", "not a JSON object"),
