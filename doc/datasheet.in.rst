@@ -1,8 +1,8 @@
 .. Template of doc/datasheet.rst. make datasheet fills each "insert" comment below from the last sign-off run.
 
-==================================
-Alrix 3.2 GHz integer-N PLL
-==================================
+=====================================
+Alrix 3.2 GHz integer-N PLL datasheet
+=====================================
 
 1. Description
 ==============
@@ -53,6 +53,7 @@ reg_addr[3:0], reg_wdata[7:0], reg_we      input      register write port on the
 reg_rdata[7:0]                             output     register read data
 lock                                       output     asserted while the loop is locked
 cal_fail                                   output     asserted when a calibration cannot reach its target
+                                                      or the lock wait times out
 =========================================  =========  ===================================================
 
 4. Registers

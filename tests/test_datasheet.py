@@ -6,7 +6,6 @@ import os
 import shutil
 import subprocess
 import time
-from pathlib import Path
 
 import pytest
 
@@ -84,8 +83,8 @@ def test_worst_of_max_row_is_greatest(values):
     assert datasheet.worst(row(maximum=1.5), figures(*zip(("tt", "ss"), values))).value == 0.80
 
 
-# 47 to 53: 52.4 is 0.6 inside its limit and 48.1 is 1.1, so 52.4 is the worse although 48.1 is further from the
-# middle of the range than the others in the second pair.
+# 47 to 53: 52.4 lies 0.6 inside its limit and 48.1 lies 1.1 inside, so 52.4 is the worse. A figure outside the
+# range is the worse by the distance past its limit.
 @pytest.mark.parametrize("values, expected", [([48.1, 52.4], 52.4), ([52.4, 48.1], 52.4),
                                               ([47.5, 52.0], 47.5), ([52.0, 47.5], 47.5),
                                               ([46.0, 53.5], 46.0), ([53.5, 46.0], 46.0)])
