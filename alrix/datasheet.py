@@ -669,7 +669,8 @@ def readme_table(results, runs):
              f"{runs_named(runs)}. The source is the model, the schematics, the schematics "
              "with the drawn divider's extracted netlist (extracted div2), or the logic's RTL. Section 6 of the "
              "Alrix datasheet gives every row of the specification with its run.")
-    return paragraph(intro) + "\n\n" + markdown_table(["Row", "Limit", "Worst", "Unit", "Corner", "Source", "Status"], rows)
+    header = ["Row", "Limit", "Worst", "Unit", "Corner", "Source", "Status"]
+    return paragraph(intro) + "\n\n" + markdown_table(header, rows)
 
 
 def replace_block(text, block):

@@ -154,7 +154,8 @@ def test_wrong_unit_fails():
 def test_typed_run_gives_datasheet_and_readme(tree):
     assert generate(tree) == 0
     readme = (tree / "README.md").read_text()
-    assert readme.startswith("# Alrix\n\nHand-written opening.\n") and readme.endswith("## 2. Use\n\nHand-written tail.\n")
+    assert readme.startswith("# Alrix\n\nHand-written opening.\n")
+    assert readme.endswith("## 2. Use\n\nHand-written tail.\n")
     assert "old table" not in readme
     lines = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
              for line in readme.splitlines() if line.startswith("| ")}
