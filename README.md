@@ -50,8 +50,8 @@ The register block is written and read on the reference clock. Its map is given 
 | 0x1     | BAND     | 4:0 band override, read back as the band in use                      | 16    |
 | 0x2     | AMP      | 4:0 tail code override, read back as the code in use                 | 16    |
 | 0x3     | PUMP     | 2:0 pump code override (25 µA a step from 25 µA), read back in use   | 3     |
-| 0x4     | LOCKCFG  | 5:0 lock count less one, 7:6 late cycles that drop lock              | 0xFF  |
-| 0x5     | BIASCFG  | 7:0 bias age before the pump is enabled, in steps of 4 reference cycles | 75 (300 cycles) |
+| 0x4     | LOCKCFG  | 5:0 lock count less one, 7:6 late cycles that drop lock less one     | 0xFF  |
+| 0x5     | BIASCFG  | 7:0 bias age before pump enable, in steps of 4 reference cycles      | 75 (300 cycles) |
 | 0x8     | STATUS   | 0 lock, 1 lock lost, 2 amplitude fail, 3 band fail, 4 time-out, 7:5 state | read only |
 
 The state field of STATUS reads 0 idle, 1 bias wait, 2 amplitude search, 3 band search, 4 gain setting, 5 lock
