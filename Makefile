@@ -143,6 +143,16 @@ $(LOGIC_BENCH): $(RTL) tb/logic/alrix_plant_pkg.sv tb/logic/alrix_logic_tb.sv
 		|| { tail -20 build.log; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic
+# -----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The script starts from an empty build/flow every time and ends with the figures of the flow bench.
+flow:
+	bash flow/run.sh
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
