@@ -30,7 +30,10 @@ def read(path):
 
 
 def number(text, where):
-    value = float(text)
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"{where}: '{text}' is not a number") from None
     if not math.isfinite(value):
         raise FlowError(f"{where}: {text} is not a finite number")
     return value
