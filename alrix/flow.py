@@ -11,9 +11,9 @@ RESULTS = Path("results/ihp-sg13g2/alrix_ctrl/base")
 REPORTS = Path("reports/ihp-sg13g2/alrix_ctrl/base")
 LOGS = Path("logs/ihp-sg13g2/alrix_ctrl/base")
 
-LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-           "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
-           "typ": "sg13g2_stdcell_typ_1p20V_25C.lib"}
+LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C",
+           "fast": "sg13g2_stdcell_fast_1p32V_m40C",
+           "typ": "sg13g2_stdcell_typ_1p20V_25C"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

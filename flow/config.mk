@@ -25,10 +25,11 @@ export CORNERS = slow fast
 # Floorplan and placement
 # -----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.65
-
-# A site of padding each side eases pin access on Metal2
+# A site of padding each side eases pin access on Metal2. The placer raises
+# the density to what the padded cells need (0.78 and then 0.73), and a
+# density of 0.80 from the start left 12 ps of setup slack at slow, not 87.
+export CORE_UTILIZATION                   = 55
+export PLACE_DENSITY                      = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
@@ -37,8 +38,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # error for 16 iterations. Pins go on the top and bottom edges instead.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
-# The platform's tracks miss the cells' grid, which slows detailed routing
-# threefold. These pitches and a lighter layer adjustment follow the cells.
+# Tracks on the cells' grid of 0.48 by 0.42 um, which the platform's miss, and
+# 30 % of each layer held back in global routing for the detailed router
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
@@ -49,6 +50,9 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Liberty limits fanout to 8, and that binds the clock tree's leaves too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Leaves of eight sinks need no buf_16, which the builder otherwise picks
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
 # Timing repair after the tree runs in the hook, once the SDC has been read
 # again against the built tree. ORFS has unset SDC_FILE by then.

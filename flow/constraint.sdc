@@ -9,7 +9,8 @@ source /opt/signoff/sdc.tcl
 # -----------------------------------------------------------------------------
 
 # The taps are the oscillator divided by 4 and 8. They are timed at the top of
-# the band coverage (3.83 GHz at ff), where the band search can take them.
+# the band coverage, where the band search can take them (3.83 GHz at ff in
+# the vco bench of the CI run of 7dd40b8).
 set clk_period    10.0
 set tap800_period 1.04
 set tap400_period [expr {2 * $tap800_period}]
@@ -79,4 +80,4 @@ set_false_path -from [get_cells *tap_reset*] -to [get_pins {*quarter_late*/RESET
 # tap400 is sampled as data on the fall of tap800. The two copies form a Gray
 # count of quarters, so a sample taken while tap400 moves is one 1.6 GHz cycle
 # off at most, and the path needs no timing.
-set_false_path -from [get_ports tap400] -to [get_pins *quarter_late*/D]
+set_false_path -from [get_ports tap400] -to [get_pins {*quarter_late$*/D}]

@@ -11,7 +11,6 @@ set library [dict get {
 } $corner]
 
 puts "corner $corner"
-puts "liberty $library"
 
 # -----------------------------------------------------------------------------
 # Routed design
@@ -20,6 +19,10 @@ puts "liberty $library"
 read_db $results/6_final.odb
 read_liberty $::env(PLATFORM_DIR)/lib/$library
 read_spef $results/6_final.spef
+
+foreach loaded [get_libs *] {
+    puts "liberty [get_name $loaded]"
+}
 
 # OpenSTA cannot report a derate once set, so each one is printed as the SDC
 # sets it

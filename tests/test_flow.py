@@ -120,9 +120,9 @@ def test_setup_and_hold_in_their_places():
     ("worst slack max 0.1077", "worst slack max INF", "0 worst max slacks"),
     ("worst slack max 0.1077", "worst slack max 0.1077 ns", "0 worst max slacks"),
     ("corner slow\n", "corner fast\n", "from another corner"),
-    ("liberty sg13g2_stdcell_slow_1p08V_125C.lib\n",
-     "liberty sg13g2_stdcell_slow_1p08V_125C.lib\nliberty sg13g2_stdcell_fast_1p32V_m40C.lib\n", "loaded"),
-    ("liberty sg13g2_stdcell_slow_1p08V_125C.lib\n", "", "no Liberty"),
+    ("liberty sg13g2_stdcell_slow_1p08V_125C\n",
+     "liberty sg13g2_stdcell_slow_1p08V_125C\nliberty sg13g2_stdcell_fast_1p32V_m40C\n", "loaded"),
+    ("liberty sg13g2_stdcell_slow_1p08V_125C\n", "", "no Liberty"),
     ("worst slack max", "[WARNING STA-0363] pin '*quarter_late*/D' not found.\nworst slack max", "STA-0363"),
     ("worst slack max", "Warning: There are 2 unconstrained endpoints.\nworst slack max", "unconstrained"),
 ])
@@ -138,7 +138,7 @@ def test_garbled_timing_report_fails(old, new, message):
 # -----------------------------------------------------------------------------
 
 def derates(*lines):
-    return "corner slow\nliberty sg13g2_stdcell_slow_1p08V_125C.lib\n" + "".join(f"derate {line}\n" for line in lines)
+    return "corner slow\nliberty sg13g2_stdcell_slow_1p08V_125C\n" + "".join(f"derate {line}\n" for line in lines)
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -175,7 +175,7 @@ def test_power_in_milliwatts():
     ("Total                3.805744e-03", "Total                7.805744e-03", "does not add up"),
     ("Total ", "Sum ", "no single total"),
     ("100.0%\n", "100.0%\nTotal                1 0 0 1 100.0%\n", "no single total"),
-    ("liberty sg13g2_stdcell_typ_1p20V_25C.lib", "liberty sg13g2_stdcell_slow_1p08V_125C.lib", "loaded"),
+    ("liberty sg13g2_stdcell_typ_1p20V_25C", "liberty sg13g2_stdcell_slow_1p08V_125C", "loaded"),
 ])
 def test_garbled_power_report_fails(old, new, message):
     text = case("typ.rpt")
