@@ -12,10 +12,10 @@ from alrix.flow import FlowError
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
-# Figures of the run whose reports are kept in tests/cases/flow
-KNOWN = {"route_violations": 0, "setup_slack_slow_ns": 0.1077, "hold_slack_slow_ns": 0.2494,
-         "setup_slack_fast_ns": 0.3241, "hold_slack_fast_ns": 0.1067, "derate_pct": 5.0,
-         "power_mw": 4.682525, "cell_area_um2": 37718.0, "die_area_um2": 286.395 ** 2}
+# Figures of run flow-2, whose reports are kept in tests/cases/flow, cut to what the reader uses
+KNOWN = {"route_violations": 0, "setup_slack_slow_ns": 0.0868, "hold_slack_slow_ns": 0.2548,
+         "setup_slack_fast_ns": 0.3278, "hold_slack_fast_ns": 0.1066, "derate_pct": 5.0,
+         "power_mw": 4.233805, "cell_area_um2": 36578.0, "die_area_um2": 286.395 ** 2}
 
 PLACES = {"5_2_route.log": flow.LOGS, "6_report.log": flow.LOGS, "5_route_drc.rpt": flow.REPORTS,
           "6_final.def": flow.RESULTS, "slow.rpt": Path("timing"), "fast.rpt": Path("timing"),
@@ -59,7 +59,7 @@ def test_known_run(tmp_path):
 def test_main_prints_figures(tmp_path, capsys):
     assert flow.main(["flow", str(work_home(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "setup_slack_slow_ns = 0.1077" in lines and "power_mw = 4.68253" in lines
+    assert "setup_slack_slow_ns = 0.0868" in lines and "power_mw = 4.23381" in lines
 
 
 @pytest.mark.parametrize("name", sorted(PLACES))
@@ -109,16 +109,16 @@ def test_route_log_without_antenna_check_fails():
 # -----------------------------------------------------------------------------
 
 def test_setup_and_hold_in_their_places():
-    assert flow.worst_slacks(case("slow.rpt"), "slow") == (0.1077, 0.2494)
-    text = case("fast.rpt").replace("max 0.3241", "max -0.0200").replace("min 0.1067", "min -0.0031")
+    assert flow.worst_slacks(case("slow.rpt"), "slow") == (0.0868, 0.2548)
+    text = case("fast.rpt").replace("max 0.3278", "max -0.0200").replace("min 0.1066", "min -0.0031")
     assert flow.worst_slacks(text, "fast") == (-0.02, -0.0031)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("worst slack max 0.1077\n", "", "0 worst max slacks"),
-    ("worst slack min 0.2494\n", "worst slack min 0.2494\nworst slack min 0.3000\n", "2 worst min slacks"),
-    ("worst slack max 0.1077", "worst slack max INF", "0 worst max slacks"),
-    ("worst slack max 0.1077", "worst slack max 0.1077 ns", "0 worst max slacks"),
+    ("worst slack max 0.0868\n", "", "0 worst max slacks"),
+    ("worst slack min 0.2548\n", "worst slack min 0.2548\nworst slack min 0.3000\n", "2 worst min slacks"),
+    ("worst slack max 0.0868", "worst slack max INF", "0 worst max slacks"),
+    ("worst slack max 0.0868", "worst slack max 0.0868 ns", "0 worst max slacks"),
     ("corner slow\n", "corner fast\n", "from another corner"),
     ("liberty sg13g2_stdcell_slow_1p08V_125C\n",
      "liberty sg13g2_stdcell_slow_1p08V_125C\nliberty sg13g2_stdcell_fast_1p32V_m40C\n", "loaded"),
@@ -168,11 +168,11 @@ def test_narrowed_or_garbled_derate_fails(line):
 # -----------------------------------------------------------------------------
 
 def test_power_in_milliwatts():
-    assert flow.power_mw(case("typ.rpt")) == pytest.approx(4.682525, rel=1e-9)
+    assert flow.power_mw(case("typ.rpt")) == pytest.approx(4.233805, rel=1e-9)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("Total                3.805744e-03", "Total                7.805744e-03", "does not add up"),
+    ("Total                3.434806e-03", "Total                7.434806e-03", "does not add up"),
     ("Total ", "Sum ", "no single total"),
     ("100.0%\n", "100.0%\nTotal                1 0 0 1 100.0%\n", "no single total"),
     ("liberty sg13g2_stdcell_typ_1p20V_25C", "liberty sg13g2_stdcell_slow_1p08V_125C", "loaded"),
@@ -186,7 +186,7 @@ def test_garbled_power_report_fails(old, new, message):
 
 def test_areas():
     cells, die = flow.areas(case("6_report.log"), case("6_final.def"))
-    assert cells == 37718 and die == pytest.approx(82022.096, rel=1e-6)
+    assert cells == 36578 and die == pytest.approx(82022.096, rel=1e-6)
     cells, die = flow.areas(case("6_report.log"), case("6_final.def").replace("MICRONS 1000", "MICRONS 2000"))
     assert die == pytest.approx(82022.096 / 4, rel=1e-6)
 
