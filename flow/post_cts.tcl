@@ -9,7 +9,7 @@ set ::clock_tree_built 1
 # quarter_late launches on the fall of tap800 through a clock inverter that the
 # tree builder does not see, and quarter_later captures half a period later.
 # At the slow corner and the top of the band coverage that path missed by
-# 70 ps, so the capture clock is delayed by one delay cell.
+# 72 ps (flow run 2), so the capture clock is delayed by one delay cell.
 set copy_clock [get_pins *quarter_later*/CLK]
 if {[llength $copy_clock] != 1} {
     error "post_cts.tcl: found [llength $copy_clock] clock pins of quarter_later, not one"

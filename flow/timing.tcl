@@ -53,7 +53,9 @@ if {$corner ne "typ"} {
 # -----------------------------------------------------------------------------
 
 # Power in lock: the oscillator at 3.2 GHz, every logic net switching once in
-# ten reference cycles, and the tap copies following tap400
+# ten reference cycles, and the tap copies following tap400. Densities count
+# transitions a ns, because -activity is taken against the fastest clock
+# whatever -clock names.
 if {$corner eq "typ"} {
     create_clock -name tap800 -period 1.25 [get_ports tap800]
     create_clock -name tap400 -period 2.50 [get_ports tap400]
