@@ -1318,3 +1318,77 @@ Two builds of one tree wrote the extracted divider's capacitors in different ord
 and time steps follow the netlist's order, one bench gave slightly different figures on the two builds. The finger
 merge (alrix/fingers.py) now writes the capacitors sorted by their nets, with Magic's floating-node comments kept,
 so that every build of one tree simulates alike.
+
+14. Logic flow
+==============
+
+14.1 Tap clocks in the constraints
+----------------------------------
+
+The logic has three clocks, not one. Besides the 100 MHz reference, alrix_tap clocks its counter by tap400 and
+the two quarter copies by tap800, the oscillator divided by 8 and by 4. The band search can take the oscillator to
+the top of its coverage (3.83 GHz at ff in the vco bench of the CI run of 7dd40b8), so the taps are timed at
+1.04 and 2.08 ns. Both corners are timed at those periods, although the slow corner's own coverage ends at
+3.68 GHz.
+
+14.2 Router held by a pin beside the core ring
+----------------------------------------------
+
+With pins on all four edges, the pin placer put tap400 on Metal3 at the left edge, 0.1 µm from a VDD via stack of
+the core ring, which stacks Metal2 to Metal5 at every row on the left and right edges. The detailed router carried
+one Metal3 spacing error from its 4th to its 19th iteration, about 3 of its 6.9 CPU minutes (flow run 1). Pins are
+now placed on the top and bottom edges only (PLACE_PINS_ARGS), where the ring has no stacks below TopMetal1.
+
+14.3 Derates lost after synthesis
+---------------------------------
+
+ORFS writes each stage's SDC with OpenSTA's write_sdc, which leaves set_timing_derate out, so every stage after
+synthesis repaired timing without the 5 % derate. flow/setrc.tcl, which ORFS sources right after each stage's SDC,
+sets the constraint file's derates again.
+
+14.4 Tap copy path at the slow corner
+-------------------------------------
+
+quarter_late launches on the fall of tap800 through a clock inverter that the tree builder does not balance, and
+quarter_later captures on the next rise, half a tap800 period later. At the slow corner the path missed by 72 ps
+(flow run 2: launch latency 0.259 ns against 0.175 ns at capture, clock-to-Q 0.279 ns, setup 0.199 ns). A delay
+cell (sg13g2_dlygate4sd1_1) is now placed on quarter_later's clock after the tree is built, and the path has
++0.119 ns at slow and +0.328 ns at fast, with 0.598 and 0.526 ns of hold slack (run flow-2).
+
+14.5 Reset synchroniser of the tap domain
+-----------------------------------------
+
+rst_n into the tap domain's reset synchroniser was first held within one tap400 period, like the Gray counts, which
+its 3 ns input budget alone exceeds (−1.77 ns at slow, flow run 1). It is bounded by one reference period now. The
+release of the quarter copies from tap_rst_n missed recovery by 0.22 ns at slow in the same run. The copies run
+without enable and follow tap400 from their first edge, long before a count starts, so that release is a false path.
+
+14.6 Switching activity in the power session
+--------------------------------------------
+
+OpenSTA took set_power_activity -global -activity against the fastest clock, tap800, although -clock named the
+reference, so every data net switched eight times too often and power read 7.20 mW in place of 4.51 mW on the
+routed design of flow run 2. The activity is now given as a density, 0.01 transitions a ns.
+
+14.7 Detailed routing time
+--------------------------
+
+Detailed routing took 412 CPU s at 40 % utilisation with the stuck pin (flow run 1), 272 s at 55 % with the pins
+moved (run 2) and 180 s with a site of padding on each side of every cell (run 3). A placement density of 0.80 from
+the start took longer and left 12 ps of setup slack at slow in place of 87 (run 5), so the density stays at 0.65
+and the placer raises it to 0.78 and 0.73 for the padded cells. Clock buffers without buf_16 cut the power at
+typical from 4.68 to 4.23 mW (runs 3 and 4).
+
+14.8 Logic power over its row
+-----------------------------
+
+The routed logic draws 4.23 mW at typical (run flow-2), against the stretch row's 1 mW and the first-cut budget of
+0.5 mW. The clock pins of the 303 registers take 2.27 mW at about 55 fJ each a reference cycle, and the clock trees
+1.71 mW, of which the tap trees run at 400 and 800 MHz. The flow cannot bring this under 1 mW. Clock gating or fewer
+registers in the RTL would be needed.
+
+14.9 CPU of the flow script
+---------------------------
+
+bash's times builtin in a pipe reports the subshell's children, which had none, so run.sh first printed a bench CPU
+of 0.0 s. It now writes the times to a file and reads that.

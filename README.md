@@ -99,6 +99,7 @@ requirements.txt into the python3 on the path, once, behind the stamp build/pyth
 | `make budget`           | the jitter budget by source at tt, ss and ff and doc/plots/phase_noise.png            |
 | `make layout`           | draws div2 in Magic, extracts it (capacitance only) and draws doc/plots/layout.png     |
 | `make logic-bench`      | builds the Verilator logic bench (`python3 -m alrix.bench logic` runs it)             |
+| `make flow`             | alrix_ctrl through the stock OpenROAD flow into build/flow, then OpenSTA at slow and fast and power at typical |
 | `make loop`, `make cp_start` | the whole transistor loop and the pump's start, outside CI (benches/long.toml)   |
 | `make plots`            | the tuning sweeps at tt, ss and ff and doc/plots/tuning.png, and doc/plots/lock.png from the loop run in `LOCK_RUN` |
 | `make sizing`           | regenerates doc/sizing.rst from sg13_lv_nmos sweeps at tt, ss and ff                  |
@@ -110,7 +111,8 @@ listed in signoff/pending with its reason. That list also holds every cell, benc
 
 The flow needs ngspice with its XSPICE d_cosim model and `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys with
 read_slang, xschem, Magic, netgen, the KLayout Python module of `$PYTHON_EXE` (default /opt/eda/bin/python3) and
-the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib, pytest and
+the IHP SG13G2 kit under `$PDK_ROOT`. The logic's flow needs OpenROAD-flow-scripts at `$FLOW_HOME` (default
+/opt/orfs/flow, platform ihp-sg13g2) with its openroad and yosys. Python needs numpy, scipy, matplotlib, pytest and
 docutils (requirements.txt). The two-command set-up was tried on a fresh clone of 255a5bf in a new virtual environment with
 none of those packages: `make test` installed them and gave 185 passed. The CI run of section 3 ran `.ci/run`, which installs
 requirements.txt itself before `make check`, in another new virtual environment.
@@ -354,6 +356,29 @@ locked in 17.57 µs at worst over its starting phases. The Icarus reset test che
 1160 output bits, 0
 unknown. The planted faults fault_band_search and fault_loop_filter were caught.
 
+The logic also goes through the kit's stock OpenROAD flow (`make flow`, or the flow bench). flow/run.sh runs ORFS
+from synthesis with read_slang to detailed routing and OpenRCX extraction in build/flow, on one thread, and then
+times the routed design in OpenSTA with one corner's Liberty loaded at a time. The reference clock is timed at
+100 MHz, and the counter's tap clocks at 1.04 and 2.08 ns, the top of the band coverage. Inputs and outputs take
+30 % of the reference period outside the block, and every delay is derated by 5 % early and late. The table gives
+the figures of run flow-2 (`signoff sim -j 1 signoff/alrix.toml flow`, commit 21f71e8), from the routed layout with
+the flow's own nominal extraction.
+
+| Figure (run flow-2)                         | Slow 1.08 V, 125 °C | Fast 1.32 V, −40 °C | Typical 1.2 V, 25 °C |
+|---------------------------------------------|---------------------|---------------------|----------------------|
+| Worst setup slack (ns)                      | 0.0868              | 0.3278              |                      |
+| Worst hold slack (ns)                       | 0.2548              | 0.1066              |                      |
+| Violations after detailed routing           | 0                   |                     |                      |
+| Power (mW), oscillator at 3.2 GHz, data nets once in ten reference cycles |  |             | 4.23                 |
+| Cell area, die area (µm²)                   | 36578, 82022        |                     |                      |
+| Bench CPU (s), wall time (s)                | 241, 239            |                     |                      |
+
+The logic's power misses its stretch row of 1 mW: the clock pins of its 303 registers take 2.27 mW and the clock
+trees 1.71 mW (design note 14.8). The violation count is the detailed router's own, with the antenna check after
+it. The router skips the kit's via enclosure rules that carry no cut class (Cont, Via1 to Via4, TopVia1 and
+TopVia2), and the bench makes no GDS and runs neither the kit's DRC deck nor LVS. Both corners read the flow's one
+nominal extraction, so the 5 % net derate is the only margin on the wires.
+
 ### 3.7 Outside CI
 
 The tuning curves below are drawn by `make plots` from 12 ns tone runs at six control voltages in every band at tt,
@@ -390,7 +415,7 @@ ss_bcs, 1.09 and 1.25 mV against 1 mV. The settle bench on the tt mismatch sampl
 its start trim before the trim was mended, so lock under mismatch is not yet shown.
 
 Rows not met, and every cell, fault and row not built yet, are listed in signoff/pending, which `make check`
-prints. The logic's OpenROAD flow and the total power remain.
+prints. The total power still needs the loop bench, which runs outside CI.
 
 ## 4. Documents
 
