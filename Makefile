@@ -76,7 +76,7 @@ clean:
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 layout: build/layout/div2.spice
 
@@ -91,7 +91,11 @@ build/layout/div2.spice: layout/div2.tcl layout/extract.tcl layout/extblock.py l
 	cd build/layout && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@test -s build/layout/div2_fingers.spice
 	$(PYTHON) -m alrix.fingers build/layout/div2_fingers.spice $@
-	$(PYTHON_EXE) layout/render.py build/layout/div2.gds doc/plots/layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/div2.gds build/layout/layout.png
+
+# The datasheet's copy is refreshed only here, so that CI and the fault copies leave committed files alone.
+layout-plot: layout
+	cp build/layout/layout.png doc/plots/layout.png
 
 # -----------------------------------------------------------------------------
 # Control logic

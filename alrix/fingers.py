@@ -14,6 +14,10 @@ from alrix.spice import spice_number
 MODEL = "sg13_lv_nmos"
 
 
+class JunctionError(ValueError):
+    pass
+
+
 def parse(line):
     words = line.split()
     drain, gate, source, bulk = words[1:5]
@@ -48,6 +52,12 @@ def merge(lines):
         total["ng"] += 1
     devices = []
     for index, ((ends, gate, bulk, _), total) in enumerate(sorted(groups.items())):
+        # Magic can write a terminal with no junction (as=0 on a finger whose drain and source were one net), and a
+        # device left with none would be simulated without that capacitance, so it stops the build.
+        empty = [name for name in ("ad", "as", "pd", "ps") if total[name] <= 0]
+        if empty:
+            raise JunctionError(f"the device {ends[0]} {gate} {ends[1]} of {total['ng']} fingers has zero "
+                                f"{' and '.join(empty)}")
         devices.append(
             f"XM{index} {ends[0]} {gate} {ends[1]} {bulk} {MODEL} w={total['w'] * 1e6:.4g}u l={total['l'] * 1e6:.4g}u "
             f"ng={total['ng']} ad={total['ad'] * 1e12:.4g}p as={total['as'] * 1e12:.4g}p "
@@ -83,7 +93,10 @@ def ordered_capacitors(lines):
 def main(source, target):
     with open(source) as handle:
         lines = handle.read().splitlines()
-    others, devices = merge(lines)
+    try:
+        others, devices = merge(lines)
+    except JunctionError as error:
+        raise SystemExit(f"{source}: {error}") from None
     others = ordered_capacitors(others)
     if not devices:
         raise SystemExit(f"{source}: no transistor found")

@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,8 @@ import pytest
 from alrix import fingers
 from alrix.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
@@ -85,6 +87,40 @@ def test_fingers_refuse_garbled_values(tmp_path):
 def test_fingers_refuse_a_netlist_without_transistors(tmp_path):
     with pytest.raises(SystemExit):
         merged(tmp_path, ".subckt empty a b\nC0 a b 1f\n.ends\n")
+
+
+# -----------------------------------------------------------------------------
+# Junctions of merged devices
+# -----------------------------------------------------------------------------
+
+def merge_run(source, target):
+    return subprocess.run([sys.executable, "-m", "alrix.fingers", str(source), str(target)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_fingers_merge_end_dummies(tmp_path):
+    target = tmp_path / "merged.spice"
+    run = merge_run(CASES / "fingers_dummies.spice", target)
+    assert run.returncode == 0, run.stderr
+    assert ("XM0 track vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u"
+            in target.read_text().splitlines())
+
+
+def test_fingers_refuse_a_zero_junction(tmp_path):
+    target = tmp_path / "merged.spice"
+    run = merge_run(CASES / "fingers_zero_junction.spice", target)
+    assert run.returncode != 0
+    assert "track vss vss of 2 fingers has zero as and ps" in run.stderr
+    assert not target.exists()
+
+
+def test_fingers_refuse_a_zero_perimeter_alone(tmp_path):
+    text = (CASES / "fingers_dummies.spice").read_text()
+    source = tmp_path / "fingers.spice"
+    source.write_text(text.replace("ps=4.68u", "ps=0").replace("pd=4.68u", "pd=0"))
+    run = merge_run(source, tmp_path / "merged.spice")
+    assert run.returncode != 0
+    assert "has zero ps" in run.stderr and "as and" not in run.stderr
 
 
 # -----------------------------------------------------------------------------

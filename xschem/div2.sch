@@ -192,3 +192,69 @@ C {sg13g2_pr/cap_cmim.sym} 1850 0 0 0 {name=CDMN model=cap_cmim w=3.4e-6 l=3.4e-
 C {lab_pin.sym} 1850 -30 0 0 {name=l101 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1850 30 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {matches CDMP} 1890 -10 0 0 0.2 0.2 {}
+T {Dummy end fingers} 2300 -130 0 0 0.4 0.4 {}
+T {Every transistor row ends in an off finger at each side. They are devices here as in the layout, so LVS} 2300 -90 0 0 0.25 0.25 {}
+T {matches them one for one, and their junctions load the same nodes in both netlists.} 2300 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 160 0 0 {name=MMDD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 130 2 0 {name=l103 sig_type=std_logic lab=master_track}
+C {lab_pin.sym} 2280 160 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 190 2 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 160 2 0 {name=l106 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: data pair} 2450 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 320 0 0 {name=MMLD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 290 2 0 {name=l107 sig_type=std_logic lab=master_hold}
+C {lab_pin.sym} 2280 320 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 350 2 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 320 2 0 {name=l110 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: latch pair} 2450 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 480 0 0 {name=MMCD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 450 2 0 {name=l111 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} 2280 480 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 510 2 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 480 2 0 {name=l114 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: clock pair} 2450 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 640 0 0 {name=MMTD l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.52p as=2.72p pd=9.52u ps=18.72u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 610 2 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 640 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 670 2 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 640 2 0 {name=l118 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: both tail rows} 2450 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1060 0 0 {name=MSDD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 1030 2 0 {name=l119 sig_type=std_logic lab=slave_track}
+C {lab_pin.sym} 2280 1060 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1090 2 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1060 2 0 {name=l122 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: data pair} 2450 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1220 0 0 {name=MSLD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 1190 2 0 {name=l123 sig_type=std_logic lab=slave_hold}
+C {lab_pin.sym} 2280 1220 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1250 2 0 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1220 2 0 {name=l126 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: latch pair} 2450 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1380 0 0 {name=MSCD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 1350 2 0 {name=l127 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} 2280 1380 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1410 2 0 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1380 2 0 {name=l130 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: clock pair} 2450 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1540 0 0 {name=MSTD l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.52p as=2.72p pd=9.52u ps=18.72u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 1510 2 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 1540 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1570 2 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1540 2 0 {name=l134 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: both tail rows} 2450 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1700 0 0 {name=MBD l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2320 1670 2 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 1700 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1730 2 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1700 2 0 {name=l138 sig_type=std_logic lab=vss}
+T {dummy end fingers, off: mirror reference} 2450 1690 0 0 0.2 0.2 {}
