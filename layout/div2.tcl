@@ -259,13 +259,11 @@ proc latch {xc drain_a drain_b data_a data_b clock_a clock_b track hold tail} {
         incr index
     }
 
-    # tail: 48/0.5 as 24 fingers of 2 um, the reference's own finger, in two rows
+    # tail: 48/0.5 as twelve 4 um fingers
     set gates  [lrepeat 12 ib_cml]
     set strips {}
     for {set i 0} {$i <= 12} {incr i} { lappend strips [expr {$i % 2 ? $tail : "vss"}] }
-    foreach y {-0.6 4.0} {
-        mosrow $xc $y 2.0 0.5 $gates $strips [list $tail vss] [list ib_cml] $ties
-    }
+    mosrow $xc 2.0 4.0 0.5 $gates $strips [list $tail vss] [list ib_cml] $ties
 
     # clock pair, AABB with the tail at both ends, so that track and hold have one inner strip each; four
     # fingers leave no common centroid in that order
@@ -292,9 +290,9 @@ proc latch {xc drain_a drain_b data_a data_b clock_a clock_b track hold tail} {
         via $x $top m1 m2
     }
 
-    # substrate ties at both sides, joined by the tail rows' vss track
+    # substrate ties at both sides, joined by the tail row's vss track
     foreach x [list $x0 [expr {$x0 + $column_width - 0.5}]] {
-        tap $x -1.2 [expr {$x + 0.5}] 25.0
+        tap $x 0.5 [expr {$x + 0.5}] 25.0
         via [expr {$x + 0.25}] 7.1 m1 m2
     }
     track vss 7.1 [expr {$x0 + 0.25}] [expr {$x0 + $column_width - 0.25}]
@@ -321,7 +319,7 @@ set names  {rbp rdiv1 rdiv2 rdiv3 rdiv4 rdiv5 rdiv6 rbn}
 set centre [expr {$column_width + 0.5}]
 foreach name $names {
     set x [expr {$centre - 5.25 + 1.5 * [lsearch $names $name]}]
-    lassign [resistor $name $x -8.5 0.5 9.4] top bottom
+    lassign [resistor $name $x -6.5 0.5 9.4] top bottom
     set at($name) $x
 }
 
@@ -331,7 +329,7 @@ foreach {first second y} [list rdiv2 rdiv3 $top rdiv4 rdiv5 $top rbp rdiv2 $bott
 }
 
 # ends that leave the row rise in Metal1 to tracks of their own height
-foreach {name net y} {rbp ckp -2.9 rdiv1 vdd -2.3 rdiv6 vss -2.9 rbn ckn -2.3} {
+foreach {name net y} {rbp ckp -0.9 rdiv1 vdd -0.3 rdiv6 vss -0.9 rbn ckn -0.3} {
     vwire m1 $at($name) $top $y 0.24
     via $at($name) $y m1 m2
     track $net $y [expr {$at($name) - 0.15}] [expr {$at($name) + 0.15}]
@@ -345,13 +343,13 @@ track vcm $bottom $at(rdiv2) $at(rbn)
 # mirror reference: 4/0.5 diode, two fingers, between ties of its own that rise to its vss track
 set left  [expr {$at(rbn) + 2.25}]
 set right [expr {$left + 5.32}]
-mosrow [expr {($left + $right + 0.5) / 2}] -8.0 2.0 0.5 {ib_cml ib_cml} {vss ib_cml vss} {ib_cml vss} {ib_cml} \
+mosrow [expr {($left + $right + 0.5) / 2}] -6.0 2.0 0.5 {ib_cml ib_cml} {vss ib_cml vss} {ib_cml vss} {ib_cml} \
     [list [expr {$left + 0.25}] [expr {$right + 0.25}]]
 foreach x [list $left $right] {
-    tap $x -8.6 [expr {$x + 0.5}] -6.0
-    vwire m1 [expr {$x + 0.25}] -6.0 -4.9 0.24
-    via [expr {$x + 0.25}] -4.9 m1 m2
-    track vss -4.9 [expr {$x + 0.1}] [expr {$x + 0.4}]
+    tap $x -6.6 [expr {$x + 0.5}] -4.0
+    vwire m1 [expr {$x + 0.25}] -4.0 -2.9 0.24
+    via [expr {$x + 0.25}] -2.9 m1 m2
+    track vss -2.9 [expr {$x + 0.1}] [expr {$x + 0.4}]
 }
 
 # -----------------------------------------------------------------------------

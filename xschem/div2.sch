@@ -66,7 +66,7 @@ C {lab_pin.sym} 1770 -650 2 0 {name=l23 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 1730 -620 0 0 {name=l24 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 1770 -590 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 -620 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {two fingers against 24 per tail, 1:12} 1900 -630 0 0 0.2 0.2 {}
+T {two 2 um fingers against twelve 4 um per tail: above 1:12, since the wider finger carries more} 1900 -630 0 0 0.2 0.2 {}
 T {Master latch, transparent on ckp high} -600 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RM1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
@@ -118,13 +118,13 @@ C {lab_pin.sym} 830 320 0 0 {name=l60 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 870 350 2 0 {name=l61 sig_type=std_logic lab=master_tail}
 C {lab_pin.sym} 870 320 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {matches MMC1} 1000 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=MMT l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=9.72p pd=57.12u ps=61.72u
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=MMT l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=9.12p pd=52.56u ps=52.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 370 450 2 0 {name=l63 sig_type=std_logic lab=master_tail}
 C {lab_pin.sym} 330 480 0 0 {name=l64 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 370 510 2 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 480 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {24 fingers, twelve diode units: 0.6 mA} 500 470 0 0 0.2 0.2 {}
+T {twelve 4 um fingers: 0.6 mA} 500 470 0 0 0.2 0.2 {}
 T {Slave latch, transparent on ckn high} -600 770 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -400 900 0 0 {name=RS1 w=2e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 870 0 0 {name=l67 sig_type=std_logic lab=vdd}
@@ -176,13 +176,13 @@ C {lab_pin.sym} 830 1220 0 0 {name=l92 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 870 1250 2 0 {name=l93 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 870 1220 2 0 {name=l94 sig_type=std_logic lab=vss}
 T {matches MSC1} 1000 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 1380 0 0 {name=MST l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=9.72p pd=57.12u ps=61.72u
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1380 0 0 {name=MST l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=9.12p pd=52.56u ps=52.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 370 1350 2 0 {name=l95 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 330 1380 0 0 {name=l96 sig_type=std_logic lab=ib_cml}
 C {lab_pin.sym} 370 1410 2 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 1380 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {24 fingers, twelve diode units: 0.6 mA} 500 1370 0 0 0.2 0.2 {}
+T {twelve 4 um fingers: 0.6 mA} 500 1370 0 0 0.2 0.2 {}
 T {Dummy load} 1500 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CDMP model=cap_cmim w=3.4e-6 l=3.4e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l99 sig_type=std_logic lab=mp}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 2280 480 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 510 2 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 480 2 0 {name=l114 sig_type=std_logic lab=vss}
 T {dummy end fingers, off: clock pair} 2450 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 640 0 0 {name=MMTD l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.52p as=2.72p pd=9.52u ps=18.72u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 640 0 0 {name=MMTD l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.52p as=2.72p pd=8.76u ps=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2320 610 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 640 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 670 2 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 640 2 0 {name=l118 sig_type=std_logic lab=vss}
-T {dummy end fingers, off: both tail rows} 2450 630 0 0 0.2 0.2 {}
+T {dummy end fingers, off: tail row} 2450 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1060 0 0 {name=MSDD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2320 1030 2 0 {name=l119 sig_type=std_logic lab=slave_track}
@@ -244,13 +244,13 @@ C {lab_pin.sym} 2280 1380 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 1410 2 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 1380 2 0 {name=l130 sig_type=std_logic lab=vss}
 T {dummy end fingers, off: clock pair} 2450 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1540 0 0 {name=MSTD l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.52p as=2.72p pd=9.52u ps=18.72u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1540 0 0 {name=MSTD l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.52p as=2.72p pd=8.76u ps=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2320 1510 2 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 1540 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 1570 2 0 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 1540 2 0 {name=l134 sig_type=std_logic lab=vss}
-T {dummy end fingers, off: both tail rows} 2450 1530 0 0 0.2 0.2 {}
+T {dummy end fingers, off: tail row} 2450 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1700 0 0 {name=MBD l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2320 1670 2 0 {name=l135 sig_type=std_logic lab=vss}
