@@ -84,19 +84,27 @@ while freq gt 0
   tran $&tstep $&tstop 0 $&tstep
   set run = $curplot
 
-  * A failed meas keeps its old value, so every result is cleared first and
-  * a divider that stalls reads as zero.
+  * A failed meas keeps its old value and prints an error, so every result is
+  * cleared first and the rises are counted before any is measured. A divider
+  * that stalls reads as zero. One rise more than the nine measured is asked
+  * for, because a crossing on the first point after the settling time is
+  * counted here but not by meas.
   let vd = v(d2p) - v(d2n)
+  let points = length(vd)
+  let up = (vd[0,points-2] le 0) & (vd[1,points-1] gt 0) & (time[1,points-1] gt $settle)
+  let rises = mean(up)*(points - 1)
   let rise1 = 0
   let rise5 = 0
   let rise9 = 0
   let vdmax = 0
   let vdmin = 0
-  meas tran rise1 when vd=0 rise=1 td=$settle > /dev/null
-  meas tran rise5 when vd=0 rise=5 td=$settle > /dev/null
-  meas tran rise9 when vd=0 rise=9 td=$settle > /dev/null
-  meas tran vdmax max vd from=$&rise1 to=$&rise9 > /dev/null
-  meas tran vdmin min vd from=$&rise1 to=$&rise9 > /dev/null
+  if rises gt 9.5
+    meas tran rise1 when vd=0 rise=1 td=$settle > /dev/null
+    meas tran rise5 when vd=0 rise=5 td=$settle > /dev/null
+    meas tran rise9 when vd=0 rise=9 td=$settle > /dev/null
+    meas tran vdmax max vd from=$&rise1 to=$&rise9 > /dev/null
+    meas tran vdmin min vd from=$&rise1 to=$&rise9 > /dev/null
+  end
 
   * Both halves of the window must hold the ratio, so a divider that slips
   * now and then cannot average out to two.
