@@ -143,8 +143,9 @@ proc finger {x1 y0 width length} {
 # through poly contacts to theirs below. The tracks are given as lists of nets, nearest first.
 #
 # The end strips should be the row's shared node, which then is the dummies' drain. Each dummy's gate and outer
-# strip run in Metal1 to the substrate tie at x = ties on its own side, so it is an off device from that node to
-# vss. The schematic holds the dummies as devices, which LVS matches like any other.
+# strip run in Metal1 to the substrate tie on its own side, whose Metal1 lies at the x given in ties, so the
+# dummy is an off device from that node to vss. The schematic holds the dummies as devices, which LVS matches
+# like any other.
 proc mosrow {xc y0 width length gates strips above below ties} {
     set pitch [expr {$length + 0.38}]
     set count [expr {[llength $gates] + 2}]
@@ -243,6 +244,7 @@ proc capacitor {name top y side} {
 # other strip and at both ends, so each half of a pair has its centroid at the row's centre and its drain on
 # four inner strips. Master and slave are the same drawing, side by side.
 # Nets: A and B drains, data gates, clock gates and the three inner nodes.
+# A column holds the tail row with its dummies, 12.6 um long, between its two ties.
 set column_width 15.0
 set master [expr {$column_width / 2}]
 set slave  [expr {$column_width * 1.5 + 1.0}]
