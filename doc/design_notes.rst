@@ -1319,6 +1319,44 @@ and time steps follow the netlist's order, one bench gave slightly different fig
 merge (alrix/fingers.py) now writes the capacitors sorted by their nets, with Magic's floating-node comments kept,
 so that every build of one tree simulates alike.
 
+13.9 Dummy end fingers
+----------------------
+
+Every transistor row of the divider ends in an off dummy finger at each side, so that no half of a pair sits
+at the diffusion's edge. The data and latch rows were redrawn in pairs of fingers with the shared source at
+both ends (the A drain had owned both ends, and carried 7.28 µm² of junction against 6.08 µm² on the B
+drain), and the clock rows as AABB with the tail at both ends. Each dummy's gate and outer strip go to the
+substrate tie beside the row, and the schematic has the dummies as devices. The first drawing tied both sides
+of each dummy to the row's shared node, and Magic then wrote one finger with as=0 and the other with the
+node's whole area (10.96 µm² on master_track against 1.06 µm² drawn). With the outer strip on vss the areas
+come out as drawn. alrix/fingers.py now stops on a merged device with a zero junction area or perimeter. The
+columns widened from 13 to 15 µm for the tail row and its dummies, and the area grew from 2894.7 to 3037.1
+µm². The extracted divider halves up to 5.475, 4.8 and 5.825 GHz at tt, ss and ff (5.35, 4.6 and 5.7 before),
+from `signoff run -j 1 signoff/div2.toml` of b4d17e7 and of ea20772.
+
+13.10 Tail finger width
+-----------------------
+
+The schematic gave each tail as 24 fingers of 2 µm, the mirror reference's own finger, while the layout drew
+twelve 4 µm fingers. Drawn as 24 fingers, the tail mirrored exactly 1:12 and carried 0.527 mA at tt and 0.330
+mA at ss and −40 °C in the duty deck, against 0.577 and 0.384 mA with 4 µm fingers, and duty_cold missed at
+46.30 % (3σ of 30 samples). The tail is therefore drawn as twelve 4 µm fingers, and the schematic now says so.
+The mirror's ratio is above 1:12 and moves with the corner. A unit-matched mirror would need a larger ratio.
+
+13.11 A stalled case in the range bench
+---------------------------------------
+
+With the faster layout the range search at ff stepped to 6 GHz, where the divider stalls. `meas` found no
+ninth rise and printed an error, and the ff run was rejected. The deck now counts the rises after the settling
+time and measures only when there are ten or more, so a stalled case reads as zero and fails.
+
+13.12 Mismatch draws after the dummies
+--------------------------------------
+
+With the dummies the duty deck's 30 samples at tt spread more (σ 0.376 % against 0.301 %). The seven added
+devices shift ngspice's random sequence, so each sample is another draw. With those devices taken out of the
+netlist again, the samples gave σ 0.302 % and matched the earlier ones sample by sample (correlation 0.9998).
+
 14. Logic flow
 ==============
 

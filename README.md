@@ -97,7 +97,8 @@ requirements.txt into the python3 on the path, once, behind the stamp build/pyth
 | `make vco`, `make pn`, `make settle`, `make pump`, `make cycles`, `make cp_enable` | one bench at `CORNER` (default tt) |
 | `make model`            | the model bench at `CORNER`, then its comparison with the settle run's phase-step response |
 | `make budget`           | the jitter budget by source at tt, ss and ff and doc/plots/phase_noise.png            |
-| `make layout`           | draws div2 in Magic, extracts it (capacitance only) and draws doc/plots/layout.png     |
+| `make layout`           | draws div2 in Magic, extracts it (capacitance only) and draws build/layout/layout.png |
+| `make layout-plot`      | copies the divider's layout picture to doc/plots/layout.png                           |
 | `make logic-bench`      | builds the Verilator logic bench (`python3 -m alrix.bench logic` runs it)             |
 | `make flow`             | alrix_ctrl through the stock OpenROAD flow into build/flow, then OpenSTA at slow and fast and power at typical |
 | `make loop`, `make cp_start` | the whole transistor loop and the pump's start, outside CI (benches/long.toml)   |
@@ -225,21 +226,26 @@ window, measured again in each sample with the pump's gates as the detector's lo
 
 The divider div2 is the one drawn block. layout/div2.tcl draws it in Magic, with the kit's generators for the rppd
 and cap_cmim units and transistor rows of its own. Master and slave are the same latch drawing side by side. Each
-data and latch pair is one row of sixteen 2 µm fingers around a shared source, interdigitated ABBA ABBA ABBA ABBA,
-so that both halves have their centroid at the row's centre. The clock pairs are ABBA rows of four fingers, and
-each tail is twelve 4 µm fingers. Drains and sources rise in Metal1 to Metal2 tracks above their row and gates drop
-to tracks below. Metal3 spines join the rows of a latch, and Metal4 bridges join the latches. Below the latches sit
-the eight rppd units of the clock bias and vcm divider with the mirror reference, and under them the coupling and
-vcm capacitors, each top plate reaching its spine through a TopMetal1 tab.
+data and latch pair is one row of sixteen 2 µm fingers, interdigitated in pairs of fingers (ABBA ABBA) with the
+shared source at both ends, so that both halves have their centroid at the row's centre and their drains on inner
+strips alike. The clock pairs are AABB rows of four fingers with the tail at both ends, and each tail is twelve 4 µm
+fingers. Every row ends in an off dummy finger at each side, whose gate and outer strip are tied to the substrate
+tie beside it. The schematic holds the dummies as devices, so LVS matches them like any other. Drains and sources
+rise in Metal1 to Metal2 tracks above their row and gates drop to tracks below. Metal3 spines join the rows of a
+latch, and Metal4 bridges join the latches. Below the latches sit the eight rppd units of the clock bias and vcm
+divider with the mirror reference, and under them the coupling and vcm capacitors, each top plate reaching its spine
+through a TopMetal1 tab.
 
 ![div2 layout](doc/plots/layout.png)
 
 `make layout` writes build/layout/div2.gds and adds the EXTBlock layer that Magic leaves off the rppd units
 (layout/extblock.py). It then reads the GDS back into Magic for a capacitance-only extraction (layout/extract.tcl)
-and merges the extracted fingers into one device each (alrix/fingers.py, 98 fingers into 15 transistors), which
-keeps the benches' cost at the schematic's (design note 13.7). signoff/div2.toml checks that netlist against the
+and merges the extracted fingers into one device each (alrix/fingers.py, 116 fingers into 22 transistors, the
+dummies included), which keeps the benches' cost at the schematic's (design note 13.7). signoff/div2.toml checks that netlist against the
 schematic and runs the row divide_range on it. Every bench of signoff/alrix.toml that holds div2 simulates the same
 netlist in place of the schematic, which has lost its estimated wire loads.
+`make layout` draws the picture into build/layout/layout.png, and `make layout-plot` copies it to
+doc/plots/layout.png.
 
 The table gives the drawn divider's figures beside the schematic's. The extracted and check figures come from the CI
 run of c5b6122. The schematic's divide_range figures come from `signoff sim` of benches/div2_range.sp on the
@@ -262,6 +268,13 @@ fF against the 3 fF estimated, the largest difference between the two netlists. 
 drawn divider were caught: fault_divider_layout, a copy of the script without the load resistors' lower vias, by
 LVS, and fault_output_buffer, a copy of the c2c cell with its output driver's two widths exchanged, by the duty
 row.
+
+The table above is the drawing before the dummy end fingers (design note 13.9). With them, `signoff run -j 1
+signoff/div2.toml` of b4d17e7, outside CI, gave zero DRC errors, an LVS match of 41 devices, 3037.1 µm² and
+divide_range 5.475, 4.8 and 5.825 GHz at tt, ss and ff. The duty deck (`signoff sim -j 1`, 89d3b25, same drawing)
+gave 49.94 % nominal and 48.83 to 51.09 % (mean ±3σ of 30 samples) at tt, and 47.88 to 51.41 % at ss and −40 °C. The
+wiring on mp, mn, outp and outn is 26.8, 29.6, 27.9 and 22.4 fF, on ckp and ckn 11.9 and 9.9 fF. All of these are
+figures of the extracted divider.
 
 ### 3.4 Loop model and jitter budget
 
@@ -427,4 +440,4 @@ prints. The total power still needs the loop bench, which runs outside CI.
 | doc/sizing.rst          | specific current and slope factor of sg13_lv_nmos at tt, ss and ff (generated) |
 | doc/datasheet.rst       | the datasheet, generated by `make datasheet` from doc/datasheet.in.rst and the last sign-off run |
 | doc/attempts/           | recorded attempts at rows not met                             |
-| doc/plots/layout.png    | the divider's layout, drawn by `make layout`                  |
+| doc/plots/layout.png    | the divider's layout, copied by `make layout-plot`            |
