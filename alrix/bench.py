@@ -12,7 +12,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import budget, fit, logic, loop, measure, model, pn, pump, vco
+from . import budget, fit, logic, loop, measure, model, pn, pump, tspc, vco
 from .spice import ROOT, Corner, SimulationError, run, run_cost, waves
 
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}    # rppd sheet resistance against typical
@@ -445,7 +445,7 @@ def bench_reset(_corner=None):
 
 BENCHES = {"vco": bench_vco, "settle": bench_settle, "cycles": bench_cycles, "loop": bench_loop,
            "pump": bench_pump, "reset": bench_reset, "model": fit.bench_model, "budget": budget.bench_budget,
-           "pn": pn.bench_pn, "logic": logic.bench_logic}
+           "pn": pn.bench_pn, "logic": logic.bench_logic, "tspc_range": tspc.bench_range}
 
 
 NO_CORNER = {"reset", "logic"}

@@ -196,54 +196,66 @@ C {devices/lab_pin.sym} 730 1200 0 0 {name=l102 sig_type=std_logic lab=s3b}
 C {devices/lab_pin.sym} 770 1230 0 0 {name=l103 sig_type=std_logic lab=s3a}
 C {devices/lab_pin.sym} 770 1200 0 0 {name=l104 sig_type=std_logic lab=vdd}
 T {0.75 um: weak, p/n 1.5} 690 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw1 m=1 value=7.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l105 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire load estimate} 940 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 1200 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+T {7.5 fF: div2 outp, 29.0 fF over 116 um,
+x0.26 for 30 um from 4 drain strips to the edge} 940 1250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 1200 0 0 {name=Cw2 m=1 value=4.4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1250 1170 0 0 {name=l107 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 1250 1230 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1500 0 0 {name=Cwa3 m=1 value=1f footprint=1206 device="wire load"}
+T {4.4 fF: div2 outp, 29.0 fF over 116 um,
+x0.15 for 17 um over 4 drain strips} 1190 1250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1500 0 0 {name=Cwa3 m=1 value=4.4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l109 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 1500 0 0 {name=Cwa4 m=1 value=1f footprint=1206 device="wire load"}
+T {4.4 fF: div2 ckp, 11.8 fF over 67 um,
+x0.37 for 25 um from the coupling cap to 4 gates} -60 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 1500 0 0 {name=Cwa4 m=1 value=3.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 250 1470 0 0 {name=l111 sig_type=std_logic lab=s1a}
 C {devices/lab_pin.sym} 250 1530 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {wire load estimate} 190 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1500 0 0 {name=Cwa5 m=1 value=1f footprint=1206 device="wire load"}
+T {3.5 fF: div2 ckp, 11.8 fF over 67 um,
+x0.3 for 20 um from 2 drains to the next coupling cap} 190 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1500 0 0 {name=Cwa5 m=1 value=7.8f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 500 1470 0 0 {name=l113 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 500 1530 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire load estimate} 440 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 1500 0 0 {name=Cwa6 m=1 value=1f footprint=1206 device="wire load"}
+T {7.8 fF: div2 mn, 31.3 fF over 141 um,
+x0.25 for 35 um over 11 drains and gates} 440 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 1500 0 0 {name=Cwa6 m=1 value=7.2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 750 1470 0 0 {name=l115 sig_type=std_logic lab=s3a}
 C {devices/lab_pin.sym} 750 1530 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {wire load estimate} 690 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1500 0 0 {name=Cwa7 m=1 value=1f footprint=1206 device="wire load"}
+T {7.2 fF: div2 mn, 31.3 fF over 141 um,
+x0.23 for 33 um over 10 drains and gates} 690 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1500 0 0 {name=Cwa7 m=1 value=8.8f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1000 1470 0 0 {name=l117 sig_type=std_logic lab=s4a}
 C {devices/lab_pin.sym} 1000 1530 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {wire load estimate} 940 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 1500 0 0 {name=Cwb3 m=1 value=1f footprint=1206 device="wire load"}
+T {8.8 fF: div2 mn, 31.3 fF over 141 um,
+x0.28 for 40 um to 8 driver gate fingers} 940 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 1500 0 0 {name=Cwb3 m=1 value=4.4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1250 1470 0 0 {name=l119 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1250 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1800 0 0 {name=Cwb4 m=1 value=1f footprint=1206 device="wire load"}
+T {4.4 fF: div2 ckp, 11.8 fF over 67 um,
+x0.37 for 25 um from the coupling cap to 4 gates} 1190 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1800 0 0 {name=Cwb4 m=1 value=3.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l121 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 1800 0 0 {name=Cwb5 m=1 value=1f footprint=1206 device="wire load"}
+T {3.5 fF: div2 ckp, 11.8 fF over 67 um,
+x0.3 for 20 um from 2 drains to the next coupling cap} -60 1850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 1800 0 0 {name=Cwb5 m=1 value=7.8f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 250 1770 0 0 {name=l123 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 250 1830 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {wire load estimate} 190 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1800 0 0 {name=Cwb6 m=1 value=1f footprint=1206 device="wire load"}
+T {7.8 fF: div2 mn, 31.3 fF over 141 um,
+x0.25 for 35 um over 11 drains and gates} 190 1850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1800 0 0 {name=Cwb6 m=1 value=7.2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 500 1770 0 0 {name=l125 sig_type=std_logic lab=s3b}
 C {devices/lab_pin.sym} 500 1830 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {wire load estimate} 440 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 1800 0 0 {name=Cwb7 m=1 value=1f footprint=1206 device="wire load"}
+T {7.2 fF: div2 mn, 31.3 fF over 141 um,
+x0.23 for 33 um over 10 drains and gates} 440 1850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 1800 0 0 {name=Cwb7 m=1 value=8.8f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 750 1770 0 0 {name=l127 sig_type=std_logic lab=s4b}
 C {devices/lab_pin.sym} 750 1830 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {wire load estimate} 690 1850 0 0 0.2 0.2 {}
+T {8.8 fF: div2 mn, 31.3 fF over 141 um,
+x0.28 for 40 um to 8 driver gate fingers} 690 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C2a model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l129 sig_type=std_logic lab=s1a}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l130 sig_type=std_logic lab=g2a}
@@ -260,14 +272,16 @@ C {sg13g2_pr/rppd.sym} 750 2100 0 0 {name=R2b w=0.5u l=50u model=rppd body=vss s
 C {devices/lab_pin.sym} 750 2070 0 0 {name=l135 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 750 2130 0 0 {name=l136 sig_type=std_logic lab=g2b}
 T {26 kohm: bias settles within 2 ns} 690 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 2100 0 0 {name=Cwa8 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1000 2100 0 0 {name=Cwa8 m=1 value=4.4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1000 2070 0 0 {name=l137 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 1000 2130 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {wire load estimate} 940 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 2100 0 0 {name=Cwb8 m=1 value=2f footprint=1206 device="wire load"}
+T {4.4 fF: div2 ckp, 11.8 fF over 67 um,
+x0.37 for 25 um from the coupling cap to 4 gates} 940 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 2100 0 0 {name=Cwb8 m=1 value=4.4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1250 2070 0 0 {name=l139 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 1250 2130 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 2150 0 0 0.2 0.2 {}
+T {4.4 fF: div2 ckp, 11.8 fF over 67 um,
+x0.37 for 25 um from the coupling cap to 4 gates} 1190 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNYa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.18u ps=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l141 sig_type=std_logic lab=s2b}

@@ -281,34 +281,41 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 750 1800 0 0 {name=xout2 VDD=vdd VSS=vss pr
 C {devices/lab_pin.sym} 710 1800 0 0 {name=l151 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 790 1800 0 0 {name=l152 sig_type=std_logic lab=out}
 T {drives the pfd clock pin} 690 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1800 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1000 1800 0 0 {name=Cw1 m=1 value=6f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1000 1770 0 0 {name=l153 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1000 1830 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {wire load estimate} 940 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 1800 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire load"}
+T {6 fF: div2 ckp, 11.8 fF over 67 um,
+x0.52 for 35 um from c2c to 4 gates} 940 1850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 1800 0 0 {name=Cw2 m=1 value=6.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1250 1770 0 0 {name=l155 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1250 1830 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2100 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load"}
+T {6.5 fF: div2 mn, 31.3 fF over 141 um,
+x0.21 for 30 um to 7 gates over two stages} 1190 1850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2100 0 0 {name=Cw3 m=1 value=6.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l157 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 2100 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
+T {6.5 fF: div2 mn, 31.3 fF over 141 um,
+x0.21 for 30 um to 7 gates over two stages} -60 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 2100 0 0 {name=Cw4 m=1 value=6f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 250 2070 0 0 {name=l159 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 250 2130 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {wire load estimate} 190 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 2100 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="wire load"}
+T {6 fF: div2 mn, 31.3 fF over 141 um,
+x0.19 for 27 um to 6 gates over two stages} 190 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 2100 0 0 {name=Cw5 m=1 value=4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 500 2070 0 0 {name=l161 sig_type=std_logic lab=q4}
 C {devices/lab_pin.sym} 500 2130 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {wire load estimate} 440 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 2100 0 0 {name=Cw6 m=1 value=0.5f footprint=1206 device="wire load"}
+T {4 fF: div2 mn, 31.3 fF over 141 um,
+x0.13 for 18 um to 3 gates} 440 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 2100 0 0 {name=Cw6 m=1 value=2.4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 750 2070 0 0 {name=l163 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 750 2130 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {wire load estimate} 690 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 2100 0 0 {name=Cw7 m=1 value=0.5f footprint=1206 device="wire load"}
+T {2.4 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.19 for 10 um inside the stage} 690 2150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2100 0 0 {name=Cw7 m=1 value=2.9f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1000 2070 0 0 {name=l165 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1000 2130 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {wire load estimate} 940 2150 0 0 0.2 0.2 {}
+T {2.9 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.23 for 12 um inside the stage} 940 2150 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=xtap3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 2400 0 0 {name=l167 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 40 2400 0 0 {name=l168 sig_type=std_logic lab=tap8b}
@@ -317,3 +324,64 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 250 2400 0 0 {name=xtap4 VDD=vdd VSS=vss pr
 C {devices/lab_pin.sym} 210 2400 0 0 {name=l169 sig_type=std_logic lab=tap8b}
 C {devices/lab_pin.sym} 290 2400 0 0 {name=l170 sig_type=std_logic lab=tap800}
 T {as xtap2, so the two taps' delays agree within 13 ps} 190 2450 0 0 0.2 0.2 {}
+
+C {devices/capa.sym} 500 2400 0 0 {name=Cw8 m=1 value=1.9f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 500 2370 0 0 {name=l171 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 500 2430 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {1.9 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.15 for 8 um inside the stage} 440 2450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 2400 0 0 {name=Cw9 m=1 value=2.4f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 750 2370 0 0 {name=l173 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 750 2430 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {2.4 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.19 for 10 um inside the stage} 690 2450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2400 0 0 {name=Cw10 m=1 value=1.9f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 2370 0 0 {name=l175 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {1.9 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.15 for 8 um inside the stage} 940 2450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 2400 0 0 {name=Cw11 m=1 value=2.4f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1250 2370 0 0 {name=l177 sig_type=std_logic lab=y3}
+C {devices/lab_pin.sym} 1250 2430 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {2.4 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.19 for 10 um inside the stage} 1190 2450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2700 0 0 {name=Cw12 m=1 value=1.9f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 2670 0 0 {name=l179 sig_type=std_logic lab=x4}
+C {devices/lab_pin.sym} 0 2730 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {1.9 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.15 for 8 um inside the stage} -60 2750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 2700 0 0 {name=Cw13 m=1 value=2.4f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 250 2670 0 0 {name=l181 sig_type=std_logic lab=y4}
+C {devices/lab_pin.sym} 250 2730 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {2.4 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.19 for 10 um inside the stage} 190 2750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 2700 0 0 {name=Cw14 m=1 value=1.1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 500 2670 0 0 {name=l183 sig_type=std_logic lab=tap8b}
+C {devices/lab_pin.sym} 500 2730 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {1.1 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.09 for 5 um between kit inverters} 440 2750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 2700 0 0 {name=Cw15 m=1 value=1.1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 750 2670 0 0 {name=l185 sig_type=std_logic lab=tapb}
+C {devices/lab_pin.sym} 750 2730 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {1.1 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.09 for 5 um between kit inverters} 690 2750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2700 0 0 {name=Cw16 m=1 value=1.1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 2670 0 0 {name=l187 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} 1000 2730 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {1.1 fF: div2 master_hold, 12.5 fF over 53 um,
+x0.09 for 5 um between kit inverters} 940 2750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 2700 0 0 {name=Cw17 m=1 value=7f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1250 2670 0 0 {name=l189 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1250 2730 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {7 fF: div2 ckp, 11.8 fF over 67 um,
+x0.6 for 40 um to the pfd} 1190 2750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3000 0 0 {name=Cw18 m=1 value=14f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 2970 0 0 {name=l191 sig_type=std_logic lab=tap400}
+C {devices/lab_pin.sym} 0 3030 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {14 fF: div2 ckp, 11.8 fF over 67 um,
+x1.2 for 80 um to the counter logic} -60 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 3000 0 0 {name=Cw19 m=1 value=14f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 250 2970 0 0 {name=l193 sig_type=std_logic lab=tap800}
+C {devices/lab_pin.sym} 250 3030 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {14 fF: div2 ckp, 11.8 fF over 67 um,
+x1.2 for 80 um to the counter logic} 190 3050 0 0 0.2 0.2 {}
