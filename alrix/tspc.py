@@ -15,22 +15,22 @@ from .spice import SimulationError, run, waves
 
 # div2's differential peak swing at 3.72 GHz with 0.4 V of tank drive, the top of its own bench, on the extracted
 # divider of 5c1435b (div2 bench at tt, ss and ff). A crossing takes the swing of its process corner.
-SWING_V   = {"tt": 0.398, "ss": 0.327, "ff": 0.400}
-CM_DROP   = 0.26              # V below vdd: 0.6 mA tails into half the 0.89 kohm load, 0.943 V at tt
-LOAD      = "w=2u l=6.6u"     # div2's rppd load, the source impedance of each side
-EDGE      = 0.4               # ramp as a share of the period: 10-90 % in 0.32 of it, as div2's output at 3.72 GHz
+SWING_V       = {"tt": 0.398, "ss": 0.327, "ff": 0.400}
+CM_DROP       = 0.26              # V below vdd: 0.6 mA tails into half the 0.89 kohm load, 0.943 V at tt
+LOAD          = "w=2u l=6.6u"     # div2's rppd load, the source impedance of each side
+EDGE          = 0.4               # ramp as a share of the period: 10-90 % in 0.32 of it, as div2's output
 
-START_HZ  = 1.6e9             # nominal input, whose run also gives the divider's power
-STEP_HZ   = 0.32e9
-CEILING_HZ = 4.8e9
+START_HZ      = 1.6e9             # nominal input, whose run also gives the divider's power
+STEP_HZ       = 0.32e9
+CEILING_HZ    = 4.8e9
 RESOLUTION_HZ = 10e6
-SETTLE    = 10e-9             # c2c's edges still move by 3 % of a period 8 ns into the run at ss
-PERIODS   = 4                 # output periods checked in each run
-STEPS     = 50                # time steps an input period
-TOLERANCE = 0.25              # of an input period, on every period read; a miscount moves one by a whole period
+SETTLE        = 10e-9             # c2c's edges still move by 3 % of a period 8 ns into the run at ss
+PERIODS       = 4                 # output periods checked in each run
+STEPS         = 50                # time steps an input period
+TOLERANCE     = 0.25              # of an input period, on every period; a miscount moves one by a whole period
 
 # Tap and output rising edges, as input periods each
-RATIOS    = {"v(fb)": 16, "v(tap400)": 4, "v(tap800)": 2}
+RATIOS        = {"v(fb)": 16, "v(tap400)": 4, "v(tap800)": 2}
 
 
 # -----------------------------------------------------------------------------
