@@ -18,7 +18,7 @@ from .spice import SimulationError, run, waves
 SWING_V       = {"tt": 0.398, "ss": 0.327, "ff": 0.400}
 CM_DROP       = 0.26              # V below vdd: 0.6 mA tails into half the 0.89 kohm load, 0.943 V at tt
 LOAD          = "w=2u l=6.6u"     # div2's rppd load, the source impedance of each side
-EDGE          = 0.4               # ramp as a share of the period: 10-90 % in 0.32 of it, as div2's output
+EDGE          = 0.4               # ramp as a share of the period: 10-90 % in 0.32 of it, as div2's output at 3.72 GHz
 
 START_HZ      = 1.6e9             # nominal input, whose run also gives the divider's power
 STEP_HZ       = 0.32e9

@@ -31,6 +31,7 @@ cin3  in3 0 100f
 * ------------------------------------------------------------------------------
 * Dividers, each output on a pfd flip-flop clock pin and the taps on logic gates
 * ------------------------------------------------------------------------------
+* The taps' runs to the logic are among the cell's own wire loads.
 xmid  vdd1 0 in1 out1 tap1 tap8_1 tspc_div16
 xlow  vdd2 0 in2 out2 tap2 tap8_2 tspc_div16
 xhigh vdd2 0 in3 out3 tap3 tap8_3 tspc_div16
@@ -40,15 +41,9 @@ xff3  q3 qn3 out3 qn3 vdd2 vdd2 0 sg13g2_dfrbp_1
 xlog1 tl1 tap1 vdrv 0 sg13g2_inv_1
 xlog2 tl2 tap2 vdd2 0 sg13g2_inv_1
 xlog3 tl3 tap3 vdd2 0 sg13g2_inv_1
-cw1   tap1 0 10f
-cw2   tap2 0 10f
-cw3   tap3 0 10f
 xlog4 tl4 tap8_1 vdrv 0 sg13g2_inv_1
 xlog5 tl5 tap8_2 vdd2 0 sg13g2_inv_1
 xlog6 tl6 tap8_3 vdd2 0 sg13g2_inv_1
-cw4   tap8_1 0 10f
-cw5   tap8_2 0 10f
-cw6   tap8_3 0 10f
 
 * Dynamic nodes float in the DC operating point, which then fails at -40 C. A 1 Gohm shunt on every
 * node lets it converge, and its nanoamp leakage is negligible against the divider currents.

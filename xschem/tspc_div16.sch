@@ -19,28 +19,28 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1.5 um: series pair, sized to toggle at 2.6 GHz at ss} -60 50 0 0 0.2 0.2 {}
+T {1.5 um: series pair, sized for tspc_range at ss} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP2_1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.51p as=0.51p pd=2.18u ps=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 270 -30 0 0 {name=l5 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l7 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {1.5 um: series pair, sized to toggle at 2.6 GHz at ss} 190 50 0 0 0.2 0.2 {}
+T {1.5 um: series pair, sized for tspc_range at ss} 190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN1_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1 um: sized to toggle at 2.6 GHz at ss} 440 50 0 0 0.2 0.2 {}
+T {1 um: sized for tspc_range at ss} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MP3_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l14 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l15 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1 um: precharge, sized to toggle at 2.6 GHz at ss} 690 50 0 0 0.2 0.2 {}
+T {1 um: precharge, sized for tspc_range at ss} 690 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN2_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 sig_type=std_logic lab=y1}
