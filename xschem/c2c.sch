@@ -15,39 +15,39 @@ C {devices/opin.sym} 480 -350 0 0 {name=p5 lab=out}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ca model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ga}
-T {60 fF: 78 % of the divider swing on the gate} -60 50 0 0 0.2 0.2 {}
+T {60 fF: about two thirds of the divider swing on the gate} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 0 0 0 {name=Ra w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -30 0 0 {name=l3 sig_type=std_logic lab=s1a}
 C {devices/lab_pin.sym} 250 30 0 0 {name=l4 sig_type=std_logic lab=ga}
 T {26 kohm: bias settles within 2 ns} 190 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN1a l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN1a l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=s1a}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {3 um: gain at 14 fF input load} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MP1a l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
+T {4.5 um: gain at ss and -40 C over the wire loads} 440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MP1a l=0.13u w=6.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.148p as=2.295p pd=4.055u ps=8.11u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l10 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l11 sig_type=std_logic lab=s1a}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {4.5 um: p/n 1.5, trip near vdd/2} 690 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN2a l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
+T {6.75 um: p/n 1.5, trip near vdd/2} 690 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN2a l=0.13u w=3.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.646p as=1.292p pd=2.58u ps=5.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l13 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l14 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {3 um: fan-out 1, gain at ss -40 C} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=MP2a l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
+T {3.8 um: gain at ss and -40 C over the wire loads} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=MP2a l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.969p as=1.938p pd=3.53u ps=7.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1270 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l18 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l19 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {4.5 um: p/n 1.5 as stage 1} 1190 50 0 0 0.2 0.2 {}
+T {5.7 um: p/n 1.5 as stage 1} 1190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3a l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l21 sig_type=std_logic lab=s3a}
@@ -93,39 +93,39 @@ T {13 um: duty centred at 1.6 GHz} 1190 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l45 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l46 sig_type=std_logic lab=gb}
-T {60 fF: 78 % of the divider swing on the gate} -60 650 0 0 0.2 0.2 {}
+T {60 fF: about two thirds of the divider swing on the gate} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 600 0 0 {name=Rb w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 570 0 0 {name=l47 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 250 630 0 0 {name=l48 sig_type=std_logic lab=gb}
 T {26 kohm: bias settles within 2 ns} 190 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MN1b l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MN1b l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l49 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l50 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {3 um: gain at 14 fF input load} 440 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MP1b l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
+T {4.5 um: gain at ss and -40 C over the wire loads} 440 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MP1b l=0.13u w=6.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.148p as=2.295p pd=4.055u ps=8.11u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 770 570 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 730 600 0 0 {name=l54 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 770 630 0 0 {name=l55 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 770 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {4.5 um: p/n 1.5, trip near vdd/2} 690 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MN2b l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
+T {6.75 um: p/n 1.5, trip near vdd/2} 690 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MN2b l=0.13u w=3.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.646p as=1.292p pd=2.58u ps=5.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l57 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l58 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {3 um: fan-out 1, gain at ss -40 C} 940 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 600 0 0 {name=MP2b l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.765p as=1.53p pd=2.93u ps=5.86u
+T {3.8 um: gain at ss and -40 C over the wire loads} 940 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 600 0 0 {name=MP2b l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.969p as=1.938p pd=3.53u ps=7.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1270 570 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1230 600 0 0 {name=l62 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 1270 630 0 0 {name=l63 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 1270 600 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {4.5 um: p/n 1.5 as stage 1} 1190 650 0 0 0.2 0.2 {}
+T {5.7 um: p/n 1.5 as stage 1} 1190 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MN3b l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=2.18u ps=4.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l65 sig_type=std_logic lab=s3b}
