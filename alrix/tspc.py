@@ -127,14 +127,14 @@ def division(table, frequency, level):
 
 
 def rise_time(t, v, low, high):
-    """Mean time from `low` to the next crossing of `high`, over the rising edges of v."""
+    """Mean time from `low` to `high` over the rising edges of v that reach `high` before the next edge starts."""
     starts = measure.crossings(t, v, low, "rise")
     ends = measure.crossings(t, v, high, "rise")
     times = []
-    for start in starts:
-        after = ends[ends > start]
-        if after.size:
-            times.append(after[0] - start)
+    for start, following in zip(starts, np.append(starts[1:], np.inf)):
+        inside = ends[(ends > start) & (ends < following)]
+        if inside.size:
+            times.append(inside[0] - start)
     if not times:
         raise measure.MeasureError(f"no rise from {low:g} to {high:g}")
     return float(np.mean(times))
@@ -189,11 +189,15 @@ def bench_range(corner):
             fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
             window = fb[fb > SETTLE][[0, PERIODS]]
             nominal["power"] = measure.supply_power(table["time"], table["itspc"], corner.vdd, *window)
-            nominal["edge"] = rise_time(table["time"], table["v(out_1g6)"], 0.1 * corner.vdd, 0.9 * corner.vdd)
+            settled = table["time"] > SETTLE
+            nominal["edge"] = rise_time(table["time"][settled], table["v(out_1g6)"][settled], 0.1 * corner.vdd,
+                                        0.9 * corner.vdd)
         return exact
 
     top = highest(divides)
     print(f"div2 swing {swing * 1e3:.0f} mV differential peak, {len(runs)} runs")
+    if top >= CEILING_HZ * (1 - 1e-9):
+        print(f"every step up to the search's ceiling divided, so fmax_ghz reads as at least {top / 1e9:g} GHz")
     for name, value in (("fmax_ghz", top / 1e9), ("power_mw", 1e3 * nominal["power"]),
                         ("c2c_rise_ps", 1e12 * nominal["edge"])):
         print(f"{name} = {value:.6g}")

@@ -121,6 +121,13 @@ def test_rise_time_of_a_ramp():
     assert tspc.rise_time(t, v, 0.12, 1.08) == pytest.approx(80e-12, abs=1e-12)
 
 
+def test_rise_time_skips_an_edge_short_of_the_top():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    v = clock(t, np.arange(0.5e-9, 5e-9, 1e-9), 0.5e-9, edge=100e-12)
+    v = np.where((t > 1.4e-9) & (t < 2.4e-9), np.minimum(v, 0.9), v)
+    assert tspc.rise_time(t, v, 0.12, 1.08) == pytest.approx(80e-12, abs=1e-12)
+
+
 def test_rise_time_without_edges_fails():
     t = np.linspace(0.0, 1e-9, 100)
     with pytest.raises(MeasureError):
