@@ -258,6 +258,82 @@ Stage 2 is now AC-coupled through 60 fF and biased at its own trip point through
 difference. The crossing gives 50.03 % and 48.21 to 51.89 % (duty bench, crossings-duty-ss_cold-final), and it is
 kept as the row duty_cold.
 
+6.6 Wire loads scaled from the drawn divider
+--------------------------------------------
+
+The wire-load estimates of c2c and tspc_div16 are scaled from the drawn divider's extracted netlist. Each net's
+total is its capacitance to vss plus every coupling capacitor on it, and its metal length is taken from Magic's node
+areas and perimeters on Metal1 to Metal4. The reference nets are given in the table below.
+
+=============  ==========  ==========  ========================================
+Net of div2    Total (fF)  Metal (µm)  Taken for
+=============  ==========  ==========  ========================================
+mn             31.3        141         a stage output to the next stage's gates
+ckp            11.8        67          a clock or coupled net to a few gates
+master_hold    12.5        53          a node inside a cell
+outp           29.0        116         an output that leaves the cell
+=============  ==========  ==========  ========================================
+
+Each estimate is the reference's total scaled by the ratio of the route that the net would have in a layout of the
+divider's style to the reference's metal length. The TSPC stage outputs now carry 4 to 6.5 fF (1 fF before), the
+stage nodes 1.9 to 2.9 fF (0.5 fF or none), the input 6 fF (3 fF), and the output and taps 7 and 14 fF for their
+runs to the detector and the logic, which had none. The c2c nets carry 3.5 to 8.8 fF (1 to 5 fF before). The reason
+of each value is written beside its capacitor.
+
+6.7 Buffer gain at ss and −40 °C under the scaled loads
+--------------------------------------------------------
+
+With the scaled wire loads alone, the duty deck at ss and −40 °C gave 46.98 % at nominal and 31.8 to 60.5 % at mean
+±3σ of 30 samples, against 49.62 % and 48.07 to 51.33 % before (runs tspc-duty-cold-after and
+tspc-duty-cold-before). The two AC-coupled input stages had lost gain at 1.6 GHz: the swing of the stage-2 output
+fell from 0.87 V to 0.58 V peak to peak, and the output edges were still moving inside the deck's window. Widening
+stage 2 alone loaded its own coupling capacitor and gained little. Stage 1 is now 4.5/6.75 µm and stage 2 3.8/5.7 µm
+(both 3/4.5 µm before). The table gives the duty rows on the mended buffer (runs tspc-duty30-after-tt, -ss and -ff,
+30 samples each).
+
+=====================  =========  ================  ========
+Corner                 Nominal    Mean ±3σ          Limit
+=====================  =========  ================  ========
+tt                     50.08 %    49.25 – 51.14 %   47 – 53
+ss                     50.43 %    49.49 – 51.63 %   47 – 53
+ff                     50.13 %    49.41 – 51.01 %   47 – 53
+ss, −40 °C (duty_cold) 49.50 %    47.71 – 51.45 %   47 – 53
+=====================  =========  ================  ========
+
+The wider first stage loads the tank and the divider more. Its small-signal input capacitance at 1.6 GHz and tt is
+23.7 fF against 16.8 fF before (one-off AC runs, tspc-cin). Side by side at tt, the oscillator bench's top of
+coverage fell from 3.5956 to 3.5850 GHz, the calibrated tail code rose from 13 to 14 and the supply current from
+9.45 to 10.21 mA (runs tspc-vco-before2-tt and tspc-vco-after2-tt). The phase noise at ss is −111.9 dBc/Hz (run
+tspc-pn-after-ss) and divide_range at ss 4.475 GHz against 4.6 GHz before (runs tspc-div2range-after-ss and
+-before-ss). The c2c bench at tt gives 1.21 mW at 1.6 GHz and 2.24 mW at 3.2 GHz, against 1.02 and 1.92 mW, with 67
+ps edges against 65.
+
+6.8 Range of the feedback divider
+---------------------------------
+
+tspc_div16 must divide the top of the oscillator's coverage after the ÷2, with 5 % margin. The tspc_range bench
+drives c2c from div2's swing at 3.72 GHz (398, 327 and 400 mV differential peak at tt, ss and ff) and edges (10 to
+90 % in 0.32 of a period), each side behind the kit resistor of div2's load. The divider's output clocks a detector
+flip-flop and its taps drive logic gates. The bench steps up from 1.6 GHz in 320 MHz steps to the first failure and
+bisects to 10 MHz. Every run checks four output periods, 16 periods of tap400 and 32 of tap800, each within a
+quarter of an input period of 16, 4 and 2 input periods. The results on the mended cells are given below (runs
+tspc-range-last-tt, -ss and -ff).
+
+======  ===============  ===========  ====================  =========
+Corner  Highest (GHz)    Row (GHz)    Power at 1.6 GHz      Bench CPU
+======  ===============  ===========  ====================  =========
+tt      3.52             1.887        0.130 mW              105 s
+ss      2.50             1.842        0.114 mW              70 s
+ff      at least 4.8     1.913        0.147 mW              101 s
+======  ===============  ===========  ====================  =========
+
+Before the loads were scaled the same bench gave at least 3.84, 2.87 and at least 3.84 GHz (runs tspc-range-base-tt,
+-ss and -ff, ceiling 4.0 GHz), and the divider drew 0.081 mW at tt. The search ceiling of 4.8 GHz was reached at ff.
+At the crossings the divider reaches 1.99 GHz at ss, 1.14 V and −40 °C, which is the slowest case, and 2.50, 4.12
+and at least 4.8 GHz at ss_bcs, ff_hot and ff_wcs. The first reads began 4 ns into each run, where c2c's coupling
+bias still moved its edges by 3 % of a period at ss, and a tap read 1.73 input periods at 2.24 GHz. The reads now
+begin at 10 ns.
+
 7. Charge pump
 ==============
 

@@ -321,8 +321,9 @@ The table gives each finding, the fix and the run or row that covers it.
        capacitance, and tspc_div16 must divide the top of the coverage at ss and ff, above where its bench stops.
      - Estimates scaled from the drawn divider's extracted nets, and a range row for tspc_div16 at least 5 %
        above half the top of the coverage at each corner.
-     - Rows tspc_range at tt, ss and ff, and the duty rows, once the wire loads are rescaled. tspc_range is on
-       the pending list until it is built.
+     - Rows tspc_range_tt, tspc_range_ss and tspc_range_ff (tspc_range bench), and the duty rows, with the wire
+       loads of c2c and tspc_div16 scaled from the drawn divider (design notes 6.6 to 6.8). The other cells'
+       estimates are not yet scaled.
    * - DR-28
      - medium
      - fault_loop_filter moved a block row, filter_impedance, and no row of the model, because the model bench

@@ -222,6 +222,20 @@ is a stretch row of the specification: it is printed and gates nothing, and it i
 samples the offset reaches 40.4 ps, and the own row window_margin holds the lock
 window, measured again in each sample with the pump's gates as the detector's load, at least 10 ps beyond it.
 
+The feedback divider tspc_div16 holds rows of its own, tspc_range_tt, _ss and _ff: the highest input that it divides
+exactly behind its c2c, driven from div2's swing through div2's load resistors and loaded by the detector's
+flip-flop and the logic's gates, must be at least 5 % above half the top of the coverage at that corner (the vco
+bench in the CI run of 7dd40b8). c2c and tspc_div16 now carry wire loads scaled from the drawn divider (design note
+6.6), and c2c's first two stages were widened to keep duty_cold (note 6.7). The table gives the bench's figures on
+those cells, from `signoff sim -j 1` outside CI (runs tspc-range-last-tt, -ss and -ff, schematic c2c and
+tspc_div16).
+
+| Figure (tspc_range bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Highest input divided exactly (GHz) | 3.52 | 2.50 | at least 4.8 (search ceiling) | at least 1.887, 1.842, 1.913 |
+| Divider power at 1.6 GHz (mW) | 0.130 | 0.114 | 0.147 | |
+| Bench CPU (s) | 105 | 70 | 101 | |
+
 ### 3.3 Divider layout
 
 The divider div2 is the one drawn block. layout/div2.tcl draws it in Magic, with the kit's generators for the rppd
