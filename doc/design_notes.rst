@@ -334,6 +334,37 @@ and at least 4.8 GHz at ss_bcs, ff_hot and ff_wcs. The first reads began 4 ns in
 bias still moved its edges by 3 % of a period at ss, and a tap read 1.73 input periods at 2.24 GHz. The reads now
 begin at 10 ns.
 
+6.9 Whole chain after the scaled loads
+--------------------------------------
+
+The ten-cycle bench ran at tt before and after the feedback chain's wire loads, the c2c mend and the divider's dummy
+end fingers (notes 6.6, 6.7 and 13.9), on 25 December 2026, the first run on 5c1435b's cells and the second on
+2df98ec's, one after the other on a host with at most two other runs (runs cycles-before-tt and cycles-after-tt,
+schematic cells with the extracted divider). The table gives both.
+
+==========================  ==========  ==========
+Figure                      Before      After
+==========================  ==========  ==========
+count_error                 0           0
+correct_sign                1           1
+lag move (ps)               -22.31      -23.04
+lead move (ps)              22.26       22.82
+model's lag move (ps)       -24.28      -24.24
+model's lead move (ps)      24.23       24.19
+cycle_move (%)              8.14        5.66
+start error (MHz)           -0.70       -1.23
+band code                   15          14
+tail code                   13          14
+lock voltage (V)            0.621       0.554
+bench CPU (s)               1737.4      1560.2
+==========================  ==========  ==========
+
+With the wider c2c input and the heavier loads the whole chain now locks in band 14 in place of 15 at tt, 67 mV
+lower. On the same cells the vco bench at ss gave 2.789 to 3.507 GHz, 41.98 MHz of overlap and
+15 codes of tail margin (run main-vco-ss), against 2.793 to 3.514 GHz in the CI run of 234adaa, and the duty deck at
+ss and −40 °C gave 49.60 % at nominal and 47.35 to 51.67 % at mean ±3σ of 30 samples (run main-duty-cold), 0.35 %
+inside duty_cold. The estimates of the other cells are not yet scaled.
+
 7. Charge pump
 ==============
 
