@@ -160,9 +160,9 @@ def test_typed_run_gives_datasheet_and_readme(tree):
     lines = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
              for line in readme.splitlines() if line.startswith("| ")}
     assert lines["jitter"] == ["at most 1.5", "0.827", "ps", "ss", "model", "met"]
-    assert lines["tuning_high"] == ["at least 3.28", "3.514", "GHz", "ss", "extracted div2", "met"]
+    assert lines["tuning_high"] == ["at least 3.28", "3.514", "GHz", "ss", "schematic, extracted div2", "met"]
     assert lines["duty_mismatch"] == ["47 to 53", "52.4", "%", "tt, 3sigma of 30 samples", "extracted div2", "met"]
-    assert lines["lock_tt"] == ["at most 10", "missing", "ps", "–", "extracted div2", "pending"]
+    assert lines["lock_tt"] == ["at most 10", "missing", "ps", "–", "schematic, extracted div2", "pending"]
     assert lines["divide_range"] == ["at least 3.6", "4.6", "GHz", "ss", "extracted div2", "met"]
     assert lines["logic_bench"][-2:] == ["RTL", "met"]
     assert not {"area", "power_stretch", "power_logic", "preset_settle"} & set(lines)
@@ -258,7 +258,7 @@ def test_register_map_must_match_the_rtl():
 def test_every_bench_of_the_configurations_has_a_source():
     for path in datasheet.CONFIGS:
         config = datasheet.read_config(ROOT, path)
-        assert all(result.source in {datasheet.MODEL, datasheet.SCHEMATIC, datasheet.EXTRACTED, datasheet.RTL,
+        assert all(result.source in {datasheet.MODEL, datasheet.SCHEMATIC, datasheet.EXTRACTED, datasheet.MIXED, datasheet.RTL,
                                      datasheet.ROUTED} for result in config.rows)
 
 
