@@ -76,7 +76,7 @@ clean:
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 layout: build/layout/div2.spice
 
@@ -91,7 +91,11 @@ build/layout/div2.spice: layout/div2.tcl layout/extract.tcl layout/extblock.py l
 	cd build/layout && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@test -s build/layout/div2_fingers.spice
 	$(PYTHON) -m alrix.fingers build/layout/div2_fingers.spice $@
-	$(PYTHON_EXE) layout/render.py build/layout/div2.gds doc/plots/layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/div2.gds build/layout/layout.png
+
+# The datasheet's copy is refreshed only here, so that CI and the fault copies leave committed files alone.
+layout-plot: layout
+	cp build/layout/layout.png doc/plots/layout.png
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -141,6 +145,16 @@ $(LOGIC_BENCH): $(RTL) tb/logic/alrix_plant_pkg.sv tb/logic/alrix_logic_tb.sv
 	cd build/logic && verilator --binary --timing --sched-zero-delay -j 1 --build-jobs 1 --Mdir obj \
 		--top-module alrix_logic_tb -o ../alrix_logic_tb $(abspath $(LOGIC_TB)) > build.log 2>&1 \
 		|| { tail -20 build.log; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic
+# -----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The script starts from an empty build/flow every time and ends with the figures of the flow bench.
+flow:
+	bash flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -204,3 +218,17 @@ budget: netlist layout $(PACKAGES)
 	done
 	$(PYTHON) -m alrix.budget $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)
 	$(PYTHON) -m alrix.plots phase_noise doc/plots/phase_noise.png $(PLOT_CORNERS:%=$(BUDGET_RUN)/%)
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+SIGNOFF_RUN ?= build/signoff
+
+.PHONY: datasheet
+
+# Writes doc/datasheet.rst and the README's results table from the run files that the last make check left in
+# SIGNOFF_RUN, and fails where they are missing. It reruns no bench and is no part of make check, so CI never
+# rewrites either file. No PDF is made, because this machine has docutils but neither rst2pdf nor LaTeX.
+datasheet: $(PACKAGES)
+	$(PYTHON) -m alrix.datasheet --run $(SIGNOFF_RUN) --datasheet doc/datasheet.rst --readme README.md

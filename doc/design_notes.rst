@@ -258,6 +258,113 @@ Stage 2 is now AC-coupled through 60 fF and biased at its own trip point through
 difference. The crossing gives 50.03 % and 48.21 to 51.89 % (duty bench, crossings-duty-ss_cold-final), and it is
 kept as the row duty_cold.
 
+6.6 Wire loads scaled from the drawn divider
+--------------------------------------------
+
+The wire-load estimates of c2c and tspc_div16 are scaled from the drawn divider's extracted netlist. Each net's
+total is its capacitance to vss plus every coupling capacitor on it, and its metal length is taken from Magic's node
+areas and perimeters on Metal1 to Metal4. The reference nets are given in the table below.
+
+=============  ==========  ==========  ========================================
+Net of div2    Total (fF)  Metal (µm)  Taken for
+=============  ==========  ==========  ========================================
+mn             31.3        141         a stage output to the next stage's gates
+ckp            11.8        67          a clock or coupled net to a few gates
+master_hold    12.5        53          a node inside a cell
+outp           29.0        116         an output that leaves the cell
+=============  ==========  ==========  ========================================
+
+Each estimate is the reference's total scaled by the ratio of the route that the net would have in a layout of the
+divider's style to the reference's metal length. The TSPC stage outputs now carry 4 to 6.5 fF (1 fF before), the
+stage nodes 1.9 to 2.9 fF (0.5 fF or none), the input 6 fF (3 fF), and the output and taps 7 and 14 fF for their
+runs to the detector and the logic, which had none. The c2c nets carry 3.5 to 8.8 fF (1 to 5 fF before). The reason
+of each value is written beside its capacitor.
+
+6.7 Buffer gain at ss and −40 °C under the scaled loads
+--------------------------------------------------------
+
+With the scaled wire loads alone, the duty deck at ss and −40 °C gave 46.98 % at nominal and 31.8 to 60.5 % at mean
+±3σ of 30 samples, against 49.62 % and 48.07 to 51.33 % before (runs tspc-duty-cold-after and
+tspc-duty-cold-before). The two AC-coupled input stages had lost gain at 1.6 GHz: the swing of the stage-2 output
+fell from 0.87 V to 0.58 V peak to peak, and the output edges were still moving inside the deck's window. Widening
+stage 2 alone loaded its own coupling capacitor and gained little. Stage 1 is now 4.5/6.75 µm and stage 2 3.8/5.7 µm
+(both 3/4.5 µm before). The table gives the duty rows on the mended buffer (runs tspc-duty30-after-tt, -ss and -ff,
+30 samples each).
+
+=====================  =========  ================  ========
+Corner                 Nominal    Mean ±3σ          Limit
+=====================  =========  ================  ========
+tt                     50.08 %    49.25 – 51.14 %   47 – 53
+ss                     50.43 %    49.49 – 51.63 %   47 – 53
+ff                     50.13 %    49.41 – 51.01 %   47 – 53
+ss, −40 °C (duty_cold) 49.50 %    47.71 – 51.45 %   47 – 53
+=====================  =========  ================  ========
+
+The wider first stage loads the tank and the divider more. Its small-signal input capacitance at 1.6 GHz and tt is
+23.7 fF against 16.8 fF before (one-off AC runs, tspc-cin). Side by side at tt, the oscillator bench's top of
+coverage fell from 3.5956 to 3.5850 GHz, the calibrated tail code rose from 13 to 14 and the supply current from
+9.45 to 10.21 mA (runs tspc-vco-before2-tt and tspc-vco-after2-tt). The phase noise at ss is −111.9 dBc/Hz (run
+tspc-pn-after-ss) and divide_range at ss 4.475 GHz against 4.6 GHz before (runs tspc-div2range-after-ss and
+-before-ss). The c2c bench at tt gives 1.21 mW at 1.6 GHz and 2.24 mW at 3.2 GHz, against 1.02 and 1.92 mW, with 67
+ps edges against 65.
+
+6.8 Range of the feedback divider
+---------------------------------
+
+tspc_div16 must divide the top of the oscillator's coverage after the ÷2, with 5 % margin. The tspc_range bench
+drives c2c from div2's swing at 3.72 GHz (398, 327 and 400 mV differential peak at tt, ss and ff) and edges (10 to
+90 % in 0.32 of a period), each side behind the kit resistor of div2's load. The divider's output clocks a detector
+flip-flop and its taps drive logic gates. The bench steps up from 1.6 GHz in 320 MHz steps to the first failure and
+bisects to 10 MHz. Every run checks four output periods, 16 periods of tap400 and 32 of tap800, each within a
+quarter of an input period of 16, 4 and 2 input periods. The results on the mended cells are given below (runs
+tspc-range-last-tt, -ss and -ff).
+
+======  ===============  ===========  ====================  =========
+Corner  Highest (GHz)    Row (GHz)    Power at 1.6 GHz      Bench CPU
+======  ===============  ===========  ====================  =========
+tt      3.52             1.887        0.130 mW              105 s
+ss      2.50             1.842        0.114 mW              70 s
+ff      at least 4.8     1.913        0.147 mW              101 s
+======  ===============  ===========  ====================  =========
+
+Before the loads were scaled the same bench gave at least 3.84, 2.87 and at least 3.84 GHz (runs tspc-range-base-tt,
+-ss and -ff, ceiling 4.0 GHz), and the divider drew 0.081 mW at tt. The search ceiling of 4.8 GHz was reached at ff.
+At the crossings the divider reaches 1.99 GHz at ss, 1.14 V and −40 °C, which is the slowest case, and 2.50, 4.12
+and at least 4.8 GHz at ss_bcs, ff_hot and ff_wcs. The first reads began 4 ns into each run, where c2c's coupling
+bias still moved its edges by 3 % of a period at ss, and a tap read 1.73 input periods at 2.24 GHz. The reads now
+begin at 10 ns.
+
+6.9 Whole chain after the scaled loads
+--------------------------------------
+
+The ten-cycle bench ran at tt before and after the feedback chain's wire loads, the c2c mend and the divider's dummy
+end fingers (notes 6.6, 6.7 and 13.9), on 25 December 2026, the first run on 5c1435b's cells and the second on
+2df98ec's, one after the other on a host with at most two other runs (runs cycles-before-tt and cycles-after-tt,
+schematic cells with the extracted divider). The table gives both.
+
+==========================  ==========  ==========
+Figure                      Before      After
+==========================  ==========  ==========
+count_error                 0           0
+correct_sign                1           1
+lag move (ps)               -22.31      -23.04
+lead move (ps)              22.26       22.82
+model's lag move (ps)       -24.28      -24.24
+model's lead move (ps)      24.23       24.19
+cycle_move (%)              8.14        5.66
+start error (MHz)           -0.70       -1.23
+band code                   15          14
+tail code                   13          14
+lock voltage (V)            0.621       0.554
+bench CPU (s)               1737.4      1560.2
+==========================  ==========  ==========
+
+With the wider c2c input and the heavier loads the whole chain now locks in band 14 in place of 15 at tt, 67 mV
+lower. On the same cells the vco bench at ss gave 2.789 to 3.507 GHz, 41.98 MHz of overlap and
+15 codes of tail margin (run main-vco-ss), against 2.793 to 3.514 GHz in the CI run of 234adaa, and the duty deck at
+ss and −40 °C gave 49.60 % at nominal and 47.35 to 51.67 % at mean ±3σ of 30 samples (run main-duty-cold), 0.35 %
+inside duty_cold. The estimates of the other cells are not yet scaled.
+
 7. Charge pump
 ==============
 
@@ -1318,3 +1425,115 @@ Two builds of one tree wrote the extracted divider's capacitors in different ord
 and time steps follow the netlist's order, one bench gave slightly different figures on the two builds. The finger
 merge (alrix/fingers.py) now writes the capacitors sorted by their nets, with Magic's floating-node comments kept,
 so that every build of one tree simulates alike.
+
+13.9 Dummy end fingers
+----------------------
+
+Every transistor row of the divider ends in an off dummy finger at each side, so that no half of a pair sits
+at the diffusion's edge. The data and latch rows were redrawn in pairs of fingers with the shared source at
+both ends (the A drain had owned both ends, and carried 7.28 µm² of junction against 6.08 µm² on the B
+drain), and the clock rows as AABB with the tail at both ends. Each dummy's gate and outer strip go to the
+substrate tie beside the row, and the schematic has the dummies as devices. The first drawing tied both sides
+of each dummy to the row's shared node, and Magic then wrote one finger with as=0 and the other with the
+node's whole area (10.96 µm² on master_track against 1.06 µm² drawn). With the outer strip on vss the areas
+come out as drawn. alrix/fingers.py now stops on a merged device with a zero junction area or perimeter. The
+columns widened from 13 to 15 µm for the tail row and its dummies, and the area grew from 2894.7 to 3037.1
+µm². The extracted divider halves up to 5.475, 4.8 and 5.825 GHz at tt, ss and ff (5.35, 4.6 and 5.7 before),
+from `signoff run -j 1 signoff/div2.toml` of b4d17e7 and of ea20772.
+
+13.10 Tail finger width
+-----------------------
+
+The schematic gave each tail as 24 fingers of 2 µm, the mirror reference's own finger, while the layout drew
+twelve 4 µm fingers. Drawn as 24 fingers, the tail mirrored exactly 1:12 and carried 0.527 mA at tt and 0.330
+mA at ss and −40 °C in the duty deck, against 0.577 and 0.384 mA with 4 µm fingers, and duty_cold missed at
+46.30 % (3σ of 30 samples). The tail is therefore drawn as twelve 4 µm fingers, and the schematic now says so.
+The mirror's ratio is above 1:12 and moves with the corner. A unit-matched mirror would need a larger ratio.
+
+13.11 A stalled case in the range bench
+---------------------------------------
+
+With the faster layout the range search at ff stepped to 6 GHz, where the divider stalls. `meas` found no
+ninth rise and printed an error, and the ff run was rejected. The deck now counts the rises after the settling
+time and measures only when there are ten or more, so a stalled case reads as zero and fails.
+
+13.12 Mismatch draws after the dummies
+--------------------------------------
+
+With the dummies the duty deck's 30 samples at tt spread more (σ 0.376 % against 0.301 %). The seven added
+devices shift ngspice's random sequence, so each sample is another draw. With those devices taken out of the
+netlist again, the samples gave σ 0.302 % and matched the earlier ones sample by sample (correlation 0.9998).
+
+14. Logic flow
+==============
+
+14.1 Tap clocks in the constraints
+----------------------------------
+
+The logic has three clocks, not one. Besides the 100 MHz reference, alrix_tap clocks its counter by tap400 and
+the two quarter copies by tap800, the oscillator divided by 8 and by 4. The band search can take the oscillator to
+the top of its coverage (3.83 GHz at ff in the vco bench of the CI run of 7dd40b8), so the taps are timed at
+1.04 and 2.08 ns. Both corners are timed at those periods, although the slow corner's own coverage ends at
+3.68 GHz.
+
+14.2 Router held by a pin beside the core ring
+----------------------------------------------
+
+With pins on all four edges, the pin placer put tap400 on Metal3 at the left edge, 0.1 µm from a VDD via stack of
+the core ring, which stacks Metal2 to Metal5 at every row on the left and right edges. The detailed router carried
+one Metal3 spacing error from its 4th to its 19th iteration, about 3 of its 6.9 CPU minutes (flow run 1). Pins are
+now placed on the top and bottom edges only (PLACE_PINS_ARGS), where the ring has no stacks below TopMetal1.
+
+14.3 Derates lost after synthesis
+---------------------------------
+
+ORFS writes each stage's SDC with OpenSTA's write_sdc, which leaves set_timing_derate out, so every stage after
+synthesis repaired timing without the 5 % derate. flow/setrc.tcl, which ORFS sources right after each stage's SDC,
+sets the constraint file's derates again.
+
+14.4 Tap copy path at the slow corner
+-------------------------------------
+
+quarter_late launches on the fall of tap800 through a clock inverter that the tree builder does not balance, and
+quarter_later captures on the next rise, half a tap800 period later. At the slow corner the path missed by 72 ps
+(flow run 2: launch latency 0.259 ns against 0.175 ns at capture, clock-to-Q 0.279 ns, setup 0.199 ns). A delay
+cell (sg13g2_dlygate4sd1_1) is now placed on quarter_later's clock after the tree is built, and the path has
++0.119 ns at slow and +0.328 ns at fast, with 0.598 and 0.526 ns of hold slack (run flow-2).
+
+14.5 Reset synchroniser of the tap domain
+-----------------------------------------
+
+rst_n into the tap domain's reset synchroniser was first held within one tap400 period, like the Gray counts, which
+its 3 ns input budget alone exceeds (−1.77 ns at slow, flow run 1). It is bounded by one reference period now. The
+release of the quarter copies from tap_rst_n missed recovery by 0.22 ns at slow in the same run. The copies run
+without enable and follow tap400 from their first edge, long before a count starts, so that release is a false path.
+
+14.6 Switching activity in the power session
+--------------------------------------------
+
+OpenSTA took set_power_activity -global -activity against the fastest clock, tap800, although -clock named the
+reference, so every data net switched eight times too often and power read 7.20 mW in place of 4.51 mW on the
+routed design of flow run 2. The activity is now given as a density, 0.01 transitions a ns.
+
+14.7 Detailed routing time
+--------------------------
+
+Detailed routing took 412 CPU s at 40 % utilisation with the stuck pin (flow run 1), 272 s at 55 % with the pins
+moved (run 2) and 180 s with a site of padding on each side of every cell (run 3). A placement density of 0.80 from
+the start took longer and left 12 ps of setup slack at slow in place of 87 (run 5), so the density stays at 0.65
+and the placer raises it to 0.78 and 0.73 for the padded cells. Clock buffers without buf_16 cut the power at
+typical from 4.68 to 4.23 mW (runs 3 and 4).
+
+14.8 Logic power over its row
+-----------------------------
+
+The routed logic draws 4.23 mW at typical (run flow-2), against the stretch row's 1 mW and the first-cut budget of
+0.5 mW. The clock pins of the 303 registers take 2.27 mW at about 55 fJ each a reference cycle, and the clock trees
+1.71 mW, of which the tap trees run at 400 and 800 MHz. The flow cannot bring this under 1 mW. Clock gating or fewer
+registers in the RTL would be needed.
+
+14.9 CPU of the flow script
+---------------------------
+
+bash's times builtin in a pipe reports the subshell's children, which had none, so run.sh first printed a bench CPU
+of 0.0 s. It now writes the times to a file and reads that.
