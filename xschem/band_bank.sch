@@ -167,10 +167,10 @@ C {lab_pin.sym} 3920 -70 2 0 {name=l142 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3920 -100 2 0 {name=l143 sig_type=std_logic lab=vss}
 T {matches MDP4} 3960 -110 0 0 0.2 0.2 {}
 T {fixed capacitance} 0 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF model=cap_cmim w=21e-6 l=21e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF model=cap_cmim w=19.2e-6 l=19.2e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l147 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l148 sig_type=std_logic lab=outn}
-T {21 um square, 662 fF differential: the top band end is 3.43 GHz at tt with the wire loads} 40 190 0 0 0.2 0.2 {}
+T {19.2 um square, 553 fF differential: centres the coverage on 3.2 GHz with the wire loads (21 um left the top at 3.43 GHz at tt)} 40 190 0 0 0.2 0.2 {}
 T {Wire loads} 4520 -630 0 0 0.3 0.3 {}
 T {Scaled from the drawn divider's extraction: 0.21 fF/um among neighbouring tracks (div2 mn, 31.3 fF on 150 um of metal),
 0.15 fF/um alone on upper metal (div2 ckp, 11.8 fF on 76 um), 0.23 fF/um over gate rows (div2 ib_cml, 20.9 fF on 90 um),
