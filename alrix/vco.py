@@ -28,7 +28,7 @@ SHORT_STOP   = 9e-9
 SHORT_WINDOW = 1e-9
 
 # Codes that the searches found at each corner, used only as the searches' first trials
-FIRST_TAIL = {"tt": 13, "ss": 15, "ff": 14}
+FIRST_TAIL = {"tt": 14, "ss": 16, "ff": 14}
 FIRST_BAND = {"tt": 15, "ss": 10, "ff": 18}
 
 # Control-input capacitance at lock, varactor and decoupling together, from 40 mV steps of vctrl in the running
