@@ -158,7 +158,11 @@ Cphase phase 0 1
 Rphase phase 0 1e15
 Bfb fb_src 0 v = {vdd / 2:g} * (1 + tanh(20 * sin(2 * pi * (1e8 * time + {phase0:.9g} + v(phase)))))
 Rfb fb_src fb_in 50
-xfbb fb fb_in vdd 0 sg13g2_buf_2
+* tspc_div16's output stage, xout1 and xout2 with their wire estimates Cw16 and Cw17
+xfbi fb_n fb_in vdd 0 sg13g2_inv_1
+Cfbi fb_n 0 1.1f
+xfbb fb fb_n vdd 0 sg13g2_inv_2
+Cfbw fb 0 7f
 Cvar vctrl 0 {load:.6g}
 
 * detector, lock window, pump and filter

@@ -341,7 +341,7 @@ Vprebias pre_cp 0 0
 
 
 def _detector(vdd, fb_delay, errors=None):
-    """ref through ref_buf, fb through a kit buffer standing for the divider, the detector and the lock window.
+    """ref through ref_buf, fb through the divider's output stage, the detector and the lock window.
     With `errors`, fb is a list of edges and the edge of cycle k comes errors[k] late."""
     if errors is None:
         source = f"pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)"
@@ -352,7 +352,11 @@ def _detector(vdd, fb_delay, errors=None):
 {loop.reference(vdd)}
 Vfb fbsrc 0 {source}
 Rfb fbsrc fb_in 50
-xfbb fb fb_in vdd 0 sg13g2_buf_2
+* tspc_div16's output stage, xout1 and xout2 with their wire estimates Cw16 and Cw17
+xfbi fb_n fb_in vdd 0 sg13g2_inv_1
+Cfbi fb_n 0 1.1f
+xfbb fb fb_n vdd 0 sg13g2_inv_2
+Cfbw fb 0 7f
 xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
 xwin vdd 0 up dn ref late lock_window
 xlate late_load late vdd 0 sg13g2_buf_1

@@ -42,7 +42,11 @@ Vfb     fb_src   0        pulse(0 {vdd} {first} 100p 100p 4.9n {period})
 Rref    ref_src  ref_in   50
 Rfb     fb_src   fb_in    50
 xbref   ref      ref_in   vdd 0  sg13g2_buf_2
-xbfb    fb       fb_in    vdd 0  sg13g2_buf_2
+* tspc_div16's output stage, xout1 and xout2 with Cw16 and Cw17
+xbfbi   fb_n     fb_in    vdd 0  sg13g2_inv_1
+cfbi    fb_n     0        1.1f
+xbfb    fb       fb_n     vdd 0  sg13g2_inv_2
+cfbw    fb       0        7f
 xbclk   clk      ref_in   vdd 0  sg13g2_inv_2
 xpfd    vdd 0 ref fb up  upb  dn  dnb  cp_en  pfd
 
@@ -51,7 +55,10 @@ xpfd    vdd 0 ref fb up  upb  dn  dnb  cp_en  pfd
 Rrefk   ref_src  ref_ink  50
 Rfbk    fb_src   fb_ink   50
 xbrefk  refk     ref_ink  vdd 0  sg13g2_buf_2
-xbfbk   fbk      fb_ink   vdd 0  sg13g2_buf_2
+xbfbik  fb_nk    fb_ink   vdd 0  sg13g2_inv_1
+cfbik   fb_nk    0        1.1f
+xbfbk   fbk      fb_nk    vdd 0  sg13g2_inv_2
+cfbwk   fbk      0        7f
 * same load on ref_ink as the enable flop's clock on ref_in
 xbclkk  clkk     ref_ink  vdd 0  sg13g2_inv_2
 xpfdk   vdd 0 refk fbk upk upbk dnk dnbk vdd  pfd

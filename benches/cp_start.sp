@@ -53,7 +53,11 @@ Vfb     fb_src   0        pulse(0 {vdd} {first+lead} 100p 100p 4.9n {period})
 Rref    ref_src  ref_in   50
 Rfb     fb_src   fb_in    50
 xbref   ref      ref_in   vdd 0  sg13g2_buf_2
-xbfb    fb       fb_in    vdd 0  sg13g2_buf_2
+* tspc_div16's output stage, xout1 and xout2 with Cw16 and Cw17
+xbfbi   fb_n     fb_in    vdd 0  sg13g2_inv_1
+cfbi    fb_n     0        1.1f
+xbfb    fb       fb_n     vdd 0  sg13g2_inv_2
+cfbw    fb       0        7f
 xpfd    vdd 0 ref fb up upb dn dnb cp_en  pfd
 
 * -----------------------------------------------------------------------------
