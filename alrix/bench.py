@@ -278,7 +278,7 @@ def bench_cycles(corner, error=150e-12, cycles=10):
         seconds, steps = run_cost(corner.folder / name, name)
         table = waves(corner.folder / name)
         fb = measure.crossings(table["time"], table["v(fb)"], level, "rise")
-        ref = measure.crossings(table["time"], table["v(ref)"], level, "rise")
+        ref = measure.crossings(table["time"], table["v(ref_det)"], level, "rise")
         inside = fb[fb > reference[0] - loop.PERIOD / 2][: cycles + 1]
         if inside.size < cycles + 1:
             raise SimulationError(f"{name}: {inside.size} fb edges in the error cycles, not {cycles + 1}")
@@ -328,7 +328,7 @@ def detector_error(table, vdd, when):
     """The error as the PFD sees it in the cycle of the last ref edge before `when`: from that ref edge to the
     next fb edge. Before release the reference ran first, so the detector pairs each ref edge with the fb edge
     after it."""
-    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    ref = measure.crossings(table["time"], table["v(ref_det)"], vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
     before = ref[ref < when]
     if before.size == 0:
@@ -404,7 +404,7 @@ def chain_at(table, vdd, when, periods=4):
     if before.size < periods + 1:
         raise SimulationError(f"{before.size} fb edges before {when * 1e9:.1f} ns, not {periods + 1}")
     frequency = loop.DIVIDE * periods / (before[-1] - before[0])
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     after = times > when
     if not np.any(after):
         raise SimulationError(f"no ref edge paired with an fb edge after {when * 1e9:.1f} ns")

@@ -402,7 +402,7 @@ def pump_noise(corner, code, level, load, frequencies):
 PATHS = {
     "ref_buf": ("feedback", [
         ("xref", ("xref.x1.net1",), "fall"), ("xref", ("xref.mid",), "rise"),
-        ("xref", ("xref.x2.net1",), "fall"), ("xref", ("ref",), "rise")]),
+        ("xref", ("xref.x3.net1",), "fall"), ("xref", ("ref_det",), "rise")]),
     "div2": ("feedback", [
         ("xdiv2", ("xdiv2.ckp", "xdiv2.ckn"), "either"), ("xdiv2", ("d2p", "d2n"), "either")]),
     "c2c_1g6": ("feedback", [
@@ -438,13 +438,13 @@ PATHS = {
 # Instances of the chain deck as (cell, nets of its ports). A node's forced deck holds every instance that touches
 # it, so the loads of the next stage count in its capacitance.
 INSTANCES = {
-    "xref":      ("ref_buf",     ["vdd", "0", "ref_in", "ref"]),
+    "xref":      ("ref_buf",     ["vdd", "0", "ref_in", "ref", "ref_det"]),
     "xdiv2":     ("div2",        ["vdd", "0", "outp", "outn", "d2p", "d2n", "ib_cml"]),
     "xc2c3":     ("c2c",         ["vdd", "0", "outp", "outn", "out_3g2"]),
     "xc2c1":     ("c2c",         ["vdd", "0", "d2p", "d2n", "out_1g6"]),
     "xtspc":     ("tspc_div16",  ["vdd", "0", "out_1g6", "fb", "tap400", "tap800"]),
-    "xpfd":      ("pfd",         ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb", "en_cp"]),
-    "xwin":      ("lock_window", ["vdd", "0", "up", "dn", "ref", "late"]),
+    "xpfd":      ("pfd",         ["vdd", "0", "ref_det", "fb", "up", "upb", "dn", "dnb", "en_cp"]),
+    "xwin":      ("lock_window", ["vdd", "0", "up", "dn", "ref_det", "late"]),
     "xcp":       ("cp",          ["vdd", "0", "up", "upb", "dn", "dnb", "ib_cp", "p2", "p1", "p0", "pre_cp",
                                   "cp_out"]),
     "xvco.xamp": ("amp_det",     ["vdd", "0", "outp", "outn", "ib_cmp", "ref", "cmp"]),
@@ -469,8 +469,8 @@ xt4    tap400_load tap400 vdd 0 sg13g2_buf_1
 xt8    tap800_load tap800 vdd 0 sg13g2_buf_1
 
 * detector, lock window and pump
-xpfd   vdd 0 ref fb up upb dn dnb en_cp pfd
-xwin   vdd 0 up dn ref late lock_window
+xpfd   vdd 0 ref_det fb up upb dn dnb en_cp pfd
+xwin   vdd 0 up dn ref_det late lock_window
 xlate  late_load late vdd 0 sg13g2_buf_1
 xcp    vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 {loopdecks._codes("p", code, vdd, 3)}

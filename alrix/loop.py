@@ -117,7 +117,7 @@ def reference(vdd, jump=0.0, stop=None, jump_edge=None, buffer=True):
         source = _ref_edges(vdd, rises)
     lines = [f"Vref refsrc 0 {source}", "Rref refsrc ref_in 50"]
     if buffer:
-        lines.append("xref vdd 0 ref_in ref ref_buf")
+        lines.append("xref vdd 0 ref_in ref ref_det ref_buf")
     return "\n".join(lines)
 
 
@@ -166,8 +166,8 @@ Cfbw fb 0 7f
 Cvar vctrl 0 {load:.6g}
 
 * detector, lock window, pump and filter
-xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
-xwin vdd 0 up dn ref late lock_window
+xpfd vdd 0 ref_det fb up upb dn dnb en_cp pfd
+xwin vdd 0 up dn ref_det late lock_window
 xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 xlf  vdd 0 cp_out vctrl pre pre_low pre_high loop_filter
 xbp2 p2 pump2 vdd 0 sg13g2_buf_1
@@ -205,10 +205,10 @@ Vtap8 tap800 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz) v(pre)
+save v(ref_det) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz) v(pre)
 set xtrtol=7
 tran 10p {stop:g} 0 50p
-wrdata waves.txt v(ref) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz) v(pre)
+wrdata waves.txt v(ref_det) v(fb) v(vctrl) v(lock_level) v(en_cp) v(cp_out) v(xlf.nz) v(pre)
 rusage all
 .endc
 """
@@ -256,7 +256,7 @@ class Settled:
 
 
 def analyse(table, vdd, release):
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     after = times > release
     if np.count_nonzero(after) < 40:
         raise SimulationError(f"only {np.count_nonzero(after)} reference cycles after release")
@@ -319,7 +319,7 @@ Vbias bias_en 0 {vdd:g}
 Vcpen cp_en 0 {pump_on}
 Vpreb prebias 0 0
 
-xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
+xpll vdd 0 ref_in ref ref_det out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
 + pump2 pump1 pump0 preset cp_en bias_en prebias tap800 preset_low preset_high pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
@@ -332,10 +332,10 @@ xtap8b tap8_buf tap800 vdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(xpll.outp) v(xpll.outn) v(xpll.vctrl)
+save v(ref_det) v(fb) v(xpll.outp) v(xpll.outn) v(xpll.vctrl)
 tran 6.25p {stop:g} 0 6.25p
 let vdiff = v(xpll.outp) - v(xpll.outn)
-wrdata waves.txt v(ref) v(fb) vdiff v(xpll.vctrl)
+wrdata waves.txt v(ref_det) v(fb) vdiff v(xpll.vctrl)
 rusage all
 .endc
 """
@@ -349,8 +349,9 @@ def tank_frequency(table, start, stop):
 
 
 def buffer_delay(table, starts, vdd):
-    """Mean delay from each ref_in pulse's start to the rise of ref after it, through ref_buf and its 50 ohm source."""
-    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    """Mean delay from each ref_in pulse's start to the rise of ref_det after it, through ref_buf and its 50 ohm
+    source."""
+    ref = measure.crossings(table["time"], table["v(ref_det)"], vdd / 2, "rise")
     delays = []
     for start in starts:
         after = ref[(ref > start) & (ref < start + PERIOD / 2)]
@@ -434,7 +435,7 @@ def loop_deck(corner, start, events, preset, jump, jump_edge, stop):
 Vdd vdd 0 {vdd:g}
 {reference(vdd, jump, stop, jump_edge, buffer=False)}
 
-xpll vdd 0 ref_in ref out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
+xpll vdd 0 ref_in ref ref_det out_3g2 out_1g6 fb tap400 late cmp band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
 + pump2 pump1 pump0 preset cp_en bias_en prebias tap800 preset_low preset_high pll_core
 Cl3 out_3g2 0 100f
 Cl1 out_1g6 0 100f
@@ -449,12 +450,12 @@ Cl1 out_1g6 0 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(xpll.vctrl) v(lock_level) v(xpll.en_cp) i(Vdd)
+save v(ref_det) v(fb) v(xpll.vctrl) v(lock_level) v(xpll.en_cp) i(Vdd)
 set xtrtol=7
 tran 6.25p {stop:g} 0 6.25p
 let idd = -i(Vdd)
 let en_cp = v(xpll.en_cp)
-wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(lock_level) en_cp idd
+wrdata waves.txt v(ref_det) v(fb) v(xpll.vctrl) v(lock_level) en_cp idd
 rusage all
 .endc
 """

@@ -177,7 +177,7 @@ def window_guess(table, vdd, after, share=LATCH_SHARE):
     win before up_long_n falls. The race is decided `share` of the way through lead_dn's rise delay, so the window
     on that side is e plus the time left between the two. The early side is the mirror image, with up_short_n,
     dn_long_n and lag_up."""
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     keep = times > after
     if not np.any(keep):
         raise measure.MeasureError(f"no ref edge after {after:.4g} s")
@@ -341,7 +341,7 @@ Vprebias pre_cp 0 0
 
 
 def _detector(vdd, fb_delay, errors=None):
-    """ref through ref_buf, fb through the divider's output stage, the detector and the lock window.
+    """ref_det from ref_buf, fb through the divider's output stage, the detector and the lock window.
     With `errors`, fb is a list of edges and the edge of cycle k comes errors[k] late."""
     if errors is None:
         source = f"pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)"
@@ -357,8 +357,8 @@ xfbi fb_n fb_in vdd 0 sg13g2_inv_1
 Cfbi fb_n 0 1.1f
 xfbb fb fb_n vdd 0 sg13g2_inv_2
 Cfbw fb 0 7f
-xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
-xwin vdd 0 up dn ref late lock_window
+xpfd vdd 0 ref_det fb up upb dn dnb en_cp pfd
+xwin vdd 0 up dn ref_det late lock_window
 xlate late_load late vdd 0 sg13g2_buf_1
 """
 
@@ -431,9 +431,9 @@ def window_deck(vdd, code, fb_delay, errors, level, load):
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(late)
+save v(ref_det) v(fb) v(late)
 tran 5p {stop:.6g} 0 {WINDOW_STEP}
-wrdata waves.txt v(ref) v(fb) v(late)
+wrdata waves.txt v(ref_det) v(fb) v(late)
 .endc
 """
 
@@ -453,9 +453,9 @@ def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=R
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) i(Vsense) {races}
+save v(ref_det) v(fb) v(vctrl) i(Vsense) {races}
 tran 5p {stop:g} 0 {step}
-wrdata waves.txt v(ref) v(fb) v(vctrl) i(Vsense) {races}
+wrdata waves.txt v(ref_det) v(fb) v(vctrl) i(Vsense) {races}
 .endc
 """
 
@@ -496,7 +496,7 @@ def pump_current(corner, code, vout):
 def skew(table, vdd, after, least=3):
     """Mean of fb less ref rising edges at the detector inputs, over the edges after `after`, at least `least` of
     them."""
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     errors = errors[times > after]
     if errors.size < least:
         raise SimulationError(f"only {errors.size} edge pairs after {after:.3g} s")
@@ -505,7 +505,7 @@ def skew(table, vdd, after, least=3):
 
 def first_skew(table, vdd):
     """fb less ref at the detector inputs, from the first rising edge of each."""
-    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    ref = measure.crossings(table["time"], table["v(ref_det)"], vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
     if ref.size == 0 or fb.size == 0:
         raise SimulationError(f"{ref.size} ref and {fb.size} fb edges")
@@ -554,7 +554,7 @@ def level_run(corner, name, code, fb_delay, level):
 
 def cycle_errors(table, vdd, cycles):
     """fb less ref at the detector in each of the first `cycles` reference cycles."""
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     found = []
     for index in range(cycles):
         nominal = loop.FIRST_EDGE + index * loop.PERIOD

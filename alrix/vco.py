@@ -86,7 +86,7 @@ def oscillator(corner, band, amp, vctrl, resistance=None, clock=None, pump=False
         clock = "\n".join(["* comparator clock from the reference buffer",
                            f"Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)",
                            "Rref   refsrc ref_in 50",
-                           "xref   vdd 0 ref_in ref ref_buf"])
+                           "xref   vdd 0 ref_in ref ref_det ref_buf"])
     load = "" if pump else "\nxcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1"
     circuit = f"""
 .include "{ROOT}/spice/coil.spice"

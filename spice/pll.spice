@@ -2,7 +2,7 @@
 * pll.spice                Alrix analog core, every block as transistors
 * =============================================================================
 
-.subckt pll_core vdd vss ref_in ref out_3g2 out_1g6 fb tap400 late cmp
+.subckt pll_core vdd vss ref_in ref ref_det out_3g2 out_1g6 fb tap400 late cmp
 + band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0 pump2 pump1 pump0 preset cp_en bias_en prebias
 + tap800 preset_low preset_high
 
@@ -34,7 +34,7 @@ xbpb  pre_cp   prebias     vdd vss sg13g2_buf_1
 * Reference, bias and oscillator
 * -----------------------------------------------------------------------------
 
-xref   vdd vss ref_in ref ref_buf
+xref   vdd vss ref_in ref ref_det ref_buf
 xbias  vdd vss en_bias ib_tail ib_cp ib_cml ib_cmp ic_bias
 xvco   vdd vss vctrl outp outn b4 b3 b2 b1 b0 a4 a3 a2 a1 a0 ib_tail ib_cmp ref cmp vco
 
@@ -51,8 +51,8 @@ xtspc  vdd vss out_1g6 fb tap400 tap800 tspc_div16
 * Detector, pump and filter
 * -----------------------------------------------------------------------------
 
-xpfd   vdd vss ref fb up upb dn dnb en_cp pfd
-xwin   vdd vss up dn ref late lock_window
+xpfd   vdd vss ref_det fb up upb dn dnb en_cp pfd
+xwin   vdd vss up dn ref_det late lock_window
 xcp    vdd vss up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 xlf    vdd vss cp_out vctrl pre pre_low pre_high loop_filter
 

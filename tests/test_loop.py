@@ -81,14 +81,14 @@ def test_buffer_delay_pairs_each_pulse_with_the_next_ref_rise():
     ref = np.zeros_like(time)
     for rise in rises:
         ref[(time >= rise) & (time < rise + 5e-9)] = 1.2
-    table = {"time": time, "v(ref)": ref}
+    table = {"time": time, "v(ref_det)": ref}
     delay = loop.buffer_delay(table, [14e-9, 24e-9], 1.2)
     assert delay == pytest.approx(0.2e-9, abs=15e-12)
 
 
 def test_buffer_delay_needs_a_ref_rise_after_each_pulse():
     time = np.arange(0.0, 30e-9, 10e-12)
-    table = {"time": time, "v(ref)": np.zeros_like(time)}
+    table = {"time": time, "v(ref_det)": np.zeros_like(time)}
     with pytest.raises(MeasureError):
         loop.buffer_delay(table, [14e-9], 1.2)
     with pytest.raises(MeasureError):

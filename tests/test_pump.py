@@ -249,25 +249,25 @@ def test_gain_band_lands_on_the_slowest_reaching(monkeypatch):
 
 def test_skew_sign():
     t = np.arange(0, 100e-9, 5e-12)
-    lag = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 2.03e-9)}
-    lead = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 1.98e-9)}
+    lag = {"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": clock(t, 2.03e-9)}
+    lead = {"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": clock(t, 1.98e-9)}
     assert pump.skew(lag, 1.2, 50e-9) == pytest.approx(30e-12, abs=0.5e-12)
     assert pump.skew(lead, 1.2, 50e-9) == pytest.approx(-20e-12, abs=0.5e-12)
 
 
 def test_skew_needs_edges():
     t = np.arange(0, 100e-9, 5e-12)
-    table = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 2e-9)}
+    table = {"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": clock(t, 2e-9)}
     with pytest.raises(SimulationError):
         pump.skew(table, 1.2, 85e-9)
-    flat = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": np.zeros_like(t)}
+    flat = {"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": np.zeros_like(t)}
     with pytest.raises(MeasureError):
         pump.skew(flat, 1.2, 0.0)
 
 
 def test_skew_reads_as_many_edges_as_the_level_runs_cycles():
     t = np.arange(0, pump.RUN_STOP, 5e-12)
-    table = {"time": t, "v(ref)": clock(t, 2.2e-9), "v(fb)": clock(t, 2.23e-9)}
+    table = {"time": t, "v(ref_det)": clock(t, 2.2e-9), "v(fb)": clock(t, 2.23e-9)}
     assert pump.skew(table, 1.2, pump.RUN_WINDOW[0], pump.RUN_CYCLES) == pytest.approx(30e-12, abs=0.5e-12)
     with pytest.raises(SimulationError):
         pump.skew(table, 1.2, pump.RUN_WINDOW[0], pump.RUN_CYCLES + 1)
@@ -305,8 +305,8 @@ def test_level_run_ripple_window_fits_the_run():
 
 def test_first_skew_sign():
     t = np.arange(0, 3e-9, 2e-12)
-    lag = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 2.03e-9)}
-    lead = {"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": clock(t, 1.98e-9)}
+    lag = {"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": clock(t, 2.03e-9)}
+    lead = {"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": clock(t, 1.98e-9)}
     assert pump.first_skew(lag, 1.2) == pytest.approx(30e-12, abs=0.2e-12)
     assert pump.first_skew(lead, 1.2) == pytest.approx(-20e-12, abs=0.2e-12)
 
@@ -314,9 +314,9 @@ def test_first_skew_sign():
 def test_first_skew_needs_both_edges():
     t = np.arange(0, 3e-9, 2e-12)
     with pytest.raises(SimulationError):
-        pump.first_skew({"time": t, "v(ref)": clock(t, 2e-9), "v(fb)": np.zeros_like(t)}, 1.2)
+        pump.first_skew({"time": t, "v(ref_det)": clock(t, 2e-9), "v(fb)": np.zeros_like(t)}, 1.2)
     with pytest.raises(SimulationError):
-        pump.first_skew({"time": t, "v(ref)": np.zeros_like(t), "v(fb)": clock(t, 2e-9)}, 1.2)
+        pump.first_skew({"time": t, "v(ref_det)": np.zeros_like(t), "v(fb)": clock(t, 2e-9)}, 1.2)
 
 
 # -----------------------------------------------------------------------------
@@ -486,14 +486,14 @@ def shifted_clock(t, first, shifts, vdd=1.2, period=10e-9):
 
 def test_cycle_errors_known():
     t = np.arange(0, 30e-9, 2e-12)
-    table = {"time": t, "v(ref)": shifted_clock(t, 2e-9, [0, 0, 0]),
+    table = {"time": t, "v(ref_det)": shifted_clock(t, 2e-9, [0, 0, 0]),
              "v(fb)": shifted_clock(t, 2e-9, [0, 30e-12, -20e-12])}
     assert pump.cycle_errors(table, 1.2, 3) == pytest.approx([0.0, 30e-12, -20e-12], abs=0.2e-12)
 
 
 def test_cycle_errors_needs_each_cycle():
     t = np.arange(0, 30e-9, 2e-12)
-    table = {"time": t, "v(ref)": shifted_clock(t, 2e-9, [0, 0]), "v(fb)": shifted_clock(t, 2e-9, [0, 30e-12])}
+    table = {"time": t, "v(ref_det)": shifted_clock(t, 2e-9, [0, 0]), "v(fb)": shifted_clock(t, 2e-9, [0, 30e-12])}
     with pytest.raises(SimulationError):
         pump.cycle_errors(table, 1.2, 3)
 
@@ -577,7 +577,7 @@ def race_table(vdd=1.2, step=1e-12, late_lead=70e-12, early_lead=68e-12, rise=80
     """Aligned-run traces in which, after each ref edge, dn_short_n leads up_long_n by `late_lead` and up_short_n
     leads dn_long_n by `early_lead`, each seen latch rising `rise` after its own short edge."""
     t = np.arange(0, 35e-9, step)
-    table = {"time": t, "v(ref)": shifted_clock(t, 2e-9, [0.0] * len(errors), vdd),
+    table = {"time": t, "v(ref_det)": shifted_clock(t, 2e-9, [0.0] * len(errors), vdd),
              "v(fb)": shifted_clock(t, 2e-9, list(errors), vdd)}
 
     def level(times, falling):
