@@ -16,7 +16,7 @@ PUMP_CODE         = 3
 
 # oscillator gain
 GUESS_BAND        = 16          # first band tried at a corner not in CORNER_BAND
-CORNER_BAND       = {"tt": 12, "ss": 9, "ff": 15}   # where the band search ends on the nominal cells
+CORNER_BAND       = {"tt": 12, "ss": 10, "ff": 15}   # where the band search ends on the nominal cells
 GAIN_TAIL         = 16          # within one code of what calibration finds at tt, ss and ff (15, 15, 16)
 BAND_STEP         = 0.006       # relative frequency step a band code near the target, first guess only
 BAND_RUNS         = 3
@@ -46,7 +46,7 @@ WINDOW_RESOLUTION = 2e-12
 WINDOW_RUNS       = 12
 WINDOW_STEP       = "10p"       # 20p read the window 1 ps wide
 LATE_READ         = 6.5e-9      # into each cycle, about 1 ns after late settles at ss (5.55 ns)
-LATCH_SHARE       = 0.2         # of a seen latch's rise delay, fitted to both windows at tt, ss and ff
+LATCH_SHARE       = 0.14        # of a seen latch's rise delay, fitted to both windows at tt, ss and ff
 RACE_NODES        = ("up_long_n", "dn_short_n", "dn_long_n", "up_short_n", "lead_dn", "lag_up")
 
 # Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both

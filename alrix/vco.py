@@ -33,7 +33,7 @@ FIRST_BAND = {"tt": 15, "ss": 10, "ff": 18}
 
 # Control-input capacitance at lock, varactor and decoupling together, from 40 mV steps of vctrl in the running
 # oscillator at tt, ss and ff (keyed by the cap_cmim corner)
-CONTROL_LOAD = {"typ": 5.62e-12, "wcs": 6.10e-12, "bcs": 5.15e-12}
+CONTROL_LOAD = {"typ": 5.78e-12, "wcs": 6.31e-12, "bcs": 5.29e-12}
 
 
 @dataclass

@@ -230,7 +230,7 @@ def test_band_step_rejects_garbled():
 def test_gain_band_lands_on_the_slowest_reaching(monkeypatch):
     # 0.6 % a code, and the slowest band that reaches runs 0.2 % above the target
     asked = []
-    for name, slowest, picks in (("tt", 12, [12]), ("tt", 13, [12, 13]), ("ss", 12, [9, 12]),
+    for name, slowest, picks in (("tt", 12, [12]), ("tt", 13, [12, 13]), ("ss", 12, [10, 12]),
                                  ("ss_cold", 12, [16, 12])):
         def frequency(corner, band, level, slowest=slowest):
             asked.append(band)
@@ -600,17 +600,18 @@ def race_table(vdd=1.2, step=1e-12, late_lead=70e-12, early_lead=68e-12, rise=80
 
 def test_window_guess_known_sides():
     # 70 ps less a fifth of 80 ps with fb late, 68 ps less 16 ps with fb early
-    late_side, early_side = pump.window_guess(race_table(), 1.2, 7e-9)
+    late_side, early_side = pump.window_guess(race_table(), 1.2, 7e-9, share=0.2)
     assert late_side == pytest.approx(54e-12, abs=0.1e-12)
     assert early_side == pytest.approx(52e-12, abs=0.1e-12)
-    late_side, early_side = pump.window_guess(race_table(late_lead=62e-12, early_lead=75e-12, rise=60e-12), 1.2, 0.0)
+    late_side, early_side = pump.window_guess(race_table(late_lead=62e-12, early_lead=75e-12, rise=60e-12), 1.2, 0.0,
+                                              share=0.2)
     assert (late_side, early_side) == pytest.approx((50e-12, 63e-12), abs=0.1e-12)
 
 
 def test_window_guess_counts_the_error_of_each_cycle():
     # fb 3 ps late moves dn's edges with it, so the race margins shrink and grow by 3 ps, and the guess stays
     table = race_table(errors=(3e-12, 3e-12, 3e-12))
-    assert pump.window_guess(table, 1.2, 0.0) == pytest.approx((54e-12, 52e-12), abs=0.1e-12)
+    assert pump.window_guess(table, 1.2, 0.0, share=0.2) == pytest.approx((54e-12, 52e-12), abs=0.1e-12)
 
 
 def test_window_guess_rejects_missing_nodes_and_edges():
