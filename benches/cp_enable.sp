@@ -41,8 +41,13 @@ Vref    ref_src  0        pulse(0 {vdd} {first} 100p 100p 4.9n {period})
 Vfb     fb_src   0        pulse(0 {vdd} {first} 100p 100p 4.9n {period})
 Rref    ref_src  ref_in   50
 Rfb     fb_src   fb_in    50
-xbref   ref      ref_in   vdd 0  sg13g2_buf_2
-* tspc_div16's output stage, xout1 and xout2 with Cw16 and Cw17
+* tspc_div16's output stage, xout1 and xout2 with Cw16 and Cw17, for fb and
+* for ref alike. ref_buf's detector branch gives ref the same edge, and like
+* stages keep the aligned sources aligned at the detector.
+xbrefi  ref_n    ref_in   vdd 0  sg13g2_inv_1
+crefi   ref_n    0        1.1f
+xbref   ref      ref_n    vdd 0  sg13g2_inv_2
+crefw   ref      0        7f
 xbfbi   fb_n     fb_in    vdd 0  sg13g2_inv_1
 cfbi    fb_n     0        1.1f
 xbfb    fb       fb_n     vdd 0  sg13g2_inv_2
@@ -54,7 +59,10 @@ xpfd    vdd 0 ref fb up  upb  dn  dnb  cp_en  pfd
 * edges differently in reset and would move the twin's at enable.
 Rrefk   ref_src  ref_ink  50
 Rfbk    fb_src   fb_ink   50
-xbrefk  refk     ref_ink  vdd 0  sg13g2_buf_2
+xbrefik ref_nk   ref_ink  vdd 0  sg13g2_inv_1
+crefik  ref_nk   0        1.1f
+xbrefk  refk     ref_nk   vdd 0  sg13g2_inv_2
+crefwk  refk     0        7f
 xbfbik  fb_nk    fb_ink   vdd 0  sg13g2_inv_1
 cfbik   fb_nk    0        1.1f
 xbfbk   fbk      fb_nk    vdd 0  sg13g2_inv_2

@@ -52,8 +52,13 @@ Vref    ref_src  0        pulse(0 {vdd} {first} 100p 100p 4.9n {period})
 Vfb     fb_src   0        pulse(0 {vdd} {first+lead} 100p 100p 4.9n {period})
 Rref    ref_src  ref_in   50
 Rfb     fb_src   fb_in    50
-xbref   ref      ref_in   vdd 0  sg13g2_buf_2
-* tspc_div16's output stage, xout1 and xout2 with Cw16 and Cw17
+* tspc_div16's output stage, xout1 and xout2 with Cw16 and Cw17, for fb and
+* for ref alike. ref_buf's detector branch gives ref the same edge, and like
+* stages keep the sources' lead at the detector.
+xbrefi  ref_n    ref_in   vdd 0  sg13g2_inv_1
+crefi   ref_n    0        1.1f
+xbref   ref      ref_n    vdd 0  sg13g2_inv_2
+crefw   ref      0        7f
 xbfbi   fb_n     fb_in    vdd 0  sg13g2_inv_1
 cfbi    fb_n     0        1.1f
 xbfb    fb       fb_n     vdd 0  sg13g2_inv_2
