@@ -33,7 +33,7 @@ FIRST_BAND = {"tt": 15, "ss": 10, "ff": 18}
 
 # Control-input capacitance at lock, varactor and decoupling together, from 40 mV steps of vctrl in the running
 # oscillator at tt, ss and ff (keyed by the cap_cmim corner)
-CONTROL_LOAD = {"typ": 5.62e-12, "wcs": 6.10e-12, "bcs": 5.15e-12}
+CONTROL_LOAD = {"typ": 5.78e-12, "wcs": 6.31e-12, "bcs": 5.29e-12}
 
 
 @dataclass
@@ -86,7 +86,7 @@ def oscillator(corner, band, amp, vctrl, resistance=None, clock=None, pump=False
         clock = "\n".join(["* comparator clock from the reference buffer",
                            f"Vref   refsrc 0 pulse(0 {vdd:g} 1n 100p 100p 4.9n 10n)",
                            "Rref   refsrc ref_in 50",
-                           "xref   vdd 0 ref_in ref ref_buf"])
+                           "xref   vdd 0 ref_in ref ref_det ref_buf"])
     load = "" if pump else "\nxcpld  ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1"
     circuit = f"""
 .include "{ROOT}/spice/coil.spice"
