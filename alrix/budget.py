@@ -26,7 +26,10 @@ NOISE_SWEEP     = "dec 10 1k 1e12"
 ADMITTANCE_AT   = 1e9         # Hz, where a node's capacitance is read
 OVERLAP_STOP    = 18e-9
 OVERLAP_WINDOW  = (7e-9, 17e-9)   # one whole reference cycle, its edge at 12 ns
-EDGE_STOP       = 23e-9       # a reference cycle after EDGE_RECORD, and the 1 ns that the edge search leaves
+# The reference runs at a fixed phase to fb here. At tt its edge at 12.2 ns came 78 ps after the detector left the
+# reset of the fb edge at 11.2 ns, too soon for the up flip-flop, so the up edges that the search reads are those
+# of the next ref edge at 22.2 ns and must end inside the record.
+EDGE_STOP       = 24e-9       # a reference cycle after EDGE_RECORD, and the 1 ns that the edge search leaves
 EDGE_RECORD     = 10e-9       # the tank and the dividers have settled by then
 EDGE_STEP       = 4e-12
 
