@@ -156,7 +156,7 @@ All on wt-fb unless named otherwise.
 | fb-budget-tt (budget, tt) | 86b31ca | failed in the edge search: "pfd_up_on: upb: no fall crossing before 2.2e-08 s" (row jitter not measured); ref_buf path read on ref_det (x3.net1, ref_det), 43.9 fs rms at ref_det | 420.7 | 423.06 / 426.41 |
 | fb-budget2-tt (budget, tt) | a9a0412 (EDGE_STOP 24 ns) | jitter 0.83149 ps (at most 1.5, met), reference 0.025563, pfd_pump 0.28358, filter 0.16097, oscillator 0.74101, dividers 0.1879 ps; edge_ref_buf 111.574 fs, edge_pfd_up_on 357.713 fs | 737.3 | 768.48 / 787.99 |
 | fb-budget2-ss (budget, ss) | same | jitter 0.8302 ps (met), reference 0.027868, pfd_pump 0.44347, filter 0.1796, oscillator 0.59896, dividers 0.31745 ps; edge_ref_buf 183.109 fs, edge_pfd_up_on 610.588 fs | 689.5 | 717.40 / 738.29 |
-BUDGET_FF_ROW
+| fb-budget2-ff (budget, ff) | same | jitter 0.97214 ps (met), reference 0.024396, pfd_pump 0.20125, filter 0.14403, oscillator 0.93294, dividers 0.11337 ps; edge_ref_buf 73.3196 fs, edge_pfd_up_on 210.624 fs | 659.7 | 690.37 / 697.13 |
 | fb-cpen-tt (cp_enable, tt) | 6ae1fc8 | enable_step 0.0015555 mV, code_up -1.0574, code_down -1.0309, code_step 1.0574 mV (missed, at most 1), twin low/mid/high -0.26449 / -0.22401 / 0.13059 mV | | 535.11 / 543.06 |
 | fb-cpen-before-tt (cp_enable, tt, in /work/wt-wire at 189fa16) | bare buf_2 on both | enable_step 0.0017314 mV, code_up -1.0856, code_down -1.0098, code_step 1.0856 mV (missed), twin -0.2646 / -0.22416 / 0.13036 mV | | 521.81 / 535.60 |
 
@@ -172,7 +172,7 @@ code_step miss at ss is not from this change.
 - fb-budget-tt: the chain deck's reference runs at a fixed phase to fb, and with ref_det 40 ps earlier its edge at
   12.223 ns came 78 ps after reset_n rose (12.145 ns, reset of the fb edge at 11.188 ns), so the up flip-flop did
   not take it (q_up rose only at 22.467 ns). The up edges of the next ref edge end at 22.64 ns, past the search's
-  22 ns. EDGE_STOP went from 23 to 24 ns (commit a9a0412), and the bench passes at tt and ss. In lock ref and fb
+  22 ns. EDGE_STOP went from 23 to 24 ns (commit a9a0412), and the bench passes at tt, ss and ff. In lock ref and fb
   coincide, so this is the chain deck's phase, not a hazard of the loop.
 - tests: test_gain_band_lands_on_the_slowest_reaching named ss's first pick 9; the window_guess tests took the
   default share 0.2 for their arithmetic and now pass it.
