@@ -296,6 +296,16 @@ two hot crossings with best-case passives, by 0.09 mV at ff_hot and 0.25 mV at s
 is 11.86 and 10.75 ps against the stretch row's 10 ps, as at tt and ss (12.1 and 11.0 ps in the pump runs of
 Alrix design notes, section 7.12).
 
+Those figures are from the cells before the wire-load estimates. With the estimates the code step also missed at
+tt, ss and ff, and its cause was found: a code bit changed the units during the detector's lock pulses, while their
+steering switches sent them to out. Each code bit now reaches its units' enables through 30 kΩ and 0.11 pF, so the
+units change over 3.4 to 5.5 ns after the reference edge, once every unit is steered to the dummy node (Alrix
+design notes, section 7.15). On that cell the step after a code change is 0.670 mV at ss_bcs and 0.108 mV at
+ff_hot against the row's 1 mV (cp_enable bench, schematic, runs cp-cpen-ss_bcs and cp-cpen-ff_hot, before the
+reference buffer's detector branch of section 8.9 of the design notes). ff_hot run again on the final cells gave
+0.109 mV, with 0.0031 mV at pump enable, in 521 CPU s (run int-cpen-ff_hot). ss_cold and ff_wcs, where the step
+was met before, were not run again, nor the pump bench at any crossing.
+
 2.9 Loop filter
 ---------------
 
@@ -374,7 +384,7 @@ div2, c2c    none (duty at ss_cold mended, section 3)
 tspc_div16   none
 pfd          none
 lock_window  none (ss_bcs mended, section 2.7)
-cp           code step 1.09 mV at ff_hot and 1.25 mV at ss_bcs, against 1 mV
+cp           none (code step mended, section 2.8)
 loop_filter  tap error at ss_cold 7.34 mV after 0.3 µs, against 2 mV
 ===========  ==========================================================
 
@@ -382,6 +392,7 @@ The tap error at ss_cold stays open until the taps settle within the row's 0.3 �
 48 reference cycles (0.48 µs) after each change of tap, and by then the error is 1.11 mV, so the gain counts are not
 disturbed at this crossing.
 
-The code step at ff_hot and ss_bcs stays open until the step from code 4 to 3 settles within 1 mV at the hot
-crossings. The static offset misses its stretch row at ss_cold and ss_bcs, as it does at tt and ss; a stretch row
-gates nothing and is not an open case.
+The code step at ff_hot and ss_bcs, open before the wire loads, is met on the cell with delayed code lines. The
+static offset missed its stretch row at ss_cold and ss_bcs before the wire loads, as it did at tt and ss then;
+with them it is met at tt and missed at ss and ff (Alrix design notes, section 8.9). A stretch row gates nothing and
+is not an open case.

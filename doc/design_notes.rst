@@ -291,14 +291,14 @@ stage 2 alone loaded its own coupling capacitor and gained little. Stage 1 is no
 (both 3/4.5 µm before). The table gives the duty rows on the mended buffer (runs tspc-duty30-after-tt, -ss and -ff,
 30 samples each).
 
-=====================  =========  ================  ========
-Corner                 Nominal    Mean ±3σ          Limit
-=====================  =========  ================  ========
-tt                     50.08 %    49.25 – 51.14 %   47 – 53
-ss                     50.43 %    49.49 – 51.63 %   47 – 53
-ff                     50.13 %    49.41 – 51.01 %   47 – 53
-ss, −40 °C (duty_cold) 49.50 %    47.71 – 51.45 %   47 – 53
-=====================  =========  ================  ========
+=======================  =========  ================  ========
+Corner                   Nominal    Mean ±3σ          Limit
+=======================  =========  ================  ========
+tt                       50.08 %    49.25 – 51.14 %   47 – 53
+ss                       50.43 %    49.49 – 51.63 %   47 – 53
+ff                       50.13 %    49.41 – 51.01 %   47 – 53
+ss, −40 °C (duty_cold)   49.50 %    47.71 – 51.45 %   47 – 53
+=======================  =========  ================  ========
 
 The wider first stage loads the tank and the divider more. Its small-signal input capacitance at 1.6 GHz and tt is
 23.7 fF against 16.8 fF before (one-off AC runs, tspc-cin). Side by side at tt, the oscillator bench's top of
@@ -480,7 +480,57 @@ with the aligned cycles counted as clear trials so that a window below the brack
 On the steered units of note 7.12 the step from pump code 4 to 3 in lock moved vctrl 1.09 mV at ff_hot and 1.25 mV
 at ss_bcs against the code_step row's 1 mV, while the step from 3 to 4 gave 0.79 and 0.66 mV (cp_enable bench,
 schematic, runs crossings-cp_enable-ff_hot-3 and -ss_bcs-3). Both crossings are at 125 °C with best-case passives.
-The cause was not examined, and the case stays open in signoff/pending.
+The cause was not examined then. Note 7.15 gives it and its mend.
+
+7.15 Code lines delayed past the pulses
+---------------------------------------
+
+With the wire estimates a pump code step in lock moved vctrl 1.09 mV at tt, 1.07 mV at ss and 1.17 mV at ff
+(cp_enable bench, schematic, run cp-base-ss and hand runs of the cp-cpen-tt and cp-cpen-ff decks with the earlier
+cell). A code bit changed the units during the detector's lock pulses, while their steering switches sent them to
+out. The nand and inverter that drive each unit's enables move enb first, so the sink's dump switch opened before
+its code switch closed and the source's code switch opened before its dump switch closed. The sink node fell towards
+ground and the source current was lost for that gap, and both took charge from out (8.4 fC at the step from 3 to 4
+and 13.3 fC from 4 to 3 at ss). The new loads on cn3, cp3, en3 and enb3 raised the second by half. Making the
+transfer make before break on both halves made it worse, because the two halves of a unit then changed over at
+different times inside the pulse. Each code bit now reaches its enables through 30 kΩ and 0.11 pF (RPL0 to RPL2,
+CPL0 to CPL2), so the switches move 4.4 to 5.5 ns after the reference edge at ss (3.4 to 4.3 ns at ss_bcs), once
+every unit is steered to the dummy node. The code step is then 0.120 mV at tt, 0.527 mV at ss, 0.119 mV at ff, 0.670
+mV at ss_bcs and 0.108 mV at ff_hot (runs cp-cpen-tt, -ss, -ff, -ss_bcs and -ff_hot). What remains at ss and ss_bcs
+is the quarter more static offset that code 4 carries, which the twin at code 3 does not, and not the code change,
+which moves vctrl by less than 0.07 mV.
+
+7.16 Steering gap at ss
+-----------------------
+
+With the wire loads and the detector's real edges (note 8.9), window_margin missed at ss under mismatch: −23.95 ps
+in sample 8, whose offset at the 0.30 V level is 85.1 ps against a 61.1 ps window, with 15.9 to 67.6 ps in the
+other nine samples and 27.0 ps nominal (pump bench, schematic, run int-pump-ss10). The pump's currents agree within
+0.12 % at every level in its DC run, so the offset comes from the edges. With ref and fb aligned at the detector,
+the net charge a cycle is 3.85, 2.36 and 0.74 fC at 0.30, 0.57 and 0.84 V at ss, against 0.45, −0.11 and 0.29 fC at
+tt and −1.12, −0.37 and 0.96 fC at ff (runs int-pump-ss10, int-pump-tt and int-pump-ff).
+
+Probe decks of the bench's level runs at ss show the cause. Each steering pair's gates swing from rail to rail
+and cross near mid-supply, where both of its switches are off, because a switch's source sits at the control
+voltage. For about 200 ps at each edge the unit's source node rises from 0.72 to 0.82 V and its sink node falls
+from 0.25 to 0.16 V at 0.30 V. The sink devices' gates fall 24 mV through their drain capacitance and recover
+through the 38 µm rppd over about 300 ps, and the net current into out stays 8 to 23 µA for the first 500 ps of
+the overlap. With the gate resistors shorted (probe only) the charge at 0.30 V is 2.59 fC in place of 3.85. The
+gap's charge comes back to out at the leading edge and to the dummy node at the trailing edge, and the two differ
+by corner and level.
+
+Trims of the detector's drivers did not hold over corners. The charge at 0.57 V moved to −1.73 fC at ss and −2.13
+at tt with inv_4 on all four outputs, and to −1.77 and −1.97 fC with inv_4 on dn alone, which also put dn 9 to
+13 ps ahead of up at the lock window. Taking the up side from the flip-flop's Q_N gave 3.42 and 1.37 fC. Without
+the two reset inverters the overlap at ss fell only from 757 to 729 ps and the charge to 2.29 fC. A
+make-before-break drive (each out-side switch on before its dummy-side twin turns off, through a nor2 and a nand2
+with the flip-flop output and a copy delayed by a buf_1) gave −0.16 fC at 0.30 V at ff but −2.0 and −3.3 fC at tt
+and ss, because the delay was 130 to 180 ps, and a pass gate in place of the buf_1 did worse. It also skews up
+against dn at the lock window by that delay, so the window would need taps of its own. The row is not mended yet and stands on the pending list (window_margin,
+attempt 1, in doc/attempts/). The spread over the samples, a standard deviation of 21.6 ps in the offset at ss,
+adds to the nominal offset. By estimate it is mostly the replica's single source and sink devices, which set the current that
+the four unit devices of code 3 must match over the 760 ps overlap, so a larger replica is the next step with a
+drive that keeps one switch of each pair on.
 
 8. Phase detector and lock window
 =================================
@@ -550,6 +600,27 @@ cell each cycle's sample overwrote the flip-flops, so this went unseen, but with
 stayed low at ff, ff_hot and ff_wcs. The new flip-flops are set by the grant and depend on the clear, so the
 pulse-width stage is a dlygate4sd3_1, which gives 260 ps at ff and 518 ps at ss. late now rises with the detector
 held at every corner tried.
+
+8.9 Reference edge at the detector
+----------------------------------
+
+The reference reached the PFD on the same net as the lock window, amp_det's clock and the logic clock, 75 fF of wire
+behind ref_buf's buf_4, while fb comes from tspc_div16's inv_2 with 7 fF. At tt the PFD saw a 100 ps edge (20 to 80
+%) on ref against 29 ps on fb, and the clock-to-Q delays of its two flip-flops differed by 31 ps (44.5 ps at ss and
+20.8 ps at ff), which the locked loop keeps as static offset. ref_buf now has a second buf_4 on its first stage that
+drives only the PFD and the lock window (ref_det, 9 fF for 60 µm), and the first buf_4 keeps the logic and amp_det
+clocks with 23 fF. ref_det's edge is 29.4 ps at tt, and the two clock-to-Q delays agree within 2 ps at tt, ss and ff
+(probe decks of the pump bench's cells). A buf_2 in the branch left 6.2 ps of skew at tt and a buf_1 21.9 ps.
+
+The pump, settling, cp_enable and cp_start benches drove fb through a bare buf_2, whose edge no route loaded. They
+now drive it through tspc_div16's output stage (inv_1 and inv_2 with 1.1 and 7 fF), and cp_enable and cp_start drive
+ref through a like stage. The pump bench reads a static offset of 4.8 ps at tt, against 17.9 ps with the shared
+reference net and the bare buf_2, and the lock window's two sides agree within 6 ps at every corner, where they were
+up to 40 ps apart. At ss the offset rises to 40.0 ps at the low level, because the detector and pump have an offset
+of their own there that the sharper fb had hidden (runs fb-pump-final-tt, -ss and -ff, without samples). The stage
+that sets it was not found. The chain deck of the budget bench runs its reference at a fixed phase to fb, and with
+ref_det 40 ps earlier its edge fell just after the detector's reset, so the edge search now ends at 24 ns instead of
+23 ns.
 
 9. Closed-loop benches
 ======================
@@ -782,16 +853,16 @@ pump at edge 130, 1.31 µs into the run, and the probes end at edge 8, since the
 filter's level then stays where the probe leaves it. The table compares the bench before and after, both started
 at once at tt on the schematic cells with the extracted divider.
 
-==============================  ==========  ==========
-Figure at tt                    Before      After
-==============================  ==========  ==========
-Trim probes, CPU (s)            4, 757      2, 31
-Closed run, CPU (s)             5.1 µs, 817 3.35 µs, 548
-Bench CPU (s)                   1831        874
-Phase step at release (ps)      243.2       243.0
-Hold error (ps)                 1.07        1.33
-Agreement (%)                   5.11        4.91
-==============================  ==========  ==========
+==============================  ============  ============
+Figure at tt                    Before        After
+==============================  ============  ============
+Trim probes, CPU (s)            4, 757        2, 31
+Closed run, CPU (s)             5.1 µs, 817   3.35 µs, 548
+Bench CPU (s)                   1831          874
+Phase step at release (ps)      243.2         243.0
+Hold error (ps)                 1.07          1.33
+Agreement (%)                   5.11          4.91
+==============================  ============  ============
 
 At ss and ff the bench took 912 and 976 CPU s, with every settle row met.
 
@@ -1537,3 +1608,83 @@ registers in the RTL would be needed.
 
 bash's times builtin in a pipe reports the subshell's children, which had none, so run.sh first printed a bench CPU
 of 0.0 s. It now writes the times to a file and reads that.
+
+15. Wire loads
+==============
+
+15.1 Estimates far below the drawn divider
+------------------------------------------
+
+The drawn divider carries 0.15 to 0.25 fF for each µm of routed metal, close to the 0.173 fF/µm of the stock
+OpenROAD platform's signal wires, but 8 to 10 times the schematic's estimates on its latch outputs, because every
+finger strip and gate contact is stubbed to a spine (mn carries 150 µm of metal in a 28 µm cell). The estimates of
+ic_bias, vco_core, band_bank, tail_dac, amp_det, pfd, lock_window, cp, loop_filter and ref_buf were set again from a
+length for each net, at 0.21 fF/µm among neighbouring tracks (div2 mn), 0.15 fF/µm alone on upper metal (div2 ckp)
+and 0.23 fF/µm over gate rows (div2 ib_cml), with 2.2 and 1.3 fF for each bottom and top plate of cap_cmim. A strip
+counts its finger and 3.5 µm, a gate contact 3 µm. Long and wide nets rose most: the tank from 10 to 150 fF a side,
+the oscillator's tail node from 40 to 500 fF in all, the detector outputs from 3 to 25 and 30 fF. The band bank's
+plates, the pump's unit nodes and code lines, the detector's reset and drive nets, the lock window's drive and RC
+nodes and ref_buf's output had none and got one. Each value is written beside its capacitor with the net it follows.
+
+15.2 Comparator trip and lock window moved by their own wire
+------------------------------------------------------------
+
+The 7 fF of wire on amp_det's sensing nodes sits in its capacitive divider and moved the trip from 796 to 980 mV
+at tt, over amp_trip's 900 mV. CCP and CCN went from 3.0 to 3.6 µm, so that more of the divider follows the
+cap_cmim corner, and the trip is 796, 736 and 864 mV at tt, ss and ff (amp_det deck, runs wire-amp-after3-tt,
+-ss and -ff). The 4 fF on each RC node of the lock window widened it to 79.9 ps at ss, and by scaling past 85 ps at
+the ss and −40 °C crossing. Its four capacitors went from 2.6 to 2.02 µm, which gives 58.3 and 59.6 ps at tt, 69.6
+and 63.5 ps at ss and 74.9 and 73.8 ps at the crossing (lock_window deck, runs wire-lw-after2-tt, -ss and
+-ss_cold).
+
+15.3 Coverage moved down
+------------------------
+
+With the wire loads and band_bank's 21 µm fixed capacitor, the coverage fell from 2.883 to 3.596 GHz to 2.812 to
+3.434 GHz at tt (vco bench, runs wire-vco-before-tt and wire-vco-after-tt, side by side), and its top was 88 MHz
+above 3.28 GHz at ss and 42 MHz at the ff, 1.26 V, −40 °C and cap wcs crossing. The fixed capacitor is now 19.2 µm
+square (553 fF differential in place of 662 fF), which centres the coverage again. The table gives the vco bench on
+the final cells (runs wire2-vco-tt, -ss, -ff and, from the crossings configuration, wire2-vco-ff_wcs, four at
+once).
+
+============================  ======  ======  ======  ========  ============
+Figure                        tt      ss      ff      ff_wcs    Limit
+============================  ======  ======  ======  ========  ============
+Lowest frequency (GHz)        2.891   2.800   2.957   2.777     at most 3.12
+Highest frequency (GHz)       3.568   3.511   3.598   3.454     at least 3.28
+Least band overlap (MHz)      44.8    33.4    60.0    48.6      at least 1
+Tail code                     14      16      14      15
+Codes from the nearer end     14      15      14      15        at least 4
+Bench CPU (s)                 530     501     570     547
+============================  ======  ======  ======  ========  ============
+
+15.4 Loop figures on the wire-loaded cells
+------------------------------------------
+
+The table compares the loop's figures before the wire loads with runs on the final cells: the wire loads, the
+19.2 µm fixed capacitor, ref_buf's detector branch (note 8.9) and the delayed code lines (note 7.15). Before is the
+CI run of 234adaa for the model bench's figures, that of fac29be for the jitter, the phase noise and the settling
+agreement (notes 12.10 and 12.15), and run cycles-after-tt of note 6.9 for the ten-cycle bench. The model and
+budget runs after (fb-model-CORNER, fb-budget2-CORNER) were made before the delayed code lines, which act only while
+a code bit moves. All are schematic cells with the extracted divider. The jitter is a model estimate from simulated
+sensitivities and device noise.
+
+==================================================  ======================  ======================
+Figure                                              Before (tt / ss / ff)   After (tt / ss / ff)
+==================================================  ======================  ======================
+Bandwidth (MHz)                                     1.005 / 1.191 / 0.864   0.965 / 1.171 / 0.825
+Control load (pF)                                   5.66 / 6.09 / 5.16      5.78 / 6.31 / 5.29
+Cold start to lock (µs, at most 20)                 16.89 / 17.86 / 16.23   16.46 / 19.07 / 16.30
+Jitter (ps, at most 1.5)                            0.664 / 0.664 / 0.803   0.831 / 0.830 / 0.972
+Phase noise at 1 MHz, ss (dBc/Hz, at most −106)     −111.92                 −109.06
+Settling agreement at tt (%, at most 20)            4.89                    3.63
+Ten-cycle move error at tt (%, at most 30)          5.66                    10.28
+Ten-cycle lock voltage and band at tt               0.554 V, 14             0.646 V, 15
+==================================================  ======================  ======================
+
+The oscillator's share of the jitter is 0.741, 0.599 and 0.933 ps. It rose because the tail node now carries 500 fF of wire (40 fF before), and the
+phase-noise bench at ss gives the tail DAC −110.8 dBc/Hz at 1 MHz (run wire2-pn-ss). The lock time at ss comes
+within 0.9 µs of its limit. The ten-cycle bench at tt took 2030 CPU s beside five other runs (int-cycles-tt)
+against 1560 s before, and the settling bench 944 s (int-settle-tt). The ten-cycle probe now reads ref_buf's delay
+on ref_det, 223.4 ps at tt (fb-cycles-tt), where note 9.28's figures were read on the shared reference net. The
+duty deck's cells did not change, and it gave 47.35 to 51.66 % at ss and −40 °C as before (run wire2-duty).

@@ -232,7 +232,7 @@ tspc_div16).
 
 | Figure (tspc_range bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Highest input divided exactly (GHz) | 3.52 | 2.50 | at least 4.8 (search ceiling) | at least 1.887, 1.842, 1.913 |
+| Highest input divided exactly (GHz) | 3.52 | 2.50 | at least 4.8 (search ceiling) | at least 1.887, 1.844, 1.913 |
 | Divider power at 1.6 GHz (mW) | 0.130 | 0.114 | 0.147 | |
 | Bench CPU (s) | 105 | 70 | 101 | |
 
