@@ -16,7 +16,7 @@ PUMP_CODE         = 3
 
 # oscillator gain
 GUESS_BAND        = 16          # first band tried at a corner not in CORNER_BAND
-CORNER_BAND       = {"tt": 12, "ss": 9, "ff": 15}   # where the band search ends on the nominal cells
+CORNER_BAND       = {"tt": 12, "ss": 10, "ff": 15}   # where the band search ends on the nominal cells
 GAIN_TAIL         = 16          # within one code of what calibration finds at tt, ss and ff (15, 15, 16)
 BAND_STEP         = 0.006       # relative frequency step a band code near the target, first guess only
 BAND_RUNS         = 3
@@ -46,7 +46,7 @@ WINDOW_RESOLUTION = 2e-12
 WINDOW_RUNS       = 12
 WINDOW_STEP       = "10p"       # 20p read the window 1 ps wide
 LATE_READ         = 6.5e-9      # into each cycle, about 1 ns after late settles at ss (5.55 ns)
-LATCH_SHARE       = 0.2         # of a seen latch's rise delay, fitted to both windows at tt, ss and ff
+LATCH_SHARE       = 0.14        # of a seen latch's rise delay, fitted to both windows at tt, ss and ff
 RACE_NODES        = ("up_long_n", "dn_short_n", "dn_long_n", "up_short_n", "lead_dn", "lag_up")
 
 # Slow nodes of the pump and its bias, preset in the loop deck. After the bias age no current flows in RF and both
@@ -177,7 +177,7 @@ def window_guess(table, vdd, after, share=LATCH_SHARE):
     win before up_long_n falls. The race is decided `share` of the way through lead_dn's rise delay, so the window
     on that side is e plus the time left between the two. The early side is the mirror image, with up_short_n,
     dn_long_n and lag_up."""
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     keep = times > after
     if not np.any(keep):
         raise measure.MeasureError(f"no ref edge after {after:.4g} s")
@@ -341,7 +341,7 @@ Vprebias pre_cp 0 0
 
 
 def _detector(vdd, fb_delay, errors=None):
-    """ref through ref_buf, fb through a kit buffer standing for the divider, the detector and the lock window.
+    """ref_det from ref_buf, fb through the divider's output stage, the detector and the lock window.
     With `errors`, fb is a list of edges and the edge of cycle k comes errors[k] late."""
     if errors is None:
         source = f"pulse(0 {vdd:g} {fb_delay:.6g} 100p 100p 4.9n 10n)"
@@ -352,9 +352,13 @@ def _detector(vdd, fb_delay, errors=None):
 {loop.reference(vdd)}
 Vfb fbsrc 0 {source}
 Rfb fbsrc fb_in 50
-xfbb fb fb_in vdd 0 sg13g2_buf_2
-xpfd vdd 0 ref fb up upb dn dnb en_cp pfd
-xwin vdd 0 up dn ref late lock_window
+* tspc_div16's output stage, xout1 and xout2 with their wire estimates Cw16 and Cw17
+xfbi fb_n fb_in vdd 0 sg13g2_inv_1
+Cfbi fb_n 0 1.1f
+xfbb fb fb_n vdd 0 sg13g2_inv_2
+Cfbw fb 0 7f
+xpfd vdd 0 ref_det fb up upb dn dnb en_cp pfd
+xwin vdd 0 up dn ref_det late lock_window
 xlate late_load late vdd 0 sg13g2_buf_1
 """
 
@@ -427,9 +431,9 @@ def window_deck(vdd, code, fb_delay, errors, level, load):
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(late)
+save v(ref_det) v(fb) v(late)
 tran 5p {stop:.6g} 0 {WINDOW_STEP}
-wrdata waves.txt v(ref) v(fb) v(late)
+wrdata waves.txt v(ref_det) v(fb) v(late)
 .endc
 """
 
@@ -449,9 +453,9 @@ def filter_deck(vdd, code, fb_delay, level, stop, load, step=RUN_STEP, options=R
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) i(Vsense) {races}
+save v(ref_det) v(fb) v(vctrl) i(Vsense) {races}
 tran 5p {stop:g} 0 {step}
-wrdata waves.txt v(ref) v(fb) v(vctrl) i(Vsense) {races}
+wrdata waves.txt v(ref_det) v(fb) v(vctrl) i(Vsense) {races}
 .endc
 """
 
@@ -492,7 +496,7 @@ def pump_current(corner, code, vout):
 def skew(table, vdd, after, least=3):
     """Mean of fb less ref rising edges at the detector inputs, over the edges after `after`, at least `least` of
     them."""
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     errors = errors[times > after]
     if errors.size < least:
         raise SimulationError(f"only {errors.size} edge pairs after {after:.3g} s")
@@ -501,7 +505,7 @@ def skew(table, vdd, after, least=3):
 
 def first_skew(table, vdd):
     """fb less ref at the detector inputs, from the first rising edge of each."""
-    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    ref = measure.crossings(table["time"], table["v(ref_det)"], vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
     if ref.size == 0 or fb.size == 0:
         raise SimulationError(f"{ref.size} ref and {fb.size} fb edges")
@@ -550,7 +554,7 @@ def level_run(corner, name, code, fb_delay, level):
 
 def cycle_errors(table, vdd, cycles):
     """fb less ref at the detector in each of the first `cycles` reference cycles."""
-    times, errors = measure.phase_errors(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(table["time"], table["v(ref_det)"], table["v(fb)"], vdd / 2)
     found = []
     for index in range(cycles):
         nominal = loop.FIRST_EDGE + index * loop.PERIOD
