@@ -446,8 +446,8 @@ INSTANCES = {
     "xc2c3":     ("c2c",         ["vdd", "0", "outp", "outn", "out_3g2"]),
     "xc2c1":     ("c2c",         ["vdd", "0", "d2p", "d2n", "out_1g6"]),
     "xtspc":     ("tspc_div16",  ["vdd", "0", "out_1g6", "fb", "tap400", "tap800"]),
-    "xpfd":      ("pfd",         ["vdd", "0", "ref_det", "fb", "up", "upb", "dn", "dnb", "en_cp"]),
-    "xwin":      ("lock_window", ["vdd", "0", "up", "dn", "ref_det", "late"]),
+    "xpfd":      ("pfd",         ["vdd", "0", "ref_det", "fb", "up", "upb", "dn", "dnb", "en_cp", "win_up", "win_dn"]),
+    "xwin":      ("lock_window", ["vdd", "0", "win_up", "win_dn", "ref_det", "late"]),
     "xcp":       ("cp",          ["vdd", "0", "up", "upb", "dn", "dnb", "ib_cp", "p2", "p1", "p0", "pre_cp",
                                   "cp_out"]),
     "xvco.xamp": ("amp_det",     ["vdd", "0", "outp", "outn", "ib_cmp", "ref", "cmp"]),
@@ -472,8 +472,8 @@ xt4    tap400_load tap400 vdd 0 sg13g2_buf_1
 xt8    tap800_load tap800 vdd 0 sg13g2_buf_1
 
 * detector, lock window and pump
-xpfd   vdd 0 ref_det fb up upb dn dnb en_cp pfd
-xwin   vdd 0 up dn ref_det late lock_window
+xpfd   vdd 0 ref_det fb up upb dn dnb en_cp win_up win_dn pfd
+xwin   vdd 0 win_up win_dn ref_det late lock_window
 xlate  late_load late vdd 0 sg13g2_buf_1
 xcp    vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 {loopdecks._codes("p", code, vdd, 3)}

@@ -414,9 +414,10 @@ def window_deck(vdd, errors):
         inside = f"from={(start + 0.5e-9) * 1e9:g}n to={(start + 6e-9) * 1e9:g}n"
         lines += [f"meas tran level{index} avg v(late) from={(start + 6.6e-9) * 1e9:g}n to={(start + 7e-9) * 1e9:g}n",
                   *(f"meas tran {pin}_{edge}{index} when v({pin})={vdd / 2:g} {edge}=1 {inside}"
-                    for pin in ("up", "dn") for edge in ("rise", "fall")),
+                    for pin in ("win_up", "win_dn") for edge in ("rise", "fall")),
                   f"let late_level{index} = level{index} / {vdd:g}",
-                  f"let width_ps{index} = 1e12 * ((up_fall{index} - up_rise{index}) - (dn_fall{index} - dn_rise{index}))",
+                  f"let width_ps{index} = 1e12 * ((win_up_fall{index} - win_up_rise{index})"
+                  f" - (win_dn_fall{index} - win_dn_rise{index}))",
                   f"print late_level{index} width_ps{index}"]
     measures = "\n".join(lines)
     return f"""
@@ -428,8 +429,8 @@ Rfb    fbsrc  fb_in  50
 xbref  ref ref_in vdd 0 sg13g2_buf_1
 xbfb   fb  fb_in  vdd 0 sg13g2_buf_1
 xmatch fb_load fb vdd 0 sg13g2_inv_1
-xpfd   vdd 0 ref fb up upb dn dnb vdd pfd
-xwin   vdd 0 up dn ref late lock_window
+xpfd   vdd 0 ref fb up upb dn dnb vdd win_up win_dn pfd
+xwin   vdd 0 win_up win_dn ref late lock_window
 Cup    up   0 10f
 Cupb   upb  0 10f
 Cdn    dn   0 10f

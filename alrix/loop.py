@@ -166,8 +166,8 @@ Cfbw fb 0 7f
 Cvar vctrl 0 {load:.6g}
 
 * detector, lock window, pump and filter
-xpfd vdd 0 ref_det fb up upb dn dnb en_cp pfd
-xwin vdd 0 up dn ref_det late lock_window
+xpfd vdd 0 ref_det fb up upb dn dnb en_cp win_up win_dn pfd
+xwin vdd 0 win_up win_dn ref_det late lock_window
 xcp  vdd 0 up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 xlf  vdd 0 cp_out vctrl pre pre_low pre_high loop_filter
 xbp2 p2 pump2 vdd 0 sg13g2_buf_1

@@ -357,8 +357,8 @@ xfbi fb_n fb_in vdd 0 sg13g2_inv_1
 Cfbi fb_n 0 1.1f
 xfbb fb fb_n vdd 0 sg13g2_inv_2
 Cfbw fb 0 7f
-xpfd vdd 0 ref_det fb up upb dn dnb en_cp pfd
-xwin vdd 0 up dn ref_det late lock_window
+xpfd vdd 0 ref_det fb up upb dn dnb en_cp win_up win_dn pfd
+xwin vdd 0 win_up win_dn ref_det late lock_window
 xlate late_load late vdd 0 sg13g2_buf_1
 """
 

@@ -53,7 +53,7 @@ cfbi    fb_n     0        1.1f
 xbfb    fb       fb_n     vdd 0  sg13g2_inv_2
 cfbw    fb       0        7f
 xbclk   clk      ref_in   vdd 0  sg13g2_inv_2
-xpfd    vdd 0 ref fb up  upb  dn  dnb  cp_en  pfd
+xpfd    vdd 0 ref fb up  upb  dn  dnb  cp_en  win_up  win_dn  pfd
 
 * The twin has buffers of its own, because the detector under test loads its
 * edges differently in reset and would move the twin's at enable.
@@ -69,7 +69,7 @@ xbfbk   fbk      fb_nk    vdd 0  sg13g2_inv_2
 cfbwk   fbk      0        7f
 * same load on ref_ink as the enable flop's clock on ref_in
 xbclkk  clkk     ref_ink  vdd 0  sg13g2_inv_2
-xpfdk   vdd 0 refk fbk upk upbk dnk dnbk vdd  pfd
+xpfdk   vdd 0 refk fbk upk upbk dnk dnbk vdd  win_upk win_dnk pfd
 
 * -----------------------------------------------------------------------------
 * Pump enable from a flop on the falling edge of ref, as the logic drives it

@@ -63,7 +63,7 @@ xbfbi   fb_n     fb_in    vdd 0  sg13g2_inv_1
 cfbi    fb_n     0        1.1f
 xbfb    fb       fb_n     vdd 0  sg13g2_inv_2
 cfbw    fb       0        7f
-xpfd    vdd 0 ref fb up upb dn dnb cp_en  pfd
+xpfd    vdd 0 ref fb up upb dn dnb cp_en  win_up win_dn pfd
 
 * -----------------------------------------------------------------------------
 * Pump into a held output

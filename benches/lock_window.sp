@@ -33,8 +33,8 @@ xmatch fb_load fb vdd 0 sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Detector, window and loads
 * ----------------------------------------------------------------------------
-xpfd   vdd 0 ref fb up upb dn dnb vdd pfd
-xlock  vdd 0 up dn ref late lock_window
+xpfd   vdd 0 ref fb up upb dn dnb vdd win_up win_dn pfd
+xlock  vdd 0 win_up win_dn ref late lock_window
 
 * pump switch gates and the logic input
 cup    up  0 10f
@@ -59,10 +59,10 @@ reset
 run
 meas tran supply avg v(vdd) from=0.2n to=0.8n
 meas tran level avg v(late) from=16.6n to=17n
-meas tran up_rise when v(up)=supply/2 rise=1 from=10.5n to=16n
-meas tran up_fall when v(up)=supply/2 fall=1 from=10.5n to=16n
-meas tran dn_rise when v(dn)=supply/2 rise=1 from=10.5n to=16n
-meas tran dn_fall when v(dn)=supply/2 fall=1 from=10.5n to=16n
+meas tran up_rise when v(win_up)=supply/2 rise=1 from=10.5n to=16n
+meas tran up_fall when v(win_up)=supply/2 fall=1 from=10.5n to=16n
+meas tran dn_rise when v(win_dn)=supply/2 rise=1 from=10.5n to=16n
+meas tran dn_fall when v(win_dn)=supply/2 fall=1 from=10.5n to=16n
 let flag = level gt supply/2
 let difference = ((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
 echo late_zero = $&flag
@@ -84,10 +84,10 @@ foreach sign 1 -1
     run
     meas tran supply avg v(vdd) from=0.2n to=0.8n
     meas tran level avg v(late) from=16.6n to=17n
-    meas tran up_rise when v(up)=supply/2 rise=1 from=10.5n to=16n
-    meas tran up_fall when v(up)=supply/2 fall=1 from=10.5n to=16n
-    meas tran dn_rise when v(dn)=supply/2 rise=1 from=10.5n to=16n
-    meas tran dn_fall when v(dn)=supply/2 fall=1 from=10.5n to=16n
+    meas tran up_rise when v(win_up)=supply/2 rise=1 from=10.5n to=16n
+    meas tran up_fall when v(win_up)=supply/2 fall=1 from=10.5n to=16n
+    meas tran dn_rise when v(win_dn)=supply/2 rise=1 from=10.5n to=16n
+    meas tran dn_fall when v(win_dn)=supply/2 fall=1 from=10.5n to=16n
     let difference = abs((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
     let error_ps = error*1e12
     echo bisection: error $&error_ps ps, width difference $&difference ps, late $&level V

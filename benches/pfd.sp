@@ -41,9 +41,9 @@ xbfb2  fb2 fb2_in vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Detectors under test
 * ----------------------------------------------------------------------------
-xzero  vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 vdd pfd
-xlead  vdd 0 ref1 fb1 up1 upb1 dn1 dnb1 vdd pfd
-xlag   vdd 0 ref2 fb2 up2 upb2 dn2 dnb2 vdd pfd
+xzero  vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 vdd win_up0 win_dn0 pfd
+xlead  vdd 0 ref1 fb1 up1 upb1 dn1 dnb1 vdd win_up1 win_dn1 pfd
+xlag   vdd 0 ref2 fb2 up2 upb2 dn2 dnb2 vdd win_up2 win_dn2 pfd
 
 * pump switch gates
 cup0   up0  0 10f

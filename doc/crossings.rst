@@ -304,7 +304,9 @@ design notes, section 7.15). On that cell the step after a code change is 0.670 
 ff_hot against the row's 1 mV (cp_enable bench, schematic, runs cp-cpen-ss_bcs and cp-cpen-ff_hot, before the
 reference buffer's detector branch of section 8.9 of the design notes). ff_hot run again on the final cells gave
 0.109 mV, with 0.0031 mV at pump enable, in 521 CPU s (run int-cpen-ff_hot). ss_cold and ff_wcs, where the step
-was met before, were not run again, nor the pump bench at any crossing.
+was met before, were not run again, nor the pump bench at any crossing. The detector's drivers were later skewed so that each
+steering pair makes before it breaks, and the lock window now reads taps of its own (Alrix design notes, section
+7.17). No crossing was run on that cell, neither the pfd, lock_window, pump nor cp_enable bench.
 
 2.9 Loop filter
 ---------------

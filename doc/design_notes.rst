@@ -526,11 +526,50 @@ the two reset inverters the overlap at ss fell only from 757 to 729 ps and the c
 make-before-break drive (each out-side switch on before its dummy-side twin turns off, through a nor2 and a nand2
 with the flip-flop output and a copy delayed by a buf_1) gave −0.16 fC at 0.30 V at ff but −2.0 and −3.3 fC at tt
 and ss, because the delay was 130 to 180 ps, and a pass gate in place of the buf_1 did worse. It also skews up
-against dn at the lock window by that delay, so the window would need taps of its own. The row is not mended yet and stands on the pending list (window_margin,
-attempt 1, in doc/attempts/). The spread over the samples, a standard deviation of 21.6 ps in the offset at ss,
-adds to the nominal offset. By estimate it is mostly the replica's single source and sink devices, which set the current that
-the four unit devices of code 3 must match over the 760 ps overlap, so a larger replica is the next step with a
-drive that keeps one switch of each pair on.
+against dn at the lock window by that delay, so the window would need taps of its own. The spread over the samples, a standard deviation of 21.6 ps in the offset at ss, adds to
+the nominal offset. Note 7.17 gives the mend.
+
+7.17 Make before break
+----------------------
+
+Each steering pair now makes before it breaks. The four drivers of up, upb, dn and dnb are transistor pairs skewed
+so that the out switch turns on before its dummy twin turns off and turns off after the twin is back on, and one
+switch of each pair always carries the unit's current. upb's driver pulls down through 2.96 µm and up through
+0.84 µm, dn's pulls up through 4.48 µm and down through 0.55 µm, and the dummy side is skewed the other way (up
+2.96 and 1.1 µm, dnb 0.55 and 4.48 µm). The 1.1 µm of up's pull-up sets the balance between the two halves: up's
+and dnb's pulses must differ by about 14 ps, and 0.84 µm left −1.19 fC a cycle at tt (probe decks). Each
+flip-flop output now reaches the drivers through an inverter of its own (xiso_up, xiso_dn), so that q_up and q_dn
+carry like loads. Without it the skewed drivers loaded the two outputs unequally through the pass gates and made
+q_up's pulse 10 to 13 ps wider than q_dn's. The skew between up and dn is now 120 to 250 ps by design, so the lock
+window reads buffered taps of q_up and q_dn (win_up, win_dn, new ports of pfd), and up and dn lost the 5 fF of its
+route. The replica branch is four units wide, so its own mismatch is half that of one unit.
+
+The table compares the pump bench with ten mismatch samples before and after (schematic). Before is run
+int-pump-ss10 at ss and the CI run of 707ca68 at tt and ff. After is runs pfd2-pump-tt10, -ss10 and -ff10, each on
+three cores.
+
+=============================================  ======================  ======================
+Figure                                         Before (tt / ss / ff)   After (tt / ss / ff)
+=============================================  ======================  ======================
+Offset at 0.30 V, nominal (ps)                 4.80 / 40.02 / −12.77   2.40 / 3.52 / 3.27
+Offset at 0.57 V, nominal (ps)                 −1.25 / 21.74 / −4.06   −1.64 / 1.14 / −1.25
+Offset at 0.84 V, nominal (ps)                 2.85 / 6.74 / 9.93      9.40 / 14.01 / 8.76
+Lock window, ref leading and lagging (ps)      55.0, 61.0 / 61.1,      57.1, 61.0 / 63.1,
+                                               67.0 / 50.8, 53.0       67.0 / 50.8, 53.0
+Window margin, nominal (ps)                    53.8 / 27.0 / 38.0      51.6 / 53.0 / 44.3
+Window margin, least of ten samples (ps)       23.8 / −23.95 / 20.3    25.4 / 19.95 / 24.4
+Reference spur, nominal (dBc)                  −103.0 / −94.8 / −99.9  −101.4 / −101.9 / −100.0
+Bench CPU, nominal run (s)                     184 / 154 / 143         163 / 139 / 161
+=============================================  ======================  ======================
+
+The standard deviation of the offset over the ss samples fell only from 21.6 to 19.2 ps at 0.30 V, so the larger
+replica was not the main source of the spread, but the least margin at ss rose from −23.95 to 19.95 ps. The
+static offset, a stretch row, is met at tt and ff (9.40 and 8.76 ps) and missed at ss (14.01 ps), each worst at
+0.84 V. The lock_window bench at ss gives 69.06 and 68.29 ps on the taps (run pfd2-lw-ss), within its 25 to 85 ps,
+the model bench at ss a lock time of 17.91 µs against 19.07 µs before and the same bandwidth (run pfd2-model-ss),
+and the budget bench at ff 0.975 ps of jitter against 0.972 ps (run pfd2-budget-ff, an estimate from simulated
+sensitivities and device noise). The budget's pump noise counts the time that upb is low and dn high, which now
+includes the make-before-break overlaps, so its pump share is a little high. The crossings were not run again.
 
 8. Phase detector and lock window
 =================================

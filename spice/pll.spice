@@ -51,8 +51,8 @@ xtspc  vdd vss out_1g6 fb tap400 tap800 tspc_div16
 * Detector, pump and filter
 * -----------------------------------------------------------------------------
 
-xpfd   vdd vss ref_det fb up upb dn dnb en_cp pfd
-xwin   vdd vss up dn ref_det late lock_window
+xpfd   vdd vss ref_det fb up upb dn dnb en_cp win_up win_dn pfd
+xwin   vdd vss win_up win_dn ref_det late lock_window
 xcp    vdd vss up upb dn dnb ib_cp p2 p1 p0 pre_cp cp_out cp
 xlf    vdd vss cp_out vctrl pre pre_low pre_high loop_filter
 

@@ -260,8 +260,8 @@ def test_window_deck_cycles_and_signs():
     assert "Vfb    fbsrc  0 pwl(0 0 1.05e-09 0 1.15e-09 1.2 6.05e-09 1.2 6.15e-09 0 1.097e-08 0 " in deck
     assert "tran 5p 17n" in deck
     assert "meas tran level1 avg v(late) from=16.6n to=17n" in deck
-    assert "meas tran up_rise1 when v(up)=0.6 rise=1 from=10.5n to=16n" in deck
-    assert "meas tran dn_fall0 when v(dn)=0.6 fall=1 from=0.5n to=6n" in deck
+    assert "meas tran win_up_rise1 when v(win_up)=0.6 rise=1 from=10.5n to=16n" in deck
+    assert "meas tran win_dn_fall0 when v(win_dn)=0.6 fall=1 from=0.5n to=6n" in deck
     assert "print late_level1 width_ps1" in deck
 
 

@@ -43,7 +43,6 @@ As drawn, 0.30 V                                   3.85          0.45          â
 
 No trim holds the charge within 1 fC at every corner, and the level dependence at ss, 3.1 fC from 0.30 to 0.84 V,
 stays with each of them. Alrix design notes, section 7.16, gives the cause: both switches of a steering pair are
-off near each edge, and the charge that the unit's nodes take in that gap comes back unequally. The row stays on
-the pending list with its figures. The next attempt drives each pair make before break with a short delay and
-taps of its own for the lock window, and enlarges the replica, which by estimate sets most of the spread over the
-samples.
+off near each edge, and the charge that the unit's nodes take in that gap comes back unequally. The mend that
+followed, section 7.17 of the design notes, drives each pair make before break through skewed drivers, gives the
+flip-flops like loads and the lock window taps of its own, and met the row at every corner.
