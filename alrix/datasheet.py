@@ -171,9 +171,10 @@ def read_config(tree, relative):
     name = top.get("name", Path(relative).stem)
     includes = top.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
-    corners, rows = [], []
+    corners, typical, rows = [], [], []
     for file, data in [*((path, load_toml(Path(tree) / path)) for path in includes), (relative, top)]:
         corners += [corner["name"] for corner in data.get("corner", [])]
+        typical += [corner["name"] for corner in data.get("corner", []) if corner.get("process") == "tt"]
         for spec in data.get("spec", []):
             bench = spec["figure"].split(".")[0]
             if bench not in SOURCES:
@@ -181,7 +182,8 @@ def read_config(tree, relative):
                                      "alrix/datasheet.py")
             rows.append(Row(config=name, name=spec["name"], bench=bench, minimum=bound(spec, "min"),
                             maximum=bound(spec, "max"), unit=spec.get("unit", ""), about=spec.get("about", ""),
-                            corners=spec.get("corners", corners), locked=file.endswith(".limits.toml"),
+                            corners=spec.get("corners", typical[:1] if "samples" in spec else corners),
+                            locked=file.endswith(".limits.toml"),
                             stretch=bool(spec.get("stretch", False))))
     if not corners or not rows:
         raise DatasheetError(f"{relative}: no corners or no rows")

@@ -109,6 +109,31 @@ def test_known_rows_give_known_verdicts():
     assert area.status == datasheet.REPORTED
 
 
+def test_sampled_row_without_corners_runs_at_the_typical_corner(tmp_path):
+    (tmp_path / "alrix.toml").write_text('''
+[[corner]]
+name    = "tt"
+process = "tt"
+
+[[corner]]
+name    = "ss"
+process = "ss"
+
+[[spec]]
+name    = "spur_mismatch"
+figure  = "pump.spur_dbc"
+max     = -42
+samples = 10
+
+[[spec]]
+name    = "spur"
+figure  = "pump.spur_dbc"
+max     = -42
+''')
+    config = datasheet.read_config(tmp_path, "alrix.toml")
+    assert {row.name: row.corners for row in config.rows} == {"spur_mismatch": ["tt"], "spur": ["tt", "ss"]}
+
+
 def test_limit_on_the_boundary_is_met():
     assert datasheet.judge(row(maximum=10, corners=["tt"]), figures(("tt", 10.0)), {}).status == datasheet.MET
     assert datasheet.judge(row(maximum=10, corners=["tt"]), figures(("tt", 10.01)), {}).status == datasheet.NOT_MET
