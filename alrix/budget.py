@@ -420,19 +420,23 @@ PATHS = {
     "pfd_up_on": ("detector", [
         ("xpfd", ("xpfd.xup.clkneg",), "fall"), ("xpfd", ("xpfd.xup.clkpos",), "rise"),
         ("xpfd", ("xpfd.xup.net5",), "rise"), ("xpfd", ("xpfd.xup.net1",), "fall"),
-        ("xpfd", ("xpfd.q_up",), "rise"), ("xpfd", ("xpfd.up_pass",), "rise"), ("xpfd", ("upb",), "fall")]),
+        ("xpfd", ("xpfd.q_up",), "rise"), ("xpfd", ("xpfd.a_up",), "fall"), ("xpfd", ("xpfd.up_int",), "rise"),
+        ("xpfd", ("upb",), "fall")]),
     "pfd_dn_on": ("detector", [
         ("xpfd", ("xpfd.xdn.clkneg",), "fall"), ("xpfd", ("xpfd.xdn.clkpos",), "rise"),
         ("xpfd", ("xpfd.xdn.net5",), "rise"), ("xpfd", ("xpfd.xdn.net1",), "fall"),
-        ("xpfd", ("xpfd.q_dn",), "rise"), ("xpfd", ("xpfd.dn_int",), "fall"), ("xpfd", ("dn",), "rise")]),
+        ("xpfd", ("xpfd.q_dn",), "rise"), ("xpfd", ("xpfd.a_dn",), "fall"), ("xpfd", ("xpfd.dn_pass",), "fall"),
+        ("xpfd", ("dn",), "rise")]),
     "pfd_up_off": ("detector", [
         ("xpfd", ("xpfd.xup.net6",), "rise"), ("xpfd", ("xpfd.xup.net4",), "fall"),
         ("xpfd", ("xpfd.xup.net5",), "fall"), ("xpfd", ("xpfd.xup.net1",), "rise"),
-        ("xpfd", ("xpfd.q_up",), "fall"), ("xpfd", ("xpfd.up_pass",), "fall"), ("xpfd", ("upb",), "rise")]),
+        ("xpfd", ("xpfd.q_up",), "fall"), ("xpfd", ("xpfd.a_up",), "rise"), ("xpfd", ("xpfd.up_int",), "fall"),
+        ("xpfd", ("upb",), "rise")]),
     "pfd_dn_off": ("detector", [
         ("xpfd", ("xpfd.xdn.net6",), "rise"), ("xpfd", ("xpfd.xdn.net4",), "fall"),
         ("xpfd", ("xpfd.xdn.net5",), "fall"), ("xpfd", ("xpfd.xdn.net1",), "rise"),
-        ("xpfd", ("xpfd.q_dn",), "fall"), ("xpfd", ("xpfd.dn_int",), "rise"), ("xpfd", ("dn",), "fall")]),
+        ("xpfd", ("xpfd.q_dn",), "fall"), ("xpfd", ("xpfd.a_dn",), "rise"), ("xpfd", ("xpfd.dn_pass",), "rise"),
+        ("xpfd", ("dn",), "fall")]),
     "c2c_3g2": ("output", [
         ("xc2c3", ("xc2c3.ga",), "fall"), ("xc2c3", ("xc2c3.s1a",), "rise"), ("xc2c3", ("xc2c3.s2a",), "fall"),
         ("xc2c3", ("xc2c3.s3a",), "rise"), ("xc2c3", ("xc2c3.s4a",), "fall"), ("xc2c3", ("out_3g2",), "rise")]),
