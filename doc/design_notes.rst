@@ -567,9 +567,15 @@ replica was not the main source of the spread, but the least margin at ss rose f
 static offset, a stretch row, is met at tt and ff (9.40 and 8.76 ps) and missed at ss (14.01 ps), each worst at
 0.84 V. The lock_window bench at ss gives 69.06 and 68.29 ps on the taps (run pfd2-lw-ss), within its 25 to 85 ps,
 the model bench at ss a lock time of 17.91 µs against 19.07 µs before and the same bandwidth (run pfd2-model-ss),
-and the budget bench at ff 0.975 ps of jitter against 0.972 ps (run pfd2-budget-ff, an estimate from simulated
-sensitivities and device noise). The budget's pump noise counts the time that upb is low and dn high, which now
-includes the make-before-break overlaps, so its pump share is a little high. The crossings were not run again.
+and the budget bench 0.844, 0.864 and 0.976 ps of jitter at tt, ss and ff against 0.832, 0.830 and 0.972 ps
+before (CI runs of 2ba5c45 and 707ca68, estimates from simulated sensitivities and device noise). The PFD and
+pump share rose from 0.284, 0.443 and 0.201 ps to 0.318, 0.504 and 0.221 ps, because the budget counts the pump's
+noise over the time that upb is low and dn high, 631, 890 and 455 ps against 519, 741 and 379 ps before, and that
+time now includes the make-before-break overlaps, in which part of each unit's current goes to the dummy node. The
+share is therefore a little high. The budget bench's edge paths through the detector still named the nodes of the
+earlier drive, and in the CI run of 8a48a4a they found no fall of q_up in their window at tt and ss, so the
+jitter row gave no figure there. They now follow the isolation inverters and the swapped driver inputs. The
+crossings were not run again.
 
 8. Phase detector and lock window
 =================================
