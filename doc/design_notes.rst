@@ -546,7 +546,8 @@ route. The replica branch is four units wide, so its own mismatch is half that o
 
 The table compares the pump bench with ten mismatch samples before and after (schematic). Before is run
 int-pump-ss10 at ss and the CI run of 707ca68 at tt and ff. After is runs pfd2-pump-tt10, -ss10 and -ff10, each on
-three cores.
+three cores. The two were not run side by side, so the CPU row compares runs on a differently loaded host; the
+bench's code changed only in the detector's port names.
 
 =============================================  ======================  ======================
 Figure                                         Before (tt / ss / ff)   After (tt / ss / ff)

@@ -466,7 +466,8 @@ Every block's shortest bench also ran once at four crossings of the specificatio
 range crossings gives every figure with its run. One case stays open on the pending list: the filter's tap error at
 ss and −40 °C, 7.34 mV 0.3 µs after a change against 2 mV (1.11 mV after the logic's 0.48 µs wait). The pump's code
 step at ff_hot and ss_bcs, 1.09 and 1.25 mV against 1 mV before the wire loads, is 0.109 and 0.670 mV since the code
-lines were delayed past the detector's pulses (runs int-cpen-ff_hot and cp-cpen-ss_bcs, design note 7.15). No
+lines were delayed past the detector's pulses (cp_enable bench, schematic, runs int-cpen-ff_hot and cp-cpen-ss_bcs,
+design note 7.15). No
 crossing has run on the detector's make-before-break drive (design note 7.17). The settle bench on the tt mismatch
 sample of least window margin stopped in its start trim before the trim was mended, so lock under mismatch is not
 yet shown.
