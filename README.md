@@ -114,8 +114,16 @@ logic`, behavioural plant of the nominal corner, CI run of 234adaa).
 
 Every count window also reads the first two stages of the ÷16 at its edges, so a count resolves 1.56 MHz at the
 oscillator. With LOCKCFG at reset, lock is dropped after four late cycles in a row, and that loss starts a
-recalibration. A lock wait of
-1000 cycles without lock asserts cal_fail with the time-out bit.
+recalibration. A lock wait of 1000 cycles without lock asserts cal_fail with the time-out bit.
+
+The band and tail codes are found once, at enable or at a recalibration, and are held while the loop is locked. They
+do not follow temperature. Codes found at −40 °C do not reach 3.2 GHz at 125 °C at the typical, slow and fast
+corners, and codes found at 125 °C do not reach it at −40 °C at the slow and fast corners. These cases come from
+one-off runs of the schematic oscillator as placed in pll_core, with the codes found at one end of the range held at
+the other and vctrl driven across the pump's working range. No bench of the project repeats them, and CI does not
+run them. A temperature change after calibration can therefore drop lock, and the outputs are off frequency until
+the recalibration that follows has locked again. A system that must keep its clock writes the recalibrate strobe of
+CTRL at a time when it can stand that interruption.
 
 Force applies the override codes, releases the filter preset and closes the loop, but the pump is still enabled only
 after the bias age, on every start path. A bench that presets the pump's slow nodes can shorten the age through
